@@ -1,0 +1,1 @@
+"""Otdrift: cell characterisation with NBTI ageing"""

@@ -1,0 +1,1 @@
+"""Measurement of one cell at one corner"""

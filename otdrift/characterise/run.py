@@ -1,0 +1,275 @@
+"""Characterisation of one cell at one corner"""
+import itertools
+import math
+import time
+
+from ..spice import SpiceError
+from .bench import Bench
+from .grid import Refiner, geometric
+
+BASE_POINTS = 7
+FIRST_SLEW = 10e-12
+FIRST_LOAD = 0.5e-15
+WINDOW_TRIES = 6
+STEP_TRIES = 3
+HALF_STEP_PCT = 0.5
+MAXCAP_PCT = 0.2
+MAXCAP_TRIES = 10
+ARC_REFINEMENT_RUNS = 600
+
+
+class Points:
+    """Runs single points with the window and step rules."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.transitions = {}          # load -> fastest output transition seen
+
+    def estimate(self, load):
+        if not self.transitions:
+            return 10e3 * load + 10e-12
+        nearest = min(self.transitions, key=lambda known: abs(math.log(known / load)))
+        return self.transitions[nearest] * max(1.0, load / nearest)
+
+    def edge_pair(self, arc, state, slew, load, leak_after=None, step_scale=1.0, fixed=None):
+        """Both output edges at one point; the window doubles until the output
+        settles within 1% of its rail, and the step follows the faster edge."""
+        _, length = self.bench.ramp(slew, True)
+        guess = self.estimate(load)
+        half = fixed["half"] if fixed else max(200e-12, 3 * length, 8 * guess)
+        step = fixed["step"] if fixed else min(slew, guess) / 10
+        step *= step_scale
+        where = self.bench.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+        for _ in range(STEP_TRIES):
+            for _ in range(WINDOW_TRIES):
+                edges = self.bench.edge_pair(arc, state, slew, load, half, step, leak_after)
+                if edges is not None:
+                    break
+                if fixed:
+                    raise SpiceError(f"{where}: output did not settle at the fixed window")
+                half *= 2
+            else:
+                raise SpiceError(f"{where}: output did not settle within 1% of its rail "
+                                 f"after {WINDOW_TRIES} windows, the last {half / 2 * 1e9:.3g} ns")
+            fastest = min(edge.transition for edge in edges)
+            self.transitions[load] = min(fastest, self.transitions.get(load, fastest))
+            need = min(slew, fastest) / 10 * step_scale
+            if fixed or step <= need * 1.02:
+                return edges, {"half": half, "step": step / step_scale}
+            step = need
+        raise SpiceError(f"{where}: time step did not settle after {STEP_TRIES} tries")
+
+
+def fastest_point(tables):
+    """The grid point whose faster output edge has the shortest transition,
+    over every table that passed; ties go to the first arc and the lower point."""
+    best = None
+    for order, (arc, table) in enumerate(tables):
+        if not table.passed:
+            continue
+        for (slew, load), point in table.points.items():
+            key = (min(point["transition_rise"], point["transition_fall"]), order, slew, load)
+            if best is None or key < best[0]:
+                best = (key, (arc, slew, load))
+    return best[1] if best else None
+
+
+def step_differences(full, half):
+    """Percent moves between a run and its half-step rerun. A delay is judged
+    against itself or its edge's transition, whichever is larger, so that a
+    delay near zero is not judged on a vanishing base."""
+    if len(full) != len(half) or not full:
+        raise SpiceError("half-step rerun gave a different set of edges")
+    moves = {}
+    for a, b in zip(full, half):
+        if a.rising != b.rising:
+            raise SpiceError("half-step rerun gave its edges in another order")
+        edge = "rise" if a.rising else "fall"
+        if a.transition <= 0:
+            raise SpiceError(f"{edge} transition of {a.transition} s is not positive")
+        moves[f"delay_{edge}"] = 100 * abs(a.delay - b.delay) / max(abs(a.delay), a.transition)
+        moves[f"transition_{edge}"] = 100 * abs(a.transition - b.transition) / a.transition
+    return moves
+
+
+def to_point(edges):
+    point = {}
+    for edge in edges:
+        name = "rise" if edge.rising else "fall"
+        point[f"delay_{name}"] = edge.delay
+        point[f"transition_{name}"] = edge.transition
+        point[f"energy_{name}"] = edge.energy
+    return point
+
+
+def slowest(points):
+    """Per quantity, the slowest side state."""
+    return {key: max(point[key] for point in points) for key in points[0]}
+
+
+class CellRun:
+    def __init__(self, cell, corner, header, netlist, models, workdir,
+                 log=print):
+        self.cell = cell
+        self.corner = corner
+        self.header = header
+        self.log = log
+        self.bench = Bench(cell, corner, header, netlist, models, workdir)
+        self.points = Points(self.bench)
+        self.budget = ARC_REFINEMENT_RUNS
+        self.leakage = {}
+        self.settings = {}
+
+    def levels_after(self, arc, state, input_rising):
+        return tuple(sorted(dict(state, **{arc.related: int(input_rising)}).items()))
+
+    def leak_after(self, arc, state):
+        """Leakage of the state that each output edge ends in, keyed by the
+        output edge (True for rising)."""
+        first_rising = arc.sense == "positive_unate"
+        return {first_rising: self.leakage[self.levels_after(arc, state, True)],
+                not first_rising: self.leakage[self.levels_after(arc, state, False)]}
+
+    def simulate(self, arc, slew, load):
+        results = []
+        for state in arc.states:
+            edges, settings = self.points.edge_pair(arc, state, slew, load,
+                                                    self.leak_after(arc, state))
+            self.settings[(arc, state, slew, load)] = settings
+            results.append(to_point(edges))
+        return slowest(results)
+
+    # leakage of every input state
+    def measure_leakage(self):
+        for levels in itertools.product((0, 1), repeat=len(self.cell.inputs)):
+            state = tuple(sorted(zip(self.cell.inputs, levels)))
+            self.leakage[state] = self.bench.leakage(dict(state))
+        return [{"when": when_text(state), "value": value}
+                for state, value in sorted(self.leakage.items())]
+
+    # load at which the output transition reaches default_max_transition
+    def max_capacitance(self, output, slew):
+        target = self.header.max_transition
+        found = []
+        for arc in [a for a in self.cell.arcs if a.output == output]:
+            for state in arc.states:
+                found.append(self._search_load(arc, state, slew, target))
+        return min(found)
+
+    def _search_load(self, arc, state, slew, target):
+        def worst(load):
+            edges, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state))
+            return max(edge.transition for edge in edges)
+
+        load_a, tr_a = 20e-15, worst(20e-15)
+        load_b = load_a * target / tr_a
+        for _ in range(MAXCAP_TRIES):
+            tr_b = worst(load_b)
+            if abs(tr_b - target) <= MAXCAP_PCT / 100 * target:
+                return load_b
+            slope = (tr_b - tr_a) / (load_b - load_a)
+            if slope <= 0:
+                raise SpiceError(f"{self.bench.where(arc.name, 'max_capacitance')}: output "
+                                 "transition does not grow with load")
+            load_a, tr_a, load_b = load_b, tr_b, load_b + (target - tr_b) / slope
+            if load_b <= 0:
+                raise SpiceError(f"{self.bench.where(arc.name, 'max_capacitance')}: search "
+                                 "left the positive loads")
+        raise SpiceError(f"{self.bench.where(arc.name, 'max_capacitance')}: no load within "
+                         f"{MAXCAP_PCT}% of {target * 1e9:.3g} ns after {MAXCAP_TRIES} tries")
+
+    # pin capacitance by charge over swing
+    def pin_capacitance(self, pin, slew, loads):
+        arc = next(a for a in self.cell.arcs if a.related == pin)
+        load = loads[arc.output][len(loads[arc.output]) // 2]
+        settings = self.settings.get((arc, arc.states[0], slew, load))
+        if settings is None:
+            _, settings = self.points.edge_pair(arc, arc.states[0], slew, load)
+        half, step = settings["half"], settings["step"]
+        charges = self.bench.pin_charge(pin, arc.states[0], slew, arc.output, load, half, step)
+        return {"rise_capacitance": charges["rise"] / self.corner.vdd,
+                "fall_capacitance": -charges["fall"] / self.corner.vdd,
+                "slew": slew, "load": load}
+
+    def half_step_check(self, tables):
+        """Rerun the point with the fastest output edge at half the step."""
+        picked = fastest_point(tables)
+        if picked is None:
+            return None
+        arc, slew, load = picked
+        worst = 0.0
+        compared = {}
+        for state in arc.states:
+            settings = self.settings[(arc, state, slew, load)]
+            full, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state),
+                                            fixed=settings)
+            half, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state),
+                                            step_scale=0.5, fixed=settings)
+            for key, pct in step_differences(full, half).items():
+                compared[key] = max(pct, compared.get(key, 0.0))
+                worst = max(worst, pct)
+        where = self.bench.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+        if worst > HALF_STEP_PCT:
+            raise SpiceError(f"{where}: half-step rerun moved a value by {worst:.3f}%, "
+                             f"over {HALF_STEP_PCT}%")
+        return {"arc": arc.name, "slew": slew, "load": load, "worst_pct": worst,
+                "values_pct": compared}
+
+    def run(self):
+        started = time.time()
+        header = self.header
+        slews = geometric(FIRST_SLEW, header.max_transition, BASE_POINTS)
+        self.log(f"{self.cell.name}: leakage of {2 ** len(self.cell.inputs)} states")
+        leakage = self.measure_leakage()
+
+        max_caps, loads = {}, {}
+        for output in self.cell.outputs:
+            max_caps[output] = self.max_capacitance(output, slews[0])
+            loads[output] = geometric(FIRST_LOAD, max_caps[output], BASE_POINTS)
+            self.log(f"{self.cell.name}: max_capacitance of {output} "
+                     f"{max_caps[output] * 1e15:.2f} fF")
+
+        tables = []
+        arcs = []
+        for arc in self.cell.arcs:
+            refiner = Refiner(lambda s, l, arc=arc: self.simulate(arc, s, l), slews,
+                              loads[arc.output], self.budget)
+            table = refiner.run()
+            tables.append((arc, table))
+            self.log(f"{self.cell.name}: {arc.name} {len(table.slews)}x{len(table.loads)}, "
+                     f"{table.refinement_runs} refinement runs, worst centre miss ratio "
+                     f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
+            arcs.append(arc_record(arc, table))
+
+        pins = {}
+        middle = slews[len(slews) // 2]
+        for pin in self.cell.inputs:
+            pins[pin] = self.pin_capacitance(pin, middle, loads)
+
+        half_step = self.half_step_check(tables)
+        return {
+            "cell": self.cell.name, "corner": self.corner.name,
+            "max_capacitance": max_caps, "pins": pins, "leakage": leakage, "arcs": arcs,
+            "half_step": half_step, "transients": self.bench.session.transients,
+            "refinement_runs": sum(t.refinement_runs for _, t in tables),
+            "refinement_budget_per_arc": self.budget, "seconds": time.time() - started,
+        }
+
+
+def when_text(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state)
+
+
+def arc_record(arc, table):
+    return {
+        "related": arc.related, "output": arc.output, "sense": arc.sense, "when": arc.when,
+        "states": [when_text(state) for state in arc.states],
+        "slews": table.slews, "loads": table.loads,
+        "cell_rise": table.values("delay_rise"), "cell_fall": table.values("delay_fall"),
+        "rise_transition": table.values("transition_rise"),
+        "fall_transition": table.values("transition_fall"),
+        "rise_power": table.values("energy_rise"), "fall_power": table.values("energy_fall"),
+        "passed": table.passed, "worst_miss_ratio": table.worst,
+        "worst_at": list(table.worst_at), "insertions": table.insertions,
+        "refinement_runs": table.refinement_runs,
+    }

@@ -1,0 +1,66 @@
+"""Command line"""
+import argparse
+import json
+import os
+import sys
+import time
+
+from . import build as builder
+from . import cells as catalogue
+from . import kit
+from .views import liberty
+
+
+def cmd_build(args):
+    started = time.time()
+    corners = [kit.corner(name) for name in (args.corner or ["tt_025C_1v80"])]
+    cell_names = args.cell or list(catalogue.CATALOGUE)
+    for name in cell_names:
+        catalogue.cell(name)
+    for corner in corners:
+        kit.read_header(corner)
+        if corner.aged:
+            raise kit.KitError(f"corner {corner.name} is not built in this release; "
+                               "see signoff/pending")
+    kit.model_path()
+
+    jobs = [(cell, corner.name, args.build) for corner in corners for cell in cell_names]
+    workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
+    print(f"otdrift build: {len(jobs)} cell and corner jobs on {workers} workers", flush=True)
+    results = builder.run_jobs(jobs, workers)
+    failed = [r for r in results if not r["ok"]]
+    for result in failed:
+        print(result["trace"], file=sys.stderr)
+
+    for corner in corners:
+        path, left_out = liberty.write_library(args.build, corner)
+        print(f"wrote {path}")
+        for name, reason in left_out:
+            print(f"left out of {corner.library}: {name}: {reason}")
+
+    transients = sum(r.get("transients", 0) for r in results)
+    refinement = sum(r.get("refinement_runs", 0) for r in results)
+    print(f"build time {time.time() - started:.0f} s, {transients} transients, "
+          f"{refinement} refinement runs")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="otdrift")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="characterise cells and write the libraries")
+    build.add_argument("--cell", action="append", help="one cell (repeatable); default all")
+    build.add_argument("--corner", action="append", help="one corner (repeatable)")
+    build.add_argument("--jobs", type=int, help="worker processes; default one per core")
+    build.add_argument("--build", default=builder.BUILD, help="build folder")
+    build.set_defaults(handler=cmd_build)
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (kit.KitError, catalogue.CellError, liberty.LibertyError) as err:
+        print(f"otdrift: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+"""libngspice session"""
+import ctypes
+import ctypes.util
+import os
+import re
+import threading
+
+_LIB_NAMES = ("libngspice.so.0", "libngspice.so")
+
+
+class SpiceError(RuntimeError):
+    """A simulation or a measurement that did not give a value."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                         ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int,
+                              ctypes.c_void_p)
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+_ERROR_LINE = re.compile(r"^(stderr )?(error|fatal)|simulation interrupted|"
+                         r"timestep too small|singular matrix|doAnalyses: .*abort", re.I)
+
+_claimed = threading.Lock()
+_owner = None
+
+
+def _find_library():
+    path = os.environ.get("OTDRIFT_LIBNGSPICE")
+    if path:
+        return path
+    for name in _LIB_NAMES:
+        try:
+            ctypes.CDLL(name)
+            return name
+        except OSError:
+            continue
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise SpiceError("libngspice not found; install ngspice with its shared library "
+                         "or set OTDRIFT_LIBNGSPICE")
+    return found
+
+
+class Session:
+    """One libngspice instance. libngspice keeps global state, so a process
+    holds exactly one session, and each worker process owns its own."""
+
+    def __init__(self, workdir, label="session"):
+        global _owner
+        with _claimed:
+            if _owner is not None:
+                raise SpiceError("a libngspice session already exists in this process "
+                                 f"({_owner}); run each cell and corner in its own worker")
+            _owner = label
+        self.label = label
+        self.workdir = os.path.abspath(workdir)
+        os.makedirs(self.workdir, exist_ok=True)
+        self._lines = []
+        self._lib = ctypes.CDLL(_find_library())
+        self._callbacks = (
+            _SEND_CHAR(self._on_char),
+            _SEND_STAT(lambda *_: 0),
+            _EXIT(self._on_exit),
+            _SEND_DATA(lambda *_: 0),
+            _SEND_INIT(lambda *_: 0),
+            _BG_RUNNING(lambda *_: 0),
+        )
+        self._exited = None
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        cwd = os.getcwd()
+        os.chdir(self.workdir)
+        try:
+            self._lib.ngSpice_Init(*self._callbacks[:3], *self._callbacks[3:], None)
+        finally:
+            os.chdir(cwd)
+        for option in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck",
+                       "set noaskquit", "set nomoremode"):
+            self.command(option)
+        self.transients = 0
+
+    # output capture
+    def _on_char(self, text, _ident, _user):
+        line = text.decode(errors="replace")
+        if line.startswith("stdout "):
+            line = line[7:]
+        self._lines.append(line)
+        return 0
+
+    def _on_exit(self, status, _unload, _quit, _ident, _user):
+        self._exited = status
+        return 0
+
+    def take_output(self):
+        lines, self._lines = self._lines, []
+        return lines
+
+    def command(self, text):
+        """Run one control command; raise if ngspice reports an error."""
+        self._lines = []
+        code = self._lib.ngSpice_Command(text.encode())
+        out = self.take_output()
+        errors = [line for line in out if _ERROR_LINE.search(line)]
+        if code != 0 or errors or self._exited is not None:
+            raise SpiceError(f"{self.label}: '{text}' failed: " + " | ".join(errors or out[-5:]))
+        return out
+
+    def load(self, deck_text):
+        """Parse one circuit. The model load happens here, once per cell and corner."""
+        lines = deck_text.splitlines()
+        if not lines or not lines[-1].strip().lower() == ".end":
+            lines.append(".end")
+        array = (ctypes.c_char_p * (len(lines) + 1))()
+        array[:-1] = [line.encode() for line in lines]
+        array[-1] = None
+        self._lines = []
+        cwd = os.getcwd()
+        os.chdir(self.workdir)
+        try:
+            code = self._lib.ngSpice_Circ(array)
+        finally:
+            os.chdir(cwd)
+        out = self.take_output()
+        errors = [line for line in out if _ERROR_LINE.search(line)
+                  or "unknown subckt" in line.lower() or "could not find" in line.lower()]
+        if code != 0 or errors:
+            raise SpiceError(f"{self.label}: circuit did not load: " + " | ".join(errors or out[-5:]))
+        return out
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"{self.label}: no vector '{name}'")
+        vec = info.contents
+        if not vec.v_realdata:
+            raise SpiceError(f"{self.label}: vector '{name}' is not real")
+        return [vec.v_realdata[i] for i in range(vec.v_length)]
+
+    def tran(self, step, stop, where):
+        """Run one transient; `where` names cell, corner, arc and point for errors."""
+        try:
+            self.command(f"tran {step:.6g} {stop:.6g}")
+        except SpiceError as err:
+            raise SpiceError(f"{where}: transient failed: {err}") from None
+        self.transients += 1
+
+    def op(self, where):
+        try:
+            self.command("op")
+        except SpiceError as err:
+            raise SpiceError(f"{where}: operating point failed: {err}") from None
+
+    def measure(self, name, spec, where, analysis="tran"):
+        """One ngspice meas; a failed measurement raises, never defaults."""
+        out = self.command_quiet(f"meas {analysis} {name} {spec}")
+        for line in out:
+            match = re.match(rf"\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", line, re.I)
+            if match:
+                return float(match.group(1))
+        raise SpiceError(f"{where}: meas {name} failed ({spec}): "
+                         + " | ".join(l.strip() for l in out if l.strip())[-300:])
+
+    def command_quiet(self, text):
+        self._lines = []
+        self._lib.ngSpice_Command(text.encode())
+        return self.take_output()
+
+    def destroy_plots(self):
+        self.command_quiet("destroy all")
+
+    def close(self):
+        global _owner
+        self.command_quiet("remcirc")
+        with _claimed:
+            _owner = None

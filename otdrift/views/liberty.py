@@ -1,0 +1,187 @@
+"""Liberty writer"""
+import json
+import os
+
+from .. import cells as catalogue
+from .. import kit
+
+HEADER_ATTRIBUTES = (
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit",
+)
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition",
+    "nom_process", "nom_voltage", "nom_temperature",
+)
+PG_PINS = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+           ("VPWR", "primary_power"))
+
+
+class LibertyError(ValueError):
+    """Measured data that can't be written as Liberty."""
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def numbers(values):
+    return ", ".join(number(v) for v in values)
+
+
+class Writer:
+    def __init__(self, header, library_name, corner):
+        self.header = header
+        self.name = library_name
+        self.corner = corner
+        self.templates = {}
+        self.lines = []
+
+    def template(self, rows, columns, power=False):
+        name = f"{'energy' if power else 'delay'}_{rows}x{columns}"
+        self.templates[name] = (rows, columns, power)
+        return name
+
+    def table(self, indent, group, template, index_1, index_2, values, scale):
+        pad = " " * indent
+        out = [f"{pad}{group} ({template}) {{",
+               f"{pad}  index_1 (\"{numbers(index_1)}\");",
+               f"{pad}  index_2 (\"{numbers(index_2)}\");",
+               f"{pad}  values ( \\"]
+        rows = [f"{pad}    \"{numbers(v / scale for v in row)}\"" for row in values]
+        out.append(", \\\n".join(rows) + " \\")
+        out.append(f"{pad}  );")
+        out.append(f"{pad}}}")
+        return out
+
+    def cell(self, cell, result):
+        h = self.header
+        t, c, p, e = h.time_scale, h.cap_scale, h.power_scale, h.energy_scale
+        width, height = kit.kit("sky130hd")["site_um"]
+        leakage = result["leakage"]
+        out = [f"  cell ({cell.name}) {{",
+               f"    area : {number(cell.sites * width * height)};",
+               f"    cell_leakage_power : {number(sum(x['value'] for x in leakage) / len(leakage) / p)};"]
+        for entry in leakage:
+            out += ["    leakage_power () {", f"      when : \"{entry['when']}\";",
+                    f"      value : {number(entry['value'] / p)};", "    }"]
+        for pin, kind in PG_PINS:
+            out += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};",
+                    f"      voltage_name : {pin};", "    }"]
+        for pin in cell.inputs:
+            caps = result["pins"][pin]
+            rise, fall = caps["rise_capacitance"] / c, caps["fall_capacitance"] / c
+            if rise <= 0 or fall <= 0:
+                raise LibertyError(f"{cell.name}: pin {pin} has a capacitance of zero or less")
+            out += [f"    pin ({pin}) {{", "      direction : input;",
+                    f"      capacitance : {number(max(rise, fall))};",
+                    f"      rise_capacitance : {number(rise)};",
+                    f"      fall_capacitance : {number(fall)};",
+                    f"      max_transition : {h.attributes['default_max_transition']};",
+                    "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
+                    "    }"]
+        for output in cell.outputs:
+            out += [f"    pin ({output}) {{", "      direction : output;",
+                    f"      function : \"{cell.functions[output]}\";",
+                    f"      max_capacitance : {number(result['max_capacitance'][output] / c)};",
+                    f"      max_transition : {h.attributes['default_max_transition']};",
+                    "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+            for arc in [a for a in result["arcs"] if a["output"] == output]:
+                template = self.template(len(arc["slews"]), len(arc["loads"]))
+                index_1 = [s / t for s in arc["slews"]]
+                index_2 = [l / c for l in arc["loads"]]
+                out += ["      timing () {", f"        related_pin : \"{arc['related']}\";",
+                        f"        timing_sense : {arc['sense']};",
+                        "        timing_type : combinational;"]
+                if arc["when"]:
+                    out += [f"        when : \"{arc['when']}\";",
+                            f"        sdf_cond : \"{arc['when']}\";"]
+                for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    out += self.table(8, group, template, index_1, index_2, arc[group], t)
+                out.append("      }")
+                power = self.template(len(arc["slews"]), len(arc["loads"]), power=True)
+                out += ["      internal_power () {", f"        related_pin : \"{arc['related']}\";"]
+                if arc["when"]:
+                    out.append(f"        when : \"{arc['when']}\";")
+                for group, key in (("rise_power", "rise_power"), ("fall_power", "fall_power")):
+                    out += self.table(8, group, power, index_1, index_2, arc[key], e)
+                out.append("      }")
+            out.append("    }")
+        out.append("  }")
+        return out
+
+    def text(self, cells_text, comment):
+        h = self.header
+        oc = h.operating_conditions
+        wave = h.driver_waveform
+        out = [f"/* {comment} */", f"library ({self.name}) {{",
+               "  technology (cmos);", "  delay_model : table_lookup;"]
+        for name in HEADER_ATTRIBUTES:
+            out.append(f"  {name} : \"{h.attributes[name]}\";")
+        value, unit = h.capacitive_load_unit
+        out.append(f"  capacitive_load_unit ({number(value)}, {unit});")
+        for name in THRESHOLDS:
+            out.append(f"  {name} : {h.attributes[name]};")
+        out += [f"  operating_conditions ({oc['name']}) {{",
+                f"    process : {number(oc['process'])};",
+                f"    voltage : {number(oc['voltage'])};",
+                f"    temperature : {number(oc['temperature'])};", "  }",
+                f"  default_operating_conditions : {oc['name']};"]
+        for pin in ("VPWR", "VGND", "VPB", "VNB"):
+            out.append(f"  voltage_map ({pin}, {number(h.voltage_map[pin])});")
+        for name, (rows, columns, power) in sorted(self.templates.items()):
+            group = "power_lut_template" if power else "lu_table_template"
+            out += [f"  {group} ({name}) {{", "    variable_1 : input_transition_time;"
+                    if power else "    variable_1 : input_net_transition;",
+                    "    variable_2 : total_output_net_capacitance;",
+                    f"    index_1 (\"{numbers(range(1, rows + 1))}\");",
+                    f"    index_2 (\"{numbers(range(1, columns + 1))}\");", "  }"]
+        out += ["  lu_table_template (driver_waveform_template) {",
+                "    variable_1 : input_net_transition;", "    variable_2 : normalized_voltage;",
+                f"    index_1 (\"{numbers(range(1, len(wave['index_1']) + 1))}\");",
+                f"    index_2 (\"{numbers(range(1, len(wave['index_2']) + 1))}\");", "  }",
+                "  normalized_driver_waveform (driver_waveform_template) {"]
+        if wave["name"]:
+            out.append(f"    driver_waveform_name : \"{wave['name']}\";")
+        out += [f"    index_1 (\"{numbers(wave['index_1'])}\");",
+                f"    index_2 (\"{numbers(wave['index_2'])}\");", "    values ( \\"]
+        out.append(", \\\n".join(f"      \"{numbers(row)}\"" for row in wave["values"]) + " \\")
+        out += ["    );", "  }"]
+        out += cells_text
+        out.append("}")
+        return "\n".join(out) + "\n"
+
+
+def write_library(build, corner, path=None):
+    """Write the corner's Liberty from the cells' measurements. A cell whose
+    build failed or one of whose tables missed is left out and named."""
+    header = kit.read_header(corner)
+    writer = Writer(header, corner.library, corner)
+    body, left_out = [], []
+    for name, cell in catalogue.CATALOGUE.items():
+        source = os.path.join(build, corner.name, f"{name}.json")
+        if not os.path.isfile(source):
+            left_out.append((name, "not characterised in this build"))
+            continue
+        with open(source) as handle:
+            result = json.load(handle)
+        missed = [a for a in result["arcs"] if not a["passed"]]
+        if missed:
+            left_out.append((name, "; ".join(
+                f"{a['related']}->{a['output']} table misses its centre by "
+                f"{a['worst_miss_ratio'] * 2.5:.2f}% of 2.5% after "
+                f"{a['refinement_runs']} refinement runs" for a in missed)))
+            continue
+        body += writer.cell(cell, result)
+    path = path or os.path.join(build, "lib", f"{corner.library}.lib")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    comment = (f"{corner.library}: written by otdrift build from its own ngspice runs of the "
+               f"netlists in {build}/{corner.name}; units, thresholds, slew derating and the "
+               f"driver waveform are those of {os.path.basename(header.source)}")
+    with open(path, "w") as handle:
+        handle.write(writer.text(body, comment))
+    return path, left_out
