@@ -8,6 +8,7 @@ import time
 from . import build as builder
 from . import cells as catalogue
 from . import kit
+from . import report
 from .views import liberty
 
 
@@ -45,6 +46,20 @@ def cmd_build(args):
     return 1 if failed else 0
 
 
+def cmd_scan(args):
+    from .characterise.scan import scan_base_grid
+    corner = kit.corner(args.corner)
+    cell = catalogue.cell(args.cell)
+    for line in scan_base_grid(cell, corner, args.build):
+        print(line, flush=True)
+    return 0
+
+
+def cmd_summary(args):
+    print(report.summary(args.build, args.corner))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="otdrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -54,10 +69,20 @@ def main(argv=None):
     build.add_argument("--jobs", type=int, help="worker processes; default one per core")
     build.add_argument("--build", default=builder.BUILD, help="build folder")
     build.set_defaults(handler=cmd_build)
+    scan = commands.add_parser("scan", help="centre misses of one cell's base grid")
+    scan.add_argument("--cell", required=True)
+    scan.add_argument("--corner", default="tt_025C_1v80")
+    scan.add_argument("--build", default=builder.BUILD, help="build folder")
+    scan.set_defaults(handler=cmd_scan)
+    summary = commands.add_parser("summary", help="figures of the last build and signoff run")
+    summary.add_argument("--corner", default="tt_025C_1v80")
+    summary.add_argument("--build", default=builder.BUILD, help="build folder")
+    summary.set_defaults(handler=cmd_summary)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (kit.KitError, catalogue.CellError, liberty.LibertyError) as err:
+    except (kit.KitError, catalogue.CellError, liberty.LibertyError,
+            report.ReportError) as err:
         print(f"otdrift: {err}", file=sys.stderr)
         return 2
 

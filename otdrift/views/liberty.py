@@ -66,6 +66,9 @@ class Writer:
         out = [f"  cell ({cell.name}) {{",
                f"    area : {number(cell.sites * width * height)};",
                f"    cell_leakage_power : {number(sum(x['value'] for x in leakage) / len(leakage) / p)};"]
+        if h.driver_waveform["name"]:
+            out += [f"    driver_waveform_rise : \"{h.driver_waveform['name']}\";",
+                    f"    driver_waveform_fall : \"{h.driver_waveform['name']}\";"]
         for entry in leakage:
             out += ["    leakage_power () {", f"      when : \"{entry['when']}\";",
                     f"      value : {number(entry['value'] / p)};", "    }"]

@@ -1,0 +1,79 @@
+Characterisation method
+=======================
+
+Otdrift measures each cell at each corner in one worker process. The worker writes the cell's netlist to build/CORNER/CELL.sp, loads it with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process) into libngspice once, and runs every point by altering the sources and the load capacitor between transients. The netlist that the worker simulates is the one that ``signoff`` simulates again.
+
+Bench and decks
+---------------
+
+The deck templates in decks/ are filled in by otdrift.characterise.bench.
+
+=============  ================================================================
+Template       Contents
+=============  ================================================================
+bench.sp       the circuit: models, temperature, the cell, one PWL source on
+               every input, one capacitor on every output, and the supply
+               vvpwr that feeds VPWR and VPB (VGND and VNB are ground)
+delay.sp       ``meas`` lines for the delay and the transition of one output edge
+settle.sp      the output level at the end of a half window
+power.sp       the charge that vvpwr delivers over one output edge
+pincap.sp      the charge that an input source delivers over one edge
+leakage.sp     the operating point of one input state at gmin 1e-15 S
+=============  ================================================================
+
+Every measurement is an ngspice ``meas``. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
+
+Input edge
+----------
+
+The input edge is the kit's normalized driver waveform, interpolated in its index_1 at the wanted slew. For sky130_fd_sc_hd this is a straight ramp whose 20% to 80% time equals the library slew. One transient gives both output edges: the related input rises at 50 ps, falls one half window later, and the run ends one half window after that.
+
+Delay, transition, window and step
+----------------------------------
+
+Delays run from the input's input_threshold_pct crossing to the output's output_threshold_pct crossing. Transitions run between the slew thresholds and are divided by slew_derate_from_library. All thresholds come from the kit's header.
+
+The output must settle within 1% of the supply from its rail before each half window ends. A half window that is too short is doubled, at most six times, and then the point fails with its cell, arc and point named.
+
+The maximum time step is a tenth of the faster of the input slew and the output transition. The first run of a point uses the fastest transition seen so far at the nearest load, and the point is run again at a smaller step when its own edges turn out faster. After the tables are complete, the point whose output edge is fastest is run again at half the step, over the same window. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
+
+Grid and refinement
+-------------------
+
+index_1 is the input transition and index_2 the total output net capacitance. The base grid has seven geometric slews from 10 ps to default_max_transition and seven geometric loads from 0.5 fF to the output's max_capacitance. max_capacitance is the load at which the slower output edge reaches default_max_transition with the fastest input slew, over every arc and side state that drives the output. It is found by a secant search to within 0.2%, at most ten runs.
+
+The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
+
+A table may gain at most 12 rows and 12 columns, and its refinement (every run after the base grid and its centres) may take at most 600 runs. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. The ceilings count runs, so the result of a build never depends on how the workers were scheduled.
+
+The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
+
+Side states
+-----------
+
+Where an arc can switch in several states of the other inputs, every state is simulated at every point, and each table entry holds the slowest state's value. Arcs with a ``when`` are simulated in the states that their ``when`` allows.
+
+Pin capacitance
+---------------
+
+The input source's charge over one edge, divided by the supply, at the middle slew of the base grid with the arc's output loaded by the middle load of its base grid. rise_capacitance comes from the rising edge and fall_capacitance from the falling one, and capacitance is the larger of the two.
+
+Leakage
+-------
+
+Leakage is the supply current times the supply at a DC operating point, for every input state, each written with its ``when``. The operating point runs at gmin 1e-15 S because the default gmin adds picowatts that are larger than the off-state leakage of a small cell. cell_leakage_power is the mean over the states.
+
+Internal energy
+---------------
+
+The energy of an output edge is the charge that vvpwr delivers from the start of the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load. It is written as rise_power and fall_power in the timing grid of the arc, in the library's energy unit (capacitive_load_unit times voltage_unit squared).
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from a second review of the plan. They hold for the parts named when those are built, and each stands in signoff/pending until then.
+
+* A setup or pulse-width trial of the latch passes only if the level is stored and the D to Q or GATE to Q delay lies within 10% of its value at an ample margin, so that the written constraint is not at the edge of metastability.
+* The fresh and aged tables of an arc share their index values: one max_capacitance, and every row or column that either state needs is inserted in both, so that an aged table can never read faster than the fresh one through a difference of grid alone.
+* A pFET is under NBTI stress only while its gate is low and its source or drain is near VPWR. A pass pFET that carries a 0 is not stressed. The operating points that find the gate levels give the source and drain levels too.
+* The delay spread includes nFET mismatch: A_VT is measured for the nFET as well, and each nFET gets a zero-mean gate source with its time-zero sigma, while its mean ageing shift stays zero.

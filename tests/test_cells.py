@@ -1,0 +1,100 @@
+"""Cell catalogue tests"""
+import itertools
+
+import pytest
+
+from otdrift import cells
+
+PORTS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X")
+
+
+def table(function, pins):
+    return [cells.evaluate(function, dict(zip(pins, levels)))
+            for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+# function values
+@pytest.mark.parametrize("function, pins, expected", [
+    ("(!A)", "A", [1, 0]),
+    ("(A)", "A", [0, 1]),
+    ("(!A) | (!B)", "AB", [1, 1, 1, 0]),
+    ("A & B", "AB", [0, 0, 0, 1]),
+    ("A ^ B", "AB", [0, 1, 1, 0]),
+    ("!(A | B) & C", "ABC", [0, 1, 0, 0, 0, 0, 0, 0]),
+    ("A | B & C", "ABC", [0, 0, 0, 1, 1, 1, 1, 1]),
+])
+def test_evaluate(function, pins, expected):
+    assert table(function, pins) == expected
+
+
+def test_evaluate_three_input_xor():
+    # "^" becomes "!=", which Python chains as a comparison
+    assert table("A ^ B ^ C", "ABC") == [0, 1, 1, 0, 1, 0, 0, 1]
+
+
+def test_evaluate_needs_every_level():
+    with pytest.raises(cells.CellError, match="needs levels of B"):
+        cells.evaluate("A & B", {"A": 1})
+
+
+@pytest.mark.parametrize("function", ["A + B", "A * B", "A'", "A B"])
+def test_unknown_operator(function):
+    with pytest.raises(cells.CellError):
+        cells.evaluate(function, {"A": 1, "B": 0})
+
+
+# arcs of the catalogue
+def test_inv_arcs():
+    (arc,) = cells.cell("sky130_fd_sc_hd__inv_1").arcs
+    assert (arc.related, arc.output, arc.sense) == ("A", "Y", "negative_unate")
+    assert arc.states == ((),)
+    assert arc.name == "A->Y"
+
+
+def test_buf_arcs():
+    (arc,) = cells.cell("sky130_fd_sc_hd__buf_1").arcs
+    assert (arc.related, arc.output, arc.sense) == ("A", "X", "positive_unate")
+    assert arc.states == ((),)
+
+
+def test_nand2_arcs():
+    arcs = {arc.related: arc for arc in cells.cell("sky130_fd_sc_hd__nand2_1").arcs}
+    assert sorted(arcs) == ["A", "B"]
+    assert arcs["A"].sense == arcs["B"].sense == "negative_unate"
+    assert arcs["A"].states == ((("B", 1),),)
+    assert arcs["B"].states == ((("A", 1),),)
+
+
+def test_side_states_of_a_three_input_cell():
+    cell = cells.Cell("ao_test", PORTS + ("C",), ("A", "B", "C"), {"X": "A | B & C"}, 3)
+    arcs = {arc.related: arc for arc in cell.arcs}
+    assert arcs["A"].states == ((("B", 0), ("C", 0)), (("B", 0), ("C", 1)),
+                                (("B", 1), ("C", 0)))
+    assert arcs["B"].states == ((("A", 0), ("C", 1)),)
+
+
+def test_non_unate_function():
+    with pytest.raises(cells.CellError, match="non-unate"):
+        cells.Cell("xor_test", PORTS, ("A", "B"), {"X": "A ^ B"}, 3)
+
+
+def test_unknown_operator_in_a_cell():
+    with pytest.raises(cells.CellError, match="operator"):
+        cells.Cell("or_test", PORTS, ("A", "B"), {"X": "A + B"}, 3)
+
+
+# ports
+def test_missing_supply_pin():
+    ports = tuple(pin for pin in PORTS if pin != "VPB")
+    with pytest.raises(cells.CellError, match="supply pin VPB is missing"):
+        cells.Cell("and_test", ports, ("A", "B"), {"X": "A & B"}, 3)
+
+
+def test_pin_not_a_port():
+    with pytest.raises(cells.CellError, match="pin C is not a port"):
+        cells.Cell("and_test", PORTS, ("A", "C"), {"X": "A & C"}, 3)
+
+
+def test_unknown_cell():
+    with pytest.raises(cells.CellError, match="unknown cell 'nokit_cell'"):
+        cells.cell("nokit_cell")

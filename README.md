@@ -1,0 +1,59 @@
+# Otdrift
+
+Otdrift characterises a small set of standard cells, built from sky130_fd_pr devices, and writes their timing as Liberty. It is meant for integrators of a small I/O macro who want its timing fresh and after years of NBTI ageing in the field. Each cell carries the name and pins of the sky130_fd_sc_hd cell of the same function, but its transistor netlist, sizing and Verilog model are Otdrift's own.
+
+Every number in the written library comes from Otdrift's own ngspice runs. A worker process loads the kit's models and one cell netlist into libngspice once, and then runs every point of that cell by altering the input sources and the load between transients. The units, thresholds, slew derating, default_max_transition and driver waveform are read from the header of the kit's sky130_fd_sc_hd Liberty of the same corner when the build runs, and the written library states the same values.
+
+The first release builds the fresh corner tt_025C_1v80 for these cells:
+
+| Cell | Function | Arcs |
+| --- | --- | --- |
+| sky130_fd_sc_hd__inv_1 | Y = !A | A to Y, negative unate |
+| sky130_fd_sc_hd__buf_1 | X = A | A to X, positive unate |
+| sky130_fd_sc_hd__nand2_1 | Y = !(A & B) | A and B to Y, negative unate |
+
+The other cells of the plan, the aged corner and the other views are listed in signoff/pending until they are built.
+
+## Set-up on a fresh machine
+
+The machine needs Python 3.11 or newer, ngspice with its shared library (libngspice), the sky130A kit under `$PDK_ROOT`, and the `signoff` command. Then, from a clone:
+
+```
+make          # installs the package and writes build/lib/otdrift_fresh_tt_025C_1v80.lib
+make test     # installs the package with pytest and runs the tests
+```
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is not part of this repository. It reads the written library with OpenSTA and Yosys, checks the logic of every cell, simulates delays and slews on and off the grid against the very netlists that Otdrift characterised (build/CORNER/CELL.sp), and compares the fresh tables with the kit's own.
+
+```
+signoff run signoff/otdrift.toml
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the library is not signed off.
+
+## Results
+
+The figures below were made on 2026-12-19 by `make`, `signoff run signoff/otdrift.toml` and `python3 -m otdrift summary`, at commit 7d216a3 plus the summary command, on the 8-core development machine with one worker per cell. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items.
+
+| Cell | Kit median | Worst arcs error | Build time | Transients |
+| --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_1 | 10.8% | 1.45% (4.08 ps) | 40 s | 522 |
+| sky130_fd_sc_hd__buf_1 | 9.9% | 1.69% (0.76 ps) | 16 s | 138 |
+| sky130_fd_sc_hd__nand2_1 | 6.7% | 0.95% (3.26 ps) | 71 s | 789 |
+
+The kit median of the whole corner was 8.33% against signoff's limit of 25% for plain netlists. The whole build took 82 s of wall time. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+
+## Developer notes
+
+Build one cell at one corner while you work on it, and run only the signoff groups you need:
+
+```
+python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
+signoff run signoff/otdrift.toml --only arcs,reference
+```
+
+`otdrift build` prints the progress of every worker, and at the end the build time, the transient count and the refinement runs. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp and progress.log. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build and the whole signoff run, and prints signoff/pending.
+
+The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
