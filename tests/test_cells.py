@@ -27,9 +27,13 @@ def test_evaluate(function, pins, expected):
     assert table(function, pins) == expected
 
 
-def test_evaluate_three_input_xor():
-    # "^" becomes "!=", which Python chains as a comparison
-    assert table("A ^ B ^ C", "ABC") == [0, 1, 1, 0, 1, 0, 0, 1]
+# "^" is handed to Python as "!=", which chains as a comparison and can't take "not"
+@pytest.mark.parametrize("function, pins, expected", [
+    ("A ^ B ^ C", "ABC", [0, 1, 1, 0, 1, 0, 0, 1]),
+    ("A ^ !B", "AB", [1, 0, 0, 1]),
+])
+def test_evaluate_xor_beyond_two_plain_pins(function, pins, expected):
+    assert table(function, pins) == expected
 
 
 def test_evaluate_needs_every_level():
