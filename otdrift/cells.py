@@ -58,23 +58,103 @@ class Cell:
             return handle.read()
 
 
-def _python(function):
-    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    text = text.replace("^", " != ")
-    if re.search(r"[^\w\s()!=]", text.replace("not", "").replace("and", "").replace("or", "")):
-        raise CellError(f"function '{function}' uses an operator the catalogue does not know")
-    return text
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+def _tokens(function):
+    tokens = []
+    for match in _TOKEN.finditer(function):
+        name, constant, symbol = match.groups()
+        if name:
+            tokens.append(("pin", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol and not symbol.isspace():
+            if symbol not in "!'&*^|+()":
+                raise CellError(f"function '{function}' uses '{symbol}', "
+                                "an operator the catalogue does not know")
+            tokens.append(("op", symbol))
+    return tokens
+
+
+class _Parser:
+    """Liberty function syntax: ! and ' invert, & * and a space are AND, ^ is
+    XOR, | and + are OR, from the tightest binding to the loosest."""
+
+    def __init__(self, function, levels):
+        self.function = function
+        self.levels = levels
+        self.tokens = _tokens(function)
+        self.position = 0
+
+    def fail(self, what):
+        raise CellError(f"function '{self.function}': {what}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            self.fail("is empty")
+        value = self.either()
+        if self.position != len(self.tokens):
+            self.fail(f"unexpected '{self.peek()[1]}'")
+        return value
+
+    def either(self):
+        value = self.exclusive()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            value = self.exclusive() | value
+        return value
+
+    def exclusive(self):
+        value = self.both()
+        while self.peek() == ("op", "^"):
+            self.take()
+            value ^= self.both()
+        return value
+
+    def both(self):
+        value = self.unary()
+        while True:
+            kind, text = self.peek()
+            if (kind, text) in (("op", "&"), ("op", "*")):
+                self.take()
+            elif not (kind in ("pin", "const") or (kind, text) in (("op", "!"), ("op", "("))):
+                return value
+            value = self.unary() & value
+
+    def unary(self):
+        kind, text = self.take()
+        if (kind, text) == ("op", "!"):
+            value = 1 - self.unary()
+        elif (kind, text) == ("op", "("):
+            value = self.either()
+            if self.take() != ("op", ")"):
+                self.fail("has an unclosed '('")
+        elif kind == "pin":
+            if text not in self.levels:
+                self.fail(f"needs the level of {text}")
+            value = int(bool(self.levels[text]))
+        elif kind == "const":
+            value = text
+        else:
+            self.fail(f"expects a pin, a constant or '(' where it has '{text}'")
+        while self.peek() == ("op", "'"):
+            self.take()
+            value = 1 - value
+        return value
 
 
 def evaluate(function, levels):
     """Value of a Liberty function for {pin: 0 or 1}."""
-    expression = _python(function)
-    names = set(re.findall(r"\b[A-Za-z_]\w*\b", expression)) - {"not", "and", "or"}
-    missing = names - set(levels)
-    if missing:
-        raise CellError(f"function '{function}' needs levels of {', '.join(sorted(missing))}")
-    return int(bool(eval(expression, {"__builtins__": {}},
-                         {name: bool(levels[name]) for name in names})))
+    return _Parser(function, levels).parse()
 
 
 def derive_arcs(cell):

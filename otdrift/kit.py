@@ -1,4 +1,5 @@
 """Kit paths, corners and the hd Liberty header"""
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -157,10 +158,16 @@ def unit_scale(text, base):
     match = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", text)
     if not match or not match.group(2).lower().endswith(base.lower()):
         raise KitError(f"unit '{text}' is not a multiple of {base}")
-    prefix = match.group(2)[:-len(base)].lower()
+    prefix = match.group(2)[:-len(base)]
     if prefix not in _SCALES:
         raise KitError(f"unit '{text}' has an unknown prefix '{prefix}'")
-    return float(match.group(1)) * _SCALES[prefix]
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise KitError(f"unit '{text}' has a garbled number") from None
+    if not 0 < value < math.inf:
+        raise KitError(f"unit '{text}' is not a positive number")
+    return value * _SCALES[prefix]
 
 
 def _bracket(axis, value):
@@ -210,9 +217,11 @@ def read_header(corner_obj, kit_name="sky130hd", path=None):
                 "slew_derate_from_library", "default_max_transition", "nom_process",
                 "nom_voltage", "nom_temperature"):
             try:
-                float(attributes[name])
+                value = float(attributes[name])
             except ValueError:
-                raise KitError(f"{path}: {name} is not a number: {attributes[name]!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise KitError(f"{path}: {name} is not a number: {attributes[name]!r}")
 
     # operating conditions of the corner
     oc = re.search(r"operating_conditions\s*\(\s*\"?([\w.]+)\"?\s*\)\s*\{([^}]*)\}", text)

@@ -22,12 +22,17 @@ def table(function, pins):
     ("A ^ B", "AB", [0, 1, 1, 0]),
     ("!(A | B) & C", "ABC", [0, 1, 0, 0, 0, 0, 0, 0]),
     ("A | B & C", "ABC", [0, 0, 0, 1, 1, 1, 1, 1]),
+    ("A + B", "AB", [0, 1, 1, 1]),
+    ("A * B", "AB", [0, 0, 0, 1]),
+    ("A B", "AB", [0, 0, 0, 1]),
+    ("A'", "A", [1, 0]),
+    ("(A B)' + 1", "AB", [1, 1, 1, 1]),
 ])
 def test_evaluate(function, pins, expected):
     assert table(function, pins) == expected
 
 
-# "^" is handed to Python as "!=", which chains as a comparison and can't take "not"
+# xor chains and inverted operands
 @pytest.mark.parametrize("function, pins, expected", [
     ("A ^ B ^ C", "ABC", [0, 1, 1, 0, 1, 0, 0, 1]),
     ("A ^ !B", "AB", [1, 0, 0, 1]),
@@ -37,11 +42,11 @@ def test_evaluate_xor_beyond_two_plain_pins(function, pins, expected):
 
 
 def test_evaluate_needs_every_level():
-    with pytest.raises(cells.CellError, match="needs levels of B"):
+    with pytest.raises(cells.CellError, match="needs the level of B"):
         cells.evaluate("A & B", {"A": 1})
 
 
-@pytest.mark.parametrize("function", ["A + B", "A * B", "A'", "A B"])
+@pytest.mark.parametrize("function", ["A - B", "A = B", "A % B", "A && B |"])
 def test_unknown_operator(function):
     with pytest.raises(cells.CellError):
         cells.evaluate(function, {"A": 1, "B": 0})
@@ -77,6 +82,12 @@ def test_side_states_of_a_three_input_cell():
     assert arcs["B"].states == ((("A", 0), ("C", 1)),)
 
 
+@pytest.mark.parametrize("function", ["", "(A", "A & ", "A B)"])
+def test_garbled_function(function):
+    with pytest.raises(cells.CellError):
+        cells.evaluate(function, {"A": 1, "B": 0})
+
+
 def test_non_unate_function():
     with pytest.raises(cells.CellError, match="non-unate"):
         cells.Cell("xor_test", PORTS, ("A", "B"), {"X": "A ^ B"}, 3)
@@ -84,7 +95,7 @@ def test_non_unate_function():
 
 def test_unknown_operator_in_a_cell():
     with pytest.raises(cells.CellError, match="operator"):
-        cells.Cell("or_test", PORTS, ("A", "B"), {"X": "A + B"}, 3)
+        cells.Cell("or_test", PORTS, ("A", "B"), {"X": "A - B"}, 3)
 
 
 # ports

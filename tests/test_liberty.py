@@ -25,7 +25,9 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
     arcs = []
     for arc in cell.arcs:
         table = grid.Table(SLEWS, LOADS, {(s, l): point(s, l) for s in SLEWS for l in LOADS},
-                           worst=0.4 if passed else 1.3, passed=passed, refinement_runs=17)
+                           worst=0.4 if passed else 1.3, passed=passed, refinement_runs=17,
+                           worst_at=(55e-12, 2.5e-15), worst_quantity="delay_rise",
+                           worst_miss=-1.3e-12, worst_value=10e-12)
         arcs.append(run.arc_record(arc, table))
     pins = {pin: {"rise_capacitance": pin_capacitance, "fall_capacitance": 1.6e-15,
                   "slew": SLEWS[0], "load": LOADS[1]} for pin in cell.inputs}
@@ -113,7 +115,9 @@ def test_failed_arc_is_left_out(written):
     assert "cell (sky130_fd_sc_hd__buf_1)" not in text
     reason = left_out["sky130_fd_sc_hd__buf_1"]
     assert "A->X" in reason
-    assert "3.25%" in reason
+    # a 1.3 ps miss on 10 ps is 13%, whatever the floor
+    assert "-1.30 ps (13.0% of 10.00 ps)" in reason
+    assert "delay_rise" in reason and "slew 55 ps" in reason
     assert "17 refinement runs" in reason
 
 

@@ -27,7 +27,8 @@ def geometric(low, high, count):
 
 def interval(axis, value):
     """Index k of the interval used for value; the end intervals extrapolate."""
-    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+    if len(axis) < 2 or not all(math.isfinite(v) for v in axis) or \
+            any(b <= a for a, b in zip(axis, axis[1:])):
         raise GridError(f"axis is not strictly rising: {axis}")
     if value != value:
         raise GridError("interpolation at NaN")
@@ -72,6 +73,9 @@ class Table:
     points: dict                       # (slew, load) -> {quantity: value}
     worst: float = 0.0                 # largest miss ratio at any centre
     worst_at: tuple = ()
+    worst_quantity: str = ""
+    worst_miss: float = 0.0            # interpolated less simulated, in the quantity's unit
+    worst_value: float = 0.0           # the simulated value at that centre
     passed: bool = True
     insertions: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
     refinement_runs: int = 0
@@ -110,10 +114,16 @@ class Refiner:
 
     def ratio(self, estimate_points, actual):
         """Largest miss ratio over the timing quantities."""
-        worst = 0.0
+        return self.miss(estimate_points, actual)[0]
+
+    def miss(self, estimate_points, actual):
+        """Largest miss ratio, with its quantity and the miss itself."""
+        worst = (0.0, "", 0.0, 0.0)
         for quantity in self.quantities:
             estimate = sum(p[quantity] for p in estimate_points) / len(estimate_points)
-            worst = max(worst, miss_ratio(estimate, actual[quantity], self.pct, self.floor))
+            ratio = miss_ratio(estimate, actual[quantity], self.pct, self.floor)
+            if ratio > worst[0]:
+                worst = (ratio, quantity, estimate - actual[quantity], actual[quantity])
         return worst
 
     def centre_misses(self):
@@ -131,23 +141,23 @@ class Refiner:
 
     def choose_axis(self, i, j, insertions):
         """Probe both edge midpoints of a missed cell and pick the axis whose
-        one-dimensional interpolation misses more."""
+        one-dimensional interpolation misses more. A cell whose better axis has
+        no room left gets no insertion, because the other axis can't mend it."""
         s_mid = 0.5 * (self.slews[i] + self.slews[i + 1])
         l_mid = 0.5 * (self.loads[j] + self.loads[j + 1])
-        scores = {}
-        if insertions["slew"] < self.max_insertions:
-            scores["slew"] = max(self.ratio([self.point(self.slews[i], l),
-                                             self.point(self.slews[i + 1], l)],
-                                            self.point(s_mid, l))
-                                 for l in self.loads[j:j + 2])
-        if insertions["load"] < self.max_insertions:
-            scores["load"] = max(self.ratio([self.point(s, self.loads[j]),
-                                             self.point(s, self.loads[j + 1])],
-                                            self.point(s, l_mid))
-                                 for s in self.slews[i:i + 2])
-        if not scores:
-            return None, None
+        scores = {
+            "slew": max(self.ratio([self.point(self.slews[i], l),
+                                    self.point(self.slews[i + 1], l)],
+                                   self.point(s_mid, l))
+                        for l in self.loads[j:j + 2]),
+            "load": max(self.ratio([self.point(s, self.loads[j]),
+                                    self.point(s, self.loads[j + 1])],
+                                   self.point(s, l_mid))
+                        for s in self.slews[i:i + 2]),
+        }
         axis = max(sorted(scores), key=lambda name: scores[name])
+        if insertions[axis] >= self.max_insertions:
+            return None, None
         return axis, s_mid if axis == "slew" else l_mid
 
     def run(self):
@@ -190,7 +200,7 @@ class Refiner:
             # drop the rows and columns a spent budget left unfinished
             self.slews = [s for s in self.slews if all((s, l) in self.cache for l in self.loads)]
             self.loads = [l for l in self.loads if all((s, l) in self.cache for s in self.slews)]
-        worst, worst_at = 0.0, ()
+        worst, worst_at = (0.0, "", 0.0, 0.0), ()
         for i in range(len(self.slews) - 1):
             for j in range(len(self.loads) - 1):
                 s_mid = 0.5 * (self.slews[i] + self.slews[i + 1])
@@ -199,9 +209,10 @@ class Refiner:
                     continue
                 corners = [self.cache[(s, l)] for s in self.slews[i:i + 2]
                            for l in self.loads[j:j + 2]]
-                ratio = self.ratio(corners, self.cache[(s_mid, l_mid)])
-                if ratio > worst:
-                    worst, worst_at = ratio, (s_mid, l_mid)
+                found = self.miss(corners, self.cache[(s_mid, l_mid)])
+                if found[0] > worst[0]:
+                    worst, worst_at = found, (s_mid, l_mid)
         points = {(s, l): self.cache[(s, l)] for s in self.slews for l in self.loads}
-        return Table(self.slews, self.loads, points, worst, worst_at, worst <= 1.0,
-                     insertions, self.spent)
+        ratio, quantity, miss, value = worst
+        return Table(self.slews, self.loads, points, ratio, worst_at, quantity, miss, value,
+                     ratio <= 1.0, insertions, self.spent)

@@ -270,6 +270,8 @@ def arc_record(arc, table):
         "fall_transition": table.values("transition_fall"),
         "rise_power": table.values("energy_rise"), "fall_power": table.values("energy_fall"),
         "passed": table.passed, "worst_miss_ratio": table.worst,
-        "worst_at": list(table.worst_at), "insertions": table.insertions,
+        "worst_at": list(table.worst_at), "worst_quantity": table.worst_quantity,
+        "worst_miss": table.worst_miss, "worst_value": table.worst_value,
+        "insertions": table.insertions,
         "refinement_runs": table.refinement_runs,
     }

@@ -159,6 +159,19 @@ class Writer:
         return "\n".join(out) + "\n"
 
 
+def miss_text(arc):
+    """A missed table's error as the build measured it."""
+    text = f"{arc['related']}->{arc['output']} still misses its interpolation rule after " \
+           f"{arc['refinement_runs']} refinement runs"
+    if arc.get("worst_quantity"):
+        value, miss = arc["worst_value"], arc["worst_miss"]
+        slew, load = arc["worst_at"]
+        text += (f": {arc['worst_quantity']} misses by {miss * 1e12:+.2f} ps "
+                 f"({100 * abs(miss) / abs(value):.1f}% of {value * 1e12:.2f} ps) at slew "
+                 f"{slew * 1e12:.4g} ps and load {load * 1e15:.4g} fF")
+    return text
+
+
 def write_library(build, corner, path=None):
     """Write the corner's Liberty from the cells' measurements. A cell whose
     build failed or one of whose tables missed is left out and named."""
@@ -174,10 +187,7 @@ def write_library(build, corner, path=None):
             result = json.load(handle)
         missed = [a for a in result["arcs"] if not a["passed"]]
         if missed:
-            left_out.append((name, "; ".join(
-                f"{a['related']}->{a['output']} table misses its centre by "
-                f"{a['worst_miss_ratio'] * 2.5:.2f}% of 2.5% after "
-                f"{a['refinement_runs']} refinement runs" for a in missed)))
+            left_out.append((name, "; ".join(miss_text(a) for a in missed)))
             continue
         body += writer.cell(cell, result)
     path = path or os.path.join(build, "lib", f"{corner.library}.lib")
