@@ -99,3 +99,15 @@ def test_settled_within_one_percent_of_each_rail(rail):
     assert not bench.settled(rail + toward * 0.0181, rail, 1.8)
     assert bench.settled(rail - toward * 0.0179, rail, 1.8)
     assert not bench.settled(rail - toward * 0.0181, rail, 1.8)
+
+
+def test_transition_estimate_with_a_zero_load():
+    points = run.Points(bench=None)
+    points.transitions = {0.0: 5e-12, 2e-15: 20e-12}
+    assert points.estimate(2e-15) == 20e-12
+    assert points.estimate(0.0) == 5e-12
+    assert points.estimate(8e-15) == pytest.approx(80e-12)
+
+    # a zero load alone gives its transition unscaled
+    points.transitions = {0.0: 5e-12}
+    assert points.estimate(1e-15) == 5e-12

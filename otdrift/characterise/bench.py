@@ -152,8 +152,13 @@ class Bench:
             self.session.destroy_plots()
             return None
 
+        # charge windows open a quarter window before each edge, on flat input, because
+        # ngspice's integ drops the first step after a start that falls on a breakpoint
+        lead = min(START, half) / 4
+        windows = ((t_rise, t_rise - lead, t_fall - lead, True),
+                   (t_fall, t_fall - lead, t_end, False))
         results = []
-        for start, stop, input_rising in ((t_rise, t_fall, True), (t_fall, t_end, False)):
+        for start, charge_from, charge_to, input_rising in windows:
             rising = input_rising == first_rising
             edge = "rise" if rising else "fall"
             low = self.header.pct(f"slew_lower_threshold_pct_{edge}") * self.vdd
@@ -165,11 +170,11 @@ class Bench:
                 output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
                 input_edge=in_edge, output_edge=edge, start=f"{start:.6e}",
                 slew_from=low if rising else high, slew_to=high if rising else low)
-            charge = -self.run_commands("power.sp", where, start=f"{start:.6e}",
-                                        stop=f"{stop:.6e}")["supply_charge"]
+            charge = -self.run_commands("power.sp", where, start=f"{charge_from:.6e}",
+                                        stop=f"{charge_to:.6e}")["supply_charge"]
             energy = charge * self.vdd
             if leak_after is not None:
-                energy -= leak_after[rising] * (stop - start)
+                energy -= leak_after[rising] * (charge_to - charge_from)
             if rising:
                 energy -= load * self.vdd ** 2
             results.append(EdgeResult(values["delay"], values["transition"] / self.header.derate,
@@ -194,7 +199,8 @@ class Bench:
         self.session.tran(step, t_end, where)
         self.runs += 1
         charges = {}
-        for name, start, stop in (("rise", 0.0, t_fall), ("fall", t_fall, t_end)):
+        lead = min(START, half) / 4
+        for name, start, stop in (("rise", 0.0, t_fall - lead), ("fall", t_fall - lead, t_end)):
             charges[name] = -self.run_commands("pincap.sp", where, source=f"v_{pin.lower()}",
                                                start=f"{start:.6e}", stop=f"{stop:.6e}")[
                                                    "pin_charge"]

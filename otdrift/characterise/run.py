@@ -28,8 +28,13 @@ class Points:
     def estimate(self, load):
         if not self.transitions:
             return 10e3 * load + 10e-12
-        nearest = min(self.transitions, key=lambda known: abs(math.log(known / load)))
-        return self.transitions[nearest] * max(1.0, load / nearest)
+        # floor the loads so that a point with no load can sit among the others
+        floor = 1e-18
+        load = max(load, floor)
+        nearest = min(self.transitions,
+                      key=lambda known: abs(math.log(max(known, floor) / load)))
+        scale = load / nearest if nearest > 0 else 1.0
+        return self.transitions[nearest] * max(1.0, scale)
 
     def edge_pair(self, arc, state, slew, load, leak_after=None, step_scale=1.0, fixed=None):
         """Both output edges at one point; the window doubles until the output

@@ -1,0 +1,274 @@
+"""Measurements against hand calculations"""
+import math
+import multiprocessing
+import os
+import time
+
+import pytest
+
+from otdrift import cells, kit
+from otdrift.characterise.bench import START, net
+from otdrift.characterise.grid import geometric
+from otdrift.characterise import run as run_module
+from otdrift.characterise.run import BASE_POINTS, FIRST_SLEW, WINDOW_TRIES, CellRun, Points
+from otdrift.spice import SpiceError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CORNER = "tt_025C_1v80"
+VDD = kit.corner(CORNER).vdd
+FAST_SLEW = 10e-12
+STEP = 1e-12
+
+# rc_pair values
+RC_RESISTANCE = 10e3
+RC_CAPACITANCE = 100e-15
+RC = RC_RESISTANCE * RC_CAPACITANCE
+WINDOW_LOAD = 1e-15
+CHECK_RAMP = 10e-12
+
+# switched_pair values
+SWITCHED = {
+    "Y": {"up": 20e3, "down": 5e3, "capacitance": 50e-15},
+    "Z": {"up": 10e3, "down": 25e3, "capacitance": 30e-15},
+}
+SWITCHED_LEAK = 2e6
+SWITCHED_LOAD = 10e-15
+SWITCHED_HALF = 12e-9
+
+# pin_probe values
+PROBE_CAPACITANCE = 5e-15
+PROBE_LEAK = 1e9
+PROBE_LOAD = 5e-15
+
+
+def report(text):
+    print(text, flush=True)
+
+
+def case_cell(name, functions):
+    ports = ("A",) + cells.SUPPLIES + tuple(functions)
+    return cells.Cell(name, ports, ("A",), dict(functions), 1,
+                      netlist=os.path.join(CASES, f"{name}.sp"))
+
+
+def arc_to(cell, output):
+    return next(arc for arc in cell.arcs if arc.output == output)
+
+
+def open_run(cell, workdir):
+    corner = kit.corner(CORNER)
+    started = time.time()
+    run = CellRun(cell, corner, kit.read_header(corner), cell.netlist, kit.model_path(),
+                  workdir, log=report)
+    report(f"{cell.name}: bench loaded in {time.time() - started:.1f} s")
+    return run
+
+
+# workers, each run in a spawned process that holds one libngspice session
+def measure_rc(workdir):
+    cell = case_cell("rc_pair", {"Y": "(A)", "Z": "(A)"})
+    run = open_run(cell, workdir)
+    bench = run.bench
+    session = bench.session
+    figures = {}
+
+    # one Points for both, so that a zero load sits among the later loads
+    points = Points(bench)
+    arc = arc_to(cell, "Y")
+    figures["edges"], figures["settings"] = points.edge_pair(
+        arc, arc.states[0], FAST_SLEW, 0.0)
+    report(f"{cell.name}: {arc.name} settled with a {figures['settings']['half'] * 1e9:.3g} ns "
+           "half window")
+
+    # search max_capacitance on Y, then again with too few tries
+    run.measure_leakage()
+    arc = arc_to(cell, "Y")
+    target = run.header.max_transition
+    figures["max_capacitance"] = run._search_load(arc, arc.states[0], FAST_SLEW, target)
+    report(f"{cell.name}: max_capacitance of Y {figures['max_capacitance'] * 1e15:.3f} fF")
+    tries = run_module.MAXCAP_TRIES
+    run_module.MAXCAP_TRIES = 0
+    try:
+        run._search_load(arc, arc.states[0], FAST_SLEW, target)
+    except SpiceError as error:
+        figures["max_capacitance_error"] = str(error)
+    finally:
+        run_module.MAXCAP_TRIES = tries
+
+    # run the slow output through every window
+    arc = arc_to(cell, "Z")
+    runs = bench.runs
+    try:
+        figures["unsettled"] = points.edge_pair(arc, arc.states[0], FAST_SLEW, WINDOW_LOAD)
+    except SpiceError as error:
+        figures["window_error"] = str(error)
+    figures["window_runs"] = bench.runs - runs
+    report(f"{cell.name}: {arc.name} gave up after {figures['window_runs']} transients")
+
+    # measure one crossing and one level above the rail
+    where = bench.where(arc_to(cell, "Y").name, "threshold check")
+    bench.set_pwl("A", [(0.0, 0.0), (START, 0.0), (START + CHECK_RAMP, VDD)])
+    session.tran(STEP, START + 10 * RC, where)
+    figures["crossing"] = session.measure(
+        "half_swing", f"when v({net('Y')})={VDD / 2:g} rise=1", where)
+    try:
+        figures["over_rail"] = session.measure(
+            "over_rail", f"when v({net('Y')})={2 * VDD:g} rise=1", where)
+    except SpiceError as error:
+        figures["measure_error"] = str(error)
+    figures["where"] = where
+    report(f"{cell.name}: threshold checks done")
+    return figures
+
+
+def measure_switched(workdir):
+    cell = case_cell("switched_pair", {"Y": "(A)", "Z": "(!A)"})
+    run = open_run(cell, workdir)
+    figures = {"leakage": run.measure_leakage(), "senses": {}}
+
+    # time both arcs at a window far longer than any time constant
+    for output in ("Y", "Z"):
+        arc = arc_to(cell, output)
+        state = arc.states[0]
+        figures["senses"][output] = arc.sense
+        figures[output] = run.bench.edge_pair(arc, state, FAST_SLEW, SWITCHED_LOAD,
+                                              SWITCHED_HALF, STEP, run.leak_after(arc, state))
+        report(f"{cell.name}: {arc.name} measured")
+    return figures
+
+
+def measure_probe(workdir):
+    cell = case_cell("pin_probe", {"Y": "(A)"})
+    run = open_run(cell, workdir)
+    figures = {"leakage": run.measure_leakage()}
+    report(f"{cell.name}: leakage measured")
+
+    # take the pin at the middle slew, as the full run does
+    slews = geometric(FIRST_SLEW, run.header.max_transition, BASE_POINTS)
+    figures["pin"] = run.pin_capacitance("A", slews[len(slews) // 2], {"Y": [PROBE_LOAD]})
+    report(f"{cell.name}: pin capacitance measured")
+    return figures
+
+
+def in_worker(function, workdir):
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(processes=1, maxtasksperchild=1) as pool:
+        return pool.apply(function, (str(workdir),))
+
+
+@pytest.fixture(scope="module")
+def rc_figures(tmp_path_factory):
+    return in_worker(measure_rc, tmp_path_factory.mktemp("rc_pair"))
+
+
+@pytest.fixture(scope="module")
+def switched_figures(tmp_path_factory):
+    return in_worker(measure_switched, tmp_path_factory.mktemp("switched_pair"))
+
+
+@pytest.fixture(scope="module")
+def probe_figures(tmp_path_factory):
+    return in_worker(measure_probe, tmp_path_factory.mktemp("pin_probe"))
+
+
+# hand values
+def switched_hand(output, rising):
+    """Delay, transition and energy of one output edge of switched_pair.
+
+    The load sits on the measured output only. A falling output edge draws its
+    supply energy for the other output, which rises unloaded at the same time."""
+    other = "Z" if output == "Y" else "Y"
+    node = SWITCHED[output]
+    tau = node["up" if rising else "down"] * (node["capacitance"] + SWITCHED_LOAD)
+    charged = output if rising else other
+    return {"delay": tau * math.log(2), "transition": tau * math.log(4),
+            "energy": SWITCHED[charged]["capacitance"] * VDD ** 2}
+
+
+# delay and transition
+def test_rc_delay_and_transition(rc_figures):
+    edges = rc_figures["edges"]
+    assert [edge.rising for edge in edges] == [True, False]
+    for edge in edges:
+        assert edge.delay == pytest.approx(RC * math.log(2), rel=0.01)
+        assert edge.transition == pytest.approx(RC * math.log(4), rel=0.01)
+
+
+@pytest.mark.parametrize("output, sense, order", [
+    ("Y", "positive_unate", [True, False]),
+    ("Z", "negative_unate", [False, True]),
+])
+def test_switched_edges_keep_their_sense(switched_figures, output, sense, order):
+    assert switched_figures["senses"][output] == sense
+    edges = switched_figures[output]
+    assert edges is not None, f"A->{output} did not settle in {SWITCHED_HALF * 1e9:g} ns"
+    assert [edge.rising for edge in edges] == order
+
+    # The switches close about 1 ps after the input crosses 50%, which is inside the tolerance.
+    for edge in edges:
+        hand = switched_hand(output, edge.rising)
+        assert edge.delay == pytest.approx(hand["delay"], rel=0.01)
+        assert edge.transition == pytest.approx(hand["transition"], rel=0.01)
+
+
+# internal energy
+@pytest.mark.parametrize("output", ["Y", "Z"])
+def test_switched_energy(switched_figures, output):
+    edges = switched_figures[output]
+    assert edges is not None
+    for edge in edges:
+        assert edge.energy == pytest.approx(switched_hand(output, edge.rising)["energy"],
+                                            rel=0.02)
+    total = (SWITCHED["Y"]["capacitance"] + SWITCHED["Z"]["capacitance"]) * VDD ** 2
+    assert sum(edge.energy for edge in edges) == pytest.approx(total, rel=0.02)
+
+
+def test_switched_leakage(switched_figures):
+    for state in switched_figures["leakage"]:
+        assert state["value"] == pytest.approx(VDD ** 2 / SWITCHED_LEAK, rel=0.01)
+
+
+# pin capacitance and leakage
+def test_pin_capacitance(probe_figures):
+    pin = probe_figures["pin"]
+    assert pin["rise_capacitance"] == pytest.approx(PROBE_CAPACITANCE, rel=0.01)
+    assert pin["fall_capacitance"] == pytest.approx(PROBE_CAPACITANCE, rel=0.01)
+
+
+def test_leakage(probe_figures):
+    leakage = probe_figures["leakage"]
+    assert [state["when"] for state in leakage] == ["!A", "A"]
+    for state in leakage:
+        assert state["value"] == pytest.approx(VDD ** 2 / PROBE_LEAK, rel=0.01)
+
+
+# failures
+def test_window_rule_names_the_point(rc_figures):
+    assert "unsettled" not in rc_figures, "a point that never settled returned values"
+    message = rc_figures.get("window_error", "")
+    for part in ("rc_pair", CORNER, "A->Z", f"slew {FAST_SLEW * 1e12:g} ps",
+                 f"load {WINDOW_LOAD * 1e15:g} fF", "did not settle"):
+        assert part in message
+    assert rc_figures["window_runs"] == WINDOW_TRIES
+
+
+def test_failed_measurement_raises(rc_figures):
+    assert rc_figures["crossing"] == pytest.approx(
+        START + CHECK_RAMP / 2 + RC * math.log(2), rel=0.01)
+    assert "over_rail" not in rc_figures, "a level above the rail gave a crossing time"
+    message = rc_figures.get("measure_error", "")
+    assert rc_figures["where"] in message
+    assert "over_rail" in message
+
+
+# max_capacitance
+def test_max_capacitance_against_hand(rc_figures):
+    # a fast input into R(C + load) reaches the 20% to 80% time R(C + load) ln 4
+    hand = 1.5e-9 / (RC_RESISTANCE * math.log(4)) - RC_CAPACITANCE
+    assert rc_figures["max_capacitance"] == pytest.approx(hand, rel=0.01)
+
+
+def test_max_capacitance_search_gives_up(rc_figures):
+    message = rc_figures["max_capacitance_error"]
+    assert "rc_pair at tt_025C_1v80" in message and "A->Y" in message
+    assert "after 0 tries" in message
