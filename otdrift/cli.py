@@ -8,6 +8,7 @@ import time
 from . import build as builder
 from . import cells as catalogue
 from . import kit
+from . import pending
 from . import report
 from .views import liberty
 
@@ -55,6 +56,15 @@ def cmd_scan(args):
     return 0
 
 
+def cmd_pending(args):
+    rows = pending.read(args.path)
+    blocked = pending.accuracy_rows(rows)
+    print(f"{args.path}: {len(rows)} open rows")
+    for key, reason in blocked:
+        print(f"accuracy check on the open list, which is not allowed: {key}  {reason}")
+    return 1 if blocked else 0
+
+
 def cmd_summary(args):
     print(report.summary(args.build, args.corner))
     return 0
@@ -74,6 +84,9 @@ def main(argv=None):
     scan.add_argument("--corner", default="tt_025C_1v80")
     scan.add_argument("--build", default=builder.BUILD, help="build folder")
     scan.set_defaults(handler=cmd_scan)
+    check = commands.add_parser("pending", help="refuse accuracy checks on the open list")
+    check.add_argument("path", nargs="?", default="signoff/pending")
+    check.set_defaults(handler=cmd_pending)
     summary = commands.add_parser("summary", help="figures of the last build and signoff run")
     summary.add_argument("--corner", default="tt_025C_1v80")
     summary.add_argument("--build", default=builder.BUILD, help="build folder")
@@ -82,7 +95,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kit.KitError, catalogue.CellError, liberty.LibertyError,
-            report.ReportError) as err:
+            report.ReportError, pending.PendingError) as err:
         print(f"otdrift: {err}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,51 @@
+"""Open list rows"""
+import pytest
+
+from otdrift import cli, pending
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return str(path)
+
+
+def test_rows_and_comments(tmp_path):
+    path = write(tmp_path, "# heading\n\notdrift:liberty:inv/specify   no specify yet\n"
+                           "plan:sdf  not written\n")
+    assert pending.read(path) == [("otdrift:liberty:inv/specify", "no specify yet"),
+                                  ("plan:sdf", "not written")]
+
+
+@pytest.mark.parametrize("key", [
+    "otdrift:arcs", "otdrift:arcs:sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/rise",
+    "otdrift:reference", "otdrift:reference:tt_025C_1v80/plain", "otdrift-x:arcs:*",
+    "timed:io_macro/pad_out",
+])
+def test_accuracy_rows_are_refused(tmp_path, key):
+    path = write(tmp_path, f"plan:sdf  not written\n{key}  a miss\n")
+    assert pending.accuracy_rows(pending.read(path)) == [(key, "a miss")]
+    assert cli.main(["pending", path]) == 1
+
+
+@pytest.mark.parametrize("key", [
+    "otdrift:liberty:aged10y_tt_025C_1v80/present", "plan:timed-paths", "cells:arcs_of_mux",
+    "review:reference-grid", "otdrift:liberty:sky130_fd_sc_hd__inv_1/arcs",
+])
+def test_other_rows_pass(tmp_path, key):
+    path = write(tmp_path, f"{key}  not built yet\n")
+    assert pending.accuracy_rows(pending.read(path)) == []
+    assert cli.main(["pending", path]) == 0
+
+
+@pytest.mark.parametrize("text", ["otdrift:arcs\n", "no_colon_key  reason\n",
+                                  "   :  \n"])
+def test_garbled_rows_fail(tmp_path, text):
+    with pytest.raises(pending.PendingError):
+        pending.read(write(tmp_path, text))
+    assert cli.main(["pending", write(tmp_path, text)]) == 2
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.read(str(tmp_path / "absent"))
