@@ -14,9 +14,11 @@ KITS = {
 }
 
 # Liberty header attributes that the characteriser needs, each read from the kit
-REQUIRED = (
+UNITS = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
-    "pulling_resistance_unit", "capacitive_load_unit",
+    "pulling_resistance_unit",
+)
+NUMBERS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -24,6 +26,7 @@ REQUIRED = (
     "slew_derate_from_library", "default_max_transition",
     "nom_process", "nom_voltage", "nom_temperature",
 )
+REQUIRED = UNITS + ("capacitive_load_unit",) + NUMBERS
 
 
 class KitError(ValueError):
@@ -212,16 +215,23 @@ def read_header(corner_obj, kit_name="sky130hd", path=None):
     missing = [name for name in REQUIRED if name not in attributes]
     if missing:
         raise KitError(f"{path}: header lacks {', '.join(sorted(set(missing)))}")
-    for name in REQUIRED:
-        if name.endswith(("_pct_rise", "_pct_fall")) or name in (
-                "slew_derate_from_library", "default_max_transition", "nom_process",
-                "nom_voltage", "nom_temperature"):
-            try:
-                value = float(attributes[name])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise KitError(f"{path}: {name} is not a number: {attributes[name]!r}")
+    for name in NUMBERS:
+        try:
+            value = float(attributes[name])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise KitError(f"{path}: {name} is not a number: {attributes[name]!r}")
+        if "_pct_" in name and not 0 < value < 100:
+            raise KitError(f"{path}: {name} of {value} lies outside 0 to 100")
+        if name in ("slew_derate_from_library", "default_max_transition") and value <= 0:
+            raise KitError(f"{path}: {name} of {value} is not positive")
+    for edge in ("rise", "fall"):
+        lower = float(attributes[f"slew_lower_threshold_pct_{edge}"])
+        upper = float(attributes[f"slew_upper_threshold_pct_{edge}"])
+        if lower >= upper:
+            raise KitError(f"{path}: slew_lower_threshold_pct_{edge} ({lower}) is not below "
+                           f"slew_upper_threshold_pct_{edge} ({upper})")
 
     # operating conditions of the corner
     oc = re.search(r"operating_conditions\s*\(\s*\"?([\w.]+)\"?\s*\)\s*\{([^}]*)\}", text)

@@ -126,6 +126,25 @@ def test_nan_threshold(tmp_path, header_text):
         kit.read_header(CORNER, path=write(tmp_path, text))
 
 
+@pytest.mark.parametrize("name, value, message", [
+    ("slew_lower_threshold_pct_rise", "0.0", "outside 0 to 100"),
+    ("output_threshold_pct_fall", "100.0", "outside 0 to 100"),
+    ("slew_derate_from_library", "0.0", "not positive"),
+    ("default_max_transition", "-1.5", "not positive"),
+    ("slew_lower_threshold_pct_fall", "80.0", "is not below"),
+])
+def test_threshold_out_of_range(tmp_path, header_text, name, value, message):
+    text = re.sub(rf"({name}\s*:)[^;]*;", rf"\g<1> {value};", header_text)
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_header(CORNER, path=write(tmp_path, text))
+
+
+def test_threshold_just_inside_range(tmp_path, header_text):
+    text = re.sub(r"(slew_lower_threshold_pct_rise\s*:)[^;]*;", r"\g<1> 79.99;", header_text)
+    assert kit.read_header(CORNER, path=write(tmp_path, text)).pct(
+        "slew_lower_threshold_pct_rise") == pytest.approx(0.7999)
+
+
 def test_corner_against_other_operating_conditions(tmp_path, header_text):
     low = kit.Corner("tt_025C_1v60", "tt", 1.6, 25.0)
     with pytest.raises(kit.KitError, match="do not match corner tt_025C_1v60"):

@@ -5,18 +5,8 @@ import os
 from .. import cells as catalogue
 from .. import kit
 
-HEADER_ATTRIBUTES = (
-    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
-    "pulling_resistance_unit",
-)
-THRESHOLDS = (
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library", "default_max_transition",
-    "nom_process", "nom_voltage", "nom_temperature",
-)
+HEADER_ATTRIBUTES = kit.UNITS
+THRESHOLDS = kit.NUMBERS
 PG_PINS = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
            ("VPWR", "primary_power"))
 
