@@ -132,3 +132,19 @@ def test_zero_pin_capacitance(tmp_path):
     store(tmp_path, result("sky130_fd_sc_hd__inv_1", pin_capacitance=0.0))
     with pytest.raises(liberty.LibertyError, match="pin A has a capacitance of zero"):
         liberty.write_library(str(tmp_path), CORNER)
+
+
+def test_non_finite_value_fails(tmp_path):
+    data = result("sky130_fd_sc_hd__inv_1")
+    data["arcs"][0]["cell_rise"][1][2] = float("nan")
+    store(tmp_path, result("sky130_fd_sc_hd__buf_1"))
+    path, _ = liberty.write_library(str(tmp_path), CORNER)
+    with open(path) as handle:
+        before = handle.read()
+
+    # a bad value leaves the last good library in place
+    store(tmp_path, data)
+    with pytest.raises(liberty.LibertyError, match="nan"):
+        liberty.write_library(str(tmp_path), CORNER)
+    with open(path) as handle:
+        assert handle.read() == before

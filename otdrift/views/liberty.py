@@ -1,5 +1,6 @@
 """Liberty writer"""
 import json
+import math
 import os
 
 from .. import cells as catalogue
@@ -16,6 +17,8 @@ class LibertyError(ValueError):
 
 
 def number(value):
+    if not math.isfinite(value):
+        raise LibertyError(f"a measured value of {value} can't be written")
     return f"{value:.7g}"
 
 
@@ -185,6 +188,10 @@ def write_library(build, corner, path=None):
     comment = (f"{corner.library}: written by otdrift build from its own ngspice runs of the "
                f"netlists in {build}/{corner.name}; units, thresholds, slew derating and the "
                f"driver waveform are those of {os.path.basename(header.source)}")
-    with open(path, "w") as handle:
-        handle.write(writer.text(body, comment))
+    text = writer.text(body, comment)
+
+    # replace the old library only once the new one is whole
+    with open(path + ".new", "w") as handle:
+        handle.write(text)
+    os.replace(path + ".new", path)
     return path, left_out
