@@ -38,6 +38,11 @@ def characterise(job):
     from .characterise.run import CellRun
 
     started = time.time()
+
+    # drop the last result first, so that a failed run never leaves old tables behind
+    result_file = result_path(build, corner_name, cell_name)
+    if os.path.exists(result_file):
+        os.remove(result_file)
     try:
         cell = catalogue.cell(cell_name)
         corner = kit.corner(corner_name)
@@ -56,8 +61,9 @@ def characterise(job):
             run = CellRun(cell, corner, header, netlist, kit.model_path(), workdir, log)
             result = run.run()
         result["header"] = header.source
-        with open(result_path(build, corner_name, cell_name), "w") as handle:
+        with open(result_file + ".new", "w") as handle:
             json.dump(result, handle, indent=1)
+        os.replace(result_file + ".new", result_file)
         return {"cell": cell_name, "corner": corner_name, "ok": True,
                 "transients": result["transients"], "seconds": time.time() - started,
                 "refinement_runs": result["refinement_runs"]}
