@@ -34,17 +34,22 @@ def cmd_build(args):
     for result in failed:
         print(result["trace"], file=sys.stderr)
 
+    lost = []
     for corner in corners:
         path, left_out = liberty.write_library(args.build, corner)
         print(f"wrote {path}")
         for name, reason in left_out:
             print(f"left out of {corner.library}: {name}: {reason}")
+            if catalogue.cell(name).essential:
+                lost.append(f"{corner.library} has no {name}, so Yosys can't map onto it")
 
     transients = sum(r.get("transients", 0) for r in results)
     refinement = sum(r.get("refinement_runs", 0) for r in results)
     print(f"build time {time.time() - started:.0f} s, {transients} transients, "
           f"{refinement} refinement runs")
-    return 1 if failed else 0
+    for text in lost:
+        print(f"otdrift build: {text}", file=sys.stderr)
+    return 1 if failed or lost else 0
 
 
 def cmd_scan(args):

@@ -159,7 +159,7 @@ class Session:
     def tran(self, step, stop, where):
         """Run one transient; `where` names cell, corner, arc and point for errors."""
         try:
-            self.command(f"tran {step:.6g} {stop:.6g}")
+            self.command(f"tran {step:.6g} {stop:.10g} 0 {step:.6g}")
         except SpiceError as err:
             raise SpiceError(f"{where}: transient failed: {err}") from None
         self.transients += 1

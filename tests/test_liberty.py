@@ -36,7 +36,7 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
             "max_capacitance": {output: 150e-15 for output in cell.outputs},
             "pins": pins, "leakage": leakage, "arcs": arcs, "half_step": None,
             "transients": 40, "refinement_runs": 17 * len(arcs),
-            "refinement_budget_per_arc": run.ARC_REFINEMENT_RUNS, "seconds": 1.0}
+            "refinement_budget_per_arc": 600, "seconds": 1.0}
 
 
 def store(build, data):

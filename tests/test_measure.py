@@ -99,7 +99,9 @@ def measure_rc(workdir):
     arc = arc_to(cell, "Z")
     runs = bench.runs
     try:
-        figures["unsettled"] = points.edge_pair(arc, arc.states[0], FAST_SLEW, WINDOW_LOAD)
+        # a fresh Points starts from its smallest window, not from Y's heavy loads
+        figures["unsettled"] = Points(bench).edge_pair(arc, arc.states[0], FAST_SLEW,
+                                                       WINDOW_LOAD)
     except SpiceError as error:
         figures["window_error"] = str(error)
     figures["window_runs"] = bench.runs - runs
@@ -249,7 +251,8 @@ def test_window_rule_names_the_point(rc_figures):
     for part in ("rc_pair", CORNER, "A->Z", f"slew {FAST_SLEW * 1e12:g} ps",
                  f"load {WINDOW_LOAD * 1e15:g} fF", "did not settle"):
         assert part in message
-    assert rc_figures["window_runs"] == WINDOW_TRIES
+    # the first window and each of its doublings
+    assert rc_figures["window_runs"] == WINDOW_TRIES + 1
 
 
 def test_failed_measurement_raises(rc_figures):

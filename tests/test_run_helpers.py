@@ -103,11 +103,144 @@ def test_settled_within_one_percent_of_each_rail(rail):
 
 def test_transition_estimate_with_a_zero_load():
     points = run.Points(bench=None)
-    points.transitions = {0.0: 5e-12, 2e-15: 20e-12}
-    assert points.estimate(2e-15) == 20e-12
-    assert points.estimate(0.0) == 5e-12
-    assert points.estimate(8e-15) == pytest.approx(80e-12)
+    points.transitions = {(10e-12, 0.0): 5e-12, (10e-12, 2e-15): 20e-12}
+    assert points.estimate(10e-12, 2e-15) == 20e-12
+    assert points.estimate(10e-12, 0.0) == 5e-12
+    assert points.estimate(10e-12, 8e-15) == pytest.approx(80e-12)
 
     # a zero load alone gives its transition unscaled
-    points.transitions = {0.0: 5e-12}
-    assert points.estimate(1e-15) == 5e-12
+    points.transitions = {(10e-12, 0.0): 5e-12}
+    assert points.estimate(10e-12, 1e-15) == 5e-12
+
+
+def test_transition_estimate_from_the_nearest_slew_and_load():
+    points = run.Points(bench=None)
+    points.transitions = {(10e-12, 1e-15): 5e-12, (1e-9, 1e-15): 120e-12,
+                          (10e-12, 100e-15): 900e-12}
+    assert points.estimate(800e-12, 1.2e-15) == pytest.approx(120e-12 * 1.2)
+    assert points.estimate(12e-12, 1e-15) == 5e-12
+    assert points.estimate(10e-12, 90e-15) == 900e-12
+
+
+# step and window ladders
+def test_step_rung_is_at_or_below_its_limit():
+    for limit in (0.05e-12, 0.07e-12, 1e-12, 1.5e-12, 11.85e-12):
+        step, _ = run.ladder(run.step_rung(limit), 0)
+        assert step <= limit * (1 + 1e-9)
+        assert step * run.RUNG > limit
+
+
+def test_window_rung_is_at_or_above_its_need():
+    for need in (1e-12, 200e-12, 201e-12, 3e-9):
+        _, half = run.ladder(0, run.window_rung(need))
+        assert half >= need
+        assert half >= run.WINDOW_BASE
+        if need > run.WINDOW_BASE:
+            assert half / run.RUNG < need
+
+
+def test_rungs_follow_the_faster_of_slew_and_transition():
+    slow_output = run.rungs(10e-12, 16.7e-12, 100e-12)
+    fast_output = run.rungs(100e-12, 167e-12, 10e-12)
+    assert slow_output[0] == fast_output[0] == run.step_rung(1e-12)
+    assert run.rungs(10e-12, 16.7e-12, 1e-9)[1] == run.window_rung(8e-9)
+    with pytest.raises(SpiceError):
+        run.rungs(10e-12, 16.7e-12, 0.0)
+
+
+# worst-case transients
+def test_catalogue_fits_the_corner_ceiling():
+    total = sum(run.worst_case_transients(cell) for cell in cells.CATALOGUE.values())
+    assert total <= run.CORNER_TRANSIENT_CEILING
+
+
+def test_worst_case_counts_side_states():
+    nand = cells.cell("sky130_fd_sc_hd__nand2_1")
+    base = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2
+    assert run.worst_case_transients(nand) == 2 * (base + nand.refinement_runs)
+
+
+def test_largest_step_point_in_both_orders():
+    inv = cells.cell("sky130_fd_sc_hd__inv_1").arcs[0]
+    buf = cells.cell("sky130_fd_sc_hd__buf_1").arcs[0]
+    points = {(10e-12, 1e-15): {}, (1e-9, 1e-15): {}}
+
+    def table():
+        return grid.Table([10e-12, 1e-9], [1e-15], dict(points))
+
+    settings = {(inv, (), 10e-12, 1e-15): {"step": 1e-12},
+                (inv, (), 1e-9, 1e-15): {"step": 8e-12},
+                (buf, (), 10e-12, 1e-15): {"step": 0.5e-12},
+                (buf, (), 1e-9, 1e-15): {"step": 11e-12}}
+    for tables in ([(inv, table()), (buf, table())], [(buf, table()), (inv, table())]):
+        assert run.largest_step_point(tables, settings) == (buf, 1e-9, 1e-15)
+    failed = table()
+    failed.passed = False
+    assert run.largest_step_point([(inv, table()), (buf, failed)], settings) == (inv, 1e-9, 1e-15)
+
+
+class FakeBench:
+    """Stands in for a loaded bench: an edge whose settling time is fixed and
+    whose transition is a number or a function of the step."""
+
+    def __init__(self, transition, settle_time):
+        self.transition = transition if callable(transition) else lambda step: transition
+        self.settle_time = settle_time
+        self.calls = []
+
+    def where(self, arc="", point=""):
+        return f"fake, {arc}, {point}"
+
+    def ramp(self, slew, rising):
+        return [], slew / 0.6
+
+    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
+        self.calls.append((half, step))
+        if half < self.settle_time:
+            return None
+        transition = self.transition(step)
+        return [EdgeResult(10e-12, transition, 0.0, True),
+                EdgeResult(12e-12, transition, 0.0, False)]
+
+
+ARC = cells.cell("sky130_fd_sc_hd__inv_1").arcs[0]
+
+
+def test_point_settings_do_not_depend_on_history():
+    settings = []
+    for history in ({}, {(10e-12, 1e-15): 1e-12}, {(10e-12, 1e-15): 5e-9}):
+        points = run.Points(FakeBench(transition=40e-12, settle_time=0.0))
+        points.transitions = dict(history)
+        settings.append(points.edge_pair(ARC, (), 100e-12, 2e-15)[1])
+    assert settings[0] == settings[1] == settings[2]
+    step, half = run.ladder(*run.rungs(100e-12, 100e-12 / 0.6, 40e-12))
+    assert settings[0] == {"half": half, "step": step}
+
+
+def test_window_grows_until_settled():
+    bench = FakeBench(transition=40e-12, settle_time=1.5e-9)
+    _, settings = run.Points(bench).edge_pair(ARC, (), 100e-12, 2e-15)
+    assert settings["half"] >= 1.5e-9
+    assert settings["half"] / 2 < 1.5e-9
+
+
+def test_window_gives_up_with_the_point_named():
+    bench = FakeBench(transition=40e-12, settle_time=1.0)
+    with pytest.raises(SpiceError, match="slew 100 ps, load 2 fF"):
+        run.Points(bench).edge_pair(ARC, (), 100e-12, 2e-15)
+    assert len(bench.calls) == run.WINDOW_TRIES + 1
+
+
+def test_step_on_a_rung_boundary_keeps_the_finer_step():
+    # the finer rung measures a transition that calls for the coarser one, and back
+    fine, coarse = run.STEP_BASE * run.RUNG ** 19, run.STEP_BASE * run.RUNG ** 20
+    boundary = coarse * 10
+
+    def transition(step):
+        return boundary * (1.0005 if step < 0.5 * (fine + coarse) else 0.9995)
+
+    for start in (1e-12, 5e-9):
+        points = run.Points(FakeBench(transition, settle_time=0.0))
+        points.transitions = {(1e-9, 2e-15): start}
+        _, settings = points.edge_pair(ARC, (), 1e-9, 2e-15)
+        assert settings["step"] == pytest.approx(fine)

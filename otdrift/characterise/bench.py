@@ -72,7 +72,7 @@ class Bench:
 
     # sources and loads
     def set_pwl(self, pin, points):
-        pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+        pairs = " ".join(f"{t:.10e} {v:.6g}" for t, v in points)
         self.session.command(f"alter @v_{pin.lower()}[pwl] = [ {pairs} ]")
 
     def set_level(self, pin, level):
@@ -80,7 +80,7 @@ class Bench:
         self.set_pwl(pin, [(0.0, value), (1.0, value)])
 
     def set_load(self, pin, farads):
-        self.session.command(f"alter c_{pin.lower()} {max(farads, 1e-21):.6e}")
+        self.session.command(f"alter c_{pin.lower()} {max(farads, 1e-21):.10e}")
 
     def ramp(self, slew, rising):
         """Driver waveform points relative to the edge start, and its length."""
@@ -146,7 +146,7 @@ class Bench:
         levels = []
         for at, rising in ((t_fall, first_rising), (t_end, not first_rising)):
             value = self.run_commands("settle.sp", where, output=net(arc.output),
-                                      at=f"{at - 1e-13:.6e}")["level"]
+                                      at=f"{at - 1e-13:.10e}")["level"]
             levels.append(settled(value, self.vdd if rising else 0.0, self.vdd))
         if not all(levels):
             self.session.destroy_plots()
@@ -168,10 +168,10 @@ class Bench:
                 "delay.sp", where, input=net(arc.related), output=net(arc.output),
                 input_threshold=self.header.pct(f"input_threshold_pct_{in_edge}") * self.vdd,
                 output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
-                input_edge=in_edge, output_edge=edge, start=f"{start:.6e}",
+                input_edge=in_edge, output_edge=edge, start=f"{start:.10e}",
                 slew_from=low if rising else high, slew_to=high if rising else low)
-            charge = -self.run_commands("power.sp", where, start=f"{charge_from:.6e}",
-                                        stop=f"{charge_to:.6e}")["supply_charge"]
+            charge = -self.run_commands("power.sp", where, start=f"{charge_from:.10e}",
+                                        stop=f"{charge_to:.10e}")["supply_charge"]
             energy = charge * self.vdd
             if leak_after is not None:
                 energy -= leak_after[rising] * (charge_to - charge_from)
@@ -202,7 +202,7 @@ class Bench:
         lead = min(START, half) / 4
         for name, start, stop in (("rise", 0.0, t_fall - lead), ("fall", t_fall - lead, t_end)):
             charges[name] = -self.run_commands("pincap.sp", where, source=f"v_{pin.lower()}",
-                                               start=f"{start:.6e}", stop=f"{stop:.6e}")[
+                                               start=f"{start:.10e}", stop=f"{stop:.10e}")[
                                                    "pin_charge"]
         self.session.destroy_plots()
         return charges

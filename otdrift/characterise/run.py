@@ -11,11 +11,42 @@ BASE_POINTS = 7
 FIRST_SLEW = 10e-12
 FIRST_LOAD = 0.5e-15
 WINDOW_TRIES = 6
-STEP_TRIES = 3
+RUN_TRIES = 12
 HALF_STEP_PCT = 0.5
 MAXCAP_PCT = 0.2
 MAXCAP_TRIES = 10
-ARC_REFINEMENT_RUNS = 600
+CORNER_TRANSIENT_CEILING = 6000
+
+# steps and windows sit on ladders, so that a point's settings follow from the
+# point alone and never from the order in which points were run
+STEP_BASE = 0.05e-12
+WINDOW_BASE = 200e-12
+RUNG = math.sqrt(2)
+SETTLE_TRANSITIONS = 8
+SETTLE_RAMPS = 3
+
+
+def step_rung(limit):
+    """The largest rung of the step ladder at or below limit."""
+    return math.floor(math.log(limit / STEP_BASE, RUNG) + 1e-9)
+
+
+def window_rung(need):
+    """The smallest rung of the window ladder at or above need."""
+    return max(0, math.ceil(math.log(need / WINDOW_BASE, RUNG) - 1e-9))
+
+
+def rungs(slew, ramp_length, transition):
+    """Step and window rungs that a point's slew and output transition call for:
+    a tenth of the faster of the two, and room for the ramp and 8 transitions."""
+    if transition <= 0 or slew <= 0:
+        raise SpiceError(f"no step for a slew of {slew} s and a transition of {transition} s")
+    return (step_rung(min(slew, transition) / 10),
+            window_rung(max(SETTLE_RAMPS * ramp_length, SETTLE_TRANSITIONS * transition)))
+
+
+def ladder(step, window, extra=0):
+    return STEP_BASE * RUNG ** step, WINDOW_BASE * RUNG ** (window + extra)
 
 
 class Points:
@@ -23,46 +54,70 @@ class Points:
 
     def __init__(self, bench):
         self.bench = bench
-        self.transitions = {}          # load -> fastest output transition seen
+        self.transitions = {}          # (slew, load) -> faster output transition
 
-    def estimate(self, load):
+    def estimate(self, slew, load):
+        """Expected output transition, from the nearest point run so far."""
         if not self.transitions:
             return 10e3 * load + 10e-12
-        # floor the loads so that a point with no load can sit among the others
+
+        # floor both axes so that a point with no load can sit among the others
         floor = 1e-18
-        load = max(load, floor)
-        nearest = min(self.transitions,
-                      key=lambda known: abs(math.log(max(known, floor) / load)))
-        scale = load / nearest if nearest > 0 else 1.0
+
+        def distance(known):
+            return math.hypot(math.log(max(known[0], floor) / max(slew, floor)),
+                              math.log(max(known[1], floor) / max(load, floor)))
+
+        nearest = min(sorted(self.transitions), key=distance)
+        scale = load / nearest[1] if nearest[1] > 0 else 1.0
         return self.transitions[nearest] * max(1.0, scale)
 
     def edge_pair(self, arc, state, slew, load, leak_after=None, step_scale=1.0, fixed=None):
-        """Both output edges at one point; the window doubles until the output
-        settles within 1% of its rail, and the step follows the faster edge."""
-        _, length = self.bench.ramp(slew, True)
-        guess = self.estimate(load)
-        half = fixed["half"] if fixed else max(200e-12, 3 * length, 8 * guess)
-        step = fixed["step"] if fixed else min(slew, guess) / 10
-        step *= step_scale
+        """Both output edges at one point. The run is kept once the step and the
+        window that its own transitions call for are the ones it ran with; a
+        window that does not settle is doubled."""
         where = self.bench.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-        for _ in range(STEP_TRIES):
-            for _ in range(WINDOW_TRIES):
-                edges = self.bench.edge_pair(arc, state, slew, load, half, step, leak_after)
-                if edges is not None:
-                    break
-                if fixed:
-                    raise SpiceError(f"{where}: output did not settle at the fixed window")
-                half *= 2
-            else:
-                raise SpiceError(f"{where}: output did not settle within 1% of its rail "
-                                 f"after {WINDOW_TRIES} windows, the last {half / 2 * 1e9:.3g} ns")
+        if fixed:
+            edges = self.bench.edge_pair(arc, state, slew, load, fixed["half"],
+                                         fixed["step"] * step_scale, leak_after)
+            if edges is None:
+                raise SpiceError(f"{where}: output did not settle at the fixed window")
+            return edges, dict(fixed)
+
+        _, length = self.bench.ramp(slew, True)
+        wanted = rungs(slew, length, self.estimate(slew, load))
+        extra = 0
+        tried = {}
+        for _ in range(RUN_TRIES):
+            step, half = ladder(*wanted, extra)
+            edges = self.bench.edge_pair(arc, state, slew, load, half, step, leak_after)
+            if edges is None:
+                extra += 2
+                if extra > 2 * WINDOW_TRIES:
+                    raise SpiceError(f"{where}: output did not settle within 1% of its rail "
+                                     f"after {WINDOW_TRIES} doublings of the window, the last "
+                                     f"{half * 1e9:.3g} ns")
+                continue
             fastest = min(edge.transition for edge in edges)
-            self.transitions[load] = min(fastest, self.transitions.get(load, fastest))
-            need = min(slew, fastest) / 10 * step_scale
-            if fixed or step <= need * 1.02:
-                return edges, {"half": half, "step": step / step_scale}
-            step = need
-        raise SpiceError(f"{where}: time step did not settle after {STEP_TRIES} tries")
+            self.transitions[(slew, load)] = fastest
+            settings = {"half": half, "step": step}
+            tried[wanted] = (edges, settings)
+            called = rungs(slew, length, fastest)
+            if called == wanted:
+                return edges, settings
+            if called in tried:
+                # a transition on a rung boundary flips between two rungs; keep the finer step
+                finer = min(wanted, called, key=lambda pair: (pair[0], -pair[1]))
+                return tried[finer]
+            wanted, extra = called, 0
+        raise SpiceError(f"{where}: step and window did not settle after {RUN_TRIES} runs")
+
+
+def worst_case_transients(cell):
+    """Transients of the base grids, their centres and every refinement run at
+    its ceiling, one for each side state; window and step reruns come on top."""
+    base = BASE_POINTS ** 2 + (BASE_POINTS - 1) ** 2
+    return sum(len(arc.states) * (base + cell.refinement_runs) for arc in cell.arcs)
 
 
 def fastest_point(tables):
@@ -74,6 +129,21 @@ def fastest_point(tables):
             continue
         for (slew, load), point in table.points.items():
             key = (min(point["transition_rise"], point["transition_fall"]), order, slew, load)
+            if best is None or key < best[0]:
+                best = (key, (arc, slew, load))
+    return best[1] if best else None
+
+
+def largest_step_point(tables, settings):
+    """The grid point that ran with the largest step, over every state of every
+    table that passed; ties go to the first arc and the lower point."""
+    best = None
+    for order, (arc, table) in enumerate(tables):
+        if not table.passed:
+            continue
+        for (slew, load) in table.points:
+            step = max(settings[(arc, state, slew, load)]["step"] for state in arc.states)
+            key = (-step, order, slew, load)
             if best is None or key < best[0]:
                 best = (key, (arc, slew, load))
     return best[1] if best else None
@@ -121,7 +191,7 @@ class CellRun:
         self.log = log
         self.bench = Bench(cell, corner, header, netlist, models, workdir)
         self.points = Points(self.bench)
-        self.budget = ARC_REFINEMENT_RUNS
+        self.budget = cell.refinement_runs
         self.leakage = {}
         self.settings = {}
 
@@ -197,11 +267,15 @@ class CellRun:
                 "slew": slew, "load": load}
 
     def half_step_check(self, tables):
-        """Rerun the point with the fastest output edge at half the step."""
-        picked = fastest_point(tables)
-        if picked is None:
-            return None
-        arc, slew, load = picked
+        """Rerun at half the step the point with the fastest output edge and the
+        point that ran with the largest step."""
+        picked = [fastest_point(tables), largest_step_point(tables, self.settings)]
+        checks = []
+        for choice in dict.fromkeys(p for p in picked if p is not None):
+            checks.append(self._half_step(*choice))
+        return checks
+
+    def _half_step(self, arc, slew, load):
         worst = 0.0
         compared = {}
         for state in arc.states:
@@ -217,6 +291,7 @@ class CellRun:
         if worst > HALF_STEP_PCT:
             raise SpiceError(f"{where}: half-step rerun moved a value by {worst:.3f}%, "
                              f"over {HALF_STEP_PCT}%")
+        self.log(f"{where}: half-step rerun moved values by at most {worst:.3f}%")
         return {"arc": arc.name, "slew": slew, "load": load, "worst_pct": worst,
                 "values_pct": compared}
 
