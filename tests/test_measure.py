@@ -95,6 +95,13 @@ def measure_rc(workdir):
     finally:
         run_module.MAXCAP_TRIES = tries
 
+    # run one point after that history and from none; its settings follow from the point
+    arc = arc_to(cell, "Y")
+    misled = Points(bench)
+    misled.transitions = {(300e-12, 2e-15): 2e-12}
+    figures["with_history"] = misled.edge_pair(arc, arc.states[0], 300e-12, 2e-15)
+    figures["without_history"] = Points(bench).edge_pair(arc, arc.states[0], 300e-12, 2e-15)
+
     # run the slow output through every window
     arc = arc_to(cell, "Z")
     runs = bench.runs
@@ -275,3 +282,7 @@ def test_max_capacitance_search_gives_up(rc_figures):
     message = rc_figures["max_capacitance_error"]
     assert "rc_pair at tt_025C_1v80" in message and "A->Y" in message
     assert "after 0 tries" in message
+
+
+def test_point_does_not_depend_on_history(rc_figures):
+    assert rc_figures["with_history"] == rc_figures["without_history"]
