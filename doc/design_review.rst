@@ -100,3 +100,40 @@ These cases were found by reading the plan, before the parts they concern were b
      - The Monte Carlo gives nFETs no mismatch, so falling edges show almost no spread.
      - nFET A_VT is measured too, and each nFET gets a zero-mean gate source with its time-zero sigma.
      - Not built: ``review:nfet-spread``.
+
+Review of the refinement change
+-------------------------------
+
+The first build showed that the plan's refinement ceilings can't pass inv_1 (see doc/method.rst, section Grid and refinement), so the ceilings and the miss rule were changed. One reviewer with no part in the change was given the requirements, the plan and the change, and worked cases against it with scratch builds of the project's cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, of kit netlists standing in for the cells not built yet, and of inv_1 with a 30 mV gate source standing in for the aged corner. The reviewer's two serious findings were fixed before this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The raised ceilings (600 runs an arc for every arc) no longer bound CI. Over the nine planned cells and their side states the worst case is 12,330 transients a corner, 37 minutes of build on 2 cores at the measured costs, and more where the added points are slow ones.
+     - serious
+     - Each cell carries its own ceiling in the catalogue, set from measured need: 600 points an arc for single-stage cells and 150 for two-stage cells. A point costs one transient for each side state, and the catalogue's worst case is held to a corner ceiling of 6,000 transients.
+     - tests/test_run_helpers.py (test_catalogue_fits_the_corner_ceiling, test_worst_case_counts_side_states). The ceiling must be revisited as cells are added.
+   * - 2
+     - The step was taken from the fastest transition seen at the same load, whatever the slew, so inv_1 at 1.5 ns and 0.5 fF ran at a 0.45 ps step where the rule gives 11.85 ps (1.15 s against 0.05 s a transient). The same history made values depend on run order: nand2_1 B moved by up to 0.025 ps when its arcs ran in the other order.
+     - serious
+     - Steps and windows sit on ladders, and a point is kept only when the rungs that its own transitions call for are the ones it ran with, so a point's settings follow from the point alone. The guess comes from the nearest point in slew and load. A second half-step rerun runs at the point with the largest step.
+     - tests/test_run_helpers.py (test_point_settings_do_not_depend_on_history, test_step_on_a_rung_boundary_keeps_the_finer_step, test_largest_step_point_in_both_orders) and tests/test_measure.py (test_point_does_not_depend_on_history, in ngspice). The build of 2026-12-19 took 50 s instead of 75 s on 8 cores.
+   * - 3
+     - With fresh and aged refined apart, the aged inv_1 cell_fall came out faster than the fresh one at 92% of points (up to 5 ps), and rise_transition up to 1.48% faster at a shared grid point. This is mostly physics: a weaker pFET lowers the switching threshold. The grid alone caused no cell_rise inversion at this shift.
+     - moderate
+     - The fresh and aged tables of an arc share one grid, as the second review of the plan asks. A check that aged is not faster applies only to edges the pFETs drive, and the datasheet states the fall-delay gain.
+     - Not built: ``review:shared-aged-grid``. The rule is in doc/method.rst.
+   * - 4
+     - At ff_n40C_1v95 inv_1 used 10 of its 12 load insertions, and a library that loses inv_1 can't be mapped by Yosys.
+     - moderate
+     - inv_1 is essential: a build that would leave it out fails. inv_1 and nand2_1 stay in the sample of the later corners.
+     - tests/test_build.py (test_losing_the_inverter_fails_the_build). The later corners are not built: ``plan:corners-ss-ff``.
+
+The reviewer also worked these cases and found no fault: signoff's between point is the arithmetic centre of a grid cell, which is what refinement tests, so the 2.5% or 1 ps rule is half of signoff's 5% or 2 ps at every value; every table converged within the ceilings at three corners; max(|delay|, transition) is a sound base for the half-step move of a negative delay (0.003% at −62.8 ps); repeated builds were bit-identical; and Yosys and ABC read and mapped the library with its 12 by 14 to 14 by 16 tables.

@@ -35,7 +35,9 @@ Delays run from the input's input_threshold_pct crossing to the output's output_
 
 The output must settle within 1% of the supply from its rail before each half window ends. A half window that is too short is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-The maximum time step is a tenth of the faster of the input slew and the output transition. The first run of a point uses the fastest transition seen so far at the nearest load, and the point is run again at a smaller step when its own edges turn out faster. After the tables are complete, the point whose output edge is fastest is run again at half the step, over the same window. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
+The maximum time step is a tenth of the faster of the input slew and the output transition, and the half window must hold three ramp lengths and eight output transitions, at least 200 ps. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that the nearest point already run calls for, and is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
+
+After the tables are complete, two points are run again at half the step over the same window: the point whose output edge is fastest and the point that ran with the largest step. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
 
 Grid and refinement
 -------------------
@@ -44,7 +46,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns, and its refinement (every run after the base grid and its centres) may take at most 600 runs. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. The ceilings count runs, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for the single-stage cells (inv_1 took 400 at tt_025C_1v80 and nand2_1 at most 320, and a design-review trial found at most 409 at ff_n40C_1v95) and 150 for buf_1 (which took 46). A point costs one transient for each side state. With every arc at its ceiling, the three cells of this release need at most 2,290 transients a corner, against a ceiling of 6,000 that a test holds the catalogue to. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -76,4 +78,6 @@ These rules come from a second review of the plan. They hold for the parts named
 * A setup or pulse-width trial of the latch passes only if the level is stored and the D to Q or GATE to Q delay lies within 10% of its value at an ample margin, so that the written constraint is not at the edge of metastability.
 * The fresh and aged tables of an arc share their index values: one max_capacitance, and every row or column that either state needs is inserted in both, so that an aged table can never read faster than the fresh one through a difference of grid alone.
 * A pFET is under NBTI stress only while its gate is low and its source or drain is near VPWR. A pass pFET that carries a 0 is not stressed. The operating points that find the gate levels give the source and drain levels too.
+* An aged table may read faster than the fresh one where physics makes it so. A weaker pFET lowers the switching threshold, so an inverter's aged cell_fall is faster at most points (by up to 5 ps in a trial with a 30 mV shift on inv_1). A check that the aged cell is not faster applies only to the edges that the pFETs drive, with the half-step limit as its tolerance, and the datasheet states the fall-delay gain.
+* A bench settles only the arc's own output before it closes an energy window. A cell with a second output, or an internal node slower than its output, needs every such node settled first, because its charge would otherwise fall into the next edge's window.
 * The delay spread includes nFET mismatch: A_VT is measured for the nFET as well, and each nFET gets a zero-mean gate source with its time-zero sigma, while its mean ageing shift stays zero.

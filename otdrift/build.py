@@ -28,6 +28,12 @@ def write_netlist(build, corner, cell):
     return path
 
 
+def essential_losses(corner, left_out):
+    """Messages for each essential cell that a library was written without."""
+    return [f"{corner.library} has no {name}, so Yosys can't map onto it"
+            for name, _ in left_out if catalogue.cell(name).essential]
+
+
 def result_path(build, corner_name, cell_name):
     return os.path.join(build, corner_name, f"{cell_name}.json")
 

@@ -187,8 +187,8 @@ def _cell(name, ports, inputs, functions, sites, **options):
                 netlist=base + ".sp", verilog=base + ".v", **options)
 
 
-# Single-stage cells need the most refinement (inv_1 took 421 runs at tt), two-stage
-# cells far less (buf_1 took 46), and the ceilings keep three times that in hand.
+# Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
+# at ff in a trial), two-stage cells far less (buf_1 took 46), so the ceilings differ.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True),

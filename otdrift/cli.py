@@ -40,8 +40,7 @@ def cmd_build(args):
         print(f"wrote {path}")
         for name, reason in left_out:
             print(f"left out of {corner.library}: {name}: {reason}")
-            if catalogue.cell(name).essential:
-                lost.append(f"{corner.library} has no {name}, so Yosys can't map onto it")
+        lost += builder.essential_losses(corner, left_out)
 
     transients = sum(r.get("transients", 0) for r in results)
     refinement = sum(r.get("refinement_runs", 0) for r in results)
