@@ -234,3 +234,24 @@ def test_load_curvature_inserts_loads_only():
     assert table.insertions["load"] > 0
     assert table.insertions["slew"] == 0
     assert table.slews == REFINE_SLEWS
+
+
+def bumps(first, second):
+    """A flat table with a bump of the given size at each of two centres."""
+    centres = {(15e-12, 2.5e-15): first, (30e-12, 2.5e-15): second}
+
+    def simulate(slew, load):
+        bump = sum(size for (s, l), size in centres.items()
+                   if math.isclose(s, slew, rel_tol=1e-9) and math.isclose(l, load, rel_tol=1e-9))
+        return timing(BASE * (1 + bump))
+    return simulate
+
+
+def test_worst_centre_in_both_orders():
+    for first, second, where in ((0.05, 0.08, (30e-12, 2.5e-15)),
+                                 (0.08, 0.05, (15e-12, 2.5e-15))):
+        table = grid.Refiner(bumps(first, second), REFINE_SLEWS, REFINE_LOADS, budget=0,
+                             max_insertions=0).run()
+        assert not table.passed
+        assert table.worst_at == pytest.approx(where)
+        assert table.worst == pytest.approx(0.08 / 1.08 / 0.025, rel=1e-6)
