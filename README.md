@@ -35,15 +35,15 @@ Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF
 
 ## Results
 
-The figures below were made on 2026-12-19 by `make`, `signoff run signoff/otdrift.toml` and `python3 -m otdrift summary`, at commit 7d216a3 plus the summary command, on the 8-core development machine with one worker per cell. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items.
+The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commit 091a93a, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items. The build time is each worker's own time for its cell.
 
 | Cell | Kit median | Worst arcs error | Build time | Transients |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.8% | 1.45% (4.08 ps) | 40 s | 522 |
-| sky130_fd_sc_hd__buf_1 | 9.9% | 1.69% (0.76 ps) | 16 s | 138 |
-| sky130_fd_sc_hd__nand2_1 | 6.7% | 0.95% (3.26 ps) | 71 s | 789 |
+| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 15 s | 709 |
+| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 17 s | 193 |
+| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 40 s | 1059 |
 
-The kit median of the whole corner was 8.33% against signoff's limit of 25% for plain netlists. The whole build took 82 s of wall time. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+The kit median of the whole corner was 8.29%, against signoff's limit of 25% for plain netlists. The build took 68 s of wall time, and the whole `.ci/run` 112 s (tests 31 s, build 75 s with installation, signoff 6 s). Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
 
 ## Developer notes
 
@@ -54,6 +54,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of every worker, and at the end the build time, the transient count and the refinement runs. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp and progress.log. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of every worker, and at the end the build time, the transient count and the refinement runs. The library is written from every cell result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp and progress.log. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
