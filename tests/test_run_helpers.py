@@ -244,3 +244,13 @@ def test_step_on_a_rung_boundary_keeps_the_finer_step():
         points.transitions = {(1e-9, 2e-15): start}
         _, settings = points.edge_pair(ARC, (), 1e-9, 2e-15)
         assert settings["step"] == pytest.approx(fine)
+
+
+def test_max_capacitance_takes_the_least_in_both_orders():
+    nand = cells.cell("sky130_fd_sc_hd__nand2_1")
+    for found in ({"A": 150e-15, "B": 120e-15}, {"A": 120e-15, "B": 150e-15}):
+        cell_run = object.__new__(run.CellRun)
+        cell_run.cell = nand
+        cell_run.header = type("Header", (), {"max_transition": 1.5e-9})()
+        cell_run._search_load = lambda arc, state, slew, target, found=found: found[arc.related]
+        assert cell_run.max_capacitance("Y", 10e-12) == 120e-15
