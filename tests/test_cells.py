@@ -99,15 +99,13 @@ def test_unknown_operator_in_a_cell():
 
 
 # ports
-def test_missing_supply_pin():
-    ports = tuple(pin for pin in PORTS if pin != "VPB")
-    with pytest.raises(cells.CellError, match="supply pin VPB is missing"):
-        cells.Cell("and_test", ports, ("A", "B"), {"X": "A & B"}, 3)
-
-
-def test_pin_not_a_port():
-    with pytest.raises(cells.CellError, match="pin C is not a port"):
-        cells.Cell("and_test", PORTS, ("A", "C"), {"X": "A & C"}, 3)
+@pytest.mark.parametrize("ports, inputs, message", [
+    (tuple(pin for pin in PORTS if pin != "VPB"), ("A", "B"), "supply pin VPB is missing"),
+    (PORTS, ("A", "C"), "pin C is not a port"),
+])
+def test_bad_ports(ports, inputs, message):
+    with pytest.raises(cells.CellError, match=message):
+        cells.Cell("and_test", ports, inputs, {"X": " & ".join(inputs)}, 3)
 
 
 def test_unknown_cell():

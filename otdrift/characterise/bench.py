@@ -123,11 +123,12 @@ class Bench:
         self.session.destroy_plots()
         return -current * self.vdd
 
-    # one transient with a rising then a falling edge on `related`
-    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
-        where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-        for pin, level in state:
-            self.set_level(pin, level)
+    # one transient with a rising then a falling edge on one input
+    def pulse(self, pin, state, slew, output, load, half, step, where):
+        """Run the transient; return the edge times and how far before each edge
+        its charge window opens."""
+        for other, level in state:
+            self.set_level(other, level)
         rise_points, length = self.ramp(slew, True)
         fall_points, _ = self.ramp(slew, False)
         t_rise = START
@@ -135,11 +136,20 @@ class Bench:
         t_end = t_fall + length + half
         wave = [(0.0, 0.0)] + [(t_rise + t, v) for t, v in rise_points] + \
             [(t_fall + t, v) for t, v in fall_points]
-        self.set_pwl(arc.related, wave)
-        for output in self.cell.outputs:
-            self.set_load(output, load if output == arc.output else 0.0)
+        self.set_pwl(pin, wave)
+        for out in self.cell.outputs:
+            self.set_load(out, load if out == output else 0.0)
         self.session.tran(step, t_end, where)
         self.runs += 1
+
+        # charge windows open a quarter window before each edge, on flat input, because
+        # ngspice's integ drops the first step after a start that falls on a breakpoint
+        return t_rise, t_fall, t_end, min(START, half) / 4
+
+    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
+        where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+        t_rise, t_fall, t_end, lead = self.pulse(arc.related, state, slew, arc.output, load,
+                                                 half, step, where)
 
         # both halves must settle before anything is measured
         first_rising = arc.sense == "positive_unate"
@@ -152,9 +162,6 @@ class Bench:
             self.session.destroy_plots()
             return None
 
-        # charge windows open a quarter window before each edge, on flat input, because
-        # ngspice's integ drops the first step after a start that falls on a breakpoint
-        lead = min(START, half) / 4
         windows = ((t_rise, t_rise - lead, t_fall - lead, True),
                    (t_fall, t_fall - lead, t_end, False))
         results = []
@@ -185,21 +192,8 @@ class Bench:
     # charge into an input over one edge
     def pin_charge(self, pin, state, slew, output, load, half, step):
         where = self.where(f"{pin} capacitance", f"slew {slew * 1e12:.4g} ps")
-        for other, level in state:
-            self.set_level(other, level)
-        rise_points, length = self.ramp(slew, True)
-        fall_points, _ = self.ramp(slew, False)
-        t_fall = START + length + half
-        t_end = t_fall + length + half
-        wave = [(0.0, 0.0)] + [(START + t, v) for t, v in rise_points] + \
-            [(t_fall + t, v) for t, v in fall_points]
-        self.set_pwl(pin, wave)
-        for out in self.cell.outputs:
-            self.set_load(out, load if out == output else 0.0)
-        self.session.tran(step, t_end, where)
-        self.runs += 1
+        _, t_fall, t_end, lead = self.pulse(pin, state, slew, output, load, half, step, where)
         charges = {}
-        lead = min(START, half) / 4
         for name, start, stop in (("rise", 0.0, t_fall - lead), ("fall", t_fall - lead, t_end)):
             charges[name] = -self.run_commands("pincap.sp", where, source=f"v_{pin.lower()}",
                                                start=f"{start:.10e}", stop=f"{stop:.10e}")[
