@@ -2,7 +2,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all install library test signoff
+.PHONY: all install library test paths mapping signoff
 
 all: library
 
@@ -14,6 +14,12 @@ library: install
 
 test: install
 	$(PYTHON) -m pytest -q
+
+paths: library
+	$(PYTHON) -m otdrift paths
+
+mapping: library
+	$(PYTHON) -m otdrift map
 
 signoff: library
 	signoff run signoff/otdrift.toml

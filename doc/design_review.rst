@@ -19,7 +19,7 @@ First review of the plan
      - Yosys and ABC can't map a design onto a library with no inverter ("ABC failed").
      - serious
      - sky130_fd_sc_hd__inv_1 is in the cell set.
-     - inv_1 is built in every library (otdrift/cells.py). The mapping run is not written yet: ``plan:mapping``.
+     - inv_1 is built in every library (otdrift/cells.py), and ``otdrift map`` maps a design onto each written library in CI. tests/test_mapping.py holds a library without an inverter, onto which the mapping fails.
    * - 2
      - The nFET fault at the default profile moves the NAND2 rise delay by 3.0 ps, inside the 4 ps tolerance, so it escapes.
      - serious

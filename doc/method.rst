@@ -70,6 +70,23 @@ Internal energy
 
 The energy of an output edge is the charge that vvpwr delivers from the start of the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load. It is written as rise_power and fall_power in the timing grid of the arc, in the library's energy unit (capacitive_load_unit times voltage_unit squared).
 
+Timed paths
+-----------
+
+designs/io_macro.v is the output side of a small I/O block, built from the cells of the library. It has three paths from an input to a pad (dout to pad_dout, dout to pad_dout_n and oe_n to pad_oe), a fanout of two on dout_n, and side inputs of the NAND2 gates tied to 1'b1 in the netlist. Side inputs are tied rather than held by set_case_analysis, because OpenSTA 3.1.0 still merges the slew of a held side arc into the output pin, which added 1.6 to 2.2 ps to a rising path in a trial.
+
+``python3 -m otdrift paths`` times every path for a rising and a falling input edge at two input transitions (30 ps and 250 ps) with 20 fF on every pad, twice:
+
+* OpenSTA reads the written library and the macro through designs/io_macro.tcl and reports each path with ``report_checks -unconstrained -format json``.
+* ngspice runs a deck of the same netlist (decks/path.sp), made from the Verilog and the cell netlists that were characterised (build/CORNER/CELL.sp), with the kit's driver waveform on the input and the other inputs low. Delays are measured at the library's thresholds, every net must settle within 1% of its logic level before each edge, and the step and window follow the rules of the cell bench. Each input at each transition is run again at half the step, and a delay that moves by more than 0.5% of itself or of its net's transition stops the check.
+
+The command prints a table of every path, edge and transition with both delays, the error of the STA delay against ngspice and the stage with the largest error, and writes it to build/paths/CORNER.md. A path error over 10% fails the command and CI. Stage errors are for reading only, because a stage's delay depends on the slew that the stage before it hands on. The deck's measurement was compared with two ideally buffered RC stages of 200 ps and 600 ps, whose step response has a closed form (tests/test_paths.py). The rising path came within 0.01% of the closed form. The falling path came 0.5% short, because the slow stage is only within 1% of its rail when the falling edge starts.
+
+Mapping
+-------
+
+``python3 -m otdrift map`` maps designs/map_logic.v, a few gates that need an inverter, a NAND2 and a buffer, onto each written library with Yosys (designs/map.tcl: ``synth``, ``abc -liberty`` and ``insbuf`` for an output driven straight by an input). The design has no flops, so ``dfflibmap`` is not run. Icarus then simulates the mapped netlist, with the Verilog models in cells/, beside the RTL over every input vector. The check fails when a tool fails, when the mapped netlist holds a cell outside the library or lacks one of the three cells, or when any vector differs.
+
 Rules for parts not built yet
 -----------------------------
 

@@ -10,6 +10,8 @@ from . import cells as catalogue
 from . import kit
 from . import pending
 from . import report
+from .paths import PathError
+from .spice import SpiceError
 from .views import liberty
 
 
@@ -69,6 +71,25 @@ def cmd_pending(args):
     return 1 if blocked else 0
 
 
+def cmd_paths(args):
+    from . import paths
+    corner = kit.corner(args.corner)
+    rows, worst = paths.check(args.build, corner)
+    text, passed = paths.table(rows, worst)
+    report_path = os.path.join(args.build, "paths", f"{corner.name}.md")
+    with open(report_path, "w") as handle:
+        handle.write(text + "\n")
+    print(text)
+    return 0 if passed else 1
+
+
+def cmd_map(args):
+    from . import mapping
+    libraries = [os.path.join(args.build, "lib", f"{kit.corner(name).library}.lib")
+                 for name in (args.corner or ["tt_025C_1v80"])]
+    return mapping.run_check(libraries, args.build)
+
+
 def cmd_summary(args):
     print(report.summary(args.build, args.corner))
     return 0
@@ -91,6 +112,14 @@ def main(argv=None):
     check = commands.add_parser("pending", help="refuse accuracy checks on the open list")
     check.add_argument("path", nargs="?", default="signoff/pending")
     check.set_defaults(handler=cmd_pending)
+    timed = commands.add_parser("paths", help="time the I/O macro with OpenSTA and ngspice")
+    timed.add_argument("--corner", default="tt_025C_1v80")
+    timed.add_argument("--build", default=builder.BUILD, help="build folder")
+    timed.set_defaults(handler=cmd_paths)
+    mapped = commands.add_parser("map", help="map a small design onto each library with Yosys")
+    mapped.add_argument("--corner", action="append", help="one corner (repeatable)")
+    mapped.add_argument("--build", default=builder.BUILD, help="build folder")
+    mapped.set_defaults(handler=cmd_map)
     summary = commands.add_parser("summary", help="figures of the last build and signoff run")
     summary.add_argument("--corner", default="tt_025C_1v80")
     summary.add_argument("--build", default=builder.BUILD, help="build folder")
@@ -99,7 +128,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kit.KitError, catalogue.CellError, liberty.LibertyError,
-            report.ReportError, pending.PendingError) as err:
+            report.ReportError, pending.PendingError, PathError, SpiceError) as err:
         print(f"otdrift: {err}", file=sys.stderr)
         return 2
 
