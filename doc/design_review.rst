@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Otdrift was read by three reviewers before any code existed, and their findings were fixed in the plan. This page keeps the same findings in the project's terms, with the test or run that covers each today, or the row of signoff/pending that says it is not covered yet. Later changes to the method get a review of their own, and their findings are added below.
+The plan of Otdrift was read by three reviewers before any code existed, and their findings were fixed in the plan. This page keeps the same findings in the project's terms, with the test or run that covers each today, or the row of signoff/pending that says it is not covered yet. Later changes to the method get a review of their own, and their findings are added below. Each figure names the run or the calculation that made it.
 
 First review of the plan
 ------------------------
@@ -21,22 +21,22 @@ First review of the plan
      - sky130_fd_sc_hd__inv_1 is in the cell set.
      - inv_1 is built in every library (otdrift/cells.py), and ``otdrift map`` maps a design onto each written library in CI. tests/test_mapping.py holds a library without an inverter, onto which the mapping fails.
    * - 2
-     - The nFET fault at the default profile moves the NAND2 rise delay by 3.0 ps, inside the 4 ps tolerance, so it escapes.
+     - The nFET fault at the default profile moves the NAND2 rise delay by 3.0 ps (76.6 against 79.6 ps in the plan reviewers' scratch ngspice run of the kit's nand2_1), inside the 4 ps tolerance, so it escapes.
      - serious
      - Faults 1 and 2 are judged on the built gate sources against a hand list, and every delay check of a fault runs at a fault profile where the faulty delay moves by more than twice max(5%, 2 ps).
      - Not built: ``faults:nfet_shift``, ``faults:shift_sign``, ``faults:duty_ignored``.
    * - 3
-     - ebufn_1 disable delay: a resistor that holds Z near the rail makes Z take 8.2 ns to move, against the kit's 30 to 36 ps.
+     - ebufn_1 disable delay: a resistor that holds Z near the rail makes Z take 8.2 ns to move (the plan reviewers' RC calculation with 1 MΩ and 78 fF), against the 30 to 36 ps of the kit's ebufn_1 tables.
      - serious
      - Disable delay is Otdrift's own definition, with Z held by an ideal source and the delay taken until the current through Z falls to 10% of its enabled value, checked at one point by a second method.
      - Not built: ``cells:sky130_fd_sc_hd__ebufn_1``.
    * - 4
-     - OpenSTA adds Z's own capacitance to the net, so a table indexed by external load alone is read too far out.
+     - OpenSTA adds Z's own capacitance to the net, so a table indexed by external load alone is read too far out (126 against 91 ps at the smallest load, read by the plan reviewers from the kit's ebufn_1 tables).
      - serious
      - The three-state index includes the measured Z capacitance, and one report_net in OpenSTA confirms it.
      - Not built: ``cells:sky130_fd_sc_hd__ebufn_1``.
    * - 5
-     - An overdrive of |VGS − Vth0| gives 0.86 V of shift in 10 years, and a stress supply of 0 V gives more shift than 1.8 V.
+     - An overdrive of |VGS − Vth0| gives 0.86 V of shift in 10 years (the plan reviewers' hand calculation with VGS = 1.8 V and Vth0 = −0.9 V), and a stress supply of 0 V gives more shift than 1.8 V.
      - serious
      - Vov = V_stress − |Vth0| at the stress temperature, zero shift at or below zero overdrive, one worked value in models/bti.toml.
      - Not built: ``plan:ageing-model``.
@@ -46,22 +46,22 @@ First review of the plan
      - Only k(0.5) = 0.5 is cited, the rest is the project's assumption, and the datasheet shows the plateau rule beside it.
      - Not built: ``plan:ageing-model`` and ``plan:datasheet``.
    * - 7
-     - Each fault trial remade the whole aged corner, 32 minutes on 2 cores.
+     - Each fault trial remade the whole aged corner, 32 minutes on 2 cores (the plan reviewers' arithmetic from the plan's 1,275 core-seconds a corner).
      - serious
      - A fault's build remakes only the reference cell's aged netlist and the point its test reads.
      - Not built: the three ``faults:`` rows.
    * - 8
-     - Probing every interval and a 15-point cap would cost 54 minutes a corner on 2 cores.
+     - Probing every interval and a 15-point cap would cost 54 minutes a corner on 2 cores (the plan reviewers' arithmetic from the plan's 0.03 s a transient).
      - serious
      - Centres of grid cells only, with ceilings on insertions and refinement runs. A table that still misses is left out and listed.
      - tests/test_grid.py (the 2.5% rule just inside and just past, and a table that hits each ceiling and comes back failed), tests/test_liberty.py (a failed table leaves its cell out and names it), and the build time and refinement count that .ci/run prints. The ceilings were changed after the first build; see the review of the refinement change below.
    * - 9
-     - A step of 1% of a 10 ps ramp makes a latch search take 50,000 steps, and a worker that keeps every plot grows to 4.5 GB.
+     - A step of 1% of a 10 ps ramp makes a latch search take 50,000 steps, and a worker that keeps every plot grows to 4.5 GB (the plan reviewers' arithmetic).
      - serious
      - The step is a tenth of the faster of the input ramp and the output transition, one rerun at half the step checks the worst point, and plots are destroyed after measuring.
      - The half-step rerun in every cell build (otdrift/characterise/run.py, which stops the build on a move over 0.5%), tests/test_run_helpers.py for the move rule, and tests/test_measure.py for the window rule.
    * - 10
-     - The kit draws mismatch only when a netlist is parsed, so an A_VT Monte Carlo by ``alter`` gives one sample per model load.
+     - The kit draws mismatch only when a netlist is parsed, so an A_VT Monte Carlo by ``alter`` gives one sample per model load (10.5 s a load in the plan reviewers' scratch run).
      - serious
      - 200 instances of each size in one tt_mm deck, one load and one operating point.
      - Not built: ``plan:spread``.
@@ -104,7 +104,7 @@ These cases were found by reading the plan, before the parts they concern were b
 Review of the refinement change
 -------------------------------
 
-The first build showed that the plan's refinement ceilings can't pass inv_1 (see doc/method.rst, section Grid and refinement), so the ceilings and the miss rule were changed. One reviewer with no part in the change was given the requirements, the plan and the change, and worked cases against it with scratch builds of the project's cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, of kit netlists standing in for the cells not built yet, and of inv_1 with a 30 mV gate source standing in for the aged corner. The reviewer's two serious findings were fixed before this release.
+The first build showed that the plan's refinement ceilings can't pass inv_1 (see doc/method.rst, section Grid and refinement), so the ceilings and the miss rule were changed. One reviewer with no part in the change was given the requirements, the plan and the change, and worked cases against it with scratch builds of the project's cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, of kit netlists standing in for the cells not built yet, and of inv_1 with a 30 mV gate source standing in for the aged corner. The reviewer's two serious findings were fixed before this release. The figures in this table come from those scratch builds, run on 2026-12-19, except the transient counts and minutes of case 1, which are arithmetic on the catalogue's ceilings and the measured cost of a transient.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,44 @@ The first build showed that the plan's refinement ceilings can't pass inv_1 (see
      - tests/test_build.py (test_losing_the_inverter_fails_the_build). The later corners are not built: ``plan:corners-ss-ff``.
 
 The reviewer also worked these cases and found no fault: signoff's between point is the arithmetic centre of a grid cell, which is what refinement tests, so the 2.5% or 1 ps rule is half of signoff's 5% or 2 ps at every value; every table converged within the ceilings at three corners; max(|delay|, transition) is a sound base for the half-step move of a negative delay (0.003% at −62.8 ps); repeated builds were bit-identical; and Yosys and ABC read and mapped the library with its 12 by 14 to 14 by 16 tables.
+
+Review of the landed code
+-------------------------
+
+The first three cells were read and run in clean clones after they landed: the tests, the build, patched copies, bad inputs and scratch decks. A random draw of 96 off-grid points over the 16 tables of inv_1, buf_1 and nand2_1 stayed within a third of max(5%, 2 ps). These findings were fixed, and each is now covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A cell netlist with an unknown model or ``w=abc``, a .subckt line without VPB, a line ending in ``(( =``, a libngspice that can't be loaded, and SIGINT or SIGTERM during a build each rewrote the library without a cell, lost saved results or left workers running.
+     - serious
+     - A build writes no library and moves no result into place unless every job passed. The leader checks the netlists and loads libngspice before any worker starts, ngspice's own error lines reach the message, and a signal ends every worker.
+     - tests/test_build_failures.py, one test for each case, each checking that the library and every saved result keep their checksums, and that no worker is left after a signal. All nine failed on the code before the fix.
+   * - 13
+     - max_capacitance from the faster edge, rise_power swapped with fall_power, ``capacitance`` as rise_capacitance, swapped rise and fall capacitance, and a transition multiplied by the derate all passed every test (trials on patched copies). pytest.approx also let any femtofarad or femtojoule pass, because its default absolute tolerance is 1e-12.
+     - serious
+     - Hand cases with unequal edges in both orders, a Liberty test with a different value at every point and edge, and a header with a derate of 0.5 and unequal thresholds. Every comparison of a physical value now sets its absolute tolerance.
+     - tests/test_edges.py, tests/test_liberty.py and tests/test_thresholds.py. Each named patch was applied to a copy, and at least one of these tests failed on each.
+   * - 14
+     - The open-list reader refused only keys that begin with ``timed:``, and the not-built timed-path gate stood on the list as plan:timed-paths.
+     - serious
+     - The timed-path gate runs in CI (``otdrift paths``), and the reader refuses an accuracy check named anywhere in a key.
+     - tests/test_paths.py, tests/test_pending.py (keys refused and passed in both directions), and the path table that .ci/run prints.
+   * - 15
+     - nand2_1's node between the series nFETs was still charging when an energy window closed. A scratch deck at 122.5 ps and 8.41 fF found 0.121 fC outside the window.
+     - moderate
+     - A tail run at every point measures what the supply delivers until its current is back at the leakage.
+     - tests/test_measure.py (test_energy_with_its_tail on a 10 ns node, test_tail_run_restores_the_options). The build of 2026-12-19 added 0.315 fJ (4.2%) to B to Y's rise_power at that point.
+   * - 16
+     - Pin capacitance by the charge over a whole settled edge gives equal rise and fall values by construction.
+     - moderate
+     - The charge while the input moves is written, and the whole edge is kept as the second method.
+     - tests/test_edges.py (25 fF and 15 fF while moving, 25 fF over the whole edge) and doc/method.rst, section Pin capacitance.
+

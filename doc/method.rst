@@ -58,7 +58,18 @@ Where an arc can switch in several states of the other inputs, every state is si
 Pin capacitance
 ---------------
 
-The input source's charge over one edge, divided by the supply, at the middle slew of the base grid with the arc's output loaded by the middle load of its base grid. rise_capacitance comes from the rising edge and fall_capacitance from the falling one, and capacitance is the larger of the two.
+rise_capacitance and fall_capacitance are the charge that the input source delivers while the input moves, from a quarter window before its ramp to the end of the ramp, divided by the supply. They are measured at the middle slew of the base grid, with the arc's output loaded by the middle load of its base grid, in the first side state of the first arc from the pin. capacitance is the larger of the two. The charge over the whole settled edge is kept in each cell's result as the second method (rise_whole_edge and fall_whole_edge). It depends only on the two end states, so it can't tell rise from fall, and it holds the whole Miller charge of an output that switches after the ramp has ended.
+
+For pin B of nand2_1 at 122.5 ps and 8.41 fF, the build of 2026-12-19 that went into the results below gave these values:
+
+============  ===============  ===============
+Method        rise             fall
+============  ===============  ===============
+while moving  1.916 fF         1.757 fF
+whole edge    2.021 fF         1.997 fF
+============  ===============  ===============
+
+The whole-edge values were the written ones before this change. tests/test_edges.py holds a case whose input couples to a node that switches fast one way and slowly the other, so that the two edges draw 25 fF and 15 fF while the input moves and 25 fF over the whole edge.
 
 Leakage
 -------
@@ -68,7 +79,21 @@ Leakage is the supply current times the supply at a DC operating point, for ever
 Internal energy
 ---------------
 
-The energy of an output edge is the charge that vvpwr delivers from the start of the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load. It is written as rise_power and fall_power in the timing grid of the arc, in the library's energy unit (capacitive_load_unit times voltage_unit squared).
+The energy of an output edge has two parts, and both are written as rise_power and fall_power in the timing grid of the arc, in the library's energy unit (capacitive_load_unit times voltage_unit squared).
+
+* The window of the delay run: the charge that vvpwr delivers from a quarter window before the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load.
+* The tail: a second transient at every point of the finished table, with the two edges a hold of 1 ms apart, measures what the supply delivers after the window has closed, less the leakage. The hold doubles, at most four times, until the supply current at the end of each hold is within 1% of the leakage of the state (or 1 fA), so that the window closes only once the current has fallen to the leakage. The first edge's tail is counted from where the delay run's second window ends, because that window already holds what flows before.
+
+The tail run is long and slow, so it runs with gear integration, reltol 1e-5 and trtol 1, with a longest step of 1/400 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go on with the default settings.
+
+The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.816 fJ, a tail of 0.315 fJ or 4.2%. The largest tails of the build were 0.388 fJ (4.8% of rise_power) on nand2_1 B to Y, 0.071 fJ (1.3%) on inv_1 and 0.003 fJ (0.1%) on buf_1. inv_1's tail is the last 0.2% of its output's exponential approach to the rail, after the window's 1% rule. Scratch runs on 2026-12-19 compared the tail run with runs whose longest step was the delay run's step. On nand2_1 B to Y at 122.5 ps and 8.41 fF they gave 0.0994 fJ against 0.0996 fJ over a 10 ns hold. On inv_1 at 10 ps and 21.65 fF they gave 0.071 fJ (the build's tail run) against 0.097 fJ over a 100 ns hold, so the tail run is good to about 0.03 fJ, under 1% of an edge's energy. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
+
+Failed builds
+-------------
+
+A build writes no library and changes no saved result unless every job has passed. Each worker leaves its netlist and result in its run folder (build/run/CORNER/CELL), and the leader moves them into build/CORNER and writes the libraries only once every job is done, with SIGINT and SIGTERM held off while it does. A library is made only when every cell of the catalogue has a result, so a cell can leave a written library only through a measured accuracy miss, which is named with its error.
+
+Before any worker starts, the leader checks every cell netlist and loads libngspice. A netlist must hold one subcircuit of the cell's name with the catalogue's ports in their order, and its element lines must hold nodes, a model or value and name=value parameters only, because ngspice passes over some garbled parameters in silence. A libngspice that can't be loaded, or that lacks the calls a session makes, stops the build with the path that was tried. ngspice's own error and warning lines from loading a circuit stop the job and are shown in its message. SIGINT and SIGTERM end every worker, and the build prints one line and exits with 128 plus the signal's number.
 
 Timed paths
 -----------
@@ -96,5 +121,5 @@ These rules come from a second review of the plan. They hold for the parts named
 * The fresh and aged tables of an arc share their index values: one max_capacitance, and every row or column that either state needs is inserted in both, so that an aged table can never read faster than the fresh one through a difference of grid alone.
 * A pFET is under NBTI stress only while its gate is low and its source or drain is near VPWR. A pass pFET that carries a 0 is not stressed. The operating points that find the gate levels give the source and drain levels too.
 * An aged table may read faster than the fresh one where physics makes it so. A weaker pFET lowers the switching threshold, so an inverter's aged cell_fall is faster at most points (by up to 5 ps in a trial with a 30 mV shift on inv_1). A check that the aged cell is not faster applies only to the edges that the pFETs drive, with the half-step limit as its tolerance, and the datasheet states the fall-delay gain.
-* A bench settles only the arc's own output before it closes an energy window. A cell with a second output, or an internal node slower than its output, needs every such node settled first, because its charge would otherwise fall into the next edge's window.
+* A delay run settles only the arc's own output before the next edge starts. An internal node that is still moving then would move the next edge's delay and energy. In the cells built so far, the slow node of nand2_1 moves only after the last edge of a run, and the tail run measures its charge. A cell with a second output or a slow node before its second edge needs that node settled first.
 * The delay spread includes nFET mismatch: A_VT is measured for the nFET as well, and each nFET gets a zero-mean gate source with its time-zero sigma, while its mean ageing shift stays zero.

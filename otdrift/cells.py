@@ -56,8 +56,90 @@ class Cell:
         return evaluate(self.functions[output], levels)
 
     def netlist_text(self):
-        with open(self.netlist) as handle:
-            return handle.read()
+        """The cell's subcircuit, checked before any simulator sees it."""
+        try:
+            with open(self.netlist) as handle:
+                text = handle.read()
+        except OSError as err:
+            raise CellError(f"{self.name}: can't read {self.netlist}: {err.strerror}") from None
+        check_netlist(self, text)
+        return text
+
+    def write_netlist(self, path, corner_name):
+        """The netlist that both the characteriser and signoff simulate."""
+        text = self.netlist_text()
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(f"* {self.name} at {corner_name}, written by otdrift build from "
+                         f"cells/{self.name}.sp\n")
+            handle.write(text)
+        return path
+
+
+_PARAMETER = re.compile(r"[A-Za-z_]\w*=(?:[^\s=(){}']+|\{[^{}]*\}|'[^']*')")
+
+
+def check_netlist(cell, text):
+    """One subcircuit of the cell's name and ports, whose element lines hold
+    nodes, a model and name=value parameters only. ngspice passes over some
+    garbled parameters in silence, so they are refused here."""
+    where = f"{cell.netlist or cell.name}"
+    lines, inside, seen = [], False, 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].strip() if not raw.lstrip().startswith("*") else ""
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CellError(f"{where}:{number}: a continuation line with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    for number, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside or seen:
+                raise CellError(f"{where}:{number}: a second .subckt; a cell netlist holds one")
+            if len(words) < 2 or words[1] != cell.name:
+                raise CellError(f"{where}:{number}: the subcircuit must be named {cell.name}")
+            if tuple(words[2:]) != cell.ports:
+                raise CellError(f"{where}:{number}: the subcircuit's ports are "
+                                f"{' '.join(words[2:]) or 'none'}, the catalogue's "
+                                f"{' '.join(cell.ports)}")
+            inside, seen = True, 1
+        elif keyword == ".ends":
+            if not inside:
+                raise CellError(f"{where}:{number}: .ends without .subckt")
+            inside = False
+        elif keyword in (".model", ".param"):
+            continue
+        elif keyword.startswith("."):
+            raise CellError(f"{where}:{number}: '{words[0]}' has no place in a cell netlist")
+        elif not inside:
+            raise CellError(f"{where}:{number}: an element outside the subcircuit: '{line}'")
+        else:
+            _check_element(where, number, words)
+    if not seen:
+        raise CellError(f"{where}: no .subckt {cell.name}")
+    if inside:
+        raise CellError(f"{where}: .subckt {cell.name} has no .ends")
+
+
+def _check_element(where, number, words):
+    """Nodes and a model or value first, then name=value parameters only."""
+    positional = [w for w in words[1:] if "=" not in w]
+    first_parameter = next((k for k, w in enumerate(words) if "=" in w), len(words))
+    for word in words[first_parameter:]:
+        if not _PARAMETER.fullmatch(word):
+            raise CellError(f"{where}:{number}: '{word}' is not a name=value parameter")
+    if len(positional) != first_parameter - 1:
+        raise CellError(f"{where}:{number}: nodes or a model after the parameters")
+    for word in positional:
+        if not re.fullmatch(r"[\w.#:\[\]-]+", word):
+            raise CellError(f"{where}:{number}: '{word}' is not a node, model or value")
+    if len(positional) < 3:
+        raise CellError(f"{where}:{number}: too few nodes for an element")
 
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")

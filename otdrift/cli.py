@@ -11,7 +11,7 @@ from . import kit
 from . import pending
 from . import report
 from .paths import PathError
-from .spice import SpiceError
+from .spice import SpiceError, check_library
 from .views import liberty
 
 
@@ -20,37 +20,59 @@ def cmd_build(args):
     corners = [kit.corner(name) for name in (args.corner or ["tt_025C_1v80"])]
     cell_names = args.cell or list(catalogue.CATALOGUE)
     for name in cell_names:
-        catalogue.cell(name)
+        catalogue.cell(name).netlist_text()
     for corner in corners:
         kit.read_header(corner)
         if corner.aged:
             raise kit.KitError(f"corner {corner.name} is not built in this release; "
                                "see signoff/pending")
     kit.model_path()
+    library = check_library()
 
     jobs = [(cell, corner.name, args.build) for corner in corners for cell in cell_names]
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
-    print(f"otdrift build: {len(jobs)} cell and corner jobs on {workers} workers", flush=True)
-    results = builder.run_jobs(jobs, workers)
-    failed = [r for r in results if not r["ok"]]
-    for result in failed:
-        print(result["trace"], file=sys.stderr)
+    print(f"otdrift build: {len(jobs)} cell and corner jobs on {workers} workers, "
+          f"libngspice {library}", flush=True)
+    previous = builder.catch_signals()
+    try:
+        results = builder.run_jobs(jobs, workers)
+        failed = [r for r in results if not r["ok"]]
+        if failed:
+            print(f"otdrift build: {len(failed)} of {len(jobs)} jobs failed, so no library "
+                  "was written and every earlier result is kept", file=sys.stderr)
+            return 1
 
-    lost = []
-    for corner in corners:
-        path, left_out = liberty.write_library(args.build, corner)
-        print(f"wrote {path}")
-        for name, reason in left_out:
-            print(f"left out of {corner.library}: {name}: {reason}")
-        lost += builder.essential_losses(corner, left_out)
+        # every library is made from the new results before any of them is moved into place
+        texts, lost = {}, []
+        for corner in corners:
+            sources = {cell: builder.staged(args.build, corner.name, cell)[1]
+                       for cell in cell_names}
+            texts[corner], left_out = liberty.library_text(args.build, corner, sources)
+            for name, reason in left_out:
+                print(f"left out of {corner.library}: {name}: {reason}")
+            lost += builder.essential_losses(corner, left_out)
+        if lost:
+            for text in lost:
+                print(f"otdrift build: {text}", file=sys.stderr)
+            print("otdrift build: no library was written and every earlier result is kept",
+                  file=sys.stderr)
+            return 1
+        builder.install(jobs, [(liberty.library_path(args.build, corner), text)
+                               for corner, text in texts.items()])
+        for corner in texts:
+            print(f"wrote {liberty.library_path(args.build, corner)}")
+    except builder.BuildInterrupted as stop:
+        print(f"otdrift build: stopped by {stop}; no library was written and every earlier "
+              "result is kept", file=sys.stderr)
+        return 128 + stop.number
+    finally:
+        builder.restore_signals(previous)
 
     transients = sum(r.get("transients", 0) for r in results)
     refinement = sum(r.get("refinement_runs", 0) for r in results)
     print(f"build time {time.time() - started:.0f} s, {transients} transients, "
           f"{refinement} refinement runs")
-    for text in lost:
-        print(f"otdrift build: {text}", file=sys.stderr)
-    return 1 if failed or lost else 0
+    return 0
 
 
 def cmd_scan(args):

@@ -200,8 +200,8 @@ class PathBench:
         self.header = header
         self.vdd = corner.vdd
         drivers(design, cells)
-        includes = "\n".join(f'.include "{os.path.abspath(netlists[name])}"'
-                             for name in sorted({i.cell for i in design.instances}))
+        files = {os.path.abspath(netlists[i.cell]) for i in design.instances}
+        includes = "\n".join(f'.include "{path}"' for path in sorted(files))
         sources = "\n".join(f"v_{pin} {net_name(pin)} 0 pwl(0 0 1 0)" for pin in design.inputs)
         instances = "\n".join(instance_line(i, cells[i.cell]) for i in design.instances)
         loads = "\n".join(f"c_{pin} {net_name(pin)} 0 {load:.6e}" for pin in design.outputs)

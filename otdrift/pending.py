@@ -1,8 +1,10 @@
 """The open list"""
 import re
 
-# signoff's accuracy checks and the project's timed paths never stand open
-ACCURACY = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)|^timed:")
+# Accuracy checks never stand open: signoff's arcs and reference, the kit
+# median, unseen points and timed paths, named anywhere in a key.
+ACCURACY_WORDS = {"arcs", "arc", "reference", "references", "median", "unseen", "timed",
+                  "path", "paths"}
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -29,5 +31,9 @@ def read(path):
     return rows
 
 
+def words(key):
+    return set(re.findall(r"[a-z]+", key.lower()))
+
+
 def accuracy_rows(rows):
-    return [(key, reason) for key, reason in rows if ACCURACY.search(key)]
+    return [(key, reason) for key, reason in rows if words(key) & ACCURACY_WORDS]

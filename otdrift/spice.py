@@ -8,6 +8,19 @@ import threading
 _LIB_NAMES = ("libngspice.so.0", "libngspice.so")
 
 
+def load_errors(lines, most=6):
+    """What ngspice said on stderr, or as an error or warning, while loading a
+    circuit: each line once, the first ones first, since they name the cause."""
+    found = []
+    for line in lines:
+        text = line.removeprefix("stderr ").strip()
+        if (line.startswith("stderr ") or _ERROR_LINE.search(line)
+                or re.search(r"warning|unknown subckt|could not find", line, re.I)) \
+                and text and text not in found:
+            found.append(text)
+    return found[:most]
+
+
 class SpiceError(RuntimeError):
     """A simulation or a measurement that did not give a value."""
 
@@ -32,6 +45,8 @@ _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctype
 _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+_CALLS = ("ngSpice_Init", "ngSpice_Command", "ngSpice_Circ", "ngGet_Vec_Info",
+          "ngSpice_CurPlot", "ngSpice_AllVecs")
 _ERROR_LINE = re.compile(r"^(stderr )?(error|fatal)|simulation interrupted|"
                          r"timestep too small|singular matrix|doAnalyses: .*abort", re.I)
 
@@ -54,6 +69,20 @@ def _find_library():
         raise SpiceError("libngspice not found; install ngspice with its shared library "
                          "or set OTDRIFT_LIBNGSPICE")
     return found
+
+
+def check_library():
+    """Load libngspice and look for the calls a session makes, so that a wrong
+    or missing library stops a build before any worker starts."""
+    path = _find_library()
+    try:
+        library = ctypes.CDLL(path)
+    except OSError as err:
+        raise SpiceError(f"libngspice can't be loaded from {path}: {err}") from None
+    missing = [name for name in _CALLS if not hasattr(library, name)]
+    if missing:
+        raise SpiceError(f"{path} is not libngspice: it lacks {', '.join(missing)}")
+    return path
 
 
 class Session:
@@ -141,8 +170,7 @@ class Session:
         finally:
             os.chdir(cwd)
         out = self.take_output()
-        errors = [line for line in out if _ERROR_LINE.search(line)
-                  or "unknown subckt" in line.lower() or "could not find" in line.lower()]
+        errors = load_errors(out)
         if code != 0 or errors:
             raise SpiceError(f"{self.label}: circuit did not load: " + " | ".join(errors or out[-5:]))
         return out
@@ -156,10 +184,11 @@ class Session:
             raise SpiceError(f"{self.label}: vector '{name}' is not real")
         return [vec.v_realdata[i] for i in range(vec.v_length)]
 
-    def tran(self, step, stop, where):
-        """Run one transient; `where` names cell, corner, arc and point for errors."""
+    def tran(self, step, stop, where, longest=None):
+        """Run one transient; `where` names cell, corner, arc and point for errors.
+        The step is also the longest step unless a longer one is given."""
         try:
-            self.command(f"tran {step:.6g} {stop:.10g} 0 {step:.6g}")
+            self.command(f"tran {step:.6g} {stop:.10g} 0 {longest or step:.6g}")
         except SpiceError as err:
             raise SpiceError(f"{where}: transient failed: {err}") from None
         self.transients += 1

@@ -4,14 +4,15 @@ import json
 from otdrift import build, cli, kit
 
 
-def test_failed_job_leaves_no_old_result(tmp_path):
+def test_failed_job_keeps_the_old_result(tmp_path):
     old = tmp_path / "nokit" / "sky130_fd_sc_hd__inv_1.json"
     old.parent.mkdir()
     old.write_text(json.dumps({"cell": "sky130_fd_sc_hd__inv_1", "arcs": []}))
+    before = old.read_text()
     outcome = build.characterise(("sky130_fd_sc_hd__inv_1", "nokit", str(tmp_path)))
     assert not outcome["ok"]
     assert "unknown corner 'nokit'" in outcome["error"]
-    assert not old.exists()
+    assert old.read_text() == before
 
 
 def test_command_line_refuses_unknown_names(tmp_path, capsys):

@@ -24,28 +24,28 @@ def lookup(x, y):
 def test_bilinear_on_grid_points():
     for x in SLEWS:
         for y in LOADS:
-            assert lookup(x, y) == pytest.approx(plane(x, y))
+            assert lookup(x, y) == pytest.approx(plane(x, y), rel=1e-6, abs=0)
 
 
 def test_bilinear_off_the_grid_in_both_axes():
-    assert lookup(1.3, 0.9) == pytest.approx(plane(1.3, 0.9))
-    assert lookup(3.1, 2.2) == pytest.approx(plane(3.1, 2.2))
+    assert lookup(1.3, 0.9) == pytest.approx(plane(1.3, 0.9), rel=1e-6, abs=0)
+    assert lookup(3.1, 2.2) == pytest.approx(plane(3.1, 2.2), rel=1e-6, abs=0)
 
 
 def test_bilinear_in_the_last_interval():
-    assert lookup(6.5, 3.3) == pytest.approx(plane(6.5, 3.3))
+    assert lookup(6.5, 3.3) == pytest.approx(plane(6.5, 3.3), rel=1e-6, abs=0)
 
 
 def test_bilinear_extrapolates():
-    assert lookup(10.0, 6.0) == pytest.approx(plane(10.0, 6.0))
-    assert lookup(0.5, 0.1) == pytest.approx(plane(0.5, 0.1))
+    assert lookup(10.0, 6.0) == pytest.approx(plane(10.0, 6.0), rel=1e-6, abs=0)
+    assert lookup(0.5, 0.1) == pytest.approx(plane(0.5, 0.1), rel=1e-6, abs=0)
 
 
 def test_linear():
     values = [2 * x + 1 for x in SLEWS]
-    assert grid.linear(SLEWS, values, 3.0) == pytest.approx(7.0)
-    assert grid.linear(SLEWS, values, 8.0) == pytest.approx(17.0)
-    assert grid.linear(SLEWS, values, 10.0) == pytest.approx(21.0)
+    assert grid.linear(SLEWS, values, 3.0) == pytest.approx(7.0, rel=1e-6, abs=0)
+    assert grid.linear(SLEWS, values, 8.0) == pytest.approx(17.0, rel=1e-6, abs=0)
+    assert grid.linear(SLEWS, values, 10.0) == pytest.approx(21.0, rel=1e-6, abs=0)
 
 
 def test_interval():
@@ -90,7 +90,7 @@ def test_nan_in_axis():
 # geometric axis
 def test_geometric():
     axis = grid.geometric(1.0, 64.0, 7)
-    assert axis == pytest.approx([1, 2, 4, 8, 16, 32, 64])
+    assert axis == pytest.approx([1, 2, 4, 8, 16, 32, 64], rel=1e-6, abs=0)
     assert axis[-1] == 64.0
     assert grid.geometric(10e-12, 1.5e-9, 7)[-1] == 1.5e-9
 
@@ -103,15 +103,15 @@ def test_geometric_refuses(low, high, count):
 
 # miss ratio
 def test_miss_ratio_around_the_percentage():
-    assert grid.miss_ratio(102.4e-12, 100e-12) == pytest.approx(0.96)
-    assert grid.miss_ratio(102.6e-12, 100e-12) == pytest.approx(1.04)
+    assert grid.miss_ratio(102.4e-12, 100e-12) == pytest.approx(0.96, rel=1e-6, abs=0)
+    assert grid.miss_ratio(102.6e-12, 100e-12) == pytest.approx(1.04, rel=1e-6, abs=0)
     assert grid.miss_ratio(97.6e-12, 100e-12) <= 1.0
     assert grid.miss_ratio(97.4e-12, 100e-12) > 1.0
 
 
 def test_miss_ratio_around_the_floor():
-    assert grid.miss_ratio(10.9e-12, 10e-12) == pytest.approx(0.9)
-    assert grid.miss_ratio(11.1e-12, 10e-12) == pytest.approx(1.1)
+    assert grid.miss_ratio(10.9e-12, 10e-12) == pytest.approx(0.9, rel=1e-6, abs=0)
+    assert grid.miss_ratio(11.1e-12, 10e-12) == pytest.approx(1.1, rel=1e-6, abs=0)
     assert grid.miss_ratio(0.0, 0.95e-12) <= 1.0
     assert grid.miss_ratio(0.0, 1.05e-12) > 1.0
 
@@ -179,7 +179,7 @@ def test_exact_table_needs_no_refinement():
 def test_centre_just_inside_passes():
     table = grid.Refiner(slew_curved(0.024), REFINE_SLEWS, REFINE_LOADS, budget=50).run()
     assert table.passed
-    assert table.worst == pytest.approx(0.96)
+    assert table.worst == pytest.approx(0.96, rel=1e-6, abs=0)
     assert table.insertions == {"slew": 0, "load": 0}
     assert table.refinement_runs == 0
 
@@ -189,7 +189,7 @@ def test_centre_just_past_gets_one_insertion():
     assert table.passed
     assert table.worst < 1.0
     assert table.insertions == {"slew": 1, "load": 0}
-    assert table.slews == pytest.approx([10e-12, 20e-12, 30e-12, 40e-12])
+    assert table.slews == pytest.approx([10e-12, 20e-12, 30e-12, 40e-12], rel=1e-6, abs=0)
     assert 0 < table.refinement_runs <= 50
 
 
@@ -253,5 +253,5 @@ def test_worst_centre_in_both_orders():
         table = grid.Refiner(bumps(first, second), REFINE_SLEWS, REFINE_LOADS, budget=0,
                              max_insertions=0).run()
         assert not table.passed
-        assert table.worst_at == pytest.approx(where)
-        assert table.worst == pytest.approx(0.08 / 1.08 / 0.025, rel=1e-6)
+        assert table.worst_at == pytest.approx(where, rel=1e-6, abs=0)
+        assert table.worst == pytest.approx(0.08 / 1.08 / 0.025, rel=1e-6, abs=0)

@@ -50,16 +50,16 @@ def test_values_of_the_kit_header():
         assert header.pct(f"slew_lower_threshold_pct_{edge}") == 0.2
         assert header.pct(f"slew_upper_threshold_pct_{edge}") == 0.8
     assert header.derate == 1.0
-    assert header.max_transition == pytest.approx(1.5e-9)
+    assert header.max_transition == pytest.approx(1.5e-9, rel=1e-6, abs=0)
 
     # units
     assert header.attributes["time_unit"] == "1ns"
-    assert header.time_scale == pytest.approx(1e-9)
+    assert header.time_scale == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert header.voltage_scale == 1.0
-    assert header.power_scale == pytest.approx(1e-9)
+    assert header.power_scale == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert header.capacitive_load_unit == (1.0, "pf")
-    assert header.cap_scale == pytest.approx(1e-12)
-    assert header.energy_scale == pytest.approx(1e-12)
+    assert header.cap_scale == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert header.energy_scale == pytest.approx(1e-12, rel=1e-6, abs=0)
 
     # operating point
     assert header.operating_conditions["voltage"] == 1.8
@@ -142,7 +142,7 @@ def test_threshold_out_of_range(tmp_path, header_text, name, value, message):
 def test_threshold_just_inside_range(tmp_path, header_text):
     text = re.sub(r"(slew_lower_threshold_pct_rise\s*:)[^;]*;", r"\g<1> 79.99;", header_text)
     assert kit.read_header(CORNER, path=write(tmp_path, text)).pct(
-        "slew_lower_threshold_pct_rise") == pytest.approx(0.7999)
+        "slew_lower_threshold_pct_rise") == pytest.approx(0.7999, rel=1e-6, abs=0)
 
 
 def test_corner_against_other_operating_conditions(tmp_path, header_text):
@@ -178,23 +178,23 @@ def times(points):
 
 
 def test_ramp_on_the_grid(bent):
-    assert times(bent.ramp(0.1e-9)) == pytest.approx([0.0, 0.2e-9, 0.3e-9])
+    assert times(bent.ramp(0.1e-9)) == pytest.approx([0.0, 0.2e-9, 0.3e-9], rel=1e-6, abs=0)
     assert [share for _, share in bent.ramp(0.1e-9)] == [0.0, 0.5, 1.0]
 
 
 def test_ramp_off_the_grid(bent):
-    assert times(bent.ramp(0.055e-9)) == pytest.approx([0.0, 0.105e-9, 0.16e-9])
+    assert times(bent.ramp(0.055e-9)) == pytest.approx([0.0, 0.105e-9, 0.16e-9], rel=1e-6, abs=0)
 
 
 def test_ramp_in_the_last_interval(bent):
-    assert times(bent.ramp(0.55e-9)) == pytest.approx([0.0, 0.6e-9, 1.15e-9])
-    assert times(bent.ramp(1.0e-9)) == pytest.approx([0.0, 1.0e-9, 2.0e-9])
+    assert times(bent.ramp(0.55e-9)) == pytest.approx([0.0, 0.6e-9, 1.15e-9], rel=1e-6, abs=0)
+    assert times(bent.ramp(1.0e-9)) == pytest.approx([0.0, 1.0e-9, 2.0e-9], rel=1e-6, abs=0)
 
 
 def test_kit_ramp_spans_slew_over_sixty_percent():
     header = kit.read_header(CORNER)
     for slew in (0.3e-9, 1.0e-9):
-        assert header.ramp(slew)[-1][0] == pytest.approx(slew / 0.6, rel=1e-6)
+        assert header.ramp(slew)[-1][0] == pytest.approx(slew / 0.6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slew", [5e-12, 1.6e-9])
@@ -209,7 +209,7 @@ def test_ramp_outside_index_1(slew):
     ("1V", "V", 1.0), ("1mA", "A", 1e-3), ("1nW", "W", 1e-9), ("1kohm", "ohm", 1e3),
 ])
 def test_unit_scale(text, base, scale):
-    assert kit.unit_scale(text, base) == pytest.approx(scale)
+    assert kit.unit_scale(text, base) == pytest.approx(scale, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, base", [

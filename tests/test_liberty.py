@@ -45,10 +45,18 @@ def store(build, data):
     (folder / f"{data['cell']}.json").write_text(json.dumps(data))
 
 
+def store_others(build, *names):
+    """Passing results of every catalogue cell but those named."""
+    for name in cells.CATALOGUE:
+        if name not in names:
+            store(build, result(name))
+
+
 @pytest.fixture
 def written(tmp_path):
     store(tmp_path, result("sky130_fd_sc_hd__inv_1"))
     store(tmp_path, result("sky130_fd_sc_hd__buf_1", passed=False))
+    store_others(tmp_path, "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1")
     path, left_out = liberty.write_library(str(tmp_path), CORNER)
     with open(path) as handle:
         return handle.read(), dict(left_out)
@@ -105,6 +113,7 @@ def test_single_delay_entry(tmp_path):
     data = result("sky130_fd_sc_hd__inv_1")
     data["arcs"][0]["cell_rise"][0][0] = 12.5e-12
     store(tmp_path, data)
+    store_others(tmp_path, "sky130_fd_sc_hd__inv_1")
     path, _ = liberty.write_library(str(tmp_path), CORNER)
     with open(path) as handle:
         assert re.search(r"cell_rise \(\w+\) \{.*?values \( \\\s*\"0\.0125,", handle.read(), re.S)
@@ -121,15 +130,16 @@ def test_failed_arc_is_left_out(written):
     assert "17 refinement runs" in reason
 
 
-def test_cell_without_results_is_left_out(written):
+def test_only_a_measured_miss_leaves_a_cell_out(written):
     text, left_out = written
-    assert "cell (sky130_fd_sc_hd__nand2_1)" not in text
-    assert left_out["sky130_fd_sc_hd__nand2_1"] == "not characterised in this build"
-    assert "sky130_fd_sc_hd__inv_1" not in left_out
+    assert list(left_out) == ["sky130_fd_sc_hd__buf_1"]
+    assert "cell (sky130_fd_sc_hd__nand2_1)" in text
+    assert "cell (sky130_fd_sc_hd__inv_1)" in text
 
 
 def test_zero_pin_capacitance(tmp_path):
     store(tmp_path, result("sky130_fd_sc_hd__inv_1", pin_capacitance=0.0))
+    store_others(tmp_path, "sky130_fd_sc_hd__inv_1")
     with pytest.raises(liberty.LibertyError, match="pin A has a capacitance of zero"):
         liberty.write_library(str(tmp_path), CORNER)
 
@@ -137,7 +147,7 @@ def test_zero_pin_capacitance(tmp_path):
 def test_non_finite_value_fails(tmp_path):
     data = result("sky130_fd_sc_hd__inv_1")
     data["arcs"][0]["cell_rise"][1][2] = float("nan")
-    store(tmp_path, result("sky130_fd_sc_hd__buf_1"))
+    store_others(tmp_path)
     path, _ = liberty.write_library(str(tmp_path), CORNER)
     with open(path) as handle:
         before = handle.read()
@@ -148,3 +158,124 @@ def test_non_finite_value_fails(tmp_path):
         liberty.write_library(str(tmp_path), CORNER)
     with open(path) as handle:
         assert handle.read() == before
+
+
+# tables whose every entry differs, coded as group, row and column
+DISTINCT_SLEWS = [15e-12, 60e-12, 240e-12]
+DISTINCT_LOADS = [1e-15, 3e-15, 9e-15, 27e-15]
+DISTINCT_GROUPS = {
+    "cell_rise": ("delay_rise", 1e-12, 1),
+    "cell_fall": ("delay_fall", 1e-12, 2),
+    "rise_transition": ("transition_rise", 1e-12, 3),
+    "fall_transition": ("transition_fall", 1e-12, 4),
+    "rise_power": ("energy_rise", 1e-17, 5),
+    "fall_power": ("energy_fall", -1e-17, 6),
+}
+
+# row 2, column 3 of each table, in ns and pJ
+OFF_DIAGONAL = {
+    "cell_rise": 0.123, "cell_fall": 0.223, "rise_transition": 0.323,
+    "fall_transition": 0.423, "rise_power": 0.00523, "fall_power": -0.00623,
+}
+
+
+def distinct_code(group, row, column):
+    return 100 * DISTINCT_GROUPS[group][2] + 10 * (row + 1) + column + 1
+
+
+def distinct_result(name):
+    data = result(name)
+    points = {}
+    for row, slew in enumerate(DISTINCT_SLEWS):
+        for column, load in enumerate(DISTINCT_LOADS):
+            points[(slew, load)] = {quantity: distinct_code(group, row, column) * scale
+                                    for group, (quantity, scale, _) in DISTINCT_GROUPS.items()}
+    table = grid.Table(DISTINCT_SLEWS, DISTINCT_LOADS, points, worst=0.4, passed=True,
+                       refinement_runs=17)
+    data["arcs"] = [run.arc_record(arc, table) for arc in cells.cell(name).arcs]
+    return data
+
+
+def write_one(build, data):
+    for name in cells.CATALOGUE:
+        store(build, data if name == data["cell"] else result(name))
+    path, _ = liberty.write_library(str(build), CORNER)
+    with open(path) as handle:
+        text = handle.read()
+    start = text.index(f"cell ({data['cell']})")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
+def read_table(text, group):
+    found = re.findall(rf"\b{group} \(\w+\) \{{(.*?)\}}", text, re.S)
+    assert len(found) == 1, f"expected one {group} table, found {len(found)}"
+    body = found[0]
+    index = {key: [float(v) for v in re.search(rf"{key} \(\"([^\"]*)\"\);", body).group(1)
+                   .split(",")] for key in ("index_1", "index_2")}
+    values = body.split("values", 1)[1]
+    rows = [[float(v) for v in row.split(",")] for row in re.findall(r"\"([^\"]*)\"", values)]
+    return index["index_1"], index["index_2"], rows
+
+
+def attributes(body):
+    return dict(re.findall(r"^\s*(\w+) : \"?([^\";]*)\"?;", body, re.M))
+
+
+@pytest.fixture
+def distinct(tmp_path):
+    return write_one(tmp_path, distinct_result("sky130_fd_sc_hd__inv_1"))
+
+
+@pytest.mark.parametrize("group", list(DISTINCT_GROUPS))
+def test_every_entry_read_back_by_group(distinct, group):
+    index_1, index_2, rows = read_table(distinct, group)
+    print(f"{group}: index_1 {index_1}, index_2 {index_2}, {len(rows)} rows")
+
+    # slews down the rows in ns, loads across the columns in pF
+    assert index_1 == pytest.approx([0.015, 0.06, 0.24])
+    assert index_2 == pytest.approx([0.001, 0.003, 0.009, 0.027])
+    assert [len(row) for row in rows] == [4, 4, 4]
+
+    print(f"{group}: row 2, column 3 reads {rows[1][2]}")
+    assert rows[1][2] == pytest.approx(OFF_DIAGONAL[group], rel=1e-6)
+
+    # check the rest against the code that each entry carries
+    _, scale, _ = DISTINCT_GROUPS[group]
+    unit = 1e-12 if "power" in group else 1e-9
+    for row in range(3):
+        for column in range(4):
+            assert rows[row][column] == pytest.approx(
+                distinct_code(group, row, column) * scale / unit, rel=1e-6), (row, column)
+
+
+# input pin capacitance
+@pytest.mark.parametrize("rise, fall", [(2.3e-15, 1.6e-15), (1.6e-15, 2.3e-15)])
+def test_capacitance_is_the_larger_edge(tmp_path, rise, fall):
+    data = result("sky130_fd_sc_hd__inv_1")
+    data["pins"]["A"].update(rise_capacitance=rise, fall_capacitance=fall)
+    cell = write_one(tmp_path, data)
+    pin = attributes(re.search(r"pin \(A\) \{(.*?)\}", cell, re.S).group(1))
+    print(f"pin A: capacitance {pin['capacitance']}, rise {pin['rise_capacitance']}, "
+          f"fall {pin['fall_capacitance']}")
+    assert float(pin["rise_capacitance"]) == pytest.approx(rise / 1e-12)
+    assert float(pin["fall_capacitance"]) == pytest.approx(fall / 1e-12)
+    assert float(pin["capacitance"]) == pytest.approx(0.0023)
+
+
+# leakage of every input state
+def test_leakage_states_and_mean(tmp_path):
+    states = {"!A&!B": 0.5e-9, "!A&B": 1.5e-9, "A&!B": 2.0e-9, "A&B": 8.0e-9}
+    data = result("sky130_fd_sc_hd__nand2_1")
+    data["leakage"] = [{"when": when, "value": value} for when, value in states.items()]
+    cell = write_one(tmp_path, data)
+
+    written = {}
+    for body in re.findall(r"leakage_power \(\) \{(.*?)\}", cell, re.S):
+        found = attributes(body)
+        written[found["when"]] = float(found["value"])
+    print(f"leakage in nW: {written}")
+    assert written == pytest.approx({"!A&!B": 0.5, "!A&B": 1.5, "A&!B": 2.0, "A&B": 8.0})
+
+    # the mean, not the middle of the range or the median
+    assert float(attributes(cell)["cell_leakage_power"]) == pytest.approx(3.0)

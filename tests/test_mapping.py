@@ -32,11 +32,16 @@ def synthetic(name):
 
 
 def write(folder, names):
-    """A Liberty from the project's own writer, with synthetic results."""
+    """A Liberty from the project's own writer, with synthetic results. A cell
+    not named gets a table that missed, which is how a library loses it."""
     results = folder / CORNER.name
     results.mkdir(parents=True)
-    for name in names:
-        (results / f"{name}.json").write_text(json.dumps(synthetic(name)))
+    for name in cells.CATALOGUE:
+        data = synthetic(name)
+        if name not in names:
+            for arc in data["arcs"]:
+                arc["passed"] = False
+        (results / f"{name}.json").write_text(json.dumps(data))
     path, _ = liberty.write_library(str(folder), CORNER)
     return path
 

@@ -35,6 +35,11 @@ SWITCHED_LEAK = 2e6
 SWITCHED_LOAD = 10e-15
 SWITCHED_HALF = 12e-9
 
+# slow_node values
+SLOW_NODE = {"Y": 20e-15, "slow": 10e-15}
+SLOW_LOAD = 5e-15
+SLOW_SLEW = 100e-12
+
 # pin_probe values
 PROBE_CAPACITANCE = 5e-15
 PROBE_LEAK = 1e9
@@ -146,6 +151,28 @@ def measure_switched(workdir):
     return figures
 
 
+def measure_slow(workdir):
+    cell = case_cell("slow_node", {"Y": "(A)"})
+    run = open_run(cell, workdir)
+    run.measure_leakage()
+    arc = arc_to(cell, "Y")
+    state = arc.states[0]
+    edges, settings = run.points.edge_pair(arc, state, SLOW_SLEW, SLOW_LOAD,
+                                           run.leak_after(arc, state))
+    report(f"{cell.name}: edges measured with a {settings['half'] * 1e9:.3g} ns half window")
+
+    # ngspice shows the settings of the last analysis, so compare after a rerun
+    before = run.bench.session.command("option")
+    tails = run.bench.energy_tail(arc, state, SLOW_SLEW, SLOW_LOAD, settings["half"],
+                                  settings["step"], run.leak_after(arc, state))
+    report(f"{cell.name}: energy tails measured")
+    again, _ = run.points.edge_pair(arc, state, SLOW_SLEW, SLOW_LOAD,
+                                    run.leak_after(arc, state), fixed=settings)
+    return {"windows": {edge.rising: edge.energy for edge in edges}, "tails": tails,
+            "options": (before, run.bench.session.command("option")),
+            "rerun": (edges, again)}
+
+
 def measure_probe(workdir):
     cell = case_cell("pin_probe", {"Y": "(A)"})
     run = open_run(cell, workdir)
@@ -176,6 +203,11 @@ def switched_figures(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def slow_figures(tmp_path_factory):
+    return in_worker(measure_slow, tmp_path_factory.mktemp("slow_node"))
+
+
+@pytest.fixture(scope="module")
 def probe_figures(tmp_path_factory):
     return in_worker(measure_probe, tmp_path_factory.mktemp("pin_probe"))
 
@@ -199,8 +231,8 @@ def test_rc_delay_and_transition(rc_figures):
     edges = rc_figures["edges"]
     assert [edge.rising for edge in edges] == [True, False]
     for edge in edges:
-        assert edge.delay == pytest.approx(RC * math.log(2), rel=0.01)
-        assert edge.transition == pytest.approx(RC * math.log(4), rel=0.01)
+        assert edge.delay == pytest.approx(RC * math.log(2), rel=0.01, abs=0)
+        assert edge.transition == pytest.approx(RC * math.log(4), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("output, sense, order", [
@@ -216,8 +248,8 @@ def test_switched_edges_keep_their_sense(switched_figures, output, sense, order)
     # The switches close about 1 ps after the input crosses 50%, which is inside the tolerance.
     for edge in edges:
         hand = switched_hand(output, edge.rising)
-        assert edge.delay == pytest.approx(hand["delay"], rel=0.01)
-        assert edge.transition == pytest.approx(hand["transition"], rel=0.01)
+        assert edge.delay == pytest.approx(hand["delay"], rel=0.01, abs=0)
+        assert edge.transition == pytest.approx(hand["transition"], rel=0.01, abs=0)
 
 
 # internal energy
@@ -227,28 +259,49 @@ def test_switched_energy(switched_figures, output):
     assert edges is not None
     for edge in edges:
         assert edge.energy == pytest.approx(switched_hand(output, edge.rising)["energy"],
-                                            rel=0.02)
+                                            rel=0.02, abs=0)
     total = (SWITCHED["Y"]["capacitance"] + SWITCHED["Z"]["capacitance"]) * VDD ** 2
-    assert sum(edge.energy for edge in edges) == pytest.approx(total, rel=0.02)
+    assert sum(edge.energy for edge in edges) == pytest.approx(total, rel=0.02, abs=0)
 
 
 def test_switched_leakage(switched_figures):
     for state in switched_figures["leakage"]:
-        assert state["value"] == pytest.approx(VDD ** 2 / SWITCHED_LEAK, rel=0.01)
+        assert state["value"] == pytest.approx(VDD ** 2 / SWITCHED_LEAK, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("rising, charged", [(True, "Y"), (False, "slow")])
+def test_energy_with_its_tail(slow_figures, rising, charged):
+    # a rising output charges Y, and a falling one the slow node, whose 10 ns
+    # time constant leaves most of its charge after the window closes
+    hand = SLOW_NODE[charged] * VDD ** 2
+    total = slow_figures["windows"][rising] + slow_figures["tails"][rising]
+    assert total == pytest.approx(hand, rel=0.01, abs=0)
+    if charged == "slow":
+        assert slow_figures["tails"][rising] > 0.5 * hand
+    else:
+        assert abs(slow_figures["tails"][rising]) < 0.01 * hand
+
+
+def test_tail_run_restores_the_options(slow_figures):
+    before, after = slow_figures["options"]
+    assert any("TRAPEZOIDAL" in line for line in before)
+    assert before == after
+    first, again = slow_figures["rerun"]
+    assert first == again
 
 
 # pin capacitance and leakage
 def test_pin_capacitance(probe_figures):
     pin = probe_figures["pin"]
-    assert pin["rise_capacitance"] == pytest.approx(PROBE_CAPACITANCE, rel=0.01)
-    assert pin["fall_capacitance"] == pytest.approx(PROBE_CAPACITANCE, rel=0.01)
+    assert pin["rise_capacitance"] == pytest.approx(PROBE_CAPACITANCE, rel=0.01, abs=0)
+    assert pin["fall_capacitance"] == pytest.approx(PROBE_CAPACITANCE, rel=0.01, abs=0)
 
 
 def test_leakage(probe_figures):
     leakage = probe_figures["leakage"]
     assert [state["when"] for state in leakage] == ["!A", "A"]
     for state in leakage:
-        assert state["value"] == pytest.approx(VDD ** 2 / PROBE_LEAK, rel=0.01)
+        assert state["value"] == pytest.approx(VDD ** 2 / PROBE_LEAK, rel=0.01, abs=0)
 
 
 # failures
@@ -264,7 +317,7 @@ def test_window_rule_names_the_point(rc_figures):
 
 def test_failed_measurement_raises(rc_figures):
     assert rc_figures["crossing"] == pytest.approx(
-        START + CHECK_RAMP / 2 + RC * math.log(2), rel=0.01)
+        START + CHECK_RAMP / 2 + RC * math.log(2), rel=0.01, abs=0)
     assert "over_rail" not in rc_figures, "a level above the rail gave a crossing time"
     message = rc_figures.get("measure_error", "")
     assert rc_figures["where"] in message
@@ -275,7 +328,7 @@ def test_failed_measurement_raises(rc_figures):
 def test_max_capacitance_against_hand(rc_figures):
     # a fast input into R(C + load) reaches the 20% to 80% time R(C + load) ln 4
     hand = 1.5e-9 / (RC_RESISTANCE * math.log(4)) - RC_CAPACITANCE
-    assert rc_figures["max_capacitance"] == pytest.approx(hand, rel=0.01)
+    assert rc_figures["max_capacitance"] == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_max_capacitance_search_gives_up(rc_figures):

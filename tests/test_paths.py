@@ -99,11 +99,11 @@ def good_report():
 
 def test_sta_report_is_read():
     found = paths.parse_sta(good_report(), EXPECTED)
-    assert found[("a", "y", "fall")]["delay"] == pytest.approx(60e-12)
+    assert found[("a", "y", "fall")]["delay"] == pytest.approx(60e-12, rel=1e-6, abs=0)
     stages = found[("a", "y", "fall")]["stages"]
     assert [(s["instance"], s["from"], s["to"]) for s in stages] == [("u1", "a", "mid"),
                                                                      ("u2", "mid", "y")]
-    assert stages[1]["delay"] == pytest.approx(35e-12)
+    assert stages[1]["delay"] == pytest.approx(35e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -148,7 +148,7 @@ def sides(errors):
                                            (-10.01, False)])
 def test_path_limit(error, passed):
     rows, worst = paths.compare(*sides([1.0, error]))
-    assert worst["error_pct"] == pytest.approx(error)
+    assert worst["error_pct"] == pytest.approx(error, rel=1e-6, abs=0)
     _, verdict = paths.table(rows, worst)
     assert verdict is passed
 
@@ -156,13 +156,13 @@ def test_path_limit(error, passed):
 @pytest.mark.parametrize("errors", [[3.0, -7.5, 5.0], [-7.5, 5.0, 3.0]])
 def test_worst_path_in_either_order(errors):
     _, worst = paths.compare(*sides(errors))
-    assert worst["error_pct"] == pytest.approx(-7.5)
+    assert worst["error_pct"] == pytest.approx(-7.5, rel=1e-6, abs=0)
 
 
 def test_stage_errors():
     rows, _ = paths.compare(*sides([2.0]))
     first = rows[0]["stages"][0]
-    assert first["error_pct"] == pytest.approx(10.0)
+    assert first["error_pct"] == pytest.approx(10.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("side", ["sta", "spice"])
@@ -215,11 +215,11 @@ def test_chain_delay_against_hand(chain_runs):
     found = paths.spice_paths(design, used, runs, header)
     for edge in ("rise", "fall"):
         record = found[("a", "y", edge, CHAIN_SLEW)]
-        assert record["delay"] == pytest.approx(cascade_crossing(fast, slow), rel=0.01)
+        assert record["delay"] == pytest.approx(cascade_crossing(fast, slow), rel=0.01, abs=0)
         assert paths.spice_stage(record["edges"], "a", "middle") == pytest.approx(
-            fast * math.log(2), rel=0.01)
+            fast * math.log(2), rel=0.01, abs=0)
         assert paths.spice_stage(record["edges"], "middle", "y") == pytest.approx(
-            cascade_crossing(fast, slow) - fast * math.log(2), rel=0.01)
+            cascade_crossing(fast, slow) - fast * math.log(2), rel=0.01, abs=0)
 
 
 def test_chain_half_step_rerun(chain_runs):
@@ -235,7 +235,7 @@ def test_step_move_past_its_limit():
                      "y": {"input": 100e-12, "output": 100e-12, "transition": 50e-12}}}
     half = {"rise": {"a": {"input": 0.0, "output": 0.0},
                      "y": {"input": 100.6e-12, "output": 100.6e-12, "transition": 50e-12}}}
-    assert paths.step_moves(full, half, "a")[("rise", "y")] == pytest.approx(0.6)
+    assert paths.step_moves(full, half, "a")[("rise", "y")] == pytest.approx(0.6, rel=1e-6, abs=0)
     del half["rise"]["y"]
     with pytest.raises(paths.SpiceError, match="lost the rise edge of y"):
         paths.step_moves(full, half, "a")

@@ -20,8 +20,8 @@ def test_worst_arc_error_in_both_orders():
     large = delay_item("inv", 100.0, 96.0)
     for items in ([small, large], [large, small]):
         pct, ps, _ = report.arc_errors(arcs_report(items))["inv"]
-        assert pct == pytest.approx(100 * 4 / 96)
-        assert ps == pytest.approx(4.0)
+        assert pct == pytest.approx(100 * 4 / 96, rel=1e-6, abs=0)
+        assert ps == pytest.approx(4.0, rel=1e-6, abs=0)
 
 
 def test_items_without_tables_are_passed_over():
@@ -40,7 +40,7 @@ def test_kit_medians(tmp_path):
                     "inv,A-Y,combinational,cell_rise,0 0,110,100\n"
                     "inv,A-Y,combinational,cell_rise,0 1,90,100\n"
                     "inv,A-Y,combinational,cell_rise,0 2,130,100\n")
-    assert report.kit_medians(str(path))["inv"] == pytest.approx(10.0)
+    assert report.kit_medians(str(path))["inv"] == pytest.approx(10.0, rel=1e-6, abs=0)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):

@@ -55,7 +55,7 @@ def edges(rise_delay, rise_transition=50e-12, fall_delay=40e-12, fall_transition
 def test_step_differences_around_half_a_percent():
     inside = run.step_differences(edges(100e-12), edges(100.49e-12))
     past = run.step_differences(edges(100e-12), edges(100.51e-12))
-    assert inside["delay_rise"] == pytest.approx(0.49)
+    assert inside["delay_rise"] == pytest.approx(0.49, rel=1e-6, abs=0)
     assert inside["delay_rise"] <= run.HALF_STEP_PCT
     assert past["delay_rise"] > run.HALF_STEP_PCT
     assert past["delay_fall"] == 0.0
@@ -63,16 +63,16 @@ def test_step_differences_around_half_a_percent():
 
 def test_step_differences_of_a_transition():
     moves = run.step_differences(edges(100e-12), edges(100e-12, fall_transition=30.18e-12))
-    assert moves["transition_fall"] == pytest.approx(0.6)
+    assert moves["transition_fall"] == pytest.approx(0.6, rel=1e-6, abs=0)
     assert moves["transition_rise"] == 0.0
 
 
 def test_step_differences_of_a_delay_near_zero():
     # 0.2 ps against a 50 ps transition, though it is twice the delay itself
     moves = run.step_differences(edges(0.1e-12), edges(0.3e-12))
-    assert moves["delay_rise"] == pytest.approx(0.4)
+    assert moves["delay_rise"] == pytest.approx(0.4, rel=1e-6, abs=0)
     moves = run.step_differences(edges(-0.1e-12), edges(0.2e-12))
-    assert moves["delay_rise"] == pytest.approx(0.6)
+    assert moves["delay_rise"] == pytest.approx(0.6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("half", [
@@ -106,7 +106,7 @@ def test_transition_estimate_with_a_zero_load():
     points.transitions = {(10e-12, 0.0): 5e-12, (10e-12, 2e-15): 20e-12}
     assert points.estimate(10e-12, 2e-15) == 20e-12
     assert points.estimate(10e-12, 0.0) == 5e-12
-    assert points.estimate(10e-12, 8e-15) == pytest.approx(80e-12)
+    assert points.estimate(10e-12, 8e-15) == pytest.approx(80e-12, rel=1e-6, abs=0)
 
     # a zero load alone gives its transition unscaled
     points.transitions = {(10e-12, 0.0): 5e-12}
@@ -117,7 +117,7 @@ def test_transition_estimate_from_the_nearest_slew_and_load():
     points = run.Points(bench=None)
     points.transitions = {(10e-12, 1e-15): 5e-12, (1e-9, 1e-15): 120e-12,
                           (10e-12, 100e-15): 900e-12}
-    assert points.estimate(800e-12, 1.2e-15) == pytest.approx(120e-12 * 1.2)
+    assert points.estimate(800e-12, 1.2e-15) == pytest.approx(120e-12 * 1.2, rel=1e-6, abs=0)
     assert points.estimate(12e-12, 1e-15) == 5e-12
     assert points.estimate(10e-12, 90e-15) == 900e-12
 
@@ -157,7 +157,8 @@ def test_catalogue_fits_the_corner_ceiling():
 def test_worst_case_counts_side_states():
     nand = cells.cell("sky130_fd_sc_hd__nand2_1")
     base = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2
-    assert run.worst_case_transients(nand) == 2 * (base + nand.refinement_runs)
+    tails = (run.BASE_POINTS + grid.MAX_INSERTIONS) ** 2
+    assert run.worst_case_transients(nand) == 2 * (base + nand.refinement_runs + tails)
 
 
 def test_largest_step_point_in_both_orders():
@@ -243,7 +244,7 @@ def test_step_on_a_rung_boundary_keeps_the_finer_step():
         points = run.Points(FakeBench(transition, settle_time=0.0))
         points.transitions = {(1e-9, 2e-15): start}
         _, settings = points.edge_pair(ARC, (), 1e-9, 2e-15)
-        assert settings["step"] == pytest.approx(fine)
+        assert settings["step"] == pytest.approx(fine, rel=1e-6, abs=0)
 
 
 def test_max_capacitance_takes_the_least_in_both_orders():

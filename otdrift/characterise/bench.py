@@ -10,6 +10,13 @@ DECKS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abs
                      "decks")
 START = 50e-12
 
+# tail runs: the hold after each window, its doublings, and when the current is back
+TAIL_HOLD = 1e-3
+TAIL_TRIES = 4
+TAIL_STEPS = 400
+TAIL_SHARE = 0.01
+TAIL_FLOOR = 1e-15
+
 
 def template(name):
     with open(os.path.join(DECKS, name)) as handle:
@@ -124,32 +131,33 @@ class Bench:
         return -current * self.vdd
 
     # one transient with a rising then a falling edge on one input
-    def pulse(self, pin, state, slew, output, load, half, step, where):
-        """Run the transient; return the edge times and how far before each edge
-        its charge window opens."""
+    def pulse(self, pin, state, slew, output, load, half, step, where, hold=0.0):
+        """Run the transient; return the edge times, how far before each edge its
+        charge window opens, and the ramp length. A hold, for the tail runs,
+        puts that much more time after each half window."""
         for other, level in state:
             self.set_level(other, level)
         rise_points, length = self.ramp(slew, True)
         fall_points, _ = self.ramp(slew, False)
         t_rise = START
-        t_fall = t_rise + length + half
-        t_end = t_fall + length + half
+        t_fall = t_rise + length + half + hold
+        t_end = t_fall + length + half + hold
         wave = [(0.0, 0.0)] + [(t_rise + t, v) for t, v in rise_points] + \
             [(t_fall + t, v) for t, v in fall_points]
         self.set_pwl(pin, wave)
         for out in self.cell.outputs:
             self.set_load(out, load if out == output else 0.0)
-        self.session.tran(step, t_end, where)
+        self.session.tran(step, t_end, where, longest=hold / TAIL_STEPS if hold else None)
         self.runs += 1
 
         # charge windows open a quarter window before each edge, on flat input, because
         # ngspice's integ drops the first step after a start that falls on a breakpoint
-        return t_rise, t_fall, t_end, min(START, half) / 4
+        return t_rise, t_fall, t_end, min(START, half) / 4, length
 
     def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-        t_rise, t_fall, t_end, lead = self.pulse(arc.related, state, slew, arc.output, load,
-                                                 half, step, where)
+        t_rise, t_fall, t_end, lead, _ = self.pulse(arc.related, state, slew, arc.output, load,
+                                                    half, step, where)
 
         # both halves must settle before anything is measured
         first_rising = arc.sense == "positive_unate"
@@ -189,12 +197,54 @@ class Bench:
         self.session.destroy_plots()
         return results
 
-    # charge into an input over one edge
+    # supply energy after each energy window has closed
+    def energy_tail(self, arc, state, slew, load, half, step, leak_after):
+        """Energy that the supply delivers after each window closes, less the
+        leakage of the state, keyed by the output edge (True for rising). The
+        edges run a hold apart, which doubles until the supply current has come
+        back to the leakage before each edge and at the end. The first edge's
+        tail is taken from where the delay run's second window ends, because
+        that window already holds what flows before."""
+        where = self.where(arc.name, f"energy tail, slew {slew * 1e12:.4g} ps, "
+                           f"load {load * 1e15:.4g} fF")
+        first_rising = arc.sense == "positive_unate"
+        hold = TAIL_HOLD
+        self.run_commands("tail.sp", where)
+        try:
+            for _ in range(TAIL_TRIES + 1):
+                t_rise, t_fall, t_end, lead, length = self.pulse(
+                    arc.related, state, slew, arc.output, load, half, step, where, hold)
+                windows = ((first_rising, t_fall - hold + length + half, t_fall - lead),
+                           (not first_rising, t_end - hold, t_end))
+                tails, quiet = {}, True
+                for rising, start, stop in windows:
+                    leak = leak_after[rising]
+                    values = self.run_commands("tail_charge.sp", where, start=f"{start:.10e}",
+                                               stop=f"{stop:.10e}",
+                                               at=f"{stop - hold * 1e-6:.10e}")
+                    current = -values["supply_current"]
+                    tails[rising] = -values["supply_charge"] * self.vdd - leak * (stop - start)
+                    quiet &= abs(current - leak / self.vdd) <= \
+                        TAIL_SHARE * abs(leak / self.vdd) + TAIL_FLOOR
+                self.session.destroy_plots()
+                if quiet:
+                    return tails
+                hold *= 2
+        finally:
+            self.run_commands("tail_end.sp", where)
+        raise SpiceError(f"{where}: the supply current did not come back to the leakage "
+                         f"after {TAIL_TRIES} doublings of the hold, the last "
+                         f"{hold / 2 * 1e3:.3g} ms")
+
+    # charge into an input while it moves, and over the whole settled edge
     def pin_charge(self, pin, state, slew, output, load, half, step):
         where = self.where(f"{pin} capacitance", f"slew {slew * 1e12:.4g} ps")
-        _, t_fall, t_end, lead = self.pulse(pin, state, slew, output, load, half, step, where)
+        t_rise, t_fall, t_end, lead, length = self.pulse(pin, state, slew, output, load, half,
+                                                         step, where)
+        windows = (("rise", t_rise - lead, t_rise + length), ("fall", t_fall - lead, t_fall + length),
+                   ("rise_whole", 0.0, t_fall - lead), ("fall_whole", t_fall - lead, t_end))
         charges = {}
-        for name, start, stop in (("rise", 0.0, t_fall - lead), ("fall", t_fall - lead, t_end)):
+        for name, start, stop in windows:
             charges[name] = -self.run_commands("pincap.sp", where, source=f"v_{pin.lower()}",
                                                start=f"{start:.10e}", stop=f"{stop:.10e}")[
                                                    "pin_charge"]

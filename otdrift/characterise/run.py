@@ -5,7 +5,7 @@ import time
 
 from ..spice import SpiceError
 from .bench import Bench
-from .grid import Refiner, geometric
+from .grid import MAX_INSERTIONS, Refiner, geometric
 
 BASE_POINTS = 7
 FIRST_SLEW = 10e-12
@@ -114,10 +114,12 @@ class Points:
 
 
 def worst_case_transients(cell):
-    """Transients of the base grids, their centres and every refinement run at
-    its ceiling, one for each side state; window and step reruns come on top."""
+    """Transients of the base grids, their centres, every refinement run at its
+    ceiling and a tail run at every point of the largest grid, one for each
+    side state; window and step reruns come on top."""
     base = BASE_POINTS ** 2 + (BASE_POINTS - 1) ** 2
-    return sum(len(arc.states) * (base + cell.refinement_runs) for arc in cell.arcs)
+    tails = (BASE_POINTS + MAX_INSERTIONS) ** 2
+    return sum(len(arc.states) * (base + cell.refinement_runs + tails) for arc in cell.arcs)
 
 
 def fastest_point(tables):
@@ -194,6 +196,7 @@ class CellRun:
         self.budget = cell.refinement_runs
         self.leakage = {}
         self.settings = {}
+        self.windows = {}
 
     def levels_after(self, arc, state, input_rising):
         return tuple(sorted(dict(state, **{arc.related: int(input_rising)}).items()))
@@ -211,8 +214,34 @@ class CellRun:
             edges, settings = self.points.edge_pair(arc, state, slew, load,
                                                     self.leak_after(arc, state))
             self.settings[(arc, state, slew, load)] = settings
+            self.windows[(arc, state, slew, load)] = to_point(edges)
             results.append(to_point(edges))
         return slowest(results)
+
+    def add_tails(self, arc, table):
+        """Add to every point of a finished table the energy that each state
+        draws after its windows close, and keep the larger energy of the states.
+        Returns the largest tail with its share of its edge's energy."""
+        worst = {"energy": 0.0, "share_pct": 0.0, "edge": "", "slew": 0.0, "load": 0.0}
+        for (slew, load), point in table.points.items():
+            energies = []
+            for state in arc.states:
+                settings = self.settings[(arc, state, slew, load)]
+                tails = self.bench.energy_tail(arc, state, slew, load, settings["half"],
+                                               settings["step"], self.leak_after(arc, state))
+                energy = dict(self.windows[(arc, state, slew, load)])
+                for rising, tail in tails.items():
+                    key = "energy_rise" if rising else "energy_fall"
+                    energy[key] += tail
+                    share = 100 * abs(tail) / max(abs(energy[key]), 1e-30)
+                    if abs(tail) > abs(worst["energy"]):
+                        worst = {"energy": tail, "share_pct": share, "edge": key[7:],
+                                 "slew": slew, "load": load}
+                energies.append(energy)
+            slowest_energy = slowest(energies)
+            point["energy_rise"] = slowest_energy["energy_rise"]
+            point["energy_fall"] = slowest_energy["energy_fall"]
+        return worst
 
     # leakage of every input state
     def measure_leakage(self):
@@ -236,18 +265,18 @@ class CellRun:
             edges, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state))
             return max(edge.transition for edge in edges)
 
-        load_a, tr_a = 20e-15, worst(20e-15)
-        load_b = load_a * target / tr_a
+        last_load, last_transition = 20e-15, worst(20e-15)
+        load = last_load * target / last_transition
         for _ in range(MAXCAP_TRIES):
-            tr_b = worst(load_b)
-            if abs(tr_b - target) <= MAXCAP_PCT / 100 * target:
-                return load_b
-            slope = (tr_b - tr_a) / (load_b - load_a)
+            transition = worst(load)
+            if abs(transition - target) <= MAXCAP_PCT / 100 * target:
+                return load
+            slope = (transition - last_transition) / (load - last_load)
             if slope <= 0:
                 raise SpiceError(f"{self.bench.where(arc.name, 'max_capacitance')}: output "
                                  "transition does not grow with load")
-            load_a, tr_a, load_b = load_b, tr_b, load_b + (target - tr_b) / slope
-            if load_b <= 0:
+            last_load, last_transition, load = load, transition, load + (target - transition) / slope
+            if load <= 0:
                 raise SpiceError(f"{self.bench.where(arc.name, 'max_capacitance')}: search "
                                  "left the positive loads")
         raise SpiceError(f"{self.bench.where(arc.name, 'max_capacitance')}: no load within "
@@ -264,6 +293,8 @@ class CellRun:
         charges = self.bench.pin_charge(pin, arc.states[0], slew, arc.output, load, half, step)
         return {"rise_capacitance": charges["rise"] / self.corner.vdd,
                 "fall_capacitance": -charges["fall"] / self.corner.vdd,
+                "rise_whole_edge": charges["rise_whole"] / self.corner.vdd,
+                "fall_whole_edge": -charges["fall_whole"] / self.corner.vdd,
                 "slew": slew, "load": load}
 
     def half_step_check(self, tables):
@@ -319,7 +350,12 @@ class CellRun:
             self.log(f"{self.cell.name}: {arc.name} {len(table.slews)}x{len(table.loads)}, "
                      f"{table.refinement_runs} refinement runs, worst centre miss ratio "
                      f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
-            arcs.append(arc_record(arc, table))
+            tail = self.add_tails(arc, table)
+            self.log(f"{self.cell.name}: {arc.name} largest energy tail "
+                     f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
+                     f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
+                     f"{tail['load'] * 1e15:.4g} fF")
+            arcs.append(dict(arc_record(arc, table), energy_tail=tail))
 
         pins = {}
         middle = slews[len(slews) // 2]

@@ -2,7 +2,6 @@
 import os
 
 from .. import kit
-from ..build import write_netlist
 from .grid import TIMING, Refiner, geometric
 from .run import BASE_POINTS, FIRST_LOAD, FIRST_SLEW, CellRun
 
@@ -11,8 +10,8 @@ def scan_base_grid(cell, corner, build):
     """Simulate the base grid and its centres of every arc, with no
     refinement, and report how the centres miss."""
     header = kit.read_header(corner)
-    netlist = write_netlist(build, corner, cell)
     workdir = os.path.join(build, "run", "scan", corner.name, cell.name)
+    netlist = cell.write_netlist(os.path.join(workdir, f"{cell.name}.sp"), corner.name)
     run = CellRun(cell, corner, header, netlist, kit.model_path(), workdir, lambda _: None)
     run.measure_leakage()
     slews = geometric(FIRST_SLEW, header.max_transition, BASE_POINTS)

@@ -53,24 +53,25 @@ class Writer:
 
     def cell(self, cell, result):
         h = self.header
-        t, c, p, e = h.time_scale, h.cap_scale, h.power_scale, h.energy_scale
+        time_unit, cap_unit = h.time_scale, h.cap_scale
+        power_unit, energy_unit = h.power_scale, h.energy_scale
         width, height = kit.kit("sky130hd")["site_um"]
         leakage = result["leakage"]
         out = [f"  cell ({cell.name}) {{",
                f"    area : {number(cell.sites * width * height)};",
-               f"    cell_leakage_power : {number(sum(x['value'] for x in leakage) / len(leakage) / p)};"]
+               f"    cell_leakage_power : {number(sum(x['value'] for x in leakage) / len(leakage) / power_unit)};"]
         if h.driver_waveform["name"]:
             out += [f"    driver_waveform_rise : \"{h.driver_waveform['name']}\";",
                     f"    driver_waveform_fall : \"{h.driver_waveform['name']}\";"]
         for entry in leakage:
             out += ["    leakage_power () {", f"      when : \"{entry['when']}\";",
-                    f"      value : {number(entry['value'] / p)};", "    }"]
+                    f"      value : {number(entry['value'] / power_unit)};", "    }"]
         for pin, kind in PG_PINS:
             out += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};",
                     f"      voltage_name : {pin};", "    }"]
         for pin in cell.inputs:
             caps = result["pins"][pin]
-            rise, fall = caps["rise_capacitance"] / c, caps["fall_capacitance"] / c
+            rise, fall = caps["rise_capacitance"] / cap_unit, caps["fall_capacitance"] / cap_unit
             if rise <= 0 or fall <= 0:
                 raise LibertyError(f"{cell.name}: pin {pin} has a capacitance of zero or less")
             out += [f"    pin ({pin}) {{", "      direction : input;",
@@ -83,13 +84,13 @@ class Writer:
         for output in cell.outputs:
             out += [f"    pin ({output}) {{", "      direction : output;",
                     f"      function : \"{cell.functions[output]}\";",
-                    f"      max_capacitance : {number(result['max_capacitance'][output] / c)};",
+                    f"      max_capacitance : {number(result['max_capacitance'][output] / cap_unit)};",
                     f"      max_transition : {h.attributes['default_max_transition']};",
                     "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
             for arc in [a for a in result["arcs"] if a["output"] == output]:
                 template = self.template(len(arc["slews"]), len(arc["loads"]))
-                index_1 = [s / t for s in arc["slews"]]
-                index_2 = [l / c for l in arc["loads"]]
+                index_1 = [slew / time_unit for slew in arc["slews"]]
+                index_2 = [load / cap_unit for load in arc["loads"]]
                 out += ["      timing () {", f"        related_pin : \"{arc['related']}\";",
                         f"        timing_sense : {arc['sense']};",
                         "        timing_type : combinational;"]
@@ -97,14 +98,14 @@ class Writer:
                     out += [f"        when : \"{arc['when']}\";",
                             f"        sdf_cond : \"{arc['when']}\";"]
                 for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    out += self.table(8, group, template, index_1, index_2, arc[group], t)
+                    out += self.table(8, group, template, index_1, index_2, arc[group], time_unit)
                 out.append("      }")
                 power = self.template(len(arc["slews"]), len(arc["loads"]), power=True)
                 out += ["      internal_power () {", f"        related_pin : \"{arc['related']}\";"]
                 if arc["when"]:
                     out.append(f"        when : \"{arc['when']}\";")
                 for group, key in (("rise_power", "rise_power"), ("fall_power", "fall_power")):
-                    out += self.table(8, group, power, index_1, index_2, arc[key], e)
+                    out += self.table(8, group, power, index_1, index_2, arc[key], energy_unit)
                 out.append("      }")
             out.append("    }")
         out.append("  }")
@@ -165,33 +166,52 @@ def miss_text(arc):
     return text
 
 
-def write_library(build, corner, path=None):
-    """Write the corner's Liberty from the cells' measurements. A cell whose
-    build failed or one of whose tables missed is left out and named."""
+def library_text(build, corner, sources=None):
+    """The corner's Liberty from every cell's result, which is read from
+    build/CORNER unless sources names another file for it. Every cell must
+    have a result; a cell one of whose tables missed is left out and named."""
     header = kit.read_header(corner)
     writer = Writer(header, corner.library, corner)
-    body, left_out = [], []
+    sources = sources or {}
+    body, left_out, missing = [], [], []
     for name, cell in catalogue.CATALOGUE.items():
-        source = os.path.join(build, corner.name, f"{name}.json")
+        source = sources.get(name) or os.path.join(build, corner.name, f"{name}.json")
         if not os.path.isfile(source):
-            left_out.append((name, "not characterised in this build"))
+            missing.append(name)
             continue
-        with open(source) as handle:
-            result = json.load(handle)
+        try:
+            with open(source) as handle:
+                result = json.load(handle)
+        except ValueError as err:
+            raise LibertyError(f"{source}: {err}") from None
         missed = [a for a in result["arcs"] if not a["passed"]]
         if missed:
             left_out.append((name, "; ".join(miss_text(a) for a in missed)))
             continue
         body += writer.cell(cell, result)
-    path = path or os.path.join(build, "lib", f"{corner.library}.lib")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
+    if missing:
+        raise LibertyError(f"{corner.library} not written: {', '.join(missing)} "
+                           f"{'has' if len(missing) == 1 else 'have'} no result in "
+                           f"{os.path.join(build, corner.name)}; build every cell once")
     comment = (f"{corner.library}: written by otdrift build from its own ngspice runs of the "
                f"netlists in {build}/{corner.name}; units, thresholds, slew derating and the "
                f"driver waveform are those of {os.path.basename(header.source)}")
-    text = writer.text(body, comment)
+    return writer.text(body, comment), left_out
 
-    # replace the old library only once the new one is whole
+
+def library_path(build, corner):
+    return os.path.join(build, "lib", f"{corner.library}.lib")
+
+
+def write_text(path, text):
+    """Replace the old library only once the new one is whole."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".new", "w") as handle:
         handle.write(text)
     os.replace(path + ".new", path)
-    return path, left_out
+    return path
+
+
+def write_library(build, corner, path=None):
+    text, left_out = library_text(build, corner)
+    return write_text(path or library_path(build, corner), text), left_out

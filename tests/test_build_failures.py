@@ -1,0 +1,165 @@
+"""A failed or interrupted build keeps the last library and results"""
+import hashlib
+import json
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import uuid
+
+import pytest
+
+from otdrift import cells, kit
+from otdrift.views import liberty
+from test_liberty import result
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNER = kit.corner("tt_025C_1v80")
+INVERTER = "sky130_fd_sc_hd__inv_1"
+WAIT = 120
+
+
+def report(text):
+    print(text, flush=True)
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the package, cells and decks, with a library and results from
+    an earlier build in its build folder."""
+    for folder in ("otdrift", "cells", "decks"):
+        shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    results = tmp_path / "build" / CORNER.name
+    results.mkdir(parents=True)
+    for name in cells.CATALOGUE:
+        (results / f"{name}.json").write_text(json.dumps(result(name)))
+        (results / f"{name}.sp").write_text(f"* {name} of the earlier build\n")
+    liberty.write_library(str(tmp_path / "build"), CORNER)
+    return tmp_path
+
+
+def checksums(project):
+    found = {}
+    for folder in ("lib", CORNER.name):
+        for name in sorted(os.listdir(project / "build" / folder)):
+            with open(project / "build" / folder / name, "rb") as handle:
+                found[f"{folder}/{name}"] = hashlib.sha256(handle.read()).hexdigest()
+    return found
+
+
+def environment(project, **extra):
+    env = dict(os.environ, PYTHONPATH=str(project), **extra)
+    env.pop("OTDRIFT_LIBNGSPICE", None)
+    env.update(extra)
+    return env
+
+
+def build(project, *options, **extra):
+    command = [sys.executable, "-m", "otdrift", "build", "--build", "build", *options]
+    report(f"running {' '.join(command[3:])} in a copy")
+    return subprocess.run(command, cwd=project, env=environment(project, **extra),
+                          capture_output=True, text=True, timeout=WAIT)
+
+
+def damage_inverter(project, old, new):
+    path = project / "cells" / f"{INVERTER}.sp"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+# netlists that ngspice or the catalogue refuses
+@pytest.mark.parametrize("old, new, code, message", [
+    ("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nosuch ", 1, "unknown subckt"),
+    ("w=0.65", "w=abc", 1, "Undefined parameter [abc]"),
+    (" VPB VPWR Y", " VPWR Y", 2, "the subcircuit's ports are A VGND VNB VPWR Y"),
+    ("w=0.65 l=0.15", "w=0.65 l=0.15 (( =", 2, "'((' is not a name=value parameter"),
+])
+def test_bad_netlist_keeps_the_library(project, old, new, code, message):
+    before = checksums(project)
+    damage_inverter(project, old, new)
+    done = build(project, "--cell", INVERTER)
+    report(done.stdout + done.stderr)
+    assert done.returncode == code
+    assert message in done.stdout + done.stderr
+    assert "Traceback" not in done.stderr
+    assert checksums(project) == before
+
+
+# a library that is not libngspice
+@pytest.mark.parametrize("library, message", [
+    ("/nonexistent/libngspice.so", "libngspice can't be loaded from /nonexistent/libngspice.so"),
+    ("libm.so.6", "libm.so.6 is not libngspice"),
+])
+def test_wrong_libngspice_stops_before_any_worker(project, library, message):
+    before = checksums(project)
+    done = build(project, OTDRIFT_LIBNGSPICE=library)
+    report(done.stdout + done.stderr)
+    assert done.returncode == 2
+    (line,) = done.stderr.strip().splitlines()
+    assert line.startswith(f"otdrift: {message}")
+    assert "jobs on" not in done.stdout
+    assert checksums(project) == before
+
+
+# interrupts
+def marked(mark):
+    found = []
+    for pid in os.listdir("/proc"):
+        if not pid.isdigit():
+            continue
+        try:
+            with open(f"/proc/{pid}/environ", "rb") as handle:
+                if f"OTDRIFT_MARK={mark}".encode() in handle.read().split(b"\0"):
+                    found.append(int(pid))
+        except OSError:
+            continue
+    return found
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+def test_interrupt_ends_every_worker(project, number):
+    before = checksums(project)
+    mark = uuid.uuid4().hex
+    command = [sys.executable, "-m", "otdrift", "build", "--build", "build", "--jobs", "2"]
+    leader = subprocess.Popen(command, cwd=project, env=environment(project, OTDRIFT_MARK=mark),
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+    # wait until a worker has loaded its bench, then interrupt the leader alone
+    started = time.time()
+    for line in leader.stdout:
+        if "leakage of" in line:
+            break
+        assert time.time() - started < WAIT, "no worker started"
+    workers = [pid for pid in marked(mark) if pid != leader.pid]
+    assert workers, "no worker process found"
+    report(f"sending {signal.Signals(number).name} to the leader with {len(workers)} "
+           "other processes running")
+    leader.send_signal(number)
+    _, errors = leader.communicate(timeout=WAIT)
+    assert leader.returncode == 128 + number
+    assert errors.strip().splitlines() == [
+        f"otdrift build: stopped by {signal.Signals(number).name}; no library was written "
+        "and every earlier result is kept"]
+
+    # every worker is gone within a few seconds
+    for _ in range(50):
+        if not marked(mark):
+            break
+        time.sleep(0.1)
+    assert marked(mark) == []
+    assert checksums(project) == before
+
+
+# results
+def test_library_needs_a_result_of_every_cell(tmp_path):
+    folder = tmp_path / CORNER.name
+    folder.mkdir()
+    (folder / f"{INVERTER}.json").write_text(json.dumps(result(INVERTER)))
+    with pytest.raises(liberty.LibertyError, match="sky130_fd_sc_hd__buf_1, "
+                                                   "sky130_fd_sc_hd__nand2_1 have no result"):
+        liberty.write_library(str(tmp_path), CORNER)
+    assert not (tmp_path / "lib").exists()

@@ -4,6 +4,8 @@ Otdrift characterises a small set of standard cells, built from sky130_fd_pr dev
 
 Every number in the written library comes from Otdrift's own ngspice runs. A worker process loads the kit's models and one cell netlist into libngspice once, and then runs every point of that cell by altering the input sources and the load between transients. The units, thresholds, slew derating, default_max_transition and driver waveform are read from the header of the kit's sky130_fd_sc_hd Liberty of the same corner when the build runs, and the written library states the same values.
 
+A build writes the library only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
+
 The first release builds the fresh corner tt_025C_1v80 for these cells:
 
 | Cell | Function | Arcs |
@@ -16,7 +18,7 @@ The other cells of the plan, the aged corner and the other views are listed in s
 
 ## Set-up on a fresh machine
 
-The machine needs Python 3.11 or newer, ngspice with its shared library (libngspice), the sky130A kit under `$PDK_ROOT`, and the `signoff` command. Then, from a clone:
+The machine needs Python 3.11 or newer, ngspice with its shared library (libngspice), the sky130A kit under `$PDK_ROOT`, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog` and `vvp`), and the `signoff` command. Then, from a clone:
 
 ```
 make          # installs the package and writes build/lib/otdrift_fresh_tt_025C_1v80.lib
@@ -32,6 +34,13 @@ signoff run signoff/otdrift.toml
 ```
 
 Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the library is not signed off.
+
+Two checks of the project's own run beside it in CI, and each fails CI when it misses:
+
+```
+python3 -m otdrift paths   # every path of designs/io_macro.v, OpenSTA against ngspice, within 10%
+python3 -m otdrift map     # Yosys maps designs/map_logic.v onto the library, Icarus compares every vector
+```
 
 ## Results
 
@@ -54,6 +63,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of every worker, and at the end the build time, the transient count and the refinement runs. The library is written from every cell result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp and progress.log. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of every worker, and at the end the build time, the transient count and the refinement runs. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
