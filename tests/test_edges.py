@@ -1,18 +1,13 @@
 """Cells with unequal edges"""
 import math
-import multiprocessing
-import os
-import time
 
 import pytest
 
-from otdrift import cells, kit
+from benches import CORNER, case_cell, in_worker, near, open_run, report
 from otdrift.characterise.grid import geometric
-from otdrift.characterise.run import BASE_POINTS, FIRST_SLEW, CellRun, Points
+from otdrift.characterise.run import BASE_POINTS, FIRST_SLEW, Points
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-CORNER = "tt_025C_1v80"
-VDD = kit.corner(CORNER).vdd
+VDD = CORNER.vdd
 MAX_TRANSITION = 1.5e-9
 
 # slower edges of switched_pair, Y rising and Z falling
@@ -33,30 +28,9 @@ LEAK_A = 1e6
 LEAK_B = 500e3
 
 
-def report(text):
-    print(text, flush=True)
-
-
-def near(value, share):
-    # Compare by relative error only, because pytest.approx also passes anything
-    # within 1e-12 of the value, which swamps a femtofarad.
-    return pytest.approx(value, rel=share, abs=0)
-
-
-def open_run(cell, workdir):
-    corner = kit.corner(CORNER)
-    started = time.time()
-    run = CellRun(cell, corner, kit.read_header(corner), cell.netlist, kit.model_path(),
-                  workdir, log=report)
-    report(f"{cell.name}: bench loaded in {time.time() - started:.1f} s")
-    return run
-
-
 # workers, each run in a spawned process that holds one libngspice session
 def search_switched(workdir):
-    cell = cells.Cell("switched_pair", ("A",) + cells.SUPPLIES + ("Y", "Z"), ("A",),
-                      {"Y": "(A)", "Z": "(!A)"}, 1,
-                      netlist=os.path.join(CASES, "switched_pair.sp"))
+    cell = case_cell("switched_pair", {"Y": "(A)", "Z": "(!A)"})
     run = open_run(cell, workdir)
     run.measure_leakage()
 
@@ -74,8 +48,7 @@ def search_switched(workdir):
 
 
 def measure_skewed(workdir):
-    cell = cells.Cell("skewed_input", ("A", "B") + cells.SUPPLIES + ("Y",), ("A", "B"),
-                      {"Y": "!(A & B)"}, 1, netlist=os.path.join(CASES, "skewed_input.sp"))
+    cell = case_cell("skewed_input", {"Y": "!(A & B)"}, inputs=("A", "B"))
     run = open_run(cell, workdir)
     figures = {"leakage": run.measure_leakage()}
     report(f"{cell.name}: leakage of {len(figures['leakage'])} states measured")
@@ -92,12 +65,6 @@ def measure_skewed(workdir):
     report(f"{cell.name}: pin A measured at slew {middle * 1e12:.4g} ps with a "
            f"{figures['half'] * 1e9:.3g} ns half window")
     return figures
-
-
-def in_worker(function, workdir):
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=1, maxtasksperchild=1) as pool:
-        return pool.apply(function, (str(workdir),))
 
 
 @pytest.fixture(scope="module")

@@ -1,21 +1,16 @@
 """Measurements against hand calculations"""
 import math
-import multiprocessing
-import os
-import time
 
 import pytest
 
-from otdrift import cells, kit
+from benches import CORNER, case_cell, in_worker, open_run, report
 from otdrift.characterise.bench import START, net
 from otdrift.characterise.grid import geometric
 from otdrift.characterise import run as run_module
-from otdrift.characterise.run import BASE_POINTS, FIRST_SLEW, WINDOW_TRIES, CellRun, Points
+from otdrift.characterise.run import BASE_POINTS, FIRST_SLEW, WINDOW_TRIES, Points
 from otdrift.spice import SpiceError
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-CORNER = "tt_025C_1v80"
-VDD = kit.corner(CORNER).vdd
+VDD = CORNER.vdd
 FAST_SLEW = 10e-12
 STEP = 1e-12
 
@@ -46,27 +41,8 @@ PROBE_LEAK = 1e9
 PROBE_LOAD = 5e-15
 
 
-def report(text):
-    print(text, flush=True)
-
-
-def case_cell(name, functions):
-    ports = ("A",) + cells.SUPPLIES + tuple(functions)
-    return cells.Cell(name, ports, ("A",), dict(functions), 1,
-                      netlist=os.path.join(CASES, f"{name}.sp"))
-
-
 def arc_to(cell, output):
     return next(arc for arc in cell.arcs if arc.output == output)
-
-
-def open_run(cell, workdir):
-    corner = kit.corner(CORNER)
-    started = time.time()
-    run = CellRun(cell, corner, kit.read_header(corner), cell.netlist, kit.model_path(),
-                  workdir, log=report)
-    report(f"{cell.name}: bench loaded in {time.time() - started:.1f} s")
-    return run
 
 
 # workers, each run in a spawned process that holds one libngspice session
@@ -186,12 +162,6 @@ def measure_probe(workdir):
     return figures
 
 
-def in_worker(function, workdir):
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=1, maxtasksperchild=1) as pool:
-        return pool.apply(function, (str(workdir),))
-
-
 @pytest.fixture(scope="module")
 def rc_figures(tmp_path_factory):
     return in_worker(measure_rc, tmp_path_factory.mktemp("rc_pair"))
@@ -308,7 +278,7 @@ def test_leakage(probe_figures):
 def test_window_rule_names_the_point(rc_figures):
     assert "unsettled" not in rc_figures, "a point that never settled returned values"
     message = rc_figures.get("window_error", "")
-    for part in ("rc_pair", CORNER, "A->Z", f"slew {FAST_SLEW * 1e12:g} ps",
+    for part in ("rc_pair", CORNER.name, "A->Z", f"slew {FAST_SLEW * 1e12:g} ps",
                  f"load {WINDOW_LOAD * 1e15:g} fF", "did not settle"):
         assert part in message
     # the first window and each of its doublings

@@ -1,17 +1,13 @@
 """Skewed thresholds and slew derating"""
 import math
-import multiprocessing
 import os
-import time
 
 import pytest
 
-from otdrift import cells, kit
-from otdrift.characterise.run import CellRun
+from benches import CASES, CORNER, case_cell, in_worker, open_run, report
+from otdrift import kit
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 HEADER = os.path.join(CASES, "header_skewed.lib")
-CORNER = kit.corner("tt_025C_1v80")
 
 # rc_pair values on Y
 RC = 10e3 * 100e-15
@@ -31,19 +27,11 @@ DELAY_TOLERANCE = 0.3e-12
 TRANSITION_TOLERANCE = 1e-3
 
 
-def report(text):
-    print(text, flush=True)
-
-
 # worker, run in a spawned process that holds one libngspice session
 def measure_skewed(workdir):
-    started = time.time()
     header = kit.read_header(CORNER, path=HEADER)
-    cell = cells.Cell("rc_pair", ("A",) + cells.SUPPLIES + ("Y", "Z"), ("A",),
-                      {"Y": "(A)", "Z": "(A)"}, 1, netlist=os.path.join(CASES, "rc_pair.sp"))
-    run = CellRun(cell, CORNER, header, cell.netlist, kit.model_path(), workdir, log=report)
-    report(f"rc_pair: bench loaded with {os.path.basename(HEADER)} in "
-           f"{time.time() - started:.1f} s")
+    cell = case_cell("rc_pair", {"Y": "(A)", "Z": "(A)"})
+    run = open_run(cell, workdir, header)
 
     # time Y at the fastest slew of the header's driver waveform
     slew = header.driver_waveform["index_1"][0] * header.time_scale
@@ -58,10 +46,7 @@ def measure_skewed(workdir):
 
 @pytest.fixture(scope="module")
 def skewed(tmp_path_factory):
-    workdir = tmp_path_factory.mktemp("skewed")
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=1, maxtasksperchild=1) as pool:
-        return pool.apply(measure_skewed, (str(workdir),))
+    return in_worker(measure_skewed, tmp_path_factory.mktemp("skewed"))
 
 
 # hand values

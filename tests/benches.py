@@ -1,0 +1,43 @@
+"""Case cells and spawned workers for the ngspice tests"""
+import multiprocessing
+import os
+import time
+
+import pytest
+
+from otdrift import cells, kit
+from otdrift.characterise.run import CellRun
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CORNER = kit.corner("tt_025C_1v80")
+
+
+def report(text):
+    print(text, flush=True)
+
+
+def near(value, share):
+    """Relative tolerance alone, because pytest.approx also passes anything
+    within 1e-12 of the value, which swamps a femtofarad or a femtojoule."""
+    return pytest.approx(value, rel=share, abs=0)
+
+
+def case_cell(name, functions, inputs=("A",)):
+    ports = tuple(inputs) + cells.SUPPLIES + tuple(functions)
+    return cells.Cell(name, ports, tuple(inputs), dict(functions), 1,
+                      netlist=os.path.join(CASES, f"{name}.sp"))
+
+
+def open_run(cell, workdir, header=None):
+    started = time.time()
+    run = CellRun(cell, CORNER, header or kit.read_header(CORNER), cell.netlist,
+                  kit.model_path(), workdir, log=report)
+    report(f"{cell.name}: bench loaded in {time.time() - started:.1f} s")
+    return run
+
+
+def in_worker(function, workdir):
+    """libngspice keeps global state, so every case runs in a spawned process."""
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(processes=1, maxtasksperchild=1) as pool:
+        return pool.apply(function, (str(workdir),))
