@@ -91,7 +91,7 @@ The tail is large where an internal node goes on charging after the output has s
 Failed builds
 -------------
 
-A build writes no library and changes no saved result unless every job has passed. Each worker leaves its netlist and result in its run folder (build/run/CORNER/CELL), and the leader moves them into build/CORNER and writes the libraries only once every job is done, with SIGINT and SIGTERM held off while it does. A library is made only when every cell of the catalogue has a result, so a cell can leave a written library only through a measured accuracy miss, which is named with its error.
+A build writes no library and changes no saved result unless every job has passed. Each worker leaves its netlist and result in its run folder (build/run/CORNER/CELL), and the leader moves them into build/CORNER and writes the libraries only once every job is done, with SIGINT and SIGTERM held off while it does. A library is made only when every cell of the catalogue has a result, so a cell can leave a written library only through a measured accuracy miss, which is named with its error. A build of some cells into a folder where other cells have no result yet keeps its results and says which cells the library still waits for. A library that can't be made from the new results (a value that is not finite, or a missed table of the essential inv_1) stops the build before anything is moved.
 
 Before any worker starts, the leader checks every cell netlist and loads libngspice. A netlist must hold one subcircuit of the cell's name with the catalogue's ports in their order, and its element lines must hold nodes, a model or value and name=value parameters only, because ngspice passes over some garbled parameters in silence. A libngspice that can't be loaded, or that lacks the calls a session makes, stops the build with the path that was tried. ngspice's own error and warning lines from loading a circuit stop the job and are shown in its message. SIGINT and SIGTERM end every worker, and the build prints one line and exits with 128 plus the signal's number.
 

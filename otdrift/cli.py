@@ -43,11 +43,15 @@ def cmd_build(args):
             return 1
 
         # every library is made from the new results before any of them is moved into place
-        texts, lost = {}, []
+        texts, lost, unwritten = {}, [], []
         for corner in corners:
             sources = {cell: builder.staged(args.build, corner.name, cell)[1]
                        for cell in cell_names}
-            texts[corner], left_out = liberty.library_text(args.build, corner, sources)
+            try:
+                texts[corner], left_out = liberty.library_text(args.build, corner, sources)
+            except liberty.MissingResults as err:
+                unwritten.append(str(err))
+                continue
             for name, reason in left_out:
                 print(f"left out of {corner.library}: {name}: {reason}")
             lost += builder.essential_losses(corner, left_out)
@@ -61,6 +65,8 @@ def cmd_build(args):
                                for corner, text in texts.items()])
         for corner in texts:
             print(f"wrote {liberty.library_path(args.build, corner)}")
+        for text in unwritten:
+            print(f"otdrift build: {text}")
     except builder.BuildInterrupted as stop:
         print(f"otdrift build: stopped by {stop}; no library was written and every earlier "
               "result is kept", file=sys.stderr)

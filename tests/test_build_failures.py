@@ -11,7 +11,7 @@ import uuid
 
 import pytest
 
-from otdrift import cells, kit
+from otdrift import build, cells, cli, kit
 from otdrift.views import liberty
 from test_liberty import result
 
@@ -57,7 +57,7 @@ def environment(project, **extra):
     return env
 
 
-def build(project, *options, **extra):
+def run_build(project, *options, **extra):
     command = [sys.executable, "-m", "otdrift", "build", "--build", "build", *options]
     report(f"running {' '.join(command[3:])} in a copy")
     return subprocess.run(command, cwd=project, env=environment(project, **extra),
@@ -81,7 +81,7 @@ def damage_inverter(project, old, new):
 def test_bad_netlist_keeps_the_library(project, old, new, code, message):
     before = checksums(project)
     damage_inverter(project, old, new)
-    done = build(project, "--cell", INVERTER)
+    done = run_build(project, "--cell", INVERTER)
     report(done.stdout + done.stderr)
     assert done.returncode == code
     assert message in done.stdout + done.stderr
@@ -96,7 +96,7 @@ def test_bad_netlist_keeps_the_library(project, old, new, code, message):
 ])
 def test_wrong_libngspice_stops_before_any_worker(project, library, message):
     before = checksums(project)
-    done = build(project, OTDRIFT_LIBNGSPICE=library)
+    done = run_build(project, OTDRIFT_LIBNGSPICE=library)
     report(done.stdout + done.stderr)
     assert done.returncode == 2
     (line,) = done.stderr.strip().splitlines()
@@ -163,3 +163,47 @@ def test_library_needs_a_result_of_every_cell(tmp_path):
                                                    "sky130_fd_sc_hd__nand2_1 have no result"):
         liberty.write_library(str(tmp_path), CORNER)
     assert not (tmp_path / "lib").exists()
+
+
+# the leader's part, with the workers' results staged by hand
+def staged_jobs(monkeypatch, results):
+    """Replace the workers by results staged as a worker leaves them."""
+    def run_jobs(jobs, workers):
+        outcomes = []
+        for cell_name, corner_name, build_folder in jobs:
+            netlist, result_file = build.staged(build_folder, corner_name, cell_name)
+            os.makedirs(os.path.dirname(netlist), exist_ok=True)
+            with open(netlist, "w") as handle:
+                handle.write(f"* {cell_name} of this build\n")
+            with open(result_file, "w") as handle:
+                json.dump(results[cell_name], handle)
+            outcomes.append({"cell": cell_name, "corner": corner_name, "ok": True,
+                             "transients": 1, "refinement_runs": 0, "seconds": 0.0})
+        return outcomes
+    monkeypatch.setattr(build, "run_jobs", run_jobs)
+
+
+def test_first_cell_of_a_fresh_build_is_kept(tmp_path, monkeypatch, capsys):
+    staged_jobs(monkeypatch, {INVERTER: result(INVERTER)})
+    assert cli.main(["build", "--cell", INVERTER, "--build", str(tmp_path)]) == 0
+    assert "sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1 have no result" in \
+        capsys.readouterr().out
+    assert (tmp_path / CORNER.name / f"{INVERTER}.json").exists()
+    assert (tmp_path / CORNER.name / f"{INVERTER}.sp").exists()
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("nan", "nan"),
+    ("missed", "sky130_fd_sc_hd__inv_1, so Yosys can't map onto it"),
+])
+def test_unwritable_library_keeps_everything(project, monkeypatch, capsys, damage, message):
+    before = checksums(project)
+    data = result(INVERTER, passed=damage != "missed")
+    if damage == "nan":
+        data["arcs"][0]["cell_rise"][0][0] = float("nan")
+    staged_jobs(monkeypatch, {INVERTER: data})
+    code = cli.main(["build", "--cell", INVERTER, "--build", str(project / "build")])
+    assert code in (1, 2)
+    assert message in capsys.readouterr().err
+    assert checksums(project) == before

@@ -16,6 +16,10 @@ class LibertyError(ValueError):
     """Measured data that can't be written as Liberty."""
 
 
+class MissingResults(LibertyError):
+    """Cells of the catalogue that have no result yet."""
+
+
 def number(value):
     if not math.isfinite(value):
         raise LibertyError(f"a measured value of {value} can't be written")
@@ -190,7 +194,7 @@ def library_text(build, corner, sources=None):
             continue
         body += writer.cell(cell, result)
     if missing:
-        raise LibertyError(f"{corner.library} not written: {', '.join(missing)} "
+        raise MissingResults(f"{corner.library} not written: {', '.join(missing)} "
                            f"{'has' if len(missing) == 1 else 'have'} no result in "
                            f"{os.path.join(build, corner.name)}; build every cell once")
     comment = (f"{corner.library}: written by otdrift build from its own ngspice runs of the "
