@@ -255,3 +255,51 @@ def test_max_capacitance_takes_the_least_in_both_orders():
         cell_run.header = type("Header", (), {"max_transition": 1.5e-9})()
         cell_run._search_load = lambda arc, state, slew, target, found=found: found[arc.related]
         assert cell_run.max_capacitance("Y", 10e-12) == 120e-15
+
+
+# energy tails over side states
+class TailBench:
+    def __init__(self, tails):
+        self.tails = tails
+
+    def energy_tail(self, arc, state, slew, load, half, step, leak_after):
+        return self.tails[state]
+
+
+LOW, HIGH = (("B", 0),), (("B", 1),)
+
+
+def tail_run(states, windows, tails):
+    arc = cells.Arc("A", "Y", "negative_unate", states)
+    cell_run = object.__new__(run.CellRun)
+    cell_run.bench = TailBench(tails)
+    cell_run.settings = {(arc, state, 10e-12, 1e-15): {"half": 1e-9, "step": 1e-12}
+                         for state in states}
+    cell_run.windows = {(arc, state, 10e-12, 1e-15): windows[state] for state in states}
+    cell_run.leak_after = lambda arc, state: {True: 0.0, False: 0.0}
+    point = {"energy_rise": 0.0, "energy_fall": 0.0}
+    table = grid.Table([10e-12], [1e-15], {(10e-12, 1e-15): point})
+    return cell_run.add_tails(arc, table), point
+
+
+@pytest.mark.parametrize("states", [(LOW, HIGH), (HIGH, LOW)])
+def test_tails_keep_the_larger_energy_of_the_states(states):
+    # LOW has the larger window, HIGH the larger tail and the larger total rise
+    windows = {LOW: {"energy_rise": 5e-15, "energy_fall": -1e-15},
+               HIGH: {"energy_rise": 4e-15, "energy_fall": -2e-15}}
+    tails = {LOW: {True: 0.1e-15, False: 0.0}, HIGH: {True: 1.5e-15, False: 0.2e-15}}
+    worst, point = tail_run(states, windows, tails)
+    assert point["energy_rise"] == pytest.approx(5.5e-15, rel=1e-9, abs=0)
+    assert point["energy_fall"] == pytest.approx(-1e-15, rel=1e-9, abs=0)
+    assert worst["energy"] == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+    assert worst["edge"] == "rise"
+    assert worst["share_pct"] == pytest.approx(100 * 1.5 / 5.5, rel=1e-9, abs=0)
+
+
+def test_to_point_in_either_edge_order():
+    rise = EdgeResult(30e-12, 50e-12, 4e-15, True)
+    fall = EdgeResult(20e-12, 40e-12, -1e-15, False)
+    expected = {"delay_rise": 30e-12, "transition_rise": 50e-12, "energy_rise": 4e-15,
+                "delay_fall": 20e-12, "transition_fall": 40e-12, "energy_fall": -1e-15}
+    assert run.to_point([rise, fall]) == expected
+    assert run.to_point([fall, rise]) == expected
