@@ -171,10 +171,52 @@ The first three cells were read and run in clean clones after they landed: the t
      - nand2_1's node between the series nFETs was still charging when an energy window closed. A scratch deck at 122.5 ps and 8.41 fF found 0.121 fC outside the window.
      - moderate
      - A tail run at every point measures what the supply delivers until its current is back at the leakage.
-     - tests/test_measure.py (test_energy_with_its_tail on a 10 ns node, test_tail_run_restores_the_options). The build of 2026-12-19 added 0.315 fJ (4.2%) to B to Y's rise_power at that point.
+     - tests/test_measure.py (test_energy_with_its_tail on a 10 ns node, test_tail_run_restores_the_options). The build of 2026-12-19 added 0.345 fJ (4.4% of the written value) to B to Y's rise_power at that point.
    * - 16
      - Pin capacitance by the charge over a whole settled edge gives equal rise and fall values by construction.
      - moderate
      - The charge while the input moves is written, and the whole edge is kept as the second method.
      - tests/test_edges.py (25 fF and 15 fF while moving, 25 fF over the whole edge) and doc/method.rst, section Pin capacitance.
 
+
+Review of the repairs and the path gate
+---------------------------------------
+
+One reviewer with no part in the repairs and the timed-path gate was given their requirements, the plan and the user guide's sections on them, and worked cases against them in a copy of the project on 2026-12-19: scratch builds, patched netlists, signals to the build, and tail runs at finer settings. Every figure below comes from those runs unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A misspelt or missing MOSFET size passed the netlist check and loaded with no message, so the kit's default of 1 µm would have been characterised. ``wx=0.65`` on inv_1's nFET moved v(Y) at A=1 from 4.643 nV to 2.683 nV.
+     - serious
+     - A sky130_fd_pr MOSFET takes only the kit's parameter names and must have w and l.
+     - tests/test_build_failures.py (``wx=0.65`` and a missing w, each stopping before any worker with the checksums kept) and tests/test_cells.py.
+   * - 18
+     - A signal that came while the leader moved the results and libraries into place was taken after the move, and the build said that no library had been written although it had.
+     - moderate
+     - The leader takes a signal that came during the move and says that the build was stopped after writing.
+     - tests/test_build_failures.py (test_signal_during_install_is_reported_after_it).
+   * - 19
+     - The tail run missed most of the tail at the largest load: 0.0070 fJ on inv_1 A to Y at 10 ps and 142.4 fF against 0.0648 fJ at the delay run's settings over a 100 ns hold, and 0.3153 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF against 0.3423 fJ at a 25 ns longest step.
+     - moderate
+     - reltol 1e-6, chgtol 1e-17 and abstol 1e-14 in the tail run, whose cost stayed at about 0.1 s a point. Scratch runs after the fix gave 0.0626 fJ and 0.3451 fJ at those points, and 0.0961 fJ against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF.
+     - The figures in doc/method.rst, section Internal energy. No test holds the tail run against a finer run at every cell's extreme points, so ``review:tail-accuracy`` stands in signoff/pending.
+   * - 20
+     - The open-list reader passed joined and plural forms of an accuracy check (plan:timedpaths, plan:kit-medians, plan:io-macro-timing, plan:offgrid-points).
+     - moderate
+     - The reader looks for stems in the key with its separators taken out.
+     - tests/test_pending.py.
+   * - 21
+     - The netlist check refused legal ngspice lines: ``w = 0.65``, which the kit's own models use, and an inline ``$`` comment.
+     - moderate
+     - A name = value pair is joined before the check, and an inline ``$`` comment is dropped like a ``;`` one.
+     - tests/test_cells.py (test_legal_netlists_pass).
+
+These cases held in the review: the tail run's settings are undone, so nand2_1 B to Y gave the same delays and energies to the last digit before and after a tail run; the 1 ms hold was quiet at every point tried; ``w=abc``, an unknown model, a missing bulk node, an extra node, a second ``w`` and ``l=0.15u`` each stopped the build with ngspice's own line and the checksums kept; SIGTERM after 20 s of a build on 2 workers exited 143 with one line and no worker after 1.5 s; and ``otdrift map`` failed on a copied library whose nand2_1 function was changed to ``(A&B)``. The reviewer read the timed-path code without running it, and found no path that is left out of the comparison. The key ``plan:sta-against-ngspice`` still passes the reader, because no stem of it is a word that can be searched alone without refusing common keys.

@@ -84,9 +84,9 @@ The energy of an output edge has two parts, and both are written as rise_power a
 * The window of the delay run: the charge that vvpwr delivers from a quarter window before the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load.
 * The tail: a second transient at every point of the finished table, with the two edges a hold of 1 ms apart, measures what the supply delivers after the window has closed, less the leakage. The hold doubles, at most four times, until the supply current at the end of each hold is within 1% of the leakage of the state (or 1 fA), so that the window closes only once the current has fallen to the leakage. The first edge's tail is counted from where the delay run's second window ends, because that window already holds what flows before.
 
-The tail run is long and slow, so it runs with gear integration, reltol 1e-5 and trtol 1, with a longest step of 1/400 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go on with the default settings.
+The tail run is long and slow, so it runs with gear integration, reltol 1e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/400 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go on with the default settings.
 
-The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.816 fJ, a tail of 0.315 fJ or 4.2%. The largest tails of the build were 0.388 fJ (4.8% of rise_power) on nand2_1 B to Y, 0.071 fJ (1.3%) on inv_1 and 0.003 fJ (0.1%) on buf_1. inv_1's tail is the last 0.2% of its output's exponential approach to the rail, after the window's 1% rule. Scratch runs on 2026-12-19 compared the tail run with runs whose longest step was the delay run's step. On nand2_1 B to Y at 122.5 ps and 8.41 fF they gave 0.0994 fJ against 0.0996 fJ over a 10 ns hold. On inv_1 at 10 ps and 21.65 fF they gave 0.071 fJ (the build's tail run) against 0.097 fJ over a 100 ns hold, so the tail run is good to about 0.03 fJ, under 1% of an edge's energy. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
+The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value. The largest tails of the build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the last 0.2% of its output's exponential approach to the rail, after the window's 1% rule. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
 
 Failed builds
 -------------

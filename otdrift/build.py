@@ -181,10 +181,13 @@ def run_jobs(jobs, workers):
 def install(jobs, libraries):
     """Move every job's netlist and result into place and write the libraries,
     with SIGINT and SIGTERM held off so that an interrupt can't leave a cell's
-    netlist, its result and the library from different builds."""
+    netlist, its result and the library from different builds. A signal that
+    came meanwhile is taken here and returned, so that the caller can say
+    that the build was stopped after it had written everything."""
     from .views.liberty import write_text
 
-    held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+    stops = {signal.SIGINT, signal.SIGTERM}
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, stops)
     try:
         for path, text in libraries:
             write_text(path + ".next", text)
@@ -195,5 +198,7 @@ def install(jobs, libraries):
             os.replace(result, result_path(build, corner_name, cell_name))
         for path, _ in libraries:
             os.replace(path + ".next", path)
+        pending = signal.sigpending() & stops
+        return signal.sigwait(pending) if pending else None
     finally:
         signal.pthread_sigmask(signal.SIG_SETMASK, held)

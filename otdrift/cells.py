@@ -76,6 +76,8 @@ class Cell:
         return path
 
 
+MOSFET_PARAMETERS = ("l", "w", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd",
+                     "mult", "m")
 _PARAMETER = re.compile(r"[A-Za-z_]\w*=(?:[^\s=(){}']+|\{[^{}]*\}|'[^']*')")
 
 
@@ -86,7 +88,8 @@ def check_netlist(cell, text):
     where = f"{cell.netlist or cell.name}"
     lines, inside, seen = [], False, 0
     for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].strip() if not raw.lstrip().startswith("*") else ""
+        line = "" if raw.lstrip().startswith("*") else re.split(r";|\s\$", raw)[0].strip()
+        line = re.sub(r"\s*=\s*", "=", line)
         if not line:
             continue
         if line.startswith("+"):
@@ -128,18 +131,27 @@ def check_netlist(cell, text):
 
 def _check_element(where, number, words):
     """Nodes and a model or value first, then name=value parameters only."""
-    positional = [w for w in words[1:] if "=" not in w]
     first_parameter = next((k for k, w in enumerate(words) if "=" in w), len(words))
+    positional = words[1:first_parameter]
     for word in words[first_parameter:]:
         if not _PARAMETER.fullmatch(word):
             raise CellError(f"{where}:{number}: '{word}' is not a name=value parameter")
-    if len(positional) != first_parameter - 1:
-        raise CellError(f"{where}:{number}: nodes or a model after the parameters")
     for word in positional:
         if not re.fullmatch(r"[\w.#:\[\]-]+", word):
             raise CellError(f"{where}:{number}: '{word}' is not a node, model or value")
     if len(positional) < 3:
         raise CellError(f"{where}:{number}: too few nodes for an element")
+
+    # a misspelt or missing size would leave the kit's default of 1 um in silence
+    if re.match(r"sky130_fd_pr__[np]fet", positional[-1]):
+        names = [word.split("=")[0].lower() for word in words[first_parameter:]]
+        unknown = [name for name in names if name not in MOSFET_PARAMETERS]
+        if unknown:
+            raise CellError(f"{where}:{number}: {positional[-1]} has no parameter "
+                            f"{', '.join(unknown)}")
+        for needed in ("w", "l"):
+            if needed not in names:
+                raise CellError(f"{where}:{number}: {positional[-1]} needs {needed}")
 
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")

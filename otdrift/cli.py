@@ -61,12 +61,16 @@ def cmd_build(args):
             print("otdrift build: no library was written and every earlier result is kept",
                   file=sys.stderr)
             return 1
-        builder.install(jobs, [(liberty.library_path(args.build, corner), text)
-                               for corner, text in texts.items()])
+        late = builder.install(jobs, [(liberty.library_path(args.build, corner), text)
+                                      for corner, text in texts.items()])
         for corner in texts:
             print(f"wrote {liberty.library_path(args.build, corner)}")
         for text in unwritten:
             print(f"otdrift build: {text}")
+        if late:
+            print(f"otdrift build: stopped by {late.name} after the new results and "
+                  "libraries were written", file=sys.stderr)
+            return 128 + late
     except builder.BuildInterrupted as stop:
         print(f"otdrift build: stopped by {stop}; no library was written and every earlier "
               "result is kept", file=sys.stderr)

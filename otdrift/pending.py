@@ -2,9 +2,11 @@
 import re
 
 # Accuracy checks never stand open: signoff's arcs and reference, the kit
-# median, unseen points and timed paths, named anywhere in a key.
-ACCURACY_WORDS = {"arcs", "arc", "reference", "references", "median", "unseen", "timed",
-                  "path", "paths"}
+# median, unseen points and timed paths, named anywhere in a key. Stems are
+# searched with the separators taken out, so joined and plural forms are
+# refused too, and a few innocent keys with them.
+ACCURACY_STEMS = ("arc", "reference", "median", "unseen", "offgrid", "timed", "timing",
+                  "path")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -31,9 +33,10 @@ def read(path):
     return rows
 
 
-def words(key):
-    return set(re.findall(r"[a-z]+", key.lower()))
-
-
 def accuracy_rows(rows):
-    return [(key, reason) for key, reason in rows if words(key) & ACCURACY_WORDS]
+    found = []
+    for key, reason in rows:
+        letters = re.sub(r"[^a-z]", "", key.lower())
+        if any(stem in letters for stem in ACCURACY_STEMS):
+            found.append((key, reason))
+    return found

@@ -76,7 +76,9 @@ def damage_inverter(project, old, new):
     ("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nosuch ", 1, "unknown subckt"),
     ("w=0.65", "w=abc", 1, "Undefined parameter [abc]"),
     (" VPB VPWR Y", " VPWR Y", 2, "the subcircuit's ports are A VGND VNB VPWR Y"),
-    ("w=0.65 l=0.15", "w=0.65 l=0.15 (( =", 2, "'((' is not a name=value parameter"),
+    ("w=0.65 l=0.15", "w=0.65 l=0.15 (( =", 2, "'((=' is not a name=value parameter"),
+    ("w=0.65", "wx=0.65", 2, "sky130_fd_pr__nfet_01v8 has no parameter wx"),
+    ("w=0.65 ", "", 2, "sky130_fd_pr__nfet_01v8 needs w"),
 ])
 def test_bad_netlist_keeps_the_library(project, old, new, code, message):
     before = checksums(project)
@@ -207,3 +209,25 @@ def test_unwritable_library_keeps_everything(project, monkeypatch, capsys, damag
     assert code in (1, 2)
     assert message in capsys.readouterr().err
     assert checksums(project) == before
+
+
+def test_signal_during_install_is_reported_after_it(project, monkeypatch, capsys):
+    before = checksums(project)
+    data = result(INVERTER)
+    data["arcs"][0]["cell_rise"][0][0] *= 1.1
+    staged_jobs(monkeypatch, {INVERTER: data})
+    write_text = liberty.write_text
+
+    def write_and_interrupt(path, text):
+        os.kill(os.getpid(), signal.SIGTERM)
+        return write_text(path, text)
+
+    monkeypatch.setattr(liberty, "write_text", write_and_interrupt)
+    code = cli.main(["build", "--cell", INVERTER, "--build", str(project / "build")])
+    assert code == 128 + signal.SIGTERM
+    assert "stopped by SIGTERM after the new results and libraries were written" in \
+        capsys.readouterr().err
+    after = checksums(project)
+    assert after["lib/otdrift_fresh_tt_025C_1v80.lib"] != before[
+        "lib/otdrift_fresh_tt_025C_1v80.lib"]
+    assert after[f"{CORNER.name}/{INVERTER}.sp"] != before[f"{CORNER.name}/{INVERTER}.sp"]

@@ -1,5 +1,6 @@
 """Cell catalogue tests"""
 import itertools
+import re
 
 import pytest
 
@@ -111,3 +112,37 @@ def test_bad_ports(ports, inputs, message):
 def test_unknown_cell():
     with pytest.raises(cells.CellError, match="unknown cell 'nokit_cell'"):
         cells.cell("nokit_cell")
+
+
+# netlist check
+def inverter_netlist(old, new):
+    cell = cells.cell("sky130_fd_sc_hd__inv_1")
+    with open(cell.netlist) as handle:
+        text = handle.read()
+    assert old in text
+    return cell, text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("w=0.65", "w = 0.65"),
+    ("l=0.15\n", "l=0.15 $ pull-down\n"),
+    ("l=0.15\n", "l=0.15 ; pull-down\n"),
+    ("w=0.65", "W=0.65"),
+    ("w=0.65 l=0.15", "w=0.65\n+ l=0.15"),
+])
+def test_legal_netlists_pass(old, new):
+    cells.check_netlist(*inverter_netlist(old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.65", "wx=0.65", "has no parameter wx"),
+    ("w=0.65 ", "", "needs w"),
+    (" l=0.15\nXMP", "\nXMP", "needs l"),
+    ("l=0.15\n", "l=0.15 (( =\n", "is not a name=value parameter"),
+    (" VPB VPWR Y", " VPWR Y", "the subcircuit's ports are A VGND VNB VPWR Y"),
+    (".ends", "", "has no .ends"),
+    ("XMN Y A", "XMN Y w=1 A", "'A' is not a name=value parameter"),
+])
+def test_bad_netlists_fail(old, new, message):
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.check_netlist(*inverter_netlist(old, new))

@@ -22,7 +22,9 @@ def test_rows_and_comments(tmp_path):
     "otdrift:reference", "otdrift:reference:tt_025C_1v80/plain", "otdrift-x:arcs:*",
     "timed:io_macro/pad_out", "plan:timed-paths", "cells:arcs_of_mux",
     "otdrift:liberty:sky130_fd_sc_hd__inv_1/arcs", "review:kit-median",
-    "plan:unseen_points", "review:Reference-grid", "aged:paths/pad_oe",
+    "plan:unseen_points", "review:Reference-grid", "aged:paths/pad_oe", "plan:timedpaths",
+    "plan:TimedPaths", "plan:kit-medians", "plan:kitmedian", "plan:io-macro-timing",
+    "plan:offgrid-points", "plan:off-grid-points",
 ])
 def test_accuracy_rows_are_refused(tmp_path, key):
     path = write(tmp_path, f"plan:sdf  not written\n{key}  a miss\n")
@@ -33,7 +35,7 @@ def test_accuracy_rows_are_refused(tmp_path, key):
 @pytest.mark.parametrize("key", [
     "otdrift:liberty:aged10y_tt_025C_1v80/present", "cells:sky130_fd_sc_hd__mux2_1",
     "review:settle-all-outputs", "review:shared-aged-grid", "plan:sdf", "faults:shift_sign",
-    "otdrift:liberty:sky130_fd_sc_hd__inv_1/specify", "plan:search-archive",
+    "otdrift:liberty:sky130_fd_sc_hd__inv_1/specify", "plan:corners-ss-ff",
 ])
 def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}  not built yet\n")
