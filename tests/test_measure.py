@@ -4,6 +4,7 @@ import math
 import pytest
 
 from benches import CORNER, case_cell, in_worker, open_run, report
+from otdrift.characterise import bench as bench_module
 from otdrift.characterise.bench import START, net
 from otdrift.characterise.grid import geometric
 from otdrift.characterise import run as run_module
@@ -144,9 +145,22 @@ def measure_slow(workdir):
     report(f"{cell.name}: energy tails measured")
     again, _ = run.points.edge_pair(arc, state, SLOW_SLEW, SLOW_LOAD,
                                     run.leak_after(arc, state), fixed=settings)
-    return {"windows": {edge.rising: edge.energy for edge in edges}, "tails": tails,
-            "options": (before, run.bench.session.command("option")),
-            "rerun": (edges, again)}
+    figures = {"windows": {edge.rising: edge.energy for edge in edges}, "tails": tails,
+               "options": (before, run.bench.session.command("option")),
+               "rerun": (edges, again)}
+
+    # a hold far shorter than the 10 ns node, with one doubling, must give up
+    hold, tries = bench_module.TAIL_HOLD, bench_module.TAIL_TRIES
+    bench_module.TAIL_HOLD, bench_module.TAIL_TRIES = 1e-9, 1
+    try:
+        run.bench.energy_tail(arc, state, SLOW_SLEW, SLOW_LOAD, settings["half"],
+                              settings["step"], run.leak_after(arc, state))
+    except SpiceError as error:
+        figures["tail_error"] = str(error)
+    finally:
+        bench_module.TAIL_HOLD, bench_module.TAIL_TRIES = hold, tries
+    report(f"{cell.name}: short holds tried")
+    return figures
 
 
 def measure_probe(workdir):
@@ -250,6 +264,13 @@ def test_energy_with_its_tail(slow_figures, rising, charged):
         assert slow_figures["tails"][rising] > 0.5 * hand
     else:
         assert abs(slow_figures["tails"][rising]) < 0.01 * hand
+
+
+def test_tail_run_gives_up_with_the_point_named(slow_figures):
+    message = slow_figures.get("tail_error", "")
+    for part in ("slow_node", "A->Y", "energy tail", "slew 100 ps", "load 5 fF",
+                 "did not come back to the leakage after 1 doublings", "the last 2 ns"):
+        assert part in message
 
 
 def test_tail_run_restores_the_options(slow_figures):

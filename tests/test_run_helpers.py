@@ -303,3 +303,12 @@ def test_to_point_in_either_edge_order():
                 "delay_fall": 20e-12, "transition_fall": 40e-12, "energy_fall": -1e-15}
     assert run.to_point([rise, fall]) == expected
     assert run.to_point([fall, rise]) == expected
+
+
+# tail runs
+@pytest.mark.parametrize("leakage", [2e-12, -2e-12, 0.0])
+def test_back_to_leakage_around_its_limit(leakage):
+    limit = 0.01 * abs(leakage) + 1e-15
+    for sign in (1, -1):
+        assert bench.back_to_leakage(leakage + sign * 0.99 * limit, leakage)
+        assert not bench.back_to_leakage(leakage + sign * 1.01 * limit, leakage)

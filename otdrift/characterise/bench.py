@@ -38,6 +38,11 @@ def settled(value, rail, vdd):
     return abs(value - rail) <= SETTLE_SHARE * vdd
 
 
+def back_to_leakage(current, leakage):
+    """True when a supply current lies within 1% of the leakage current, or 1 fA."""
+    return abs(current - leakage) <= TAIL_SHARE * abs(leakage) + TAIL_FLOOR
+
+
 def net(pin):
     return f"p_{pin.lower()}"
 
@@ -222,10 +227,8 @@ class Bench:
                     values = self.run_commands("tail_charge.sp", where, start=f"{start:.10e}",
                                                stop=f"{stop:.10e}",
                                                at=f"{stop - hold * 1e-6:.10e}")
-                    current = -values["supply_current"]
                     tails[rising] = -values["supply_charge"] * self.vdd - leak * (stop - start)
-                    quiet &= abs(current - leak / self.vdd) <= \
-                        TAIL_SHARE * abs(leak / self.vdd) + TAIL_FLOOR
+                    quiet &= back_to_leakage(-values["supply_current"], leak / self.vdd)
                 self.session.destroy_plots()
                 if quiet:
                     return tails
@@ -234,7 +237,7 @@ class Bench:
             self.run_commands("tail_end.sp", where)
         raise SpiceError(f"{where}: the supply current did not come back to the leakage "
                          f"after {TAIL_TRIES} doublings of the hold, the last "
-                         f"{hold / 2 * 1e3:.3g} ms")
+                         f"{hold / 2 * 1e9:.4g} ns")
 
     # charge into an input while it moves, and over the whole settled edge
     def pin_charge(self, pin, state, slew, output, load, half, step):
