@@ -60,7 +60,7 @@ Pin capacitance
 
 rise_capacitance and fall_capacitance are the charge that the input source delivers while the input moves, from a quarter window before its ramp to the end of the ramp, divided by the supply. They are measured at the middle slew of the base grid, with the arc's output loaded by the middle load of its base grid, in the first side state of the first arc from the pin. capacitance is the larger of the two. The charge over the whole settled edge is kept in each cell's result as the second method (rise_whole_edge and fall_whole_edge). It depends only on the two end states, so it can't tell rise from fall, and it holds the whole Miller charge of an output that switches after the ramp has ended.
 
-For pin B of nand2_1 at 122.5 ps and 8.41 fF, the build of 2026-12-19 that went into the results below gave these values:
+For pin B of nand2_1 at 122.5 ps and 8.41 fF, the build in the CI run of commit 8f39c57 (README.md, section Results) gave these values:
 
 ============  ===============  ===============
 Method        rise             fall
@@ -86,7 +86,7 @@ The energy of an output edge has two parts, and both are written as rise_power a
 
 The tail run is long and slow, so it runs with gear integration, reltol 1e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/400 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go on with the default settings.
 
-The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value. The largest tails of the build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the last 0.2% of its output's exponential approach to the rail, after the window's 1% rule. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
+The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value, in the CI run of commit 8f39c57. The largest tails of that build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the end of its output's exponential approach to the rail, which the window's 1% rule leaves out. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
 
 Failed builds
 -------------

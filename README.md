@@ -44,15 +44,17 @@ python3 -m otdrift map     # Yosys maps designs/map_logic.v onto the library, Ic
 
 ## Results
 
-The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commit 091a93a, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items. The build time is each worker's own time for its cell.
+The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commit 8f39c57, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items. The build time is each worker's own time for its cell, after its model load.
 
 | Cell | Kit median | Worst arcs error | Build time | Transients |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 15 s | 709 |
-| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 17 s | 193 |
-| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 40 s | 1059 |
+| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 36 s | 930 |
+| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 29 s | 256 |
+| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 101 s | 1409 |
 
-The kit median of the whole corner was 8.29%, against signoff's limit of 25% for plain netlists. The build took 68 s of wall time, and the whole `.ci/run` 112 s (tests 31 s, build 75 s with installation, signoff 6 s). Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+The kit median of the whole corner was 8.29%, against signoff's limit of 25% for plain netlists. The transient count includes one energy tail run at every point of each finished table. The build took 144 s of wall time, and the whole `.ci/run` 292 s (tests 118 s, build 153 s with installation, paths and mapping 14 s, signoff 7 s). Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+
+The same run timed the three paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad. The worst path error was −3.13% (dout to pad_dout_n, falling input, 30 ps: 191.2 ps in OpenSTA against 197.4 ps in ngspice), against the limit of 10%. The worst stage error, which is for reading only, was +6.8% (u_dout_gate at 250 ps: 36.8 against 34.5 ps). Yosys mapped designs/map_logic.v onto the library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
 ## Developer notes
 
