@@ -117,7 +117,7 @@ def cmd_paths(args):
 
 def cmd_map(args):
     from . import mapping
-    libraries = [os.path.join(args.build, "lib", f"{kit.corner(name).library}.lib")
+    libraries = [liberty.library_path(args.build, kit.corner(name))
                  for name in (args.corner or ["tt_025C_1v80"])]
     return mapping.run_check(libraries, args.build)
 

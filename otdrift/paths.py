@@ -12,6 +12,7 @@ from . import kit
 from .characterise.bench import render, settled
 from .characterise.run import HALF_STEP_PCT, RUN_TRIES, WINDOW_TRIES, ladder, step_rung, window_rung
 from .spice import Session, SpiceError
+from .views.liberty import library_path
 
 ROOT = catalogue.ROOT
 DESIGN = os.path.join(ROOT, "designs", "io_macro.v")
@@ -366,7 +367,7 @@ def simulate_in_worker(job):
         return pool.apply(simulate, (job,))
 
 
-def spice_paths(design, cells, runs, header):
+def spice_paths(design, runs):
     """Path and stage delays from the runs: {(input, output, edge, slew): record}."""
     found = {}
     for (pin, slew), run in runs.items():
@@ -536,7 +537,7 @@ def table(rows, worst, limit=PATH_LIMIT_PCT):
 def check(build, corner, transitions=TRANSITIONS, load=LOAD, design_path=DESIGN):
     """Time every path of the macro with OpenSTA and ngspice and compare them."""
     header = kit.read_header(corner)
-    library = os.path.join(build, "lib", f"{corner.library}.lib")
+    library = library_path(build, corner)
     if not os.path.isfile(library):
         raise PathError(f"{library} not found; run otdrift build first")
     design = read_verilog(design_path)
@@ -569,5 +570,5 @@ def check(build, corner, transitions=TRANSITIONS, load=LOAD, design_path=DESIGN)
     # transistor level at the same transitions
     runs = simulate_in_worker((design, cells, netlists, corner.name, header.source, load,
                                list(transitions), os.path.join(workdir, "run")))
-    spice = spice_paths(design, cells, runs, header)
+    spice = spice_paths(design, runs)
     return compare(sta, spice)

@@ -205,14 +205,14 @@ def chain_runs(tmp_path_factory):
     runs = paths.simulate_in_worker((design, used, netlists, CORNER.name, header.source,
                                      CHAIN_LOAD, [CHAIN_SLEW],
                                      str(tmp_path_factory.mktemp("rc_chain"))))
-    return design, used, runs, header
+    return design, runs
 
 
 def test_chain_delay_against_hand(chain_runs):
-    design, used, runs, header = chain_runs
+    design, runs = chain_runs
     fast = RESISTANCE * FAST_CAPACITANCE
     slow = RESISTANCE * (SLOW_CAPACITANCE + CHAIN_LOAD)
-    found = paths.spice_paths(design, used, runs, header)
+    found = paths.spice_paths(design, runs)
     for edge in ("rise", "fall"):
         record = found[("a", "y", edge, CHAIN_SLEW)]
         assert record["delay"] == pytest.approx(cascade_crossing(fast, slow), rel=0.01, abs=0)
@@ -223,7 +223,7 @@ def test_chain_delay_against_hand(chain_runs):
 
 
 def test_chain_half_step_rerun(chain_runs):
-    _, _, runs, _ = chain_runs
+    _, runs = chain_runs
     run = runs[("a", CHAIN_SLEW)]
     assert 0 <= run["half_step_pct"] <= paths.HALF_STEP_PCT
     # a tenth of the 10 ps input edge, on the step ladder
