@@ -2,7 +2,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all install library test paths mapping signoff
+.PHONY: all install library samples test paths mapping signoff
 
 all: library
 
@@ -11,6 +11,11 @@ install:
 
 library: install
 	$(PYTHON) -m otdrift build --jobs $(JOBS)
+
+# copy the libraries of the last whole build over the committed samples
+samples:
+	mkdir -p lib
+	cp build/lib/otdrift_fresh_tt_025C_1v80.lib lib/
 
 test: install
 	$(PYTHON) -m pytest -q

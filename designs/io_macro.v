@@ -6,22 +6,26 @@ module io_macro (dout, oe_n, pad_dout, pad_dout_n, pad_oe);
     output pad_dout_n;
     output pad_oe;
 
-    wire dout_n, dout_g, dout_b, oe, oe_g;
+    wire dout_n, dout_g, dout_b, dout_x1, dout_x2, dout_x4, oe, oe_g;
 
     // data: inverted once, then fanned out to the true and the complement pad
     sky130_fd_sc_hd__inv_1 u_dout_inv (.A(dout), .Y(dout_n));
     sky130_fd_sc_hd__nand2_1 u_dout_gate (.A(dout_n), .B(1'b1), .Y(dout_g));
     sky130_fd_sc_hd__buf_1 u_dout_buf (.A(dout_n), .X(dout_b));
-    sky130_fd_sc_hd__buf_1 u_pad_dout (.A(dout_g), .X(pad_dout));
     sky130_fd_sc_hd__inv_1 u_pad_dout_n (.A(dout_b), .Y(pad_dout_n));
+
+    // driver chain of the true pad, x1 to x8
+    sky130_fd_sc_hd__buf_1 u_drive_x1 (.A(dout_g), .X(dout_x1));
+    sky130_fd_sc_hd__buf_2 u_drive_x2 (.A(dout_x1), .X(dout_x2));
+    sky130_fd_sc_hd__buf_4 u_drive_x4 (.A(dout_x2), .X(dout_x4));
+    sky130_fd_sc_hd__buf_8 u_pad_dout (.A(dout_x4), .X(pad_dout));
 
     // enable: active low at the port
     sky130_fd_sc_hd__inv_1 u_oe_inv (.A(oe_n), .Y(oe));
     sky130_fd_sc_hd__nand2_1 u_oe_gate (.A(1'b1), .B(oe), .Y(oe_g));
     sky130_fd_sc_hd__inv_1 u_pad_oe (.A(oe_g), .Y(pad_oe));
 
-    // Cells still to come join here as they are characterised: the driver
-    // chain buf_2, buf_4 and buf_8 ahead of each pad, ebufn_1 driving a shared
-    // pad under oe, mux2_1 choosing between dout and a test value, and
-    // dlxtp_1 holding dout.
+    // Cells still to come join here as they are characterised: ebufn_1
+    // driving a shared pad under oe, mux2_1 choosing between dout and a test
+    // value, and dlxtp_1 holding dout.
 endmodule

@@ -48,6 +48,25 @@ def essential_losses(corner, left_out):
             for name, _ in left_out if catalogue.cell(name).essential]
 
 
+def corner_counts(results):
+    """Per corner: transients and refinement runs of the jobs that passed,
+    with the catalogue's refinement ceiling and worst case for those cells."""
+    from .characterise.run import worst_case_transients
+
+    counts = {}
+    for result in results:
+        if not result.get("ok"):
+            continue
+        cell = catalogue.cell(result["cell"])
+        count = counts.setdefault(result["corner"], {"transients": 0, "refinement_runs": 0,
+                                                     "refinement_ceiling": 0, "worst_case": 0})
+        count["transients"] += result["transients"]
+        count["refinement_runs"] += result["refinement_runs"]
+        count["refinement_ceiling"] += cell.refinement_runs * len(cell.arcs)
+        count["worst_case"] += worst_case_transients(cell)
+    return counts
+
+
 def characterise(job):
     """Worker: one cell at one corner, in its own process and run folder. The
     netlist and the result stay in the run folder; the leader moves them into

@@ -290,6 +290,12 @@ CATALOGUE = {cell.name: cell for cell in (
           refinement_runs=150),
     _cell("sky130_fd_sc_hd__nand2_1", "A B VGND VNB VPB VPWR Y".split(), ["A", "B"],
           {"Y": "(!A) | (!B)"}, 3),
+    _cell("sky130_fd_sc_hd__buf_2", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 4,
+          refinement_runs=150),
+    _cell("sky130_fd_sc_hd__buf_4", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 6,
+          refinement_runs=150),
+    _cell("sky130_fd_sc_hd__buf_8", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 12,
+          refinement_runs=150),
 )}
 
 

@@ -78,10 +78,14 @@ def cmd_build(args):
     finally:
         builder.restore_signals(previous)
 
-    transients = sum(r.get("transients", 0) for r in results)
-    refinement = sum(r.get("refinement_runs", 0) for r in results)
-    print(f"build time {time.time() - started:.0f} s, {transients} transients, "
-          f"{refinement} refinement runs")
+    from .characterise.run import CORNER_TRANSIENT_CEILING
+    for name, count in builder.corner_counts(results).items():
+        print(f"{name}: {count['transients']:,} transients against a ceiling of "
+              f"{CORNER_TRANSIENT_CEILING:,} a corner (catalogue worst case "
+              f"{count['worst_case']:,} before reruns), {count['refinement_runs']:,} "
+              f"refinement runs against the catalogue's ceiling of "
+              f"{count['refinement_ceiling']:,}")
+    print(f"build time {time.time() - started:.0f} s")
     return 0
 
 

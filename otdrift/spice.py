@@ -1,6 +1,7 @@
 """libngspice session"""
 import ctypes
 import ctypes.util
+import math
 import os
 import re
 import threading
@@ -85,6 +86,11 @@ def check_library():
     return path
 
 
+STEP_TOO_SMALL = "Timestep too small"
+FINER_TRIES = 2
+FINER_RATIO = math.sqrt(2)
+
+
 class Session:
     """One libngspice instance. libngspice keeps global state, so a process
     holds exactly one session, and each worker process owns its own."""
@@ -127,6 +133,7 @@ class Session:
                        "set noaskquit", "set nomoremode"):
             self.command(option)
         self.transients = 0
+        self.finer_runs = []
 
     # output capture
     def _on_char(self, text, _ident, _user):
@@ -186,12 +193,23 @@ class Session:
 
     def tran(self, step, stop, where, longest=None):
         """Run one transient; `where` names cell, corner, arc and point for errors.
-        The step is also the longest step unless a longer one is given."""
-        try:
-            self.command(f"tran {step:.6g} {stop:.10g} 0 {longest or step:.6g}")
-        except SpiceError as err:
-            raise SpiceError(f"{where}: transient failed: {err}") from None
+        The step is also the longest step unless a longer one is given. Returns
+        the longest step that ran."""
+        longest = longest or step
+        for finer in range(FINER_TRIES + 1):
+            try:
+                self.command(f"tran {step:.6g} {stop:.10g} 0 {longest:.6g}")
+                break
+            except SpiceError as err:
+                # ngspice-45 sometimes stops at an input breakpoint when the longest step
+                # has one particular value (0.8 ps); the next rung down runs through it
+                if STEP_TOO_SMALL not in str(err) or finer == FINER_TRIES:
+                    raise SpiceError(f"{where}: transient failed: {err}") from None
+                self.destroy_plots()
+                self.finer_runs.append(f"{where}: {longest:.4g} s")
+                step, longest = step / FINER_RATIO, longest / FINER_RATIO
         self.transients += 1
+        return longest
 
     def op(self, where):
         try:

@@ -1,6 +1,8 @@
 """Build jobs"""
 import json
 
+import pytest
+
 from otdrift import build, cli, kit
 
 
@@ -30,3 +32,31 @@ def test_losing_the_inverter_fails_the_build():
     (message,) = build.essential_losses(corner, [("sky130_fd_sc_hd__buf_1", "missed"),
                                                  ("sky130_fd_sc_hd__inv_1", "missed")])
     assert "otdrift_fresh_tt_025C_1v80 has no sky130_fd_sc_hd__inv_1" in message
+
+
+def job(cell, corner="tt_025C_1v80", transients=100, runs=10, ok=True):
+    return {"cell": f"sky130_fd_sc_hd__{cell}", "corner": corner, "ok": ok,
+            "transients": transients, "refinement_runs": runs}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_counts_add_cells_of_each_corner(order):
+    from otdrift import cells
+    from otdrift.characterise.run import worst_case_transients
+
+    inv, nand = cells.cell("sky130_fd_sc_hd__inv_1"), cells.cell("sky130_fd_sc_hd__nand2_1")
+    results = [job("inv_1", transients=930, runs=400), job("nand2_1", transients=1409, runs=606),
+               job("inv_1", corner="other", transients=7, runs=3),
+               job("buf_1", transients=256, runs=46, ok=False)][::order]
+    counts = build.corner_counts(results)
+    assert counts["tt_025C_1v80"] == {
+        "transients": 2339, "refinement_runs": 1006,
+        "refinement_ceiling": inv.refinement_runs + 2 * nand.refinement_runs,
+        "worst_case": worst_case_transients(inv) + worst_case_transients(nand)}
+    assert counts["other"]["transients"] == 7
+
+
+def test_corner_counts_need_the_figures():
+    with pytest.raises(KeyError):
+        build.corner_counts([{"cell": "sky130_fd_sc_hd__inv_1", "corner": "tt_025C_1v80",
+                              "ok": True, "transients": 5}])

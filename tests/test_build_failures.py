@@ -161,8 +161,8 @@ def test_library_needs_a_result_of_every_cell(tmp_path):
     folder = tmp_path / CORNER.name
     folder.mkdir()
     (folder / f"{INVERTER}.json").write_text(json.dumps(result(INVERTER)))
-    with pytest.raises(liberty.LibertyError, match="sky130_fd_sc_hd__buf_1, "
-                                                   "sky130_fd_sc_hd__nand2_1 have no result"):
+    others = ", ".join(name for name in cells.CATALOGUE if name != INVERTER)
+    with pytest.raises(liberty.LibertyError, match=f"{others} have no result"):
         liberty.write_library(str(tmp_path), CORNER)
     assert not (tmp_path / "lib").exists()
 
@@ -188,8 +188,8 @@ def staged_jobs(monkeypatch, results):
 def test_first_cell_of_a_fresh_build_is_kept(tmp_path, monkeypatch, capsys):
     staged_jobs(monkeypatch, {INVERTER: result(INVERTER)})
     assert cli.main(["build", "--cell", INVERTER, "--build", str(tmp_path)]) == 0
-    assert "sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1 have no result" in \
-        capsys.readouterr().out
+    others = ", ".join(name for name in cells.CATALOGUE if name != INVERTER)
+    assert f"{others} have no result" in capsys.readouterr().out
     assert (tmp_path / CORNER.name / f"{INVERTER}.json").exists()
     assert (tmp_path / CORNER.name / f"{INVERTER}.sp").exists()
     assert not (tmp_path / "lib").exists()

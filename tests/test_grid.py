@@ -219,6 +219,21 @@ def test_run_budget(budget):
     assert set(table.points) == {(s, l) for s in table.slews for l in table.loads}
 
 
+def test_refinement_at_its_ceiling():
+    # the runs that a table needs with room to spare are its exact ceiling
+    needed = grid.Refiner(slew_curved(0.2), REFINE_SLEWS, REFINE_LOADS, budget=1000).run()
+    assert needed.passed and needed.refinement_runs > 1
+    at = grid.Refiner(slew_curved(0.2), REFINE_SLEWS, REFINE_LOADS,
+                      budget=needed.refinement_runs).run()
+    assert at.passed
+    assert at.refinement_runs == needed.refinement_runs
+    assert at.slews == needed.slews and at.loads == needed.loads
+    short = grid.Refiner(slew_curved(0.2), REFINE_SLEWS, REFINE_LOADS,
+                         budget=needed.refinement_runs - 1).run()
+    assert not short.passed
+    assert short.refinement_runs == needed.refinement_runs - 1
+
+
 def test_slew_curvature_inserts_slews_only():
     table = grid.Refiner(slew_curved(0.05), REFINE_SLEWS, REFINE_LOADS, budget=100).run()
     assert table.passed

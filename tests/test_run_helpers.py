@@ -46,6 +46,37 @@ def test_fastest_point_tie_goes_to_the_first_arc():
     assert run.fastest_point([(INV, SLOW), (BUF, SLOW)]) == (INV, 10e-12, 1e-15)
 
 
+# earliest grid point
+def delays(values, passed=True):
+    points = {key: {"delay_rise": rise, "delay_fall": fall}
+              for key, (rise, fall) in values.items()}
+    slews = sorted({slew for slew, _ in points})
+    loads = sorted({load for _, load in points})
+    return grid.Table(slews, loads, points, passed=passed)
+
+
+LATE = delays({(10e-12, 1e-15): (30e-12, 25e-12), (1e-9, 1e-15): (20e-12, -5e-12)})
+EARLY = delays({(10e-12, 1e-15): (40e-12, 12e-12), (1e-9, 1e-15): (-60e-12, 15e-12)})
+
+
+def test_earliest_point_in_either_order():
+    assert run.earliest_point([(INV, LATE), (BUF, EARLY)]) == (BUF, 1e-9, 1e-15)
+    assert run.earliest_point([(BUF, EARLY), (INV, LATE)]) == (BUF, 1e-9, 1e-15)
+
+
+def test_earliest_point_takes_either_edge():
+    rising = delays({(10e-12, 1e-15): (-8e-12, 5e-12), (20e-12, 1e-15): (5e-12, -7e-12)})
+    assert run.earliest_point([(INV, rising)]) == (INV, 10e-12, 1e-15)
+    falling = delays({(10e-12, 1e-15): (-7e-12, 5e-12), (20e-12, 1e-15): (5e-12, -8e-12)})
+    assert run.earliest_point([(INV, falling)]) == (INV, 20e-12, 1e-15)
+
+
+def test_earliest_point_skips_a_failed_table():
+    failed = delays({(10e-12, 1e-15): (-90e-12, -90e-12)}, passed=False)
+    assert run.earliest_point([(INV, failed), (BUF, LATE)]) == (BUF, 1e-9, 1e-15)
+    assert run.earliest_point([(INV, failed)]) is None
+
+
 # half-step comparison
 def edges(rise_delay, rise_transition=50e-12, fall_delay=40e-12, fall_transition=30e-12):
     return [EdgeResult(rise_delay, rise_transition, 1e-15, True),
@@ -232,6 +263,44 @@ def test_window_gives_up_with_the_point_named():
     assert len(bench.calls) == run.WINDOW_TRIES + 1
 
 
+def first_window(points, slew, load):
+    _, length = points.bench.ramp(slew, True)
+    return run.ladder(*run.rungs(slew, length, points.estimate(slew, load)))[1]
+
+
+def window_case(settle_share, doublings):
+    """A point whose output settles just past (share over 1) or just inside
+    the window that the given count of doublings reaches."""
+    bench = FakeBench(transition=40e-12, settle_time=0.0)
+    points = run.Points(bench)
+    points.transitions = {(100e-12, 2e-15): 40e-12}
+    bench.settle_time = first_window(points, 100e-12, 2e-15) * 2 ** doublings * settle_share
+    return bench, points
+
+
+def test_window_just_too_short_grows_once():
+    bench, points = window_case(1.001, 0)
+    _, settings = points.edge_pair(ARC, (), 100e-12, 2e-15)
+    first = bench.calls[0][0]
+    assert [half for half, _ in bench.calls] == pytest.approx([first, 2 * first], rel=1e-9, abs=0)
+    assert settings["half"] == pytest.approx(2 * first, rel=1e-9, abs=0)
+
+
+def test_window_just_inside_its_last_doubling_settles():
+    bench, points = window_case(0.999, run.WINDOW_TRIES)
+    _, settings = points.edge_pair(ARC, (), 100e-12, 2e-15)
+    assert len(bench.calls) == run.WINDOW_TRIES + 1
+    assert settings["half"] == pytest.approx(bench.calls[0][0] * 2 ** run.WINDOW_TRIES,
+                                             rel=1e-9, abs=0)
+
+
+def test_window_just_past_its_last_doubling_gives_up():
+    bench, points = window_case(1.001, run.WINDOW_TRIES)
+    with pytest.raises(SpiceError, match=f"after {run.WINDOW_TRIES} doublings of the window"):
+        points.edge_pair(ARC, (), 100e-12, 2e-15)
+    assert len(bench.calls) == run.WINDOW_TRIES + 1
+
+
 def test_step_on_a_rung_boundary_keeps_the_finer_step():
     # the finer rung measures a transition that calls for the coarser one, and back
     fine, coarse = run.STEP_BASE * run.RUNG ** 19, run.STEP_BASE * run.RUNG ** 20
@@ -312,3 +381,47 @@ def test_back_to_leakage_around_its_limit(leakage):
     for sign in (1, -1):
         assert bench.back_to_leakage(leakage + sign * 0.99 * limit, leakage)
         assert not bench.back_to_leakage(leakage + sign * 1.01 * limit, leakage)
+
+
+# max_capacitance search
+@pytest.mark.parametrize("share, reached", [(0.00199, True), (0.00201, False),
+                                            (-0.00199, True), (-0.00201, False)])
+def test_transition_around_the_search_limit(share, reached):
+    assert run.MAXCAP_PCT == 0.2
+    assert run.reaches(1.5e-9 * (1 + share), 1.5e-9) == reached
+
+
+class CurvedLoad:
+    """Stands in for Points: the output transition grows with the square
+    root of the load, so that the secant search needs several tries."""
+
+    def __init__(self):
+        self.loads = []
+
+    def edge_pair(self, arc, state, slew, load, leak_after=None):
+        self.loads.append(load)
+        transition = 1.5e-9 * (load / 300e-15) ** 0.5
+        return [EdgeResult(1e-10, transition, 0.0, True),
+                EdgeResult(1e-10, 0.5 * transition, 0.0, False)], {}
+
+
+def curved_search():
+    cell_run = object.__new__(run.CellRun)
+    cell_run.points = CurvedLoad()
+    cell_run.bench = FakeBench(transition=0.0, settle_time=0.0)
+    cell_run.leakage = {(("A", 0),): 0.0, (("A", 1),): 0.0}
+    return cell_run
+
+
+def test_search_at_its_count_of_tries(monkeypatch):
+    cell_run = curved_search()
+    found = cell_run._search_load(BUF, (), 10e-12, 1.5e-9)
+    tries = len(cell_run.points.loads) - 1
+    assert found == pytest.approx(300e-15, rel=0.004, abs=0)
+    assert tries > 2
+
+    monkeypatch.setattr(run, "MAXCAP_TRIES", tries)
+    assert curved_search()._search_load(BUF, (), 10e-12, 1.5e-9) == found
+    monkeypatch.setattr(run, "MAXCAP_TRIES", tries - 1)
+    with pytest.raises(SpiceError, match=f"no load within 0.2% of 1.5 ns after {tries - 1} tries"):
+        curved_search()._search_load(BUF, (), 10e-12, 1.5e-9)

@@ -3,7 +3,7 @@ import itertools
 import math
 import time
 
-from ..spice import SpiceError
+from ..spice import STEP_TOO_SMALL, SpiceError
 from .bench import Bench
 from .grid import MAX_INSERTIONS, Refiner, geometric
 
@@ -113,6 +113,11 @@ class Points:
         raise SpiceError(f"{where}: step and window did not settle after {RUN_TRIES} runs")
 
 
+def reaches(transition, target):
+    """True when a transition lies within MAXCAP_PCT of the target."""
+    return abs(transition - target) <= MAXCAP_PCT / 100 * target
+
+
 def worst_case_transients(cell):
     """Transients of the base grids, their centres, every refinement run at its
     ceiling and a tail run at every point of the largest grid, one for each
@@ -131,6 +136,21 @@ def fastest_point(tables):
             continue
         for (slew, load), point in table.points.items():
             key = (min(point["transition_rise"], point["transition_fall"]), order, slew, load)
+            if best is None or key < best[0]:
+                best = (key, (arc, slew, load))
+    return best[1] if best else None
+
+
+def earliest_point(tables):
+    """The grid point with the least delay, most often a slow input into a
+    small load where the output switches before the input's midpoint, over
+    every table that passed; ties go to the first arc and the lower point."""
+    best = None
+    for order, (arc, table) in enumerate(tables):
+        if not table.passed:
+            continue
+        for (slew, load), point in table.points.items():
+            key = (min(point["delay_rise"], point["delay_fall"]), order, slew, load)
             if best is None or key < best[0]:
                 best = (key, (arc, slew, load))
     return best[1] if best else None
@@ -269,7 +289,7 @@ class CellRun:
         load = last_load * target / last_transition
         for _ in range(MAXCAP_TRIES):
             transition = worst(load)
-            if abs(transition - target) <= MAXCAP_PCT / 100 * target:
+            if reaches(transition, target):
                 return load
             slope = (transition - last_transition) / (load - last_load)
             if slope <= 0:
@@ -298,9 +318,10 @@ class CellRun:
                 "slew": slew, "load": load}
 
     def half_step_check(self, tables):
-        """Rerun at half the step the point with the fastest output edge and the
-        point that ran with the largest step."""
-        picked = [fastest_point(tables), largest_step_point(tables, self.settings)]
+        """Rerun at half the step the point with the fastest output edge, the
+        point that ran with the largest step and the point with the least delay."""
+        picked = [fastest_point(tables), largest_step_point(tables, self.settings),
+                  earliest_point(tables)]
         checks = []
         for choice in dict.fromkeys(p for p in picked if p is not None):
             checks.append(self._half_step(*choice))
@@ -363,10 +384,13 @@ class CellRun:
             pins[pin] = self.pin_capacitance(pin, middle, loads)
 
         half_step = self.half_step_check(tables)
+        for text in self.bench.session.finer_runs:
+            self.log(f"{text}: ngspice stopped with '{STEP_TOO_SMALL}', run again at a finer step")
         return {
             "cell": self.cell.name, "corner": self.corner.name,
             "max_capacitance": max_caps, "pins": pins, "leakage": leakage, "arcs": arcs,
             "half_step": half_step, "transients": self.bench.session.transients,
+            "finer_step_runs": list(self.bench.session.finer_runs),
             "refinement_runs": sum(t.refinement_runs for _, t in tables),
             "refinement_budget_per_arc": self.budget, "seconds": time.time() - started,
         }

@@ -1,0 +1,19 @@
+// sky130_fd_sc_hd__buf_2
+`timescale 1ns / 1ps
+`celldefine
+module sky130_fd_sc_hd__buf_2 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+
+    buf (X, A);
+endmodule
+`endcelldefine

@@ -1,0 +1,198 @@
+"""Extreme points: buf_8 at its corners, inv_1's early output, buf_8's max_capacitance"""
+import os
+import string
+
+import pytest
+
+from benches import CASES, CORNER, in_worker, near, open_run, report
+from otdrift import cells, kit
+from otdrift.characterise.grid import geometric
+from otdrift.characterise.run import (BASE_POINTS, FIRST_LOAD, FIRST_SLEW, HALF_STEP_PCT, RUNG,
+                                      STEP_BASE, ladder, rungs)
+from otdrift.spice import Session
+
+BUF_8 = cells.cell("sky130_fd_sc_hd__buf_8")
+INV_1 = cells.cell("sky130_fd_sc_hd__inv_1")
+ARC = BUF_8.arcs[0]
+EDGE_GAP = 40e-9
+CHECK_STEP = 1e-12
+# ngspice-45 stops at the falling edge of a 122.47 ps ramp with this half window
+# and a 0.8 ps step, and at the end of a 1.5 ns ramp with any window
+STOPPING_HALF = 9.05e-9
+
+
+# workers, each in a spawned process that holds one libngspice session
+def extreme_points(workdir):
+    run = open_run(BUF_8, workdir)
+    run.measure_leakage()
+    figures = {"max_capacitance": run.max_capacitance("X", FIRST_SLEW)}
+    report(f"buf_8: max_capacitance {figures['max_capacitance'] * 1e15:.2f} fF")
+    slowest = run.header.max_transition
+    points = {"slowest into max_capacitance": (slowest, figures["max_capacitance"]),
+              "fastest into the smallest load": (FIRST_SLEW, FIRST_LOAD),
+              "slowest into the smallest load": (slowest, FIRST_LOAD)}
+    (state,) = ARC.states
+    for name, (slew, load) in points.items():
+        run.simulate(ARC, slew, load)
+        settings = run.settings[(ARC, state, slew, load)]
+        point = run.windows[(ARC, state, slew, load)]
+        _, length = run.bench.ramp(slew, True)
+        transition = min(point["transition_rise"], point["transition_fall"])
+        called = ladder(*rungs(slew, length, transition))
+        short = run.bench.edge_pair(ARC, state, slew, load, settings["half"] / 4,
+                                    settings["step"], run.leak_after(ARC, state))
+        checked = run._half_step(ARC, slew, load)
+        figures[name] = {"slew": slew, "load": load, "point": point, "settings": settings,
+                         "called": {"step": called[0], "half": called[1]},
+                         "quarter_window_settled": short is not None,
+                         "half_step_pct": checked["worst_pct"]}
+        report(f"buf_8: {name}: delays {point['delay_rise'] * 1e12:.2f} and "
+               f"{point['delay_fall'] * 1e12:.2f} ps, half window "
+               f"{settings['half'] * 1e9:.3g} ns, half-step move {checked['worst_pct']:.3f}%")
+
+    # points at which ngspice-45 stops with a 0.8 ps step
+    step = STEP_BASE * RUNG ** 8
+    figures["finer"] = {}
+    for slew in (slowest, geometric(FIRST_SLEW, slowest, BASE_POINTS)[3]):
+        before = len(run.bench.session.finer_runs)
+        edges = run.bench.edge_pair(ARC, state, slew, FIRST_LOAD, STOPPING_HALF, step,
+                                    run.leak_after(ARC, state))
+        figures["finer"][slew] = {"settled": edges is not None,
+                                  "finer_runs": run.bench.session.finer_runs[before:]}
+        report(f"buf_8: slew {slew * 1e12:.4g} ps at a {step * 1e12:.2g} ps step: "
+               f"{len(run.bench.session.finer_runs) - before} finer run")
+    return figures
+
+
+def early_output(workdir):
+    """inv_1 with the slowest input into the smallest load, whose output falls
+    before the input reaches its midpoint."""
+    run = open_run(INV_1, workdir)
+    run.measure_leakage()
+    arc = INV_1.arcs[0]
+    (state,) = arc.states
+    slew, load = run.header.max_transition, FIRST_LOAD
+    run.simulate(arc, slew, load)
+    settings = run.settings[(arc, state, slew, load)]
+    point = run.windows[(arc, state, slew, load)]
+    _, length = run.bench.ramp(slew, True)
+    called = ladder(*rungs(slew, length, min(point["transition_rise"],
+                                             point["transition_fall"])))
+    checked = run._half_step(arc, slew, load)
+    report(f"inv_1: delays {point['delay_rise'] * 1e12:.2f} and "
+           f"{point['delay_fall'] * 1e12:.2f} ps, half-step move {checked['worst_pct']:.3f}%")
+    return {"point": point, "settings": settings,
+            "called": {"step": called[0], "half": called[1]},
+            "half_step_pct": checked["worst_pct"], "values_pct": checked["values_pct"]}
+
+
+def second_simulation(workdir, load):
+    """Both output edges of buf_8 into the load, from a deck of its own with a
+    fixed step, long flat windows and its own measurements."""
+    header = kit.read_header(CORNER)
+    vdd = CORNER.vdd
+    ramp = header.ramp(FIRST_SLEW)
+    wave = [(0.0, 0.0)] + [(1e-9 + t, vdd * share) for t, share in ramp] + \
+        [(1e-9 + EDGE_GAP + t, vdd * (1 - share)) for t, share in ramp]
+    with open(os.path.join(CASES, "max_transition.sp")) as handle:
+        deck = string.Template(handle.read()).substitute(
+            cell=BUF_8.name, load=f"{load:.6e}", models=kit.model_path(),
+            process=CORNER.process, temp=f"{CORNER.temp:g}",
+            netlist=BUF_8.netlist, vdd=f"{vdd:g}",
+            wave=" ".join(f"{t:.6e} {v:.6g}" for t, v in wave),
+            ports="a 0 0 vpwr vpwr x")
+    session = Session(workdir, label="max_transition")
+    session.load(deck)
+    where = f"buf_8 second simulation at {load * 1e15:.2f} fF"
+    session.tran(CHECK_STEP, 2 * EDGE_GAP, where)
+    found = {}
+    for edge, start in (("rise", 1e-9), ("fall", 1e-9 + EDGE_GAP)):
+        low = header.pct(f"slew_lower_threshold_pct_{edge}") * vdd
+        high = header.pct(f"slew_upper_threshold_pct_{edge}") * vdd
+        first, second = (low, high) if edge == "rise" else (high, low)
+        found[edge] = session.measure(
+            f"t_{edge}", f"trig v(x) val={first:.6g} {edge}=1 td={start:.6e} "
+            f"targ v(x) val={second:.6g} {edge}=1 td={start:.6e}", where) / header.derate
+        report(f"{where}: {edge} transition {found[edge] * 1e12:.1f} ps")
+    return found
+
+
+@pytest.fixture(scope="module")
+def extremes(tmp_path_factory):
+    return in_worker(extreme_points, tmp_path_factory.mktemp("buf_8"))
+
+
+@pytest.fixture(scope="module")
+def early(tmp_path_factory):
+    return in_worker(early_output, tmp_path_factory.mktemp("inv_1"))
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory, extremes):
+    folder = tmp_path_factory.mktemp("max_transition")
+    return in_worker(_second_at(extremes["max_capacitance"]), folder)
+
+
+class _second_at:
+    """A picklable call of second_simulation at one load."""
+
+    def __init__(self, load):
+        self.load = load
+
+    def __call__(self, workdir):
+        return second_simulation(workdir, self.load)
+
+
+# max_capacitance against a second simulation
+def test_slower_edge_reaches_max_transition(second):
+    target = kit.read_header(CORNER).max_transition
+    assert max(second.values()) == near(target, 0.005)
+
+
+def test_faster_edge_stays_below(second):
+    target = kit.read_header(CORNER).max_transition
+    assert min(second.values()) < target
+
+
+# window and step at the extreme points
+POINTS = ("slowest into max_capacitance", "fastest into the smallest load",
+          "slowest into the smallest load")
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_point_runs_with_the_rungs_it_calls_for(extremes, name):
+    figures = extremes[name]
+    assert figures["settings"]["step"] == near(figures["called"]["step"], 1e-9)
+    assert figures["settings"]["half"] >= figures["called"]["half"] * (1 - 1e-9)
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_half_step_rerun_holds(extremes, name):
+    assert extremes[name]["half_step_pct"] <= HALF_STEP_PCT
+
+
+def test_quarter_window_does_not_settle_at_max_capacitance(extremes):
+    assert not extremes["slowest into max_capacitance"]["quarter_window_settled"]
+
+
+@pytest.mark.parametrize("slew", [1.5e-9, 122.47e-12])
+def test_timestep_too_small_runs_one_rung_finer(extremes, slew):
+    (found,) = [v for k, v in extremes["finer"].items() if k == near(slew, 1e-4)]
+    assert found["settled"]
+    (text,) = found["finer_runs"]
+    assert f"slew {slew * 1e12:.4g} ps, load 0.5 fF: 8e-13 s" in text
+
+
+# a delay below zero
+def test_early_output_has_a_negative_delay(early):
+    assert early["point"]["delay_fall"] < 0 < early["point"]["delay_rise"]
+
+
+def test_early_output_runs_with_the_rungs_it_calls_for(early):
+    assert early["settings"]["step"] == near(early["called"]["step"], 1e-9)
+    assert early["settings"]["half"] >= early["called"]["half"] * (1 - 1e-9)
+
+
+def test_early_output_half_step_rerun_holds(early):
+    assert early["half_step_pct"] <= HALF_STEP_PCT
+    assert "delay_fall" in early["values_pct"]

@@ -6,13 +6,14 @@ Every number in the written library comes from Otdrift's own ngspice runs. A wor
 
 A build writes the library only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
 
-The first release builds the fresh corner tt_025C_1v80 for these cells:
+The first release builds the fresh corner tt_025C_1v80 for these cells. buf_1 to buf_8 form the output driver chain of the macro.
 
 | Cell | Function | Arcs |
 | --- | --- | --- |
 | sky130_fd_sc_hd__inv_1 | Y = !A | A to Y, negative unate |
 | sky130_fd_sc_hd__buf_1 | X = A | A to X, positive unate |
 | sky130_fd_sc_hd__nand2_1 | Y = !(A & B) | A and B to Y, negative unate |
+| sky130_fd_sc_hd__buf_2, buf_4, buf_8 | X = A | A to X, positive unate |
 
 The other cells of the plan, the aged corner and the other views are listed in signoff/pending until they are built.
 
@@ -32,6 +33,8 @@ make test     # installs the package with pytest and runs the tests
 ```
 signoff run signoff/otdrift.toml
 ```
+
+lib/ holds a committed sample of each written library. Signoff's rebuilt check compares it with the library that the build has just written, within 1% or 0.5 ps, so a change that moves a table shows in CI. After such a change, refresh the sample from a whole build with `make samples` and commit it.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the library is not signed off.
 
@@ -65,6 +68,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of every worker, and at the end the build time, the transient count and the refinement runs. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of every worker, and at the end, for each corner, the transients and refinement runs against their ceilings (6,000 transients a corner, and the sum of the catalogue's refinement ceilings), and the build time. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
