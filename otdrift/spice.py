@@ -194,7 +194,7 @@ class Session:
     def tran(self, step, stop, where, longest=None):
         """Run one transient; `where` names cell, corner, arc and point for errors.
         The step is also the longest step unless a longer one is given. Returns
-        the longest step that ran."""
+        the longest step that ran. A run that ngspice stopped counts as a transient."""
         longest = longest or step
         for finer in range(FINER_TRIES + 1):
             try:
@@ -206,6 +206,7 @@ class Session:
                 if STEP_TOO_SMALL not in str(err) or finer == FINER_TRIES:
                     raise SpiceError(f"{where}: transient failed: {err}") from None
                 self.destroy_plots()
+                self.transients += 1
                 self.finer_runs.append(f"{where}: {longest:.4g} s")
                 step, longest = step / FINER_RATIO, longest / FINER_RATIO
         self.transients += 1

@@ -44,7 +44,7 @@ def test_timestep_too_small_runs_one_rung_finer():
     assert ran == pytest.approx(0.8e-12 / math.sqrt(2), rel=1e-12, abs=0)
     assert trans(session) == ["tran 8e-13 1e-09 0 8e-13", "tran 5.65685e-13 1e-09 0 5.65685e-13"]
     assert session.commands[1] == "destroy all"
-    assert session.transients == 1
+    assert session.transients == 2
     assert session.finer_runs == ["point: 8e-13 s"]
 
 
@@ -67,7 +67,7 @@ def test_one_failure_past_the_finer_tries_fails_with_the_point_named():
     with pytest.raises(spice.SpiceError, match="point: transient failed: .*Timestep too small"):
         session.tran(0.8e-12, 1e-9, "point")
     assert len(trans(session)) == spice.FINER_TRIES + 1
-    assert session.transients == 0
+    assert session.transients == spice.FINER_TRIES
 
 
 def test_other_errors_are_not_run_again():
