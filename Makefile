@@ -12,8 +12,8 @@ install:
 library: install
 	$(PYTHON) -m otdrift build --jobs $(JOBS)
 
-# copy the libraries of the last whole build over the committed samples
-samples:
+# rebuild every cell and copy the libraries over the committed samples
+samples: library
 	mkdir -p lib
 	cp build/lib/otdrift_fresh_tt_025C_1v80.lib lib/
 

@@ -220,3 +220,42 @@ One reviewer with no part in the repairs and the timed-path gate was given their
      - tests/test_cells.py (test_legal_netlists_pass).
 
 These cases held in the review: the tail run's settings are undone, so nand2_1 B to Y gave the same delays and energies to the last digit before and after a tail run; the 1 ms hold was quiet at every point tried; ``w=abc``, an unknown model, a missing bulk node, an extra node, a second ``w`` and ``l=0.15u`` each stopped the build with ngspice's own line and the checksums kept; SIGTERM after 20 s of a build on 2 workers exited 143 with one line and no worker after 1.5 s; and ``otdrift map`` failed on a copied library whose nand2_1 function was changed to ``(A&B)``. The reviewer read the timed-path code without running it, and found no path that is left out of the comparison. The key ``plan:sta-against-ngspice`` still passes the reader, because no stem of it is a word that can be searched alone without refusing common keys.
+
+Review of the driver chain
+--------------------------
+
+One reviewer with no part in the driver chain was given its requirements, the plan and the user guide's sections on it, and worked cases against it in a copy of the project at commit 96b2685 on 2026-12-19: one-cell builds of buf_8, buf_2, inv_1 and nand2_1, a rerun of every grid point at half the step, scratch runs at the step where ngspice stops, and patched copies against the fast tests. Every figure below comes from those runs. None of the findings changed a written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A point that ngspice stopped and that ran one rung finer kept the step it had asked for, so its half-step rerun compared 0.566 ps with 0.4 ps instead of with 0.283 ps. At buf_8, 122.4745 ps and 0.5 fF the check then moved 0.041%, against 0.165% at 122.47 ps, which runs through.
+     - moderate
+     - A point keeps the step that ran, and its half-step rerun halves that step. The path check halves the step that ran too and prints its finer runs.
+     - tests/test_run_helpers.py (test_half_step_rerun_halves_the_step_that_ran) and tests/test_spice_tran.py.
+   * - 23
+     - No test covered which points the build reruns at half the step. Taking the least-delay point or the largest-step point out of the list passed every fast test.
+     - moderate
+     - The list is gone, because every point is rerun (row 24).
+     - tests/test_run_helpers.py (a moved point found at each of four points, the larger of two moves in both orders, a move just past 0.5% naming its point, a failed table passed over).
+   * - 24
+     - The three points that the build reran at half the step were not the worst. Rerunning every grid point gave 0.396% on buf_8 (650.7 ps, 6.578 fF), 0.372% on buf_2, 0.342% on inv_1 and 0.383% on nand2_1, against at most 0.229% at the chosen points. nand2_1 B to Y was never rerun.
+     - moderate
+     - Every point of every table is rerun at half the step. The catalogue's ceilings were lowered from measured need (nand2_1 to 400, the buffers to 100), and the worst case counts a table as at most its base grid and its ceiling, so that the six cells stay under 6,000 transients a corner (5,753).
+     - The half-step rerun in every build, which logs each arc's largest move. In the build of 2026-12-19 on the development machine the largest was 0.403% (buf_4, 1075 ps, 54.51 fF, fall transition).
+   * - 25
+     - The live test required ngspice to stop at both points. Whether it stops depends on the last digits of the times, so another ngspice build would fail the test with nothing wrong in Otdrift.
+     - moderate
+     - The live test requires only that the point settles and that any finer run names its point. The stub tests hold the rerun rule, and each cell's result names the ngspice release.
+     - tests/test_driver_chain.py and tests/test_spice_tran.py.
+
+The reviewer also reported these smaller points, which were fixed: FINER_TRIES of 3 passed every test (a test now holds it at 2), the corner line of a one-cell build read as the whole corner's worst case (it now names the cells built), a stopped run was not counted as a transient, and ``make samples`` copied whatever build/lib held (it now builds every cell first). Two were not changed: a failed build prints neither the counts nor the build time, and a cell that fails after a finer run does not log that run, because the run list is written only with the cell's result.
+
+These cases held in the review: inv_1, buf_2 and buf_8 rebuilt to the last digit of the committed sample, with the same grids and max_capacitance; no finer run was needed in the real builds of buf_8, buf_2, inv_1 and nand2_1; 13 planted faults were each caught by the fast tests (among them the last finer try off by one, the longest step not made finer, ``max`` for ``min`` in the least-delay pick, which row 24 has since removed, failed jobs in the corner counts, the refinement budget off by one, and the max_capacitance limit and tries); signoff's rebuilt check reports an inserted row as a difference, because the template name and the index length change (read in signoff's source, not run); and the driver chain's taper of 3.1, its pin capacitances and its max_capacitance lie near the kit's cells of the same names (buf_2 284.6 fF against 315.9 fF, buf_4 569.1 fF against 561.2 fF).

@@ -37,7 +37,7 @@ The output must settle within 1% of the supply from its rail before each half wi
 
 The maximum time step is a tenth of the faster of the input slew and the output transition, and the half window must hold three ramp lengths and eight output transitions, at least 200 ps. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that the nearest point already run calls for, and is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-After the tables are complete, three points are run again at half the step over the same window: the point whose output edge is fastest, the point that ran with the largest step, and the point with the least delay. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
+After the tables are complete, every point of every table is run again at half the step of its kept run, over the same window, and compared with the kept run. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The build logs the largest move of each arc with its point. The plan reran only the point with the fastest output edge and the point with the largest step. A design review of the driver chain reran every grid point and found the largest moves elsewhere, on transitions at middle slews and small loads, about twice the moves at the chosen points (doc/design_review.rst, row 24). The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
 
 Grid and refinement
 -------------------
@@ -46,7 +46,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for the single-stage cells (inv_1 took 400 at tt_025C_1v80 and nand2_1 at most 320, and a design-review trial found at most 409 at ff_n40C_1v95) and 150 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74). A point costs one transient for each side state. With every arc at its ceiling and a tail run at every point of the largest table, the six cells of this release need at most 5,522 transients a corner before window and step reruns, against a ceiling of 6,000 that a test holds the catalogue to. The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320) and 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74). A point costs one transient for each side state. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table, the six cells of this release need at most 5,753 transients a corner before window and step reruns, against a ceiling of 6,000 that a test holds the catalogue to. The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -68,11 +68,11 @@ buf_8       1138.5 fF         5.253 fF and 4.650 fF        74
 
 buf_8 drives 1.14 pF within default_max_transition. The OUT pin of the kit's GPIO pad cell is 0.037 pF in its Liberty (sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib), so the pad and a long route to it stay well inside this limit. designs/io_macro.v drives pad_dout through buf_1, buf_2, buf_4 and buf_8, so the timed-path check runs through all four.
 
-tests/test_driver_chain.py runs buf_8 at its extreme points: the slowest input into max_capacitance, the fastest input into the smallest load, and the slowest input into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step moves no value by more than 0.5%. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its input stage switches late, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint. The build reruns the point with the least delay at half the step, beside the fastest point and the point with the largest step.
+tests/test_driver_chain.py runs buf_8 at its extreme points: the slowest input into max_capacitance, the fastest input into the smallest load, and the slowest input into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step moves no value by more than 0.5%. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its input stage switches late, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
 
 max_capacitance is checked against a second simulation. The test searches buf_8's max_capacitance with the build's code and then loads a deck of its own (tests/cases/max_transition.sp) with that load, a fixed 1 ps step and 40 ns between the edges. The slower edge must reach default_max_transition within 0.5% and the faster edge must stay below it. In a run of the test on the development machine on 2026-12-19, the rising edge took 1500.4 ps and the falling edge 607.6 ps at 1138.5 fF.
 
-ngspice-45 stops some transients with "Timestep too small" at an input breakpoint when the longest step is 0.8 ps. This was found at buf_8 with a 1.5 ns input and 0.5 fF, where the end of the ramp follows its midpoint, and the same deck stops the same way in the ngspice command line while 0.79 ps and 0.81 ps run through. A transient that stops this way is run again one rung finer (a step smaller by √2), at most twice, and the point keeps the finer run. The build prints each such run with its point and keeps the list in the cell's result. No transient of the build in the CI run of commit d5f4655 needed one.
+ngspice-45 stops some transients with "Timestep too small" at an input breakpoint when the longest step is 0.8 ps. This was found at buf_8 with a 1.5 ns input and 0.5 fF, where the end of the ramp follows its midpoint, and the same deck stops the same way in the ngspice command line while 0.79 ps and 0.81 ps run through. A transient that stops this way is run again one rung finer (a step smaller by √2), at most twice, and the point keeps the finer run with the step that it ran, so that its half-step rerun halves that step. The stopped run counts as a transient. The build prints each such run with its point and keeps the list in the cell's result, beside the ngspice release that ran it. The path check prints its own. Whether ngspice stops depends on the last digits of the times, so a slew of 122.4745 ps stops where 122.47 ps runs through. No transient of the build in the CI run of commit d5f4655 needed a finer rung.
 
 Side states
 -----------

@@ -58,8 +58,10 @@ def corner_counts(results):
         if not result.get("ok"):
             continue
         cell = catalogue.cell(result["cell"])
-        count = counts.setdefault(result["corner"], {"transients": 0, "refinement_runs": 0,
+        count = counts.setdefault(result["corner"], {"cells": 0, "transients": 0,
+                                                     "refinement_runs": 0,
                                                      "refinement_ceiling": 0, "worst_case": 0})
+        count["cells"] += 1
         count["transients"] += result["transients"]
         count["refinement_runs"] += result["refinement_runs"]
         count["refinement_ceiling"] += cell.refinement_runs * len(cell.arcs)

@@ -282,20 +282,21 @@ def _cell(name, ports, inputs, functions, sites, **options):
 
 
 # Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
-# at ff in a trial), two-stage cells far less (buf_1 took 46), so the ceilings differ.
+# at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74),
+# so the ceilings differ.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True),
     _cell("sky130_fd_sc_hd__buf_1", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 3,
-          refinement_runs=150),
+          refinement_runs=100),
     _cell("sky130_fd_sc_hd__nand2_1", "A B VGND VNB VPB VPWR Y".split(), ["A", "B"],
-          {"Y": "(!A) | (!B)"}, 3),
+          {"Y": "(!A) | (!B)"}, 3, refinement_runs=400),
     _cell("sky130_fd_sc_hd__buf_2", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 4,
-          refinement_runs=150),
+          refinement_runs=100),
     _cell("sky130_fd_sc_hd__buf_4", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 6,
-          refinement_runs=150),
+          refinement_runs=100),
     _cell("sky130_fd_sc_hd__buf_8", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 12,
-          refinement_runs=150),
+          refinement_runs=100),
 )}
 
 

@@ -80,10 +80,10 @@ def cmd_build(args):
 
     from .characterise.run import CORNER_TRANSIENT_CEILING
     for name, count in builder.corner_counts(results).items():
-        print(f"{name}: {count['transients']:,} transients against a ceiling of "
-              f"{CORNER_TRANSIENT_CEILING:,} a corner (catalogue worst case "
-              f"{count['worst_case']:,} before reruns), {count['refinement_runs']:,} "
-              f"refinement runs against the catalogue's ceiling of "
+        print(f"{name}: {count['cells']} cells built, {count['transients']:,} transients "
+              f"against a ceiling of {CORNER_TRANSIENT_CEILING:,} a corner (the catalogue's "
+              f"worst case for these cells {count['worst_case']:,} before reruns), "
+              f"{count['refinement_runs']:,} refinement runs against their ceiling of "
               f"{count['refinement_ceiling']:,}")
     print(f"build time {time.time() - started:.0f} s")
     return 0

@@ -250,7 +250,7 @@ class PathBench:
         wave = [(0.0, 0.0)] + [(t_rise + t, v) for t, v in rise] + \
             [(t_fall + t, v) for t, v in self.edge(slew, False)]
         self.set_pwl(pin, wave)
-        self.session.tran(step, t_end, where)
+        self.last_step = self.session.tran(step, t_end, where)
 
         # every net at its logic level before each edge
         for at, state in ((t_fall, high), (t_end, low)):
@@ -315,6 +315,7 @@ class PathBench:
         else:
             raise SpiceError(f"{where}: step and window did not settle after {RUN_TRIES} runs")
 
+        step = self.last_step
         halved = self.transient(pin, slew, step / 2, half)
         if halved is None:
             raise SpiceError(f"{where}: the half-step rerun did not settle")
@@ -357,6 +358,9 @@ def simulate(job):
             runs[(pin, slew)] = bench.run(pin, slew)
             print(f"paths: {pin} at {slew * 1e12:g} ps simulated, half-step move "
                   f"{runs[(pin, slew)]['half_step_pct']:.3f}%", flush=True)
+    for text in bench.session.finer_runs:
+        print(f"paths: {text}: ngspice stopped with 'Timestep too small', run again at a "
+              "finer step", flush=True)
     return runs
 
 

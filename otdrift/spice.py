@@ -194,7 +194,7 @@ class Session:
     def tran(self, step, stop, where, longest=None):
         """Run one transient; `where` names cell, corner, arc and point for errors.
         The step is also the longest step unless a longer one is given. Returns
-        the longest step that ran. A run that ngspice stopped counts as a transient."""
+        the step that ran. A run that ngspice stopped counts as a transient."""
         longest = longest or step
         for finer in range(FINER_TRIES + 1):
             try:
@@ -210,7 +210,15 @@ class Session:
                 self.finer_runs.append(f"{where}: {longest:.4g} s")
                 step, longest = step / FINER_RATIO, longest / FINER_RATIO
         self.transients += 1
-        return longest
+        return step
+
+    def version(self):
+        """ngspice's own version line, such as 'ngspice-45'."""
+        for line in self.command_quiet("version"):
+            found = re.search(r"\bngspice-\S+", line)
+            if found:
+                return found.group(0)
+        raise SpiceError(f"{self.label}: 'version' named no ngspice release")
 
     def op(self, where):
         try:

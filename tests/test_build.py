@@ -50,7 +50,7 @@ def test_corner_counts_add_cells_of_each_corner(order):
                job("buf_1", transients=256, runs=46, ok=False)][::order]
     counts = build.corner_counts(results)
     assert counts["tt_025C_1v80"] == {
-        "transients": 2339, "refinement_runs": 1006,
+        "cells": 2, "transients": 2339, "refinement_runs": 1006,
         "refinement_ceiling": inv.refinement_runs + 2 * nand.refinement_runs,
         "worst_case": worst_case_transients(inv) + worst_case_transients(nand)}
     assert counts["other"]["transients"] == 7

@@ -18,65 +18,6 @@ def test_slowest_takes_each_quantity_on_its_own():
     assert run.slowest([second, first]) == expected
 
 
-# fastest grid point
-def table(transitions, passed=True):
-    points = {key: {"transition_rise": rise, "transition_fall": fall}
-              for key, (rise, fall) in transitions.items()}
-    slews = sorted({slew for slew, _ in points})
-    loads = sorted({load for _, load in points})
-    return grid.Table(slews, loads, points, passed=passed)
-
-
-SLOW = table({(10e-12, 1e-15): (30e-12, 25e-12), (20e-12, 1e-15): (35e-12, 28e-12)})
-FAST = table({(10e-12, 1e-15): (40e-12, 12e-12), (20e-12, 1e-15): (45e-12, 15e-12)})
-
-
-def test_fastest_point_in_either_order():
-    assert run.fastest_point([(INV, SLOW), (BUF, FAST)]) == (BUF, 10e-12, 1e-15)
-    assert run.fastest_point([(BUF, FAST), (INV, SLOW)]) == (BUF, 10e-12, 1e-15)
-
-
-def test_fastest_point_skips_a_failed_table():
-    failed = table({(10e-12, 1e-15): (5e-12, 5e-12)}, passed=False)
-    assert run.fastest_point([(INV, failed), (BUF, SLOW)]) == (BUF, 10e-12, 1e-15)
-    assert run.fastest_point([(INV, failed)]) is None
-
-
-def test_fastest_point_tie_goes_to_the_first_arc():
-    assert run.fastest_point([(INV, SLOW), (BUF, SLOW)]) == (INV, 10e-12, 1e-15)
-
-
-# earliest grid point
-def delays(values, passed=True):
-    points = {key: {"delay_rise": rise, "delay_fall": fall}
-              for key, (rise, fall) in values.items()}
-    slews = sorted({slew for slew, _ in points})
-    loads = sorted({load for _, load in points})
-    return grid.Table(slews, loads, points, passed=passed)
-
-
-LATE = delays({(10e-12, 1e-15): (30e-12, 25e-12), (1e-9, 1e-15): (20e-12, -5e-12)})
-EARLY = delays({(10e-12, 1e-15): (40e-12, 12e-12), (1e-9, 1e-15): (-60e-12, 15e-12)})
-
-
-def test_earliest_point_in_either_order():
-    assert run.earliest_point([(INV, LATE), (BUF, EARLY)]) == (BUF, 1e-9, 1e-15)
-    assert run.earliest_point([(BUF, EARLY), (INV, LATE)]) == (BUF, 1e-9, 1e-15)
-
-
-def test_earliest_point_takes_either_edge():
-    rising = delays({(10e-12, 1e-15): (-8e-12, 5e-12), (20e-12, 1e-15): (5e-12, -7e-12)})
-    assert run.earliest_point([(INV, rising)]) == (INV, 10e-12, 1e-15)
-    falling = delays({(10e-12, 1e-15): (-7e-12, 5e-12), (20e-12, 1e-15): (5e-12, -8e-12)})
-    assert run.earliest_point([(INV, falling)]) == (INV, 20e-12, 1e-15)
-
-
-def test_earliest_point_skips_a_failed_table():
-    failed = delays({(10e-12, 1e-15): (-90e-12, -90e-12)}, passed=False)
-    assert run.earliest_point([(INV, failed), (BUF, LATE)]) == (BUF, 1e-9, 1e-15)
-    assert run.earliest_point([(INV, failed)]) is None
-
-
 # half-step comparison
 def edges(rise_delay, rise_transition=50e-12, fall_delay=40e-12, fall_transition=30e-12):
     return [EdgeResult(rise_delay, rise_transition, 1e-15, True),
@@ -185,40 +126,41 @@ def test_catalogue_fits_the_corner_ceiling():
     assert total <= run.CORNER_TRANSIENT_CEILING
 
 
-def test_worst_case_counts_side_states():
+def test_worst_case_counts_arcs_and_the_largest_grid():
     nand = cells.cell("sky130_fd_sc_hd__nand2_1")
     base = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2
-    tails = (run.BASE_POINTS + grid.MAX_INSERTIONS) ** 2
-    assert run.worst_case_transients(nand) == 2 * (base + nand.refinement_runs + tails)
+    largest = (run.BASE_POINTS + grid.MAX_INSERTIONS) ** 2
+    assert nand.refinement_runs + run.BASE_POINTS ** 2 > largest
+    assert run.worst_case_transients(nand) == 2 * (base + nand.refinement_runs + 2 * largest)
 
 
-def test_largest_step_point_in_both_orders():
-    inv = cells.cell("sky130_fd_sc_hd__inv_1").arcs[0]
-    buf = cells.cell("sky130_fd_sc_hd__buf_1").arcs[0]
-    points = {(10e-12, 1e-15): {}, (1e-9, 1e-15): {}}
+def test_worst_case_grid_is_bounded_by_the_ceiling():
+    buf = cells.cell("sky130_fd_sc_hd__buf_8")
+    base = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2
+    grown = run.BASE_POINTS ** 2 + buf.refinement_runs
+    assert grown < (run.BASE_POINTS + grid.MAX_INSERTIONS) ** 2
+    assert run.worst_case_transients(buf) == base + buf.refinement_runs + 2 * grown
 
-    def table():
-        return grid.Table([10e-12, 1e-9], [1e-15], dict(points))
 
-    settings = {(inv, (), 10e-12, 1e-15): {"step": 1e-12},
-                (inv, (), 1e-9, 1e-15): {"step": 8e-12},
-                (buf, (), 10e-12, 1e-15): {"step": 0.5e-12},
-                (buf, (), 1e-9, 1e-15): {"step": 11e-12}}
-    for tables in ([(inv, table()), (buf, table())], [(buf, table()), (inv, table())]):
-        assert run.largest_step_point(tables, settings) == (buf, 1e-9, 1e-15)
-    failed = table()
-    failed.passed = False
-    assert run.largest_step_point([(inv, table()), (buf, failed)], settings) == (inv, 1e-9, 1e-15)
+def test_worst_case_counts_side_states():
+    cell = cells.Cell("case_and3", ("A", "B", "C") + cells.SUPPLIES + ("X",), ("A", "B", "C"),
+                      {"X": "A & B & C"}, 1, refinement_runs=10)
+    base = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2
+    grown = run.BASE_POINTS ** 2 + 10
+    assert run.worst_case_transients(cell) == 3 * (base + 10 + 2 * grown)
 
 
 class FakeBench:
     """Stands in for a loaded bench: an edge whose settling time is fixed and
-    whose transition is a number or a function of the step."""
+    whose transition is a number or a function of the step. A step in stops
+    runs one rung finer, as where ngspice stops."""
 
-    def __init__(self, transition, settle_time):
+    def __init__(self, transition, settle_time, stops=()):
         self.transition = transition if callable(transition) else lambda step: transition
         self.settle_time = settle_time
+        self.stops = stops
         self.calls = []
+        self.last_step = None
 
     def where(self, arc="", point=""):
         return f"fake, {arc}, {point}"
@@ -228,6 +170,7 @@ class FakeBench:
 
     def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
         self.calls.append((half, step))
+        self.last_step = step / run.RUNG if step in self.stops else step
         if half < self.settle_time:
             return None
         transition = self.transition(step)
@@ -425,3 +368,82 @@ def test_search_at_its_count_of_tries(monkeypatch):
     monkeypatch.setattr(run, "MAXCAP_TRIES", tries - 1)
     with pytest.raises(SpiceError, match=f"no load within 0.2% of 1.5 ns after {tries - 1} tries"):
         curved_search()._search_load(BUF, (), 10e-12, 1.5e-9)
+
+
+# half-step rerun of every point
+class HalfStepCase:
+    """A CellRun over a fake bench whose delays move by a given share of the
+    edge's transition when the step halves, at one chosen point."""
+
+    def __init__(self, arc, tables, move, at, stops=(), moves=None):
+        self.run = object.__new__(run.CellRun)
+        self.run.bench = FakeBench(transition=40e-12, settle_time=0.0, stops=stops)
+        self.run.points = run.Points(self.run.bench)
+        self.run.leakage = {(("A", 0),): 0.0, (("A", 1),): 0.0}
+        self.run.settings, self.run.windows = {}, {}
+        self.run.log = lambda text: None
+        self.tables = tables
+        for table in [t for _, t in tables]:
+            for slew, load in table.points:
+                edges, settings = self.run.points.edge_pair(arc, (), slew, load)
+                self.run.settings[(arc, (), slew, load)] = settings
+                self.run.windows[(arc, (), slew, load)] = run.to_point(edges)
+        kept = self.run.bench.edge_pair
+
+        def moved(arc_, state, slew, load, half, step, leak_after=None):
+            edges = kept(arc_, state, slew, load, half, step, leak_after)
+            share = (moves or {at: move}).get((slew, load), 0.0)
+            edges[0].delay += share * edges[0].transition
+            return edges
+        self.run.bench.edge_pair = moved
+
+
+def grid_table(points, passed=True):
+    slews = sorted({slew for slew, _ in points})
+    loads = sorted({load for _, load in points})
+    return grid.Table(slews, loads, {key: {} for key in points}, passed=passed)
+
+
+POINTS = [(10e-12, 1e-15), (10e-12, 5e-15), (1e-9, 1e-15), (1e-9, 5e-15)]
+
+
+@pytest.mark.parametrize("at", POINTS)
+def test_half_step_rerun_finds_the_moved_point(at):
+    case = HalfStepCase(BUF, [(BUF, grid_table(POINTS))], 0.0049, at)
+    (check,) = case.run.half_step_check(case.tables)
+    assert (check["slew"], check["load"]) == at
+    assert check["worst_pct"] == pytest.approx(0.49, rel=1e-6, abs=0)
+    assert check["points"] == 4
+
+
+@pytest.mark.parametrize("larger, smaller", [(POINTS[1], POINTS[2]), (POINTS[2], POINTS[1])])
+def test_half_step_rerun_keeps_the_larger_move_in_both_orders(larger, smaller):
+    case = HalfStepCase(BUF, [(BUF, grid_table(POINTS))], None, None,
+                        moves={larger: 0.0045, smaller: 0.003})
+    (check,) = case.run.half_step_check(case.tables)
+    assert (check["slew"], check["load"]) == larger
+    assert check["worst_pct"] == pytest.approx(0.45, rel=1e-6, abs=0)
+
+
+def test_half_step_rerun_just_past_its_limit_names_the_point():
+    case = HalfStepCase(BUF, [(BUF, grid_table(POINTS))], 0.0051, (1e-9, 1e-15))
+    with pytest.raises(SpiceError, match="slew 1000 ps, load 1 fF: half-step rerun moved "
+                                         "delay_rise by 0.510%"):
+        case.run.half_step_check(case.tables)
+
+
+def test_half_step_rerun_passes_over_a_failed_table():
+    case = HalfStepCase(BUF, [(BUF, grid_table(POINTS, passed=False))], 0.0051, (1e-9, 1e-15))
+    assert case.run.half_step_check(case.tables) == []
+
+
+def test_half_step_rerun_halves_the_step_that_ran():
+    _, length = FakeBench(0.0, 0.0).ramp(10e-12, True)
+    nominal = run.ladder(*run.rungs(10e-12, length, 40e-12))[0]
+    case = HalfStepCase(BUF, [(BUF, grid_table([(10e-12, 1e-15)]))], 0.0, (0, 0),
+                        stops=(nominal,))
+    kept = case.run.settings[(BUF, (), 10e-12, 1e-15)]["step"]
+    assert kept == pytest.approx(nominal / run.RUNG, rel=1e-12, abs=0)
+    case.run.bench.calls.clear()
+    case.run.half_step_check(case.tables)
+    assert case.run.bench.calls[-1][1] == pytest.approx(kept / 2, rel=1e-12, abs=0)

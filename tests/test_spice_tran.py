@@ -1,4 +1,4 @@
-"""Transients that ngspice stops with a timestep too small"""
+"""Session: transients that ngspice stops, and its version"""
 import math
 
 import pytest
@@ -51,8 +51,12 @@ def test_timestep_too_small_runs_one_rung_finer():
 def test_longest_step_of_a_tail_run_is_made_finer_too():
     session = stub(1)
     ran = session.tran(1e-12, 1e-3, "tail", longest=2.5e-9)
-    assert ran == pytest.approx(2.5e-9 / math.sqrt(2), rel=1e-12, abs=0)
+    assert ran == pytest.approx(1e-12 / math.sqrt(2), rel=1e-12, abs=0)
     assert trans(session)[1] == "tran 7.07107e-13 0.001 0 1.76777e-09"
+
+
+def test_finer_tries_are_two():
+    assert spice.FINER_TRIES == 2
 
 
 def test_last_finer_try_runs():
@@ -76,3 +80,20 @@ def test_other_errors_are_not_run_again():
         session.tran(0.8e-12, 1e-9, "point")
     assert len(trans(session)) == 1
     assert session.finer_runs == []
+
+
+@pytest.mark.parametrize("lines, found", [
+    (["******", "** ngspice-45 : Circuit level simulation program"], "ngspice-45"),
+    (["** ngspice-44.2 : Circuit level simulation program"], "ngspice-44.2"),
+])
+def test_version_line(lines, found):
+    session = stub(0)
+    session.command_quiet = lambda text: lines
+    assert session.version() == found
+
+
+def test_missing_version_fails():
+    session = stub(0)
+    session.command_quiet = lambda text: ["** Circuit level simulation program"]
+    with pytest.raises(spice.SpiceError, match="named no ngspice release"):
+        session.version()

@@ -77,6 +77,7 @@ class Bench:
             handle.write(self.deck)
         self.session.load(self.deck)
         self.runs = 0
+        self.last_step = None
 
     def where(self, arc="", point=""):
         return f"{self.cell.name} at {self.corner.name}" + (f", {arc}" if arc else "") + \
@@ -152,7 +153,8 @@ class Bench:
         self.set_pwl(pin, wave)
         for out in self.cell.outputs:
             self.set_load(out, load if out == output else 0.0)
-        self.session.tran(step, t_end, where, longest=hold / TAIL_STEPS if hold else None)
+        self.last_step = self.session.tran(step, t_end, where,
+                                           longest=hold / TAIL_STEPS if hold else None)
         self.runs += 1
 
         # charge windows open a quarter window before each edge, on flat input, because

@@ -4,7 +4,7 @@ import math
 import time
 
 from ..spice import STEP_TOO_SMALL, SpiceError
-from .bench import Bench
+from .bench import Bench, EdgeResult
 from .grid import MAX_INSERTIONS, Refiner, geometric
 
 BASE_POINTS = 7
@@ -100,7 +100,7 @@ class Points:
                 continue
             fastest = min(edge.transition for edge in edges)
             self.transitions[(slew, load)] = fastest
-            settings = {"half": half, "step": step}
+            settings = {"half": half, "step": self.bench.last_step}
             tried[wanted] = (edges, settings)
             called = rungs(slew, length, fastest)
             if called == wanted:
@@ -120,55 +120,13 @@ def reaches(transition, target):
 
 def worst_case_transients(cell):
     """Transients of the base grids, their centres, every refinement run at its
-    ceiling and a tail run at every point of the largest grid, one for each
-    side state; window and step reruns come on top."""
+    ceiling, and a tail run and a half-step run at every point of the largest
+    grid, one for each side state; window and step reruns come on top. Every
+    grid point beyond the base grid is a refinement run, so the grid holds at
+    most the base grid and the ceiling."""
     base = BASE_POINTS ** 2 + (BASE_POINTS - 1) ** 2
-    tails = (BASE_POINTS + MAX_INSERTIONS) ** 2
-    return sum(len(arc.states) * (base + cell.refinement_runs + tails) for arc in cell.arcs)
-
-
-def fastest_point(tables):
-    """The grid point whose faster output edge has the shortest transition,
-    over every table that passed; ties go to the first arc and the lower point."""
-    best = None
-    for order, (arc, table) in enumerate(tables):
-        if not table.passed:
-            continue
-        for (slew, load), point in table.points.items():
-            key = (min(point["transition_rise"], point["transition_fall"]), order, slew, load)
-            if best is None or key < best[0]:
-                best = (key, (arc, slew, load))
-    return best[1] if best else None
-
-
-def earliest_point(tables):
-    """The grid point with the least delay, most often a slow input into a
-    small load where the output switches before the input's midpoint, over
-    every table that passed; ties go to the first arc and the lower point."""
-    best = None
-    for order, (arc, table) in enumerate(tables):
-        if not table.passed:
-            continue
-        for (slew, load), point in table.points.items():
-            key = (min(point["delay_rise"], point["delay_fall"]), order, slew, load)
-            if best is None or key < best[0]:
-                best = (key, (arc, slew, load))
-    return best[1] if best else None
-
-
-def largest_step_point(tables, settings):
-    """The grid point that ran with the largest step, over every state of every
-    table that passed; ties go to the first arc and the lower point."""
-    best = None
-    for order, (arc, table) in enumerate(tables):
-        if not table.passed:
-            continue
-        for (slew, load) in table.points:
-            step = max(settings[(arc, state, slew, load)]["step"] for state in arc.states)
-            key = (-step, order, slew, load)
-            if best is None or key < best[0]:
-                best = (key, (arc, slew, load))
-    return best[1] if best else None
+    grid = min((BASE_POINTS + MAX_INSERTIONS) ** 2, BASE_POINTS ** 2 + cell.refinement_runs)
+    return sum(len(arc.states) * (base + cell.refinement_runs + 2 * grid) for arc in cell.arcs)
 
 
 def step_differences(full, half):
@@ -187,6 +145,13 @@ def step_differences(full, half):
         moves[f"delay_{edge}"] = 100 * abs(a.delay - b.delay) / max(abs(a.delay), a.transition)
         moves[f"transition_{edge}"] = 100 * abs(a.transition - b.transition) / a.transition
     return moves
+
+
+def from_point(point, first_rising):
+    """A kept point's edges in the order that its run gives them."""
+    edges = [EdgeResult(point[f"delay_{name}"], point[f"transition_{name}"],
+                        point[f"energy_{name}"], name == "rise") for name in ("rise", "fall")]
+    return edges if first_rising else edges[::-1]
 
 
 def to_point(edges):
@@ -318,34 +283,37 @@ class CellRun:
                 "slew": slew, "load": load}
 
     def half_step_check(self, tables):
-        """Rerun at half the step the point with the fastest output edge, the
-        point that ran with the largest step and the point with the least delay."""
-        picked = [fastest_point(tables), largest_step_point(tables, self.settings),
-                  earliest_point(tables)]
+        """Rerun every point of every table that passed at half the step of its
+        kept run, over the same window, and compare the two runs."""
         checks = []
-        for choice in dict.fromkeys(p for p in picked if p is not None):
-            checks.append(self._half_step(*choice))
+        for arc, table in tables:
+            if table.passed:
+                checks.append(self._half_step(arc, table))
         return checks
 
-    def _half_step(self, arc, slew, load):
-        worst = 0.0
-        compared = {}
-        for state in arc.states:
-            settings = self.settings[(arc, state, slew, load)]
-            full, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state),
-                                            fixed=settings)
-            half, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state),
-                                            step_scale=0.5, fixed=settings)
-            for key, pct in step_differences(full, half).items():
-                compared[key] = max(pct, compared.get(key, 0.0))
-                worst = max(worst, pct)
-        where = self.bench.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-        if worst > HALF_STEP_PCT:
-            raise SpiceError(f"{where}: half-step rerun moved a value by {worst:.3f}%, "
-                             f"over {HALF_STEP_PCT}%")
-        self.log(f"{where}: half-step rerun moved values by at most {worst:.3f}%")
-        return {"arc": arc.name, "slew": slew, "load": load, "worst_pct": worst,
-                "values_pct": compared}
+    def _half_step(self, arc, table):
+        first_rising = arc.sense == "positive_unate"
+        worst = {"worst_pct": -1.0}
+        for slew, load in sorted(table.points):
+            for state in arc.states:
+                key = (arc, state, slew, load)
+                full = from_point(self.windows[key], first_rising)
+                half, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state),
+                                                step_scale=0.5, fixed=self.settings[key])
+                moves = step_differences(full, half)
+                value = max(moves, key=lambda name: (moves[name], name))
+                if moves[value] > worst["worst_pct"]:
+                    worst = {"arc": arc.name, "slew": slew, "load": load,
+                             "worst_pct": moves[value], "value": value, "values_pct": moves}
+        where = self.bench.where(arc.name, f"slew {worst['slew'] * 1e12:.4g} ps, "
+                                 f"load {worst['load'] * 1e15:.4g} fF")
+        if worst["worst_pct"] > HALF_STEP_PCT:
+            raise SpiceError(f"{where}: half-step rerun moved {worst['value']} by "
+                             f"{worst['worst_pct']:.3f}%, over {HALF_STEP_PCT}%")
+        self.log(f"{self.bench.where(arc.name)}: half-step rerun of {len(table.points)} points "
+                 f"moved values by at most {worst['worst_pct']:.3f}% ({worst['value']} at "
+                 f"slew {worst['slew'] * 1e12:.4g} ps, load {worst['load'] * 1e15:.4g} fF)")
+        return dict(worst, points=len(table.points))
 
     def run(self):
         started = time.time()
@@ -391,6 +359,7 @@ class CellRun:
             "max_capacitance": max_caps, "pins": pins, "leakage": leakage, "arcs": arcs,
             "half_step": half_step, "transients": self.bench.session.transients,
             "finer_step_runs": list(self.bench.session.finer_runs),
+            "ngspice": self.bench.session.version(),
             "refinement_runs": sum(t.refinement_runs for _, t in tables),
             "refinement_budget_per_arc": self.budget, "seconds": time.time() - started,
         }

@@ -34,7 +34,7 @@ make test     # installs the package with pytest and runs the tests
 signoff run signoff/otdrift.toml
 ```
 
-lib/ holds a committed sample of each written library. Signoff's rebuilt check compares it with the library that the build has just written, within 1% or 0.5 ps, so a change that moves a table shows in CI. After such a change, refresh the sample from a whole build with `make samples` and commit it.
+lib/ holds a committed sample of each written library. Signoff's rebuilt check compares it with the library that the build has just written, within 1% or 0.5 ps, so a change that moves a table shows in CI. After such a change, run `make samples`, which builds every cell and copies the new library to lib/, and commit the sample.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the library is not signed off.
 
