@@ -249,7 +249,7 @@ One reviewer with no part in the driver chain was given its requirements, the pl
      - The three points that the build reran at half the step were not the worst. Rerunning every grid point gave 0.396% on buf_8 (650.7 ps, 6.578 fF), 0.372% on buf_2, 0.342% on inv_1 and 0.383% on nand2_1, against at most 0.229% at the chosen points. nand2_1 B to Y was never rerun.
      - moderate
      - Every point of every table is rerun at half the step. The catalogue's ceilings were lowered from measured need (nand2_1 to 400, the buffers to 100), and the worst case counts a table as at most its base grid and its ceiling, so that the six cells stay under 6,000 transients a corner (5,753).
-     - The half-step rerun in every build, which logs each arc's largest move. In the build of 2026-12-19 on the development machine the largest was 0.403% (buf_4, 1075 ps, 54.51 fF, fall transition).
+     - The half-step rerun in every build, which logs each arc's largest move. In the CI run of commit e9f6e82 the largest was 0.403% (buf_4, 1075 ps, 54.51 fF, fall transition).
    * - 25
      - The live test required ngspice to stop at both points. Whether it stops depends on the last digits of the times, so another ngspice build would fail the test with nothing wrong in Otdrift.
      - moderate

@@ -55,7 +55,7 @@ Driver chain
 
 buf_1, buf_2, buf_4 and buf_8 are each two inverters. The output stage of buf_N is N unit fingers (an nFET of 0.65 µm and an hvt pFET of 1.0 µm, both 0.15 µm long, as in inv_1). The input stage of buf_2, buf_4 and buf_8 is one, two or four fingers of buf_1's input stage (0.42 µm and 0.64 µm), so each input stage drives about 3.1 times its own width. buf_1 keeps a smaller output stage of 0.52 µm and 0.79 µm. The fingers are separate devices. Each cell takes the area of the hd cell of the same name (3, 4, 6 and 12 sites), so that a design mapped onto these cells keeps the hd footprint.
 
-The CI run of commit d5f4655 (README.md, section Results) gave these figures. The tables of the three larger buffers grew to 9 by 7 or 9 by 8.
+The CI run of commit e9f6e82 (README.md, section Results) gave these figures. The tables of the three larger buffers grew to 9 by 7 or 9 by 8.
 
 ==========  ================  ===========================  ==================
 Cell        max_capacitance   pin A rise and fall          refinement runs
@@ -72,7 +72,7 @@ tests/test_driver_chain.py runs buf_8 at its extreme points: the slowest input i
 
 max_capacitance is checked against a second simulation. The test searches buf_8's max_capacitance with the build's code and then loads a deck of its own (tests/cases/max_transition.sp) with that load, a fixed 1 ps step and 40 ns between the edges. The slower edge must reach default_max_transition within 0.5% and the faster edge must stay below it. In a run of the test on the development machine on 2026-12-19, the rising edge took 1500.4 ps and the falling edge 607.6 ps at 1138.5 fF.
 
-ngspice-45 stops some transients with "Timestep too small" at an input breakpoint when the longest step is 0.8 ps. This was found at buf_8 with a 1.5 ns input and 0.5 fF, where the end of the ramp follows its midpoint, and the same deck stops the same way in the ngspice command line while 0.79 ps and 0.81 ps run through. A transient that stops this way is run again one rung finer (a step smaller by √2), at most twice, and the point keeps the finer run with the step that it ran, so that its half-step rerun halves that step. The stopped run counts as a transient. The build prints each such run with its point and keeps the list in the cell's result, beside the ngspice release that ran it. The path check prints its own. Whether ngspice stops depends on the last digits of the times, so a slew of 122.4745 ps stops where 122.47 ps runs through. No transient of the build in the CI run of commit d5f4655 needed a finer rung.
+ngspice-45 stops some transients with "Timestep too small" at an input breakpoint when the longest step is 0.8 ps. This was found at buf_8 with a 1.5 ns input and 0.5 fF, where the end of the ramp follows its midpoint, and the same deck stops the same way in the ngspice command line while 0.79 ps and 0.81 ps run through. A transient that stops this way is run again one rung finer (a step smaller by √2), at most twice, and the point keeps the finer run with the step that it ran, so that its half-step rerun halves that step. The stopped run counts as a transient. The build prints each such run with its point and keeps the list in the cell's result, beside the ngspice release that ran it. The path check prints its own. Whether ngspice stops depends on the last digits of the times, so a slew of 122.4745 ps stops where 122.47 ps runs through. No transient of the build in the CI run of commit e9f6e82 needed a finer rung.
 
 Side states
 -----------

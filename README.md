@@ -47,18 +47,18 @@ python3 -m otdrift map     # Yosys maps designs/map_logic.v onto the library, Ic
 
 ## Results
 
-The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commit d5f4655, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items. The build time is each worker's own time for its cell, after its model load.
+The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commit e9f6e82, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items. The build time is each worker's own time for its cell, after its model load. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
 
-| Cell | Kit median | Worst arcs error | Build time | Transients |
-| --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 41 s | 932 |
-| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 27 s | 256 |
-| sky130_fd_sc_hd__buf_2 | 7.9% | 1.34% (0.49 ps) | 34 s | 261 |
-| sky130_fd_sc_hd__buf_4 | 15.4% | 0.77% (1.01 ps) | 63 s | 299 |
-| sky130_fd_sc_hd__buf_8 | 13.9% | 1.05% (0.55 ps) | 137 s | 309 |
-| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 84 s | 1411 |
+| Cell | Kit median | Worst arcs error | Build time | Transients | Half-step move |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 54 s | 1147 | 0.342% |
+| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 38 s | 315 | 0.327% |
+| sky130_fd_sc_hd__buf_2 | 7.9% | 1.34% (0.49 ps) | 46 s | 320 | 0.372% |
+| sky130_fd_sc_hd__buf_4 | 15.4% | 0.77% (1.01 ps) | 105 s | 367 | 0.403% |
+| sky130_fd_sc_hd__buf_8 | 13.9% | 1.05% (0.55 ps) | 192 s | 375 | 0.396% |
+| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 138 s | 1755 | 0.383% |
 
-The kit median of the whole corner was 9.48%, against signoff's limit of 25% for plain netlists. The corner took 3,468 transients, against a ceiling of 6,000, and 1,245 refinement runs, against the catalogue's ceiling of 2,400. The transient count includes one energy tail run at every point of each finished table. The build took 273 s of wall time, and the whole `.ci/run` 523 s (tests 205 s, build 284 s with installation, paths and mapping 24 s, signoff 10 s). The library that the run wrote was byte for byte the committed sample in lib/. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+The kit median of the whole corner was 9.48%, against signoff's limit of 25% for plain netlists. The corner took 4,279 transients, against a ceiling of 6,000, and 1,245 refinement runs, against the catalogue's ceiling of 1,800. The transient count includes one energy tail run and one half-step run at every point of each finished table. The build took 391 s of wall time, and the whole `.ci/run` 591 s (tests 156 s, build 400 s with installation, paths and mapping 26 s, signoff 9 s). The library that the run wrote was byte for byte the committed sample in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
 
 The same run timed the three paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad. dout to pad_dout passes through the whole driver chain. The worst path error was −3.13% (dout to pad_dout_n, falling input, 30 ps: 191.2 ps in OpenSTA against 197.4 ps in ngspice), against the limit of 10%. Through the driver chain, the worst was −2.96% (rising input, 30 ps: 313.7 against 323.3 ps). The worst stage error, which is for reading only, was +6.8% (u_dout_gate at 250 ps: 36.8 against 34.4 ps). Yosys mapped designs/map_logic.v onto the library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
