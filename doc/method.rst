@@ -68,11 +68,11 @@ buf_8       1138.5 fF         5.253 fF and 4.650 fF        74
 
 buf_8 drives 1.14 pF within default_max_transition. The OUT pin of the kit's GPIO pad cell is 0.037 pF in its Liberty (sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib), so the pad and a long route to it stay well inside this limit. designs/io_macro.v drives pad_dout through buf_1, buf_2, buf_4 and buf_8, so the timed-path check runs through all four.
 
-tests/test_driver_chain.py runs buf_8 at its extreme points: the slowest input into max_capacitance, the fastest input into the smallest load, and the slowest input into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step moves no value by more than 0.5%. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its input stage switches late, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
+tests/test_driver_chain.py runs buf_8 at its extreme points: the slowest input into max_capacitance, the fastest input into the smallest load, and the slowest input into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step moves no value by more than 0.5%. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its output waits for its input stage, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
 
 max_capacitance is checked against a second simulation. The test searches buf_8's max_capacitance with the build's code and then loads a deck of its own (tests/cases/max_transition.sp) with that load, a fixed 1 ps step and 40 ns between the edges. The slower edge must reach default_max_transition within 0.5% and the faster edge must stay below it. In a run of the test on the development machine on 2026-12-19, the rising edge took 1500.4 ps and the falling edge 607.6 ps at 1138.5 fF.
 
-ngspice-45 stops some transients with "Timestep too small" at an input breakpoint when the longest step is 0.8 ps. This was found at buf_8 with a 1.5 ns input and 0.5 fF, where the end of the ramp follows its midpoint, and the same deck stops the same way in the ngspice command line while 0.79 ps and 0.81 ps run through. A transient that stops this way is run again one rung finer (a step smaller by √2), at most twice, and the point keeps the finer run with the step that it ran, so that its half-step rerun halves that step. The stopped run counts as a transient. The build prints each such run with its point and keeps the list in the cell's result, beside the ngspice release that ran it. The path check prints its own. Whether ngspice stops depends on the last digits of the times, so a slew of 122.4745 ps stops where 122.47 ps runs through. No transient of the build in the CI run of commit e9f6e82 needed a finer rung.
+ngspice-45 stops some transients with "Timestep too small" at an input breakpoint when the longest step is 0.8 ps. This was found at the end of the input ramp of buf_8 with a 1.5 ns input and 0.5 fF, and the same deck stops the same way in the ngspice command line while 0.79 ps and 0.81 ps run through. A transient that stops this way is run again one rung finer (a step smaller by √2), at most twice, and the point keeps the finer run with the step that it ran, so that its half-step rerun halves that step. The stopped run counts as a transient. The build prints each such run with its point and keeps the list in the cell's result, beside the ngspice release that ran it. The path check prints its own. Whether ngspice stops depends on the last digits of the times, so a slew of 122.4745 ps stops where 122.47 ps runs through. No transient of the build in the CI run of commit e9f6e82 needed a finer rung.
 
 Side states
 -----------
