@@ -46,7 +46,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320) and 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74). A point costs one transient for each side state. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table, the six cells of this release need at most 5,753 transients a corner before window and step reruns, against a ceiling of 6,000 that a test holds the catalogue to. The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320) and 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74). A point costs one transient for each side state. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table, the six cells of this release need at most 5,753 transients a corner before window and step reruns, against the plan's ceiling of 6,000 that a test holds the catalogue to. The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 

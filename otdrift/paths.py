@@ -215,6 +215,7 @@ class PathBench:
             handle.write(self.deck)
         self.session.load(self.deck)
         self.measured = 0
+        self.last_step = None
 
     def set_pwl(self, pin, points):
         pairs_text = " ".join(f"{t:.10e} {v:.6g}" for t, v in points)

@@ -1,4 +1,5 @@
 """Extreme points: buf_8 at its corners, inv_1's early output, buf_8's max_capacitance"""
+import functools
 import os
 import string
 
@@ -134,17 +135,8 @@ def early(tmp_path_factory):
 @pytest.fixture(scope="module")
 def second(tmp_path_factory, extremes):
     folder = tmp_path_factory.mktemp("max_transition")
-    return in_worker(_second_at(extremes["max_capacitance"]), folder)
-
-
-class _second_at:
-    """A picklable call of second_simulation at one load."""
-
-    def __init__(self, load):
-        self.load = load
-
-    def __call__(self, workdir):
-        return second_simulation(workdir, self.load)
+    return in_worker(functools.partial(second_simulation, load=extremes["max_capacitance"]),
+                     folder)
 
 
 # max_capacitance against a second simulation

@@ -198,9 +198,10 @@ class CellRun:
         for state in arc.states:
             edges, settings = self.points.edge_pair(arc, state, slew, load,
                                                     self.leak_after(arc, state))
+            point = to_point(edges)
             self.settings[(arc, state, slew, load)] = settings
-            self.windows[(arc, state, slew, load)] = to_point(edges)
-            results.append(to_point(edges))
+            self.windows[(arc, state, slew, load)] = point
+            results.append(point)
         return slowest(results)
 
     def add_tails(self, arc, table):

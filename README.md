@@ -58,7 +58,7 @@ The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commi
 | sky130_fd_sc_hd__buf_8 | 13.9% | 1.05% (0.55 ps) | 192 s | 375 | 0.396% |
 | sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 138 s | 1755 | 0.383% |
 
-The kit median of the whole corner was 9.48%, against signoff's limit of 25% for plain netlists. The corner took 4,279 transients, against a ceiling of 6,000, and 1,245 refinement runs, against the catalogue's ceiling of 1,800. The transient count includes one energy tail run and one half-step run at every point of each finished table. The build took 391 s of wall time, and the whole `.ci/run` 591 s (tests 156 s, build 400 s with installation, paths and mapping 26 s, signoff 9 s). The library that the run wrote was byte for byte the committed sample in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+The kit median of the whole corner was 9.48%, against signoff's limit of 25% for plain netlists. The corner took 4,279 transients, against the plan's ceiling of 6,000, and 1,245 refinement runs, against the catalogue's ceiling of 1,800. The transient count includes one energy tail run and one half-step run at every point of each finished table. The build took 391 s of wall time, and the whole `.ci/run` 591 s (tests 156 s, build 400 s with installation, paths and mapping 26 s, signoff 9 s). The library that the run wrote was byte for byte the committed sample in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
 
 The same run timed the three paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad. dout to pad_dout passes through the whole driver chain. The worst path error was −3.13% (dout to pad_dout_n, falling input, 30 ps: 191.2 ps in OpenSTA against 197.4 ps in ngspice), against the limit of 10%. Through the driver chain, the worst was −2.96% (rising input, 30 ps: 313.7 against 323.3 ps). The worst stage error, which is for reading only, was +6.8% (u_dout_gate at 250 ps: 36.8 against 34.4 ps). Yosys mapped designs/map_logic.v onto the library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
@@ -71,6 +71,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of every worker, and at the end, for each corner, the transients and refinement runs against their ceilings (6,000 transients a corner, and the sum of the catalogue's refinement ceilings), and the build time. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of every worker, and at the end, for each corner, the transients against the plan's ceiling of 6,000 a corner, the refinement runs against the sum of the catalogue's ceilings, and the build time. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
