@@ -6,4 +6,5 @@ vvpwr vpwr 0 ${vdd}
 ${sources}
 xdut ${ports} ${cell}
 ${loads}
+${forces}
 .end

@@ -12,13 +12,19 @@ The deck templates in decks/ are filled in by otdrift.characterise.bench.
 Template       Contents
 =============  ================================================================
 bench.sp       the circuit: models, temperature, the cell, one PWL source on
-               every input, one capacitor on every output, and the supply
-               vvpwr that feeds VPWR and VPB (VGND and VNB are ground)
+               every input, one capacitor on every output, a force on every
+               three-state output, and the supply vvpwr that feeds VPWR and
+               VPB (VGND and VNB are ground)
+force.sp       the force of a three-state output (see Three-state output)
 delay.sp       ``meas`` lines for the delay and the transition of one output edge
 settle.sp      the output level at the end of a half window
 power.sp       the charge that vvpwr delivers over one output edge
 pincap.sp      the charge that an input source delivers over one edge
 leakage.sp     the operating point of one input state at gmin 1e-15 S
+force_op.sp    the current into the force at a DC operating point
+zcap.sp        the charge into a floating output while the force ramps it
+disable.sp     the times of a disable delay and of the current's fall
+current.sp     the current through the force at one time
 =============  ================================================================
 
 Every measurement is an ngspice ``meas``. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
@@ -46,7 +52,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320) and 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74). A point costs one transient for each side state. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table, the six cells of this release need at most 5,753 transients a corner before window and step reruns, against the plan's ceiling of 6,000 that a test holds the catalogue to. The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74) and for mux2_1 (46), and 150 for ebufn_1 (its enable table took 85). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table (a half-step run only, for three-state arcs), the eight cells of this release need at most 9,900 transients a corner before window and step reruns. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 alone runs six side states (2,898 transients at a ceiling of 100), so it was raised after a design review (doc/design_review.rst, section Review of the tri-state buffer and the mux). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -78,6 +84,30 @@ Side states
 -----------
 
 Where an arc can switch in several states of the other inputs, every state is simulated at every point, and each table entry holds the slowest state's value. Arcs with a ``when`` are simulated in the states that their ``when`` allows.
+
+Three-state output
+------------------
+
+ebufn_1 drives Z from A while TE_B is low. A and TE_B each drive an inverter (an and te), and the output stage is a clocked inverter of an. The pFET stack has its enable device (gate TE_B) at VPWR and its data device (gate an) at Z. The nFET stack has its enable device (gate te) at Z and its data device at VGND. Devices are sized as in inv_1 (0.65 µm and 1.0 µm) and the two inverters as buf_1's input stage.
+
+Each three-state output of the bench carries a force (decks/force.sp): a conductance from the output to a PWL level, switched by a second PWL between 0 and 1 kS, in series with a 0 V source that measures its current. At 1 kS the force is an ideal source for the cell, and at 0 S it is not there. Every ordinary run sets the force to 0 S.
+
+The output must float before anything else is measured. At DC operating points, with the force holding Z at each rail in every input state where three_state is true, the force may draw at most 1% of the least current that it draws from the enabled output at the opposite rail. Otherwise the build stops and says that the output is not a three-state output. A three_state condition that is never true, or always true, is refused by the catalogue.
+
+Z's capacitance is measured with the cell disabled. The force ramps Z up and down with the driver waveform of the middle slew, and the charge that flows into Z while it moves, divided by the supply, is the capacitance of that edge. The largest over both edges and the floating input states is written as the capacitance of Z. It depends on A, because an enabled data pFET joins its internal node to Z. tests/test_three_state.py measures an ideal capacitor in place of the cell with the same code.
+
+OpenSTA adds the capacitance of a driver pin to its net (tests/test_report_net.py confirms it with report_net), so the index_2 of every table of Z is the total net capacitance with Z's own capacitance in it, as in the kit's tables. The bench loads Z with the index less Z's capacitance. The first load of the base grid is 0.5 fF plus Z's capacitance, and max_capacitance is found in the same terms.
+
+**Enable.** One transient gives both three_state_enable edges. The force holds Z low until a quarter of a window start before TE_B falls, with A high, so Z rises from the opposite rail. TE_B then rises again, A falls, the force holds Z high and lets go, and TE_B falls once more, so Z falls from the opposite rail. Delays, transitions, windows and steps follow the rules of the other arcs, and the table is refined in slew and load like theirs.
+
+**Disable.** Otdrift's own definition, because ``signoff`` does not simulate three_state_disable. The force holds Z at the rail opposite to the one that the cell drives it to, as an ideal source, and the disable delay runs from TE_B's input threshold until the current through Z falls to 10% of its enabled value for the last time in the window. One transient gives both edges: first the high output (Liberty's cell_fall, 1 to Z), then the low one (cell_rise, 0 to Z). The table is one-dimensional in the TE_B slew, and its slews are refined by linear interpolation with the 2.5% or 1 ps rule. The current's fall time from 90% to 10% sets the step and window of each run and is not written. rise_transition and fall_transition are written as scalar zeros, because a floating output makes no transition and OpenSTA warns on a disable arc without them. tests/test_three_state.py checks one point against a second method, the times at which the gate nodes of the enable devices cross their thresholds.
+
+The current through Z can cross 10% more than once. With the enable devices of both stacks at the rails, as first built, te coupled into the internal node of the nFET stack, and the current of the 1 to Z edge rose again where TE_B's ramp ended. The crossing then jumped by 5.5 ps (first crossing) or 6.3 ps (last crossing) within 0.1 ps and 3.5 ps of slew near 38 ps, and no refinement could meet the rule. With both enable devices at Z, the enable table kept inserting loads to its ceiling, because the charge of the stack's internal node reaches Z as soon as the enable device turns on. With the pFET enable at VPWR and the nFET enable at Z both tables pass.
+
+Multiplexer
+-----------
+
+mux2_1 is an AND-OR-invert of A0 with the inverse of S and A1 with S, followed by an output inverter (0.42 µm devices in the first two stages, 0.65 µm and 1.0 µm at the output). Every arc of mux2_1 carries a ``when`` of the side pins that its states hold fixed: A0 to X when !S, A1 to X when S, and S to X as a positive_unate arc when !A0&A1 and a negative_unate arc when A0&!A1. A0 and A1 each switch X in two states of the other data input, and their tables hold the slower value of the two at each point.
 
 Pin capacitance
 ---------------

@@ -12,6 +12,11 @@ class CellError(ValueError):
     """A cell description that the characteriser can't use."""
 
 
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+
+
 @dataclass(frozen=True)
 class Arc:
     related: str
@@ -19,10 +24,19 @@ class Arc:
     sense: str                 # positive_unate or negative_unate
     states: tuple              # side states, each a tuple of (pin, level)
     when: str = ""
+    kind: str = COMBINATIONAL
 
     @property
     def name(self):
-        return f"{self.related}->{self.output}" + (f" when {self.when}" if self.when else "")
+        return f"{self.related}->{self.output}" + \
+            (f" {self.kind}" if self.kind != COMBINATIONAL else "") + \
+            (f" when {self.when}" if self.when else "")
+
+    @property
+    def three_state(self):
+        """An enable or disable arc: its states are the side states of the
+        output's rising and of its falling edge, run in one transient."""
+        return self.kind in (ENABLE, DISABLE)
 
 
 @dataclass
@@ -37,6 +51,8 @@ class Cell:
     arcs: list = field(default_factory=list)
     refinement_runs: int = 600         # ceiling for each arc's refinement, in points
     essential: bool = False            # a library without it is of no use to Yosys
+    three_state: dict = field(default_factory=dict)    # output -> Liberty three_state
+    conditional: bool = False          # every arc gets a when from its side states
 
     def __post_init__(self):
         for pin in self.inputs + tuple(self.functions):
@@ -45,6 +61,17 @@ class Cell:
         for pin in SUPPLIES:
             if pin not in self.ports:
                 raise CellError(f"{self.name}: supply pin {pin} is missing")
+        for output, condition in self.three_state.items():
+            if output not in self.functions:
+                raise CellError(f"{self.name}: three_state names {output}, which is no output")
+            floats = [self.floats(output, dict(zip(self.inputs, levels)))
+                      for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+            if not any(floats):
+                raise CellError(f"{self.name}: three_state \"{condition}\" of {output} is never "
+                                "true, so the output never floats and is no three-state output")
+            if all(floats):
+                raise CellError(f"{self.name}: three_state \"{condition}\" of {output} is always "
+                                "true, so the output is never driven")
         if not self.arcs:
             self.arcs = derive_arcs(self)
 
@@ -54,6 +81,11 @@ class Cell:
 
     def evaluate(self, output, levels):
         return evaluate(self.functions[output], levels)
+
+    def floats(self, output, levels):
+        """True where the output is high impedance."""
+        condition = self.three_state.get(output)
+        return bool(condition) and bool(evaluate(condition, levels))
 
     def netlist_text(self):
         """The cell's subcircuit, checked before any simulator sees it."""
@@ -254,25 +286,65 @@ def evaluate(function, levels):
 
 
 def derive_arcs(cell):
-    """Every input to output arc with the side states that let it switch."""
+    """Every input to output arc with the side states that let it switch. A
+    three-state output gets data arcs where it is driven, and an enable and a
+    disable arc from each pin of its three_state condition."""
     arcs = []
     for output in cell.outputs:
         for related in cell.inputs:
             others = [pin for pin in cell.inputs if pin != related]
-            positive, negative = [], []
+            positive, negative, enables = [], [], {0: [], 1: []}
             for levels in itertools.product((0, 1), repeat=len(others)):
                 state = dict(zip(others, levels))
-                low = cell.evaluate(output, {**state, related: 0})
-                high = cell.evaluate(output, {**state, related: 1})
-                if low != high:
-                    (positive if high else negative).append(tuple(sorted(state.items())))
+                low, high = ({**state, related: level} for level in (0, 1))
+                floating = (cell.floats(output, low), cell.floats(output, high))
+                if floating == (False, False):
+                    if cell.evaluate(output, low) != cell.evaluate(output, high):
+                        side = tuple(sorted(state.items()))
+                        (positive if cell.evaluate(output, high) else negative).append(side)
+                elif floating[0] != floating[1]:
+                    driven = high if floating[0] else low
+                    enables[cell.evaluate(output, driven)].append(
+                        (tuple(sorted(state.items())), floating[0]))
+            if enables[0] or enables[1]:
+                arcs += _three_state_arcs(cell, related, output, enables)
             if positive and negative:
-                raise CellError(f"{cell.name}: {related} to {output} is non-unate; "
-                                "give its arcs with a when each")
-            if positive or negative:
+                if not cell.conditional:
+                    raise CellError(f"{cell.name}: {related} to {output} is non-unate; "
+                                    "give its arcs with a when each")
+                arcs.append(_arc(cell, related, output, "positive_unate", positive))
+                arcs.append(_arc(cell, related, output, "negative_unate", negative))
+            elif positive or negative:
                 sense = "positive_unate" if positive else "negative_unate"
-                arcs.append(Arc(related, output, sense, tuple(positive or negative)))
+                arcs.append(_arc(cell, related, output, sense, positive or negative))
     return arcs
+
+
+def _arc(cell, related, output, sense, states):
+    """An arc, with a when of the side pins that its states hold fixed where
+    the cell asks for conditions."""
+    when = ""
+    if cell.conditional:
+        fixed = [(pin, level) for pin, level in states[0]
+                 if all(dict(state)[pin] == level for state in states)]
+        when = "&".join(pin if level else f"!{pin}" for pin, level in fixed)
+    return Arc(related, output, sense, tuple(states), when)
+
+
+def _three_state_arcs(cell, related, output, enables):
+    """The enable and the disable arc of one pin of a three_state condition.
+    Each needs one state in which the output rises and one in which it falls,
+    with the same sense of the related pin."""
+    senses = {floated_low for level in (0, 1) for _, floated_low in enables[level]}
+    if len(senses) != 1 or not enables[0] or not enables[1]:
+        raise CellError(f"{cell.name}: {related} must enable {output} by one edge and drive "
+                        "it to both levels there")
+    (floated_low,) = senses
+    rise, fall = enables[1][0][0], enables[0][0][0]
+    enable_sense = "positive_unate" if floated_low else "negative_unate"
+    disable_sense = "negative_unate" if floated_low else "positive_unate"
+    return [Arc(related, output, enable_sense, (rise, fall), kind=ENABLE),
+            Arc(related, output, disable_sense, (rise, fall), kind=DISABLE)]
 
 
 def _cell(name, ports, inputs, functions, sites, **options):
@@ -282,8 +354,8 @@ def _cell(name, ports, inputs, functions, sites, **options):
 
 
 # Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
-# at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74),
-# so the ceilings differ.
+# at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74,
+# mux2_1 46 and ebufn_1's enable table 85), so the ceilings differ.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True),
@@ -297,6 +369,10 @@ CATALOGUE = {cell.name: cell for cell in (
           refinement_runs=100),
     _cell("sky130_fd_sc_hd__buf_8", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 12,
           refinement_runs=100),
+    _cell("sky130_fd_sc_hd__ebufn_1", "A TE_B VGND VNB VPB VPWR Z".split(), ["A", "TE_B"],
+          {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=150),
+    _cell("sky130_fd_sc_hd__mux2_1", "A0 A1 S VGND VNB VPB VPWR X".split(), ["A0", "A1", "S"],
+          {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=100),
 )}
 
 

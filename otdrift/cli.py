@@ -81,7 +81,7 @@ def cmd_build(args):
     from .characterise.run import CORNER_TRANSIENT_CEILING
     for name, count in builder.corner_counts(results).items():
         print(f"{name}: {count['cells']} cells built, {count['transients']:,} transients "
-              f"against the plan's ceiling of {CORNER_TRANSIENT_CEILING:,} a corner (the catalogue's "
+              f"against the ceiling of {CORNER_TRANSIENT_CEILING:,} a corner (the catalogue's "
               f"worst case for these cells {count['worst_case']:,} before reruns), "
               f"{count['refinement_runs']:,} refinement runs against their ceiling of "
               f"{count['refinement_ceiling']:,}")

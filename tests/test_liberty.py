@@ -1,4 +1,5 @@
 """Liberty writer tests"""
+import itertools
 import json
 import re
 
@@ -24,17 +25,20 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
     cell = cells.cell(name)
     arcs = []
     for arc in cell.arcs:
-        table = grid.Table(SLEWS, LOADS, {(s, l): point(s, l) for s in SLEWS for l in LOADS},
+        loads = [0.0] if arc.kind == cells.DISABLE else LOADS
+        table = grid.Table(SLEWS, loads, {(s, l): point(s, l) for s in SLEWS for l in loads},
                            worst=0.4 if passed else 1.3, passed=passed, refinement_runs=17,
                            worst_at=(55e-12, 2.5e-15), worst_quantity="delay_rise",
                            worst_miss=-1.3e-12, worst_value=10e-12)
         arcs.append(run.arc_record(arc, table))
     pins = {pin: {"rise_capacitance": pin_capacitance, "fall_capacitance": 1.6e-15,
                   "slew": SLEWS[0], "load": LOADS[1]} for pin in cell.inputs}
-    leakage = [{"when": "!A", "value": 1.0e-9}, {"when": "A", "value": 2.0e-9}]
+    leakage = [{"when": run.when_text(tuple(zip(cell.inputs, levels))), "value": (1 + k) * 1e-9}
+               for k, levels in enumerate(itertools.product((0, 1), repeat=len(cell.inputs)))]
     return {"cell": name, "corner": CORNER.name,
             "max_capacitance": {output: 150e-15 for output in cell.outputs},
             "pins": pins, "leakage": leakage, "arcs": arcs, "half_step": None,
+            "outputs": {output: {"capacitance": 1.2e-15} for output in cell.three_state},
             "transients": 40, "refinement_runs": 17 * len(arcs),
             "refinement_budget_per_arc": 600, "seconds": 1.0}
 

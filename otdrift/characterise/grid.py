@@ -216,3 +216,47 @@ class Refiner:
         ratio, quantity, miss, value = worst
         return Table(self.slews, self.loads, points, ratio, worst_at, quantity, miss, value,
                      ratio <= 1.0, insertions, self.spent)
+
+
+class SlewRefiner(Refiner):
+    """A table in the input slew alone: the base slews and the midpoint of
+    each interval, with a slew inserted through each midpoint that linear
+    interpolation misses. Its points sit at a load of zero."""
+
+    LOAD = 0.0
+
+    def __init__(self, simulate, slews, budget, quantities=("delay_rise", "delay_fall"),
+                 **options):
+        super().__init__(lambda slew, _load: simulate(slew), slews, [self.LOAD], budget,
+                         quantities=quantities, **options)
+
+    def centre_misses(self):
+        misses = []
+        for i in range(len(self.slews) - 1):
+            s_mid = 0.5 * (self.slews[i] + self.slews[i + 1])
+            ends = [self.point(s, self.LOAD) for s in self.slews[i:i + 2]]
+            ratio = self.ratio(ends, self.point(s_mid, self.LOAD))
+            if ratio > 1.0:
+                misses.append((ratio, i, 0))
+        return sorted(misses, reverse=True)
+
+    def choose_axis(self, i, j, insertions):
+        if insertions["slew"] >= self.max_insertions:
+            return None, None
+        return "slew", 0.5 * (self.slews[i] + self.slews[i + 1])
+
+    def _table(self, insertions):
+        self.slews = [s for s in self.slews if (s, self.LOAD) in self.cache]
+        worst, worst_at = (0.0, "", 0.0, 0.0), ()
+        for i in range(len(self.slews) - 1):
+            s_mid = 0.5 * (self.slews[i] + self.slews[i + 1])
+            if (s_mid, self.LOAD) not in self.cache:
+                continue
+            ends = [self.cache[(s, self.LOAD)] for s in self.slews[i:i + 2]]
+            found = self.miss(ends, self.cache[(s_mid, self.LOAD)])
+            if found[0] > worst[0]:
+                worst, worst_at = found, (s_mid, self.LOAD)
+        points = {(s, self.LOAD): self.cache[(s, self.LOAD)] for s in self.slews}
+        ratio, quantity, miss, value = worst
+        return Table(self.slews, [self.LOAD], points, ratio, worst_at, quantity, miss, value,
+                     ratio <= 1.0, insertions, self.spent)

@@ -3,9 +3,10 @@ import itertools
 import math
 import time
 
+from ..cells import COMBINATIONAL, DISABLE, ENABLE
 from ..spice import STEP_TOO_SMALL, SpiceError
-from .bench import Bench, EdgeResult
-from .grid import MAX_INSERTIONS, Refiner, geometric
+from .bench import FLOAT_SHARE, Bench, EdgeResult
+from .grid import MAX_INSERTIONS, Refiner, SlewRefiner, geometric
 
 BASE_POINTS = 7
 FIRST_SLEW = 10e-12
@@ -15,7 +16,7 @@ RUN_TRIES = 12
 HALF_STEP_PCT = 0.5
 MAXCAP_PCT = 0.2
 MAXCAP_TRIES = 10
-CORNER_TRANSIENT_CEILING = 6000
+CORNER_TRANSIENT_CEILING = 10000
 
 # steps and windows sit on ladders, so that a point's settings follow from the
 # point alone and never from the order in which points were run
@@ -121,18 +122,54 @@ def reaches(transition, target):
 def worst_case_transients(cell):
     """Transients of the base grids, their centres, every refinement run at its
     ceiling, and a tail run and a half-step run at every point of the largest
-    grid, one for each side state; window and step reruns come on top. Every
+    grid, one for each run state; window and step reruns come on top. Every
     grid point beyond the base grid is a refinement run, so the grid holds at
-    most the base grid and the ceiling."""
-    base = BASE_POINTS ** 2 + (BASE_POINTS - 1) ** 2
-    grid = min((BASE_POINTS + MAX_INSERTIONS) ** 2, BASE_POINTS ** 2 + cell.refinement_runs)
-    return sum(len(arc.states) * (base + cell.refinement_runs + 2 * grid) for arc in cell.arcs)
+    most the base grid and the ceiling. A three-state arc takes one run a point
+    and no tail run, and a disable table has one load."""
+    total = 0
+    for arc in cell.arcs:
+        loads = 1 if arc.kind == DISABLE else BASE_POINTS
+        base = BASE_POINTS * loads + (BASE_POINTS - 1) * max(loads - 1, 1)
+        largest = (BASE_POINTS + MAX_INSERTIONS) * (1 if loads == 1 else BASE_POINTS + MAX_INSERTIONS)
+        grid = min(largest, BASE_POINTS * loads + cell.refinement_runs)
+        per_point = 1 if arc.three_state else 2
+        total += len(run_states(arc)) * (base + cell.refinement_runs + per_point * grid)
+    return total
 
 
-def step_differences(full, half):
+def run_states(arc):
+    """The states of an arc that each take one transient: every side state of
+    a combinational arc, and both states of a three-state arc together."""
+    return (arc.states,) if arc.three_state else arc.states
+
+
+def first_rising(arc):
+    """Whether the output edge that a run of the arc measures first is Liberty's
+    rise. A disable run measures the high output first, which is Liberty's fall
+    (1 to Z)."""
+    if arc.kind == ENABLE:
+        return True
+    if arc.kind == DISABLE:
+        return False
+    return arc.sense == "positive_unate"
+
+
+def floats(driven, floating):
+    """Whether a three-state output floats: each current into the force with the
+    output disabled lies within FLOAT_SHARE of the least current that the
+    enabled output drives into the force at the opposite rail."""
+    if not driven or not floating:
+        raise SpiceError("no force current to judge whether the output floats")
+    strongest = min(abs(current) for current in driven)
+    return all(abs(current) <= FLOAT_SHARE * strongest for current in floating)
+
+
+def step_differences(full, half, transitions=True):
     """Percent moves between a run and its half-step rerun. A delay is judged
     against itself or its edge's transition, whichever is larger, so that a
-    delay near zero is not judged on a vanishing base."""
+    delay near zero is not judged on a vanishing base. transitions False
+    leaves out the transitions themselves, for a disable run, whose
+    transition is the fall time of the current and is not written."""
     if len(full) != len(half) or not full:
         raise SpiceError("half-step rerun gave a different set of edges")
     moves = {}
@@ -143,7 +180,8 @@ def step_differences(full, half):
         if a.transition <= 0:
             raise SpiceError(f"{edge} transition of {a.transition} s is not positive")
         moves[f"delay_{edge}"] = 100 * abs(a.delay - b.delay) / max(abs(a.delay), a.transition)
-        moves[f"transition_{edge}"] = 100 * abs(a.transition - b.transition) / a.transition
+        if transitions:
+            moves[f"transition_{edge}"] = 100 * abs(a.transition - b.transition) / a.transition
     return moves
 
 
@@ -188,14 +226,16 @@ class CellRun:
 
     def leak_after(self, arc, state):
         """Leakage of the state that each output edge ends in, keyed by the
-        output edge (True for rising)."""
-        first_rising = arc.sense == "positive_unate"
-        return {first_rising: self.leakage[self.levels_after(arc, state, True)],
-                not first_rising: self.leakage[self.levels_after(arc, state, False)]}
+        output edge (True for rising). Three-state runs measure no energy."""
+        if arc.three_state:
+            return None
+        rising = first_rising(arc)
+        return {rising: self.leakage[self.levels_after(arc, state, True)],
+                not rising: self.leakage[self.levels_after(arc, state, False)]}
 
     def simulate(self, arc, slew, load):
         results = []
-        for state in arc.states:
+        for state in run_states(arc):
             edges, settings = self.points.edge_pair(arc, state, slew, load,
                                                     self.leak_after(arc, state))
             point = to_point(edges)
@@ -241,10 +281,50 @@ class CellRun:
     def max_capacitance(self, output, slew):
         target = self.header.max_transition
         found = []
-        for arc in [a for a in self.cell.arcs if a.output == output]:
-            for state in arc.states:
+        for arc in [a for a in self.cell.arcs if a.output == output and a.kind != DISABLE]:
+            for state in run_states(arc):
                 found.append(self._search_load(arc, state, slew, target))
         return min(found)
+
+    # a three-state output: whether it floats, and its own capacitance
+    def output_capacitance(self, output, slew):
+        """The charge over swing of a ramp that the force makes on the output
+        while it floats, the largest over the floating input states and both
+        edges. The output must float first: with it disabled, the force may
+        draw no more than FLOAT_SHARE of the current that it draws from the
+        enabled output at the opposite rail."""
+        states = [dict(zip(self.cell.inputs, levels))
+                  for levels in itertools.product((0, 1), repeat=len(self.cell.inputs))]
+        driven, floating = [], []
+        for levels in states:
+            if self.cell.floats(output, levels):
+                floating += [self.bench.force_current(output, levels, forced) for forced in (0, 1)]
+            else:
+                opposite = 1 - self.cell.evaluate(output, levels)
+                driven.append(self.bench.force_current(output, levels, opposite))
+        if not floats(driven, floating):
+            worst = max(abs(current) for current in floating)
+            raise SpiceError(f"{self.bench.where(output)}: {output} is not a three-state output: "
+                             f"{worst * 1e6:.4g} uA flows into a source that holds it while "
+                             f"three_state \"{self.cell.three_state[output]}\" is true, against "
+                             f"{min(abs(c) for c in driven) * 1e6:.4g} uA from the driven "
+                             f"output (at most {FLOAT_SHARE:.0%} of it may flow)")
+        _, length = self.bench.ramp(slew, True)
+        step, half = ladder(*rungs(slew, length, slew))
+        found = {}
+        for levels in states:
+            if self.cell.floats(output, levels):
+                charges = self.bench.output_charge(output, levels, slew, half, step)
+                found[when_text(tuple(sorted(levels.items())))] = {
+                    "rise": -charges["rise"] / self.corner.vdd,
+                    "fall": charges["fall"] / self.corner.vdd}
+        largest = max(value for edges in found.values() for value in edges.values())
+        if largest <= 0:
+            raise SpiceError(f"{self.bench.where(output)}: capacitance of {output} is not "
+                             "positive")
+        return {"capacitance": largest, "states": found, "slew": slew,
+                "driven_current": [abs(c) for c in driven],
+                "floating_current": [abs(c) for c in floating]}
 
     def _search_load(self, arc, state, slew, target):
         def worst(load):
@@ -270,11 +350,13 @@ class CellRun:
 
     # pin capacitance by charge over swing
     def pin_capacitance(self, pin, slew, loads):
-        arc = next(a for a in self.cell.arcs if a.related == pin)
+        related = [a for a in self.cell.arcs if a.related == pin]
+        arc = next((a for a in related if a.kind == COMBINATIONAL), related[0])
         load = loads[arc.output][len(loads[arc.output]) // 2]
-        settings = self.settings.get((arc, arc.states[0], slew, load))
+        run_state = run_states(arc)[0]
+        settings = self.settings.get((arc, run_state, slew, load))
         if settings is None:
-            _, settings = self.points.edge_pair(arc, arc.states[0], slew, load)
+            _, settings = self.points.edge_pair(arc, run_state, slew, load)
         half, step = settings["half"], settings["step"]
         charges = self.bench.pin_charge(pin, arc.states[0], slew, arc.output, load, half, step)
         return {"rise_capacitance": charges["rise"] / self.corner.vdd,
@@ -293,15 +375,14 @@ class CellRun:
         return checks
 
     def _half_step(self, arc, table):
-        first_rising = arc.sense == "positive_unate"
         worst = {"worst_pct": -1.0}
         for slew, load in sorted(table.points):
-            for state in arc.states:
+            for state in run_states(arc):
                 key = (arc, state, slew, load)
-                full = from_point(self.windows[key], first_rising)
+                full = from_point(self.windows[key], first_rising(arc))
                 half, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state),
                                                 step_scale=0.5, fixed=self.settings[key])
-                moves = step_differences(full, half)
+                moves = step_differences(full, half, transitions=arc.kind != DISABLE)
                 value = max(moves, key=lambda name: (moves[name], name))
                 if moves[value] > worst["worst_pct"]:
                     worst = {"arc": arc.name, "slew": slew, "load": load,
@@ -323,32 +404,48 @@ class CellRun:
         self.log(f"{self.cell.name}: leakage of {2 ** len(self.cell.inputs)} states")
         leakage = self.measure_leakage()
 
+        middle = slews[len(slews) // 2]
+        outputs = {}
+        for output in self.cell.three_state:
+            outputs[output] = self.output_capacitance(output, middle)
+            self.bench.own_capacitance[output] = outputs[output]["capacitance"]
+            self.log(f"{self.cell.name}: {output} floats, capacitance "
+                     f"{outputs[output]['capacitance'] * 1e15:.4f} fF")
+
+        # a three-state output's load index includes its own capacitance
         max_caps, loads = {}, {}
         for output in self.cell.outputs:
             max_caps[output] = self.max_capacitance(output, slews[0])
-            loads[output] = geometric(FIRST_LOAD, max_caps[output], BASE_POINTS)
+            own = self.bench.own_capacitance[output]
+            loads[output] = geometric(FIRST_LOAD + own, max_caps[output], BASE_POINTS)
             self.log(f"{self.cell.name}: max_capacitance of {output} "
                      f"{max_caps[output] * 1e15:.2f} fF")
 
         tables = []
         arcs = []
         for arc in self.cell.arcs:
-            refiner = Refiner(lambda s, l, arc=arc: self.simulate(arc, s, l), slews,
-                              loads[arc.output], self.budget)
+            if arc.kind == DISABLE:
+                refiner = SlewRefiner(lambda s, arc=arc: self.simulate(arc, s, 0.0), slews,
+                                      self.budget)
+            else:
+                refiner = Refiner(lambda s, l, arc=arc: self.simulate(arc, s, l), slews,
+                                  loads[arc.output], self.budget)
             table = refiner.run()
             tables.append((arc, table))
             self.log(f"{self.cell.name}: {arc.name} {len(table.slews)}x{len(table.loads)}, "
                      f"{table.refinement_runs} refinement runs, worst centre miss ratio "
                      f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
-            tail = self.add_tails(arc, table)
-            self.log(f"{self.cell.name}: {arc.name} largest energy tail "
-                     f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
-                     f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
-                     f"{tail['load'] * 1e15:.4g} fF")
-            arcs.append(dict(arc_record(arc, table), energy_tail=tail))
+            record = arc_record(arc, table)
+            if arc.kind == COMBINATIONAL:
+                tail = self.add_tails(arc, table)
+                self.log(f"{self.cell.name}: {arc.name} largest energy tail "
+                         f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
+                         f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
+                         f"{tail['load'] * 1e15:.4g} fF")
+                record["energy_tail"] = tail
+            arcs.append(record)
 
         pins = {}
-        middle = slews[len(slews) // 2]
         for pin in self.cell.inputs:
             pins[pin] = self.pin_capacitance(pin, middle, loads)
 
@@ -357,7 +454,8 @@ class CellRun:
             self.log(f"{text}: ngspice stopped with '{STEP_TOO_SMALL}', run again at a finer step")
         return {
             "cell": self.cell.name, "corner": self.corner.name,
-            "max_capacitance": max_caps, "pins": pins, "leakage": leakage, "arcs": arcs,
+            "max_capacitance": max_caps, "pins": pins, "outputs": outputs, "leakage": leakage,
+            "arcs": arcs,
             "half_step": half_step, "transients": self.bench.session.transients,
             "finer_step_runs": list(self.bench.session.finer_runs),
             "ngspice": self.bench.session.version(),
@@ -373,7 +471,7 @@ def when_text(state):
 def arc_record(arc, table):
     return {
         "related": arc.related, "output": arc.output, "sense": arc.sense, "when": arc.when,
-        "states": [when_text(state) for state in arc.states],
+        "kind": arc.kind, "states": [when_text(state) for state in arc.states],
         "slews": table.slews, "loads": table.loads,
         "cell_rise": table.values("delay_rise"), "cell_fall": table.values("delay_fall"),
         "rise_transition": table.values("transition_rise"),

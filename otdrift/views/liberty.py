@@ -39,16 +39,21 @@ class Writer:
         self.lines = []
 
     def template(self, rows, columns, power=False):
-        name = f"{'energy' if power else 'delay'}_{rows}x{columns}"
+        """A table template; columns None makes a table in the slew alone."""
+        name = f"{'energy' if power else 'delay'}_{rows}" + \
+            (f"x{columns}" if columns is not None else "")
         self.templates[name] = (rows, columns, power)
         return name
 
     def table(self, indent, group, template, index_1, index_2, values, scale):
         pad = " " * indent
         out = [f"{pad}{group} ({template}) {{",
-               f"{pad}  index_1 (\"{numbers(index_1)}\");",
-               f"{pad}  index_2 (\"{numbers(index_2)}\");",
-               f"{pad}  values ( \\"]
+               f"{pad}  index_1 (\"{numbers(index_1)}\");"]
+        if index_2 is None:
+            values = [[row[0] for row in values]]
+        else:
+            out.append(f"{pad}  index_2 (\"{numbers(index_2)}\");")
+        out.append(f"{pad}  values ( \\")
         rows = [f"{pad}    \"{numbers(v / scale for v in row)}\"" for row in values]
         out.append(", \\\n".join(rows) + " \\")
         out.append(f"{pad}  );")
@@ -87,23 +92,48 @@ class Writer:
                     "    }"]
         for output in cell.outputs:
             out += [f"    pin ({output}) {{", "      direction : output;",
-                    f"      function : \"{cell.functions[output]}\";",
-                    f"      max_capacitance : {number(result['max_capacitance'][output] / cap_unit)};",
+                    f"      function : \"{cell.functions[output]}\";"]
+            if output in cell.three_state:
+                try:
+                    own = result["outputs"][output]["capacitance"] / cap_unit
+                except (KeyError, TypeError):
+                    raise LibertyError(f"{cell.name}: the result has no capacitance of the "
+                                       f"three-state output {output}") from None
+                if own <= 0:
+                    raise LibertyError(f"{cell.name}: pin {output} has a capacitance of zero "
+                                       "or less")
+                out += [f"      three_state : \"{cell.three_state[output]}\";",
+                        f"      capacitance : {number(own)};"]
+            out += [f"      max_capacitance : {number(result['max_capacitance'][output] / cap_unit)};",
                     f"      max_transition : {h.attributes['default_max_transition']};",
                     "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
             for arc in [a for a in result["arcs"] if a["output"] == output]:
-                template = self.template(len(arc["slews"]), len(arc["loads"]))
+                kind = arc.get("kind", catalogue.COMBINATIONAL)
                 index_1 = [slew / time_unit for slew in arc["slews"]]
-                index_2 = [load / cap_unit for load in arc["loads"]]
+                if kind == catalogue.DISABLE:
+                    template = self.template(len(arc["slews"]), None)
+                    index_2, groups = None, ("cell_rise", "cell_fall")
+                else:
+                    template = self.template(len(arc["slews"]), len(arc["loads"]))
+                    index_2 = [load / cap_unit for load in arc["loads"]]
+                    groups = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
                 out += ["      timing () {", f"        related_pin : \"{arc['related']}\";",
                         f"        timing_sense : {arc['sense']};",
-                        "        timing_type : combinational;"]
+                        f"        timing_type : {kind};"]
                 if arc["when"]:
                     out += [f"        when : \"{arc['when']}\";",
                             f"        sdf_cond : \"{arc['when']}\";"]
-                for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                for group in groups:
                     out += self.table(8, group, template, index_1, index_2, arc[group], time_unit)
+                if kind == catalogue.DISABLE:
+                    # a floating output makes no transition, but OpenSTA warns on a
+                    # disable arc without transition groups
+                    for group in ("rise_transition", "fall_transition"):
+                        out += [f"        {group} (scalar) {{", "          values (\"0\");",
+                                "        }"]
                 out.append("      }")
+                if kind != catalogue.COMBINATIONAL:
+                    continue
                 power = self.template(len(arc["slews"]), len(arc["loads"]), power=True)
                 out += ["      internal_power () {", f"        related_pin : \"{arc['related']}\";"]
                 if arc["when"]:
@@ -137,10 +167,14 @@ class Writer:
         for name, (rows, columns, power) in sorted(self.templates.items()):
             group = "power_lut_template" if power else "lu_table_template"
             out += [f"  {group} ({name}) {{", "    variable_1 : input_transition_time;"
-                    if power else "    variable_1 : input_net_transition;",
-                    "    variable_2 : total_output_net_capacitance;",
-                    f"    index_1 (\"{numbers(range(1, rows + 1))}\");",
-                    f"    index_2 (\"{numbers(range(1, columns + 1))}\");", "  }"]
+                    if power else "    variable_1 : input_net_transition;"]
+            if columns is None:
+                out.append(f"    index_1 (\"{numbers(range(1, rows + 1))}\");")
+            else:
+                out += ["    variable_2 : total_output_net_capacitance;",
+                        f"    index_1 (\"{numbers(range(1, rows + 1))}\");",
+                        f"    index_2 (\"{numbers(range(1, columns + 1))}\");"]
+            out.append("  }")
         out += ["  lu_table_template (driver_waveform_template) {",
                 "    variable_1 : input_net_transition;", "    variable_2 : normalized_voltage;",
                 f"    index_1 (\"{numbers(range(1, len(wave['index_1']) + 1))}\");",
