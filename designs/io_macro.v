@@ -1,12 +1,14 @@
 // Output side of a small I/O block, timed against ngspice by otdrift paths
-module io_macro (dout, oe_n, pad_dout, pad_dout_n, pad_oe);
+module io_macro (dout, oe_n, test_mode, pad_dout, pad_dout_n, pad_oe, pad_shared);
     input dout;
     input oe_n;
+    input test_mode;
     output pad_dout;
     output pad_dout_n;
     output pad_oe;
+    output pad_shared;
 
-    wire dout_n, dout_g, dout_b, dout_x1, dout_x2, dout_x4, oe, oe_g;
+    wire dout_n, dout_g, dout_b, dout_x1, dout_x2, dout_x4, oe, oe_g, dout_test;
 
     // data: inverted once, then fanned out to the true and the complement pad
     sky130_fd_sc_hd__inv_1 u_dout_inv (.A(dout), .Y(dout_n));
@@ -25,7 +27,13 @@ module io_macro (dout, oe_n, pad_dout, pad_dout_n, pad_oe);
     sky130_fd_sc_hd__nand2_1 u_oe_gate (.A(1'b1), .B(oe), .Y(oe_g));
     sky130_fd_sc_hd__inv_1 u_pad_oe (.A(oe_g), .Y(pad_oe));
 
-    // Cells still to come join here as they are characterised: ebufn_1
-    // driving a shared pad under oe, mux2_1 choosing between dout and a test
-    // value, and dlxtp_1 holding dout.
+    // shared pad: dout or a test value, driven while oe_n is low
+    // The test value is tied high, so test_mode switches the pad while dout is
+    // low. The enable is not timed, because the path deck can't follow a pad
+    // that enters or leaves high impedance.
+    sky130_fd_sc_hd__mux2_1 u_test_mux (.A0(dout), .A1(1'b1), .S(test_mode), .X(dout_test));
+    sky130_fd_sc_hd__ebufn_1 u_pad_shared (.A(dout_test), .TE_B(oe_n), .Z(pad_shared));
+
+    // Cells still to come join here as they are characterised: dlxtp_1
+    // holding dout.
 endmodule

@@ -259,3 +259,54 @@ One reviewer with no part in the driver chain was given its requirements, the pl
 The reviewer also reported these smaller points, which were fixed: FINER_TRIES of 3 passed every test (a test now holds it at 2), the corner line of a one-cell build read as the whole corner's worst case (it now names the cells built), a stopped run was not counted as a transient, and ``make samples`` copied whatever build/lib held (it now builds every cell first). Two were not changed: a failed build prints neither the counts nor the build time, and a cell that fails after a finer run does not log that run, because the run list is written only with the cell's result.
 
 These cases held in the review: inv_1, buf_2 and buf_8 rebuilt to the last digit of the committed sample, with the same grids and max_capacitance; no finer run was needed in the real builds of buf_8, buf_2, inv_1 and nand2_1; 13 planted faults were each caught by the fast tests (among them the last finer try off by one, the longest step not made finer, ``max`` for ``min`` in the least-delay pick, which row 24 has since removed, failed jobs in the corner counts, the refinement budget off by one, and the max_capacitance limit and tries); signoff's rebuilt check reports an inserted row as a difference, because the template name and the index length change (read in signoff's source, not run); and the driver chain's taper of 3.1, its pin capacitances and its max_capacitance lie near the kit's cells of the same names (buf_2 284.6 fF against 315.9 fF, buf_4 569.1 fF against 561.2 fF).
+
+Review of the tri-state buffer and the mux
+------------------------------------------
+
+The tri-state buffer and the mux changed the plan in three places: the corner ceiling went from 6,000 to 10,000 transients, three-state outputs got a force and their own definitions of Z's capacitance and of the disable delay, and the mux's arcs each carry a ``when``. One reviewer with no part in the change was given the issue, the plan and the user guide's sections on it, and worked cases against it in a copy of the project at commit 2bd6144 on 2026-12-20: one-cell builds of ebufn_1 and mux2_1, scratch runs through the bench, OpenSTA's report_dcalc on the built library, and patched copies against the fast tests. Every figure below comes from those runs, except where a row says that it was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - An inner node was still moving when the second edge of a run started. In ebufn_1 A to Z the node between the nFETs stood at 1.064 V against 1.409 V at its operating point, and cell_fall at 10 ps and 2.023 fF was written as 62.14 ps against 63.62 ps from a settled start (+2.37%). In mux2_1 A0 to X with A1 low, fall_transition at 122.5 ps and 8.434 fF was written as 72.23 ps against 73.77 ps (+2.12%).
+     - serious
+     - Before the second edge every inner node must lie within 1% of the supply of its level at the operating point of that state. Where one does not, the second edge is run again from that operating point, and the point keeps the choice for its half-step rerun.
+     - tests/test_inner_settle.py (a node just inside and just past 1% either way, a state with no operating point, and ebufn_1 A to Z at 10 ps and 2.023 fF, which must choose the operating point and differ by more than 1% from the run after the rising edge).
+   * - 27
+     - The corner ceiling counts transients, not time, and leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the tail doublings. ebufn_1 took 14% and mux2_1 13% more transients than the count of their real grids. A transient cost 0.26 s on ebufn_1 and 0.33 s on mux2_1, and 0.047 s (inv_1) to 0.51 s (buf_8) in the README (read). At these costs the catalogue's worst case is about 40 minutes for the two tt corners on 2 cores (an estimate).
+     - serious
+     - mux2_1's ceiling went from 100 to 60, nearer its need of 46, because each of its points costs six side states. The worst case is now 9,180 transients. The user guide says what the count leaves out and that CI's time is the bound. A budget in core-seconds, from a cost table that the build writes, is not built and stands in signoff/pending (plan:corner-ceiling).
+     - tests/test_run_helpers.py (test_catalogue_fits_the_corner_ceiling) and the CI time that .ci/run prints.
+   * - 28
+     - The second method of the disable delay could not catch a factor of 2 on the 1 to Z edge: at 53 ps its delay (2.88 ps) and the gate crossing (1.99 ps) lie too close to zero. The strongly negative end of the table (−67.25 ps at 650.7 ps, −167.6 ps at 1.5 ns) had no check at all.
+     - serious
+     - A quasi-static second method for 1 to Z at 650.7 ps: DC operating points give the TE_B level at which the current through the force falls to 10%, and the delay follows from the straight ramp. At 53 ps a hand-written deck with an ideal source on Z measures the same definition, which catches half the 1 to Z delay.
+     - tests/test_three_state.py.
+   * - 29
+     - With the count of run states taken out of the worst case, every worst-case test still passed, because the test cell had one state an arc.
+     - moderate
+     - Tests on mux2_1 (two states on two arcs) and on ebufn_1 (a disable table at one load, one run a point).
+     - tests/test_run_helpers.py (test_worst_case_counts_two_side_states_an_arc, test_worst_case_of_three_state_arcs).
+   * - 30
+     - The disable delays go negative at slow slews (1 to Z from about 80 ps, 0 to Z at 1.5 ns), and the user guide said nothing of it. It also said that the current falls to 10% in weak inversion, which is wrong at slow slews, where the 10% level of TE_B (0.79 V) lies below the gate crossing (0.94 V).
+     - moderate
+     - The user guide gives the sign and the figures, and the wrong sentence is gone. The 10% of the plan's definition stays.
+     - doc/method.rst, section Three-state output, and the test of row 28.
+   * - 31
+     - An enable arc took only the first side state of each edge, so a three-state cell with more data inputs would not get its slowest state.
+     - moderate
+     - Such a cell is refused by the catalogue.
+     - tests/test_cells.py (test_three_state_with_two_states_an_edge_is_refused).
+
+The reviewer also raised points that were not changed: the disable half-step check judges a delay against the current's fall time, which is 850 ps at 1.5 ns against a delay of −168 ps, so a move of 2.5% of that delay would pass; an ideal capacitor in place of the cell is refused as "not a three-state output", although its Z is never driven; and the first edge's tail within its window is not measured.
+
+These cases held in the review: OpenSTA's report_dcalc with 10 fF on the net read a total of 11.52 fF, Z's 1.52 fF included, as the bench loads it; the enable runs started Z at 0.0000 V and 1.8002 V, with the node between the nFETs at 0 V before the rising enable; an ideal 5 fF capacitor read 4.988 fF to 5.009 fF at three slews; an output that is always driven was refused with its currents named; mux2_1's ``when`` conditions were right and its tables held the slower side state (cell_fall 173.56 ps against 143.09 ps at 10 ps and 0.5 fF); and the disable table needed only 8 refinement runs.
+
+Before the review, the first build of the change found two faults in the plan's own definitions, which the user guide records (section Three-state output). With the enable devices of both stacks at the rails, the current through Z crossed 10% more than once and the disable delay jumped by 5.5 ps within 0.1 ps of slew, so no refinement could pass the table. With both enable devices at Z, the enable table kept inserting loads to its ceiling. The first ``signoff run`` of the change showed that signoff loads a three-state output with the whole index, beside the output's own capacitance, while OpenSTA adds that capacitance to the net. Those items stand in signoff/pending as a fault of the tool, with tests/test_three_state_tables.py in their place.

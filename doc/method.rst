@@ -43,6 +43,8 @@ The output must settle within 1% of the supply from its rail before each half wi
 
 The maximum time step is a tenth of the faster of the input slew and the output transition, and the half window must hold three ramp lengths and eight output transitions, at least 200 ps. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that the nearest point already run calls for, and is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
+An inner node of the cell can still be moving when the output has settled, and the second edge of the run would then start from a state that a real input never leaves behind. Before the second edge starts, every node inside the cell must lie within 1% of the supply of its level at the DC operating point of that input state, which the leakage run keeps for every state. Where a node misses, the second edge is run again on its own, in a transient that starts from that operating point, and its delay, transition and energy come from that run. The choice is kept with the point, so that its half-step rerun makes the same one. ebufn_1 A to Z and mux2_1 A0 and A1 to X need this, because the node between the stacked devices of the off stack creeps in weak inversion for nanoseconds after the first edge. For ebufn_1 A to Z at 10 ps and 2.023 fF, cell_fall is 63.62 ps from the operating point against 62.14 ps after the rising edge (tests/test_inner_settle.py, run on 2026-12-20). The design review of this release found it (doc/design_review.rst, row 26).
+
 After the tables are complete, every point of every table is run again at half the step of its kept run, over the same window, and compared with the kept run. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The build logs the largest move of each arc with its point. The plan reran only the point with the fastest output edge and the point with the largest step. A design review of the driver chain reran every grid point and found the largest moves elsewhere, on transitions at middle slews and small loads, about twice the moves at the chosen points (doc/design_review.rst, row 24). The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
 
 Grid and refinement
@@ -52,7 +54,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74) and for mux2_1 (46), and 150 for ebufn_1 (its enable table took 85). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table (a half-step run only, for three-state arcs), the eight cells of this release need at most 9,900 transients a corner before window and step reruns. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 alone runs six side states (2,898 transients at a ceiling of 100), so it was raised after a design review (doc/design_review.rst, section Review of the tri-state buffer and the mux). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 150 for ebufn_1 (its enable table took 85). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table (a half-step run only, for three-state arcs), the eight cells of this release need at most 9,180 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds. It counts transients, not time, and a transient of buf_8 costs ten times one of inv_1, so CI's time is what bounds the build in the end (see the README for the time of the last CI run). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -94,13 +96,37 @@ Each three-state output of the bench carries a force (decks/force.sp): a conduct
 
 The output must float before anything else is measured. At DC operating points, with the force holding Z at each rail in every input state where three_state is true, the force may draw at most 1% of the least current that it draws from the enabled output at the opposite rail. Otherwise the build stops and says that the output is not a three-state output. A three_state condition that is never true, or always true, is refused by the catalogue.
 
-Z's capacitance is measured with the cell disabled. The force ramps Z up and down with the driver waveform of the middle slew, and the charge that flows into Z while it moves, divided by the supply, is the capacitance of that edge. The largest over both edges and the floating input states is written as the capacitance of Z. It depends on A, because an enabled data pFET joins its internal node to Z. tests/test_three_state.py measures an ideal capacitor in place of the cell with the same code.
+Z's capacitance is measured with the cell disabled. The force ramps Z up and down with the driver waveform of the middle slew, and the charge that flows into Z while it moves, divided by the supply, is the capacitance of that edge. The largest over both edges and the floating input states is written as the capacitance of Z. It depends on A, because an enabled data pFET joins its internal node to Z. The charge over each whole settled edge is kept in the result as the second method, as for input pins. It can only be larger, because it also holds what an internal node takes through an enabled data device after the ramp has ended, and tests/test_output_capacitance.py requires the value while Z moves to lie within 10% below it. A run of that test on the development machine on 2026-12-20 gave, at 122.5 ps:
 
-OpenSTA adds the capacitance of a driver pin to its net (tests/test_report_net.py confirms it with report_net), so the index_2 of every table of Z is the total net capacitance with Z's own capacitance in it, as in the kit's tables. The bench loads Z with the index less Z's capacitance. The first load of the base grid is 0.5 fF plus Z's capacitance, and max_capacitance is found in the same terms.
+==========  ====================  ====================
+State       rise (whole edge)     fall (whole edge)
+==========  ====================  ====================
+!A&TE_B     0.511 fF (0.512 fF)   0.511 fF (0.512 fF)
+A&TE_B      1.523 fF (1.601 fF)   1.421 fF (1.503 fF)
+==========  ====================  ====================
+
+tests/test_three_state.py measures an ideal 5 fF capacitor in place of the cell with the same code and reads 4.989 fF. The 0.22% shortfall is ngspice's first step after the ramp starts, whose charge ``integ`` counts only half of, and it shrinks with the step.
+
+OpenSTA adds the capacitance of a driver pin to its net (tests/test_report_net.py confirms it with report_net), so the index_2 of every table of Z is the total net capacitance with Z's own capacitance in it, as in the kit's tables. The bench loads Z with the index less Z's capacitance. The first load of the base grid is 0.5 fF plus Z's capacitance, and max_capacitance is found in the same terms. The timed path through ebufn_1's A to Z agrees with ngspice within 0.3% in this convention.
+
+``signoff`` loads Z in its own deck with the index itself, beside Z's own capacitance in the netlist, so it simulates every point of these tables 1.52 fF heavier than OpenSTA reads them. At the first index (2.023 fF, a load of 0.5 fF) its A to Z cell_rise came out 20.6% slower than the table, and its enable and energy items of Z missed the same way, each by the 1.52 fF. These items stand in signoff/pending as a fault of the tool. tests/test_three_state_tables.py stands in for them: a hand-written deck (tests/cases/ebufn_tables.sp) that holds Z with a switch instead of the force, starts each edge from its operating point and loads Z with the index less the capacitance written on the pin, checks the A to Z and enable tables of the committed library at a grid point and a point between grid points within signoff's 5% or 2 ps, and A to Z's rise_power and fall_power at the grid point within 10%.
 
 **Enable.** One transient gives both three_state_enable edges. The force holds Z low until a quarter of a window start before TE_B falls, with A high, so Z rises from the opposite rail. TE_B then rises again, A falls, the force holds Z high and lets go, and TE_B falls once more, so Z falls from the opposite rail. Delays, transitions, windows and steps follow the rules of the other arcs, and the table is refined in slew and load like theirs.
 
-**Disable.** Otdrift's own definition, because ``signoff`` does not simulate three_state_disable. The force holds Z at the rail opposite to the one that the cell drives it to, as an ideal source, and the disable delay runs from TE_B's input threshold until the current through Z falls to 10% of its enabled value for the last time in the window. One transient gives both edges: first the high output (Liberty's cell_fall, 1 to Z), then the low one (cell_rise, 0 to Z). The table is one-dimensional in the TE_B slew, and its slews are refined by linear interpolation with the 2.5% or 1 ps rule. The current's fall time from 90% to 10% sets the step and window of each run and is not written. rise_transition and fall_transition are written as scalar zeros, because a floating output makes no transition and OpenSTA warns on a disable arc without them. tests/test_three_state.py checks one point against a second method, the times at which the gate nodes of the enable devices cross their thresholds.
+**Disable.** Otdrift's own definition, because ``signoff`` does not simulate three_state_disable. The force holds Z at the rail opposite to the one that the cell drives it to, as an ideal source, and the disable delay runs from TE_B's input threshold until the current through Z falls to 10% of its enabled value for the last time in the window. One transient gives both edges: first the high output (Liberty's cell_fall, 1 to Z), then the low one (cell_rise, 0 to Z). The table is one-dimensional in the TE_B slew, and its slews are refined by linear interpolation with the 2.5% or 1 ps rule. The current's fall time from 90% to 10% sets the step and window of each run and is not written. rise_transition and fall_transition are written as scalar zeros, because a floating output makes no transition and OpenSTA warns on a disable arc without them. tests/test_three_state.py checks one point against a second method, the times at which the gate nodes of the enable devices cross their thresholds: TE_B rising past VPWR less the |Vth| of the pFET enable device, and te falling past the Vth of the nFET enable device, each threshold taken from the device's own operating point with the output enabled. A run of the test on the development machine on 2026-12-20 gave these values at the base grid's third slew (53.1 ps), with |Vth| of 0.860 V and 0.821 V:
+
+==============  ==================  =============
+Edge            Disable delay       Gate crossing
+==============  ==================  =============
+1 to Z (fall)   2.88 ps             1.99 ps
+0 to Z (rise)   28.18 ps            23.59 ps
+==============  ==================  =============
+
+The 0 to Z delay must lie between 0.8 and 1.5 times the gate crossing, and the 1 to Z delay within 2.5 ps of it, which a factor of 2 or an exchange of the two edges breaks. At this slew the current falls to 10% a few picoseconds after the gate crosses. Half the 1 to Z delay lies too near the gate crossing to be caught this way, so the test also measures the disable delay in a hand-written deck with an ideal source on Z (tests/cases/ebufn_disable_gates.sp), which must agree within 0.5 ps.
+
+At slow slews the 1 to Z edge has a quasi-static second method. With A high and Z held at 0 V, DC operating points over TE_B give the level V10 at which the current through the force falls to 10% of its value with TE_B low, and because the input ramp is straight the delay is (V10 − 0.9 V) / 1.8 V times the ramp length. In the same run of tests/test_three_state.py, V10 was 0.7907 V, and at 650.7 ps the method gave −65.85 ps against −67.25 ps from the bench (ratio 1.02). The ratio must lie between 0.8 and 1.25, which half or twice the delay or the 0 to Z value (+27.8 ps) would leave. The method holds only from about 650 ps upward, because it sees only the channel current of the pFET enable device. The stack's internal node discharging into Z and te coupling into the nFET stack add two nearly fixed charges, which nearly cancel at 650.7 ps (ratio 1.10 at 1.5 ns, 0.79 at 282 ps, and of the wrong sign below about 100 ps). It does not hold for 0 to Z at any slew of the grid, because te lags its DC level.
+
+The 1 to Z delay turns negative from a slew of about 80 ps and reaches −168 ps at 1.5 ns, and the 0 to Z delay is −17 ps at 1.5 ns: with a slow TE_B the pFET enable device has cut its current to 10% before TE_B reaches its threshold. OpenSTA then releases the bus that much before TE_B's threshold, which matters for a hand-over between two drivers of one net.
 
 The current through Z can cross 10% more than once. With the enable devices of both stacks at the rails, as first built, te coupled into the internal node of the nFET stack, and the current of the 1 to Z edge rose again where TE_B's ramp ended. The crossing then jumped by 5.5 ps (first crossing) or 6.3 ps (last crossing) within 0.1 ps and 3.5 ps of slew near 38 ps, and no refinement could meet the rule. With both enable devices at Z, the enable table kept inserting loads to its ceiling, because the charge of the stack's internal node reaches Z as soon as the enable device turns on. With the pFET enable at VPWR and the nFET enable at Z both tables pass.
 
@@ -152,7 +178,11 @@ Before any worker starts, the leader checks every cell netlist and loads libngsp
 Timed paths
 -----------
 
-designs/io_macro.v is the output side of a small I/O block, built from the cells of the library. It has three paths from an input to a pad (dout to pad_dout, dout to pad_dout_n and oe_n to pad_oe), a fanout of two on dout_n, and side inputs of the NAND2 gates tied to 1'b1 in the netlist. Side inputs are tied rather than held by set_case_analysis, because OpenSTA 3.1.0 still merges the slew of a held side arc into the output pin, which added 1.6 to 2.2 ps to a rising path in a trial.
+designs/io_macro.v is the output side of a small I/O block, built from the cells of the library. It has five timed paths from an input to a pad (dout to pad_dout, dout to pad_dout_n, dout to pad_shared, test_mode to pad_shared and oe_n to pad_oe), a fanout of two on dout and on dout_n, and side inputs of the NAND2 gates tied to 1'b1 in the netlist. The shared pad is driven by ebufn_1 while oe_n is low, and mux2_1 places either dout or a test value tied to 1'b1 on it, as test_mode selects. Because the deck holds the other inputs low, the tie lets test_mode switch the pad through the positive_unate S to X arc (when !A0&A1).
+
+For each input, designs/io_macro.tcl holds the other inputs at 0 with set_case_analysis, as the deck does, so that OpenSTA applies the mux arc whose ``when`` is true at those levels. It also disables every instance arc whose input does not switch in the deck, because OpenSTA 3.1.0 still merges the slew of a held side arc into the output pin, which added 1.6 to 2.2 ps to a rising path in a trial.
+
+The enable of the shared pad (oe_n to pad_shared through TE_B) is not timed. The deck measures only nets that move between two driven levels, and an enable arc starts at high impedance while a disable arc ends there. A net whose three-state driver is off is left out of the settling check, and a cell that reads such a net stops the check.
 
 ``python3 -m otdrift paths`` times every path for a rising and a falling input edge at two input transitions (30 ps and 250 ps) with 20 fF on every pad, twice:
 
@@ -175,5 +205,4 @@ These rules come from a second review of the plan. They hold for the parts named
 * The fresh and aged tables of an arc share their index values: one max_capacitance, and every row or column that either state needs is inserted in both, so that an aged table can never read faster than the fresh one through a difference of grid alone.
 * A pFET is under NBTI stress only while its gate is low and its source or drain is near VPWR. A pass pFET that carries a 0 is not stressed. The operating points that find the gate levels give the source and drain levels too.
 * An aged table may read faster than the fresh one where physics makes it so. A weaker pFET lowers the switching threshold, so an inverter's aged cell_fall is faster at most points (by up to 5 ps in a trial with a 30 mV shift on inv_1). A check that the aged cell is not faster applies only to the edges that the pFETs drive, with the half-step limit as its tolerance, and the datasheet states the fall-delay gain.
-* A delay run settles only the arc's own output before the next edge starts. An internal node that is still moving then would move the next edge's delay and energy. In the cells built so far, the slow node of nand2_1 moves only after the last edge of a run, and the tail run measures its charge. A cell with a second output or a slow node before its second edge needs that node settled first.
 * The delay spread includes nFET mismatch: A_VT is measured for the nFET as well, and each nFET gets a zero-mean gate source with its time-zero sigma, while its mean ageing shift stays zero.

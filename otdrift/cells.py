@@ -340,6 +340,10 @@ def _three_state_arcs(cell, related, output, enables):
         raise CellError(f"{cell.name}: {related} must enable {output} by one edge and drive "
                         "it to both levels there")
     (floated_low,) = senses
+    if len(enables[0]) > 1 or len(enables[1]) > 1:
+        raise CellError(f"{cell.name}: {related} enables {output} in more than one state of "
+                        "the other inputs for an edge; the three-state runs take one state "
+                        "an edge")
     rise, fall = enables[1][0][0], enables[0][0][0]
     enable_sense = "positive_unate" if floated_low else "negative_unate"
     disable_sense = "negative_unate" if floated_low else "positive_unate"
@@ -355,7 +359,8 @@ def _cell(name, ports, inputs, functions, sites, **options):
 
 # Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
 # at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74,
-# mux2_1 46 and ebufn_1's enable table 85), so the ceilings differ.
+# mux2_1 46 and ebufn_1's enable table 85), so the ceilings differ. mux2_1's points
+# cost six side states, so its ceiling sits closer to its need.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True),
@@ -372,7 +377,7 @@ CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__ebufn_1", "A TE_B VGND VNB VPB VPWR Z".split(), ["A", "TE_B"],
           {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=150),
     _cell("sky130_fd_sc_hd__mux2_1", "A0 A1 S VGND VNB VPB VPWR X".split(), ["A0", "A1", "S"],
-          {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=100),
+          {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=60),
 )}
 
 

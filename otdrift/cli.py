@@ -29,7 +29,11 @@ def cmd_build(args):
     kit.model_path()
     library = check_library()
 
-    jobs = [(cell, corner.name, args.build) for corner in corners for cell in cell_names]
+    # cells with the most runs a point start first, so that mux2_1 does not end the build alone
+    from .characterise.run import run_states
+    order = sorted(cell_names, key=lambda name: -sum(
+        len(run_states(arc)) for arc in catalogue.cell(name).arcs))
+    jobs = [(cell, corner.name, args.build) for corner in corners for cell in order]
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
     print(f"otdrift build: {len(jobs)} cell and corner jobs on {workers} workers, "
           f"libngspice {library}", flush=True)
@@ -100,8 +104,13 @@ def cmd_scan(args):
 
 def cmd_pending(args):
     rows = pending.read(args.path)
-    blocked = pending.accuracy_rows(rows)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(args.path)))
+    blocked = pending.accuracy_rows(rows, root)
     print(f"{args.path}: {len(rows)} open rows")
+    for key, reason in rows:
+        own = pending.stands_in(reason, root)
+        if own and (key, reason) not in blocked:
+            print(f"fault of signoff itself, {own} stands in: {key}")
     for key, reason in blocked:
         print(f"accuracy check on the open list, which is not allowed: {key}  {reason}")
     return 1 if blocked else 0

@@ -135,6 +135,9 @@ def drivers(design, cells):
     driven = {}
     for instance in design.instances:
         cell = cells[instance.cell]
+        for pin in cell.inputs:
+            if pin not in instance.pins:
+                raise PathError(f"{instance.name}: input {pin} is not connected")
         for pin in cell.outputs:
             net = instance.pins.get(pin)
             if net is None:
@@ -149,7 +152,8 @@ def drivers(design, cells):
 
 
 def levels(design, cells, inputs):
-    """Logic level of every net for {input: 0 or 1}."""
+    """Logic level of every net for {input: 0 or 1}, and None for a net whose
+    three-state driver is off."""
     known = dict(CONSTANTS, **inputs)
     pending = list(design.instances)
     while pending:
@@ -158,8 +162,13 @@ def levels(design, cells, inputs):
             cell = cells[instance.cell]
             if all(instance.pins[pin] in known for pin in cell.inputs):
                 pin_levels = {pin: known[instance.pins[pin]] for pin in cell.inputs}
+                floating = sorted(pin for pin, level in pin_levels.items() if level is None)
+                if floating:
+                    raise PathError(f"{instance.name} reads {instance.pins[floating[0]]}, "
+                                    "which floats")
                 for output in cell.outputs:
-                    known[instance.pins[output]] = cell.evaluate(output, pin_levels)
+                    known[instance.pins[output]] = (None if cell.floats(output, pin_levels)
+                                                    else cell.evaluate(output, pin_levels))
             else:
                 waiting.append(instance)
         if len(waiting) == len(pending):
@@ -170,13 +179,17 @@ def levels(design, cells, inputs):
 
 
 def pairs(design, cells):
-    """(input, output) pairs joined through the cells."""
+    """(input, output) pairs joined through the cells' combinational arcs.
+    The enable pin of a three-state output starts no path, because the deck
+    can't time an output that leaves or enters high impedance."""
+    drivers(design, cells)
     fanout = {}
     for instance in design.instances:
         cell = cells[instance.cell]
-        for pin in cell.inputs:
-            fanout.setdefault(instance.pins[pin], set()).update(
-                instance.pins[output] for output in cell.outputs)
+        for arc in cell.arcs:
+            if arc.kind == catalogue.COMBINATIONAL:
+                fanout.setdefault(instance.pins[arc.related], set()).add(
+                    instance.pins[arc.output])
     found = []
     for start in design.inputs:
         reached, front = set(), [start]
@@ -188,6 +201,43 @@ def pairs(design, cells):
                     front.append(nxt)
         found += [(start, end) for end in design.outputs if end in reached]
     return found
+
+
+def toggled(design, cells, start):
+    """Levels of every net with all inputs low, and with start alone high."""
+    low = levels(design, cells, {pin: 0 for pin in design.inputs})
+    high = levels(design, cells, {pin: int(pin == start) for pin in design.inputs})
+    return low, high
+
+
+def switching(low, high):
+    """Nets driven to one level in one state and to the other in the other."""
+    return [net for net in low if net not in CONSTANTS and low[net] is not None
+            and high[net] is not None and low[net] != high[net]]
+
+
+def start_plans(design, cells, path_pairs):
+    """For each input that starts a path: its outputs, the other inputs held
+    low as in the deck, and every instance arc whose input stays still."""
+    plans = []
+    for start in sorted({a for a, _ in path_pairs}, key=design.inputs.index):
+        low, high = toggled(design, cells, start)
+        moving = set(switching(low, high))
+        ends = [b for a, b in path_pairs if a == start]
+        still = [end for end in ends if end not in moving]
+        if still:
+            raise PathError(f"{start} to {still[0]} does not switch {still[0]} with the other "
+                            "inputs low; tie its side inputs so that it does")
+        held = []
+        for instance in design.instances:
+            cell = cells[instance.cell]
+            for related, output in sorted({(arc.related, arc.output) for arc in cell.arcs}):
+                if instance.pins[related] not in moving:
+                    held.append((instance.name, related, output))
+        plans.append({"start": start, "ends": ends,
+                      "holds": [pin for pin in design.inputs if pin != start],
+                      "held_arcs": held})
+    return plans
 
 
 # transistor-level runs
@@ -238,8 +288,7 @@ class PathBench:
         has not settled at the end of a half window, else the crossings and
         transitions of every net that switches."""
         where = f"{self.design.name} at {self.corner.name}, {pin}, slew {slew * 1e12:.4g} ps"
-        low = levels(self.design, self.cells, {p: 0 for p in self.design.inputs})
-        high = levels(self.design, self.cells, {p: int(p == pin) for p in self.design.inputs})
+        low, high = toggled(self.design, self.cells, pin)
         for other in self.design.inputs:
             if other != pin:
                 self.set_pwl(other, [(0.0, 0.0), (1.0, 0.0)])
@@ -256,7 +305,7 @@ class PathBench:
         # every net at its logic level before each edge
         for at, state in ((t_fall, high), (t_end, low)):
             for net, level in state.items():
-                if net in CONSTANTS:
+                if net in CONSTANTS or level is None:
                     continue
                 value = self.session.measure("level", f"find v({net_name(net)}) at={at - 1e-13:.10e}",
                                              where)
@@ -264,11 +313,10 @@ class PathBench:
                     self.session.destroy_plots()
                     return None
 
-        switching = [net for net in low if net not in CONSTANTS and low[net] != high[net]]
         result = {}
         for start, input_rising in ((t_rise, True), (t_fall, False)):
             edges = {}
-            for net in switching:
+            for net in switching(low, high):
                 rising = input_rising == bool(high[net])
                 edge = "rise" if rising else "fall"
                 times = {}
@@ -392,14 +440,19 @@ def spice_stage(edges, from_net, to_net):
 
 
 # static timing
-def sta_script(library, netlist, design, transition, load, header, path_pairs, out):
+def sta_script(library, netlist, design, transition, load, header, plans, out):
     """The run script for one transition, which sources designs/io_macro.tcl."""
+    starts = []
+    for plan in plans:
+        held = " ".join(f"{{{' '.join(arc)}}}" for arc in plan["held_arcs"])
+        starts.append(f"    {{{plan['start']} {{{' '.join(plan['ends'])}}} "
+                      f"{{{' '.join(plan['holds'])}}} {{{held}}}}}")
     lines = [f"set library {{{os.path.abspath(library)}}}",
              f"set netlist {{{os.path.abspath(netlist)}}}",
              f"set design {design.name}",
              f"set transition {transition / header.time_scale:.6g}",
              f"set load {load / header.cap_scale:.6g}",
-             "set pairs {" + " ".join(f"{{{a} {b}}}" for a, b in path_pairs) + "}",
+             "set starts {", *starts, "}",
              f"source {{{STA_SCRIPT}}}"]
     with open(out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -556,6 +609,12 @@ def check(build, corner, transitions=TRANSITIONS, load=LOAD, design_path=DESIGN)
     path_pairs = pairs(design, cells)
     if not path_pairs:
         raise PathError(f"{design_path}: no path from an input to an output")
+    plans = start_plans(design, cells, path_pairs)
+    for instance in design.instances:
+        for arc in cells[instance.cell].arcs:
+            if arc.kind == catalogue.ENABLE:
+                print(f"paths: {instance.name} {arc.related} to {arc.output} is a three-state "
+                      "enable, which the deck can't time", flush=True)
     workdir = os.path.join(build, "paths", corner.name)
     os.makedirs(workdir, exist_ok=True)
 
@@ -563,7 +622,7 @@ def check(build, corner, transitions=TRANSITIONS, load=LOAD, design_path=DESIGN)
     sta = {}
     expected = [(a, b, edge) for a, b in path_pairs for edge in ("rise", "fall")]
     for transition in transitions:
-        script = sta_script(library, design_path, design, transition, load, header, path_pairs,
+        script = sta_script(library, design_path, design, transition, load, header, plans,
                             os.path.join(workdir, f"sta_{transition * 1e12:g}ps.tcl"))
         report = run_sta(script)
         with open(script[:-4] + ".txt", "w") as handle:

@@ -1,4 +1,5 @@
 """The open list"""
+import os
 import re
 
 # Accuracy checks never stand open: signoff's arcs and reference, the kit
@@ -8,6 +9,8 @@ import re
 ACCURACY_STEMS = ("arc", "reference", "median", "unseen", "offgrid", "timed", "timing",
                   "path")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+# a fault of signoff itself may stand open with the project's own check named in its place
+TOOL = re.compile(r"^tool:.*\bown check: (\S+?)[.,;]?(?:\s|$)")
 
 
 class PendingError(ValueError):
@@ -33,10 +36,22 @@ def read(path):
     return rows
 
 
-def accuracy_rows(rows):
+def accuracy_rows(rows, root="."):
+    """Rows that name an accuracy check, other than those of a fault of signoff
+    itself whose reason begins with 'tool:' and names the project's own check
+    that stands in ('own check: PATH'), which must exist under root."""
     found = []
     for key, reason in rows:
         letters = re.sub(r"[^a-z]", "", key.lower())
-        if any(stem in letters for stem in ACCURACY_STEMS):
+        if any(stem in letters for stem in ACCURACY_STEMS) and not stands_in(reason, root):
             found.append((key, reason))
     return found
+
+
+def stands_in(reason, root="."):
+    """The own check that a tool row names, if it exists under root."""
+    match = TOOL.match(reason)
+    if not match:
+        return None
+    path = os.path.join(root, match.group(1))
+    return match.group(1) if os.path.isfile(path) else None

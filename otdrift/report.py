@@ -21,7 +21,10 @@ def _load(path):
 
 
 def arc_errors(report):
-    """Worst delay or slew error per cell, in percent and in ps."""
+    """Worst delay or slew error per cell, in percent and in ps. An item's
+    error is against the nearest of signoff's ngspice values, because an arc
+    with side states lists its fastest and its slowest state, and the table
+    holds the slowest."""
     items = report.get("checks", {}).get("arcs", {}).get("items")
     if items is None:
         raise ReportError("report has no arcs items")
@@ -29,14 +32,16 @@ def arc_errors(report):
     for item in items:
         if "table_ps" not in item:
             continue
+        if not item.get("ngspice_ps"):
+            raise ReportError(f"{item['name']}: no ngspice value beside the table's")
         cell = item["name"].split("/")[0]
         table = item["table_ps"]
-        for value in item["ngspice_ps"]:
-            error_ps = abs(table - value)
-            error_pct = 100 * error_ps / abs(value) if value else float("inf")
-            best = worst.get(cell)
-            if best is None or error_pct > best[0]:
-                worst[cell] = (error_pct, error_ps, item["name"])
+        value = min(item["ngspice_ps"], key=lambda found: (abs(table - found), found))
+        error_ps = abs(table - value)
+        error_pct = 100 * error_ps / abs(value) if value else float("inf")
+        best = worst.get(cell)
+        if best is None or error_pct > best[0]:
+            worst[cell] = (error_pct, error_ps, item["name"])
     return worst
 
 

@@ -191,6 +191,17 @@ class Session:
             raise SpiceError(f"{self.label}: vector '{name}' is not real")
         return [vec.v_realdata[i] for i in range(vec.v_length)]
 
+    def vector_names(self):
+        """Names of the vectors of the current plot."""
+        plot = self._lib.ngSpice_CurPlot()
+        names = self._lib.ngSpice_AllVecs(plot)
+        found = []
+        index = 0
+        while names and names[index]:
+            found.append(names[index].decode())
+            index += 1
+        return found
+
     def tran(self, step, stop, where, longest=None):
         """Run one transient; `where` names cell, corner, arc and point for errors.
         The step is also the longest step unless a longer one is given. Returns

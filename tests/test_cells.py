@@ -146,3 +146,10 @@ def test_legal_netlists_pass(old, new):
 def test_bad_netlists_fail(old, new, message):
     with pytest.raises(cells.CellError, match=re.escape(message)):
         cells.check_netlist(*inverter_netlist(old, new))
+
+
+def test_three_state_with_two_states_an_edge_is_refused():
+    ports = ("A", "B", "TE_B") + cells.SUPPLIES + ("Z",)
+    with pytest.raises(cells.CellError, match="TE_B enables Z in more than one state"):
+        cells.Cell("case_ebufn_and", ports, ("A", "B", "TE_B"), {"Z": "(A&B)"}, 1,
+                   three_state={"Z": "(TE_B)"})

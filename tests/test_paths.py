@@ -6,6 +6,8 @@ import os
 import pytest
 
 from otdrift import cells, kit, paths
+from otdrift.views import liberty
+from test_liberty import result
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 CORNER = kit.corner("tt_025C_1v80")
@@ -16,6 +18,11 @@ FAST_CAPACITANCE = 20e-15
 SLOW_CAPACITANCE = 50e-15
 CHAIN_LOAD = 10e-15
 CHAIN_SLEW = 10e-12
+
+BUF = "sky130_fd_sc_hd__buf_1"
+INV = "sky130_fd_sc_hd__inv_1"
+EBUFN = "sky130_fd_sc_hd__ebufn_1"
+MUX2 = "sky130_fd_sc_hd__mux2_1"
 
 
 def report(text):
@@ -40,8 +47,10 @@ def test_macro_paths_and_fanout():
     design = paths.read_verilog(paths.DESIGN)
     used = {name: cells.cell(name) for name in {i.cell for i in design.instances}}
     found = paths.pairs(design, used)
-    assert len(found) >= 3
+    assert len(found) >= 5
     assert ("dout", "pad_dout") in found and ("oe_n", "pad_oe") in found
+    assert ("dout", "pad_shared") in found and ("test_mode", "pad_shared") in found
+    assert ("oe_n", "pad_shared") not in found
     loads = {}
     for instance in design.instances:
         for pin in used[instance.cell].inputs:
@@ -71,6 +80,94 @@ def test_garbled_netlists_fail(tmp_path, body, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(paths.PathError, match="No such file"):
         paths.read_verilog(str(tmp_path / "absent.v"))
+
+
+# three-state outputs and held side inputs
+def design_of(tmp_path, body, ports="a, b, y", inputs="a, b", outputs="y", wires=""):
+    path = tmp_path / "side.v"
+    path.write_text(f"module side ({ports});\n input {inputs};\n output {outputs};\n"
+                    + (f" wire {wires};\n" if wires else "") + f" {body}\nendmodule\n")
+    design = paths.read_verilog(str(path))
+    return design, {name: cells.cell(name) for name in {i.cell for i in design.instances}}
+
+
+def test_enable_pin_starts_no_path(tmp_path):
+    design, used = design_of(tmp_path, f"{EBUFN} u1 (.A(a), .TE_B(b), .Z(y));")
+    assert paths.pairs(design, used) == [("a", "y")]
+
+
+def test_disabled_output_floats(tmp_path):
+    design, used = design_of(tmp_path, f"{EBUFN} u1 (.A(a), .TE_B(b), .Z(y));")
+    assert paths.levels(design, used, {"a": 1, "b": 0})["y"] == 1
+    assert paths.levels(design, used, {"a": 1, "b": 1})["y"] is None
+    low, high = paths.toggled(design, used, "b")
+    assert (low["y"], high["y"]) == (0, None)
+    assert paths.switching(low, high) == ["b"]
+
+
+def test_cell_reading_a_floating_net_fails(tmp_path):
+    design, used = design_of(tmp_path, f"{EBUFN} u1 (.A(a), .TE_B(b), .Z(z));\n"
+                             f" {INV} u2 (.A(z), .Y(y));", wires="z")
+    assert paths.levels(design, used, {"a": 0, "b": 0})["y"] == 1
+    with pytest.raises(paths.PathError, match="u2 reads z, which floats"):
+        paths.levels(design, used, {"a": 0, "b": 1})
+
+
+def test_switching_nets():
+    low = {"1'b1": 1, "a": 0, "b": 1, "c": 0, "d": 0, "e": None}
+    high = {"1'b1": 1, "a": 1, "b": 0, "c": 0, "d": None, "e": 1}
+    assert paths.switching(low, high) == ["a", "b"]
+
+
+def test_unconnected_input_fails(tmp_path):
+    design, used = design_of(tmp_path, f"{MUX2} u1 (.A0(a), .A1(b), .X(y));")
+    with pytest.raises(paths.PathError, match="u1: input S is not connected"):
+        paths.pairs(design, used)
+
+
+def test_plan_holds_every_still_arc():
+    design = paths.read_verilog(os.path.join(CASES, "mux_side.v"))
+    used = {name: cells.cell(name) for name in (BUF, MUX2, INV)}
+    path_pairs = paths.pairs(design, used)
+    assert path_pairs == [("a", "y"), ("s", "y")]
+    plans = {plan["start"]: plan for plan in paths.start_plans(design, used, path_pairs)}
+    assert plans["a"] == {"start": "a", "ends": ["y"], "holds": ["s"],
+                          "held_arcs": [("u_mux", "A1", "X"), ("u_mux", "S", "X")]}
+    assert plans["s"] == {"start": "s", "ends": ["y"], "holds": ["a"],
+                          "held_arcs": [("u_late", "A", "X"), ("u_mux", "A0", "X"),
+                                        ("u_mux", "A1", "X")]}
+
+
+def test_path_that_stays_still_fails(tmp_path):
+    # both data inputs low while a and s are low, so s never moves y
+    design, used = design_of(tmp_path, f"{MUX2} u1 (.A0(a), .A1(1'b0), .S(s), .X(m));\n"
+                             f" {INV} u2 (.A(m), .Y(y));", ports="a, s, y", inputs="a, s",
+                             wires="m")
+    path_pairs = paths.pairs(design, used)
+    assert path_pairs == [("a", "y"), ("s", "y")]
+    with pytest.raises(paths.PathError, match="s to y does not switch y"):
+        paths.start_plans(design, used, path_pairs)
+
+
+def test_pair_without_a_path_fails(tmp_path):
+    design, used = design_of(tmp_path, f"{INV} u1 (.A(a), .Y(y));\n {BUF} u2 (.A(b), .X(n));",
+                             wires="n")
+    assert paths.start_plans(design, used, [("a", "y")])[0]["held_arcs"] == [("u2", "A", "X")]
+    with pytest.raises(paths.PathError, match="b to y does not switch y"):
+        paths.start_plans(design, used, [("a", "y"), ("b", "y")])
+
+
+def test_sta_script_lists_each_start(tmp_path):
+    design = paths.read_verilog(os.path.join(CASES, "mux_side.v"))
+    used = {name: cells.cell(name) for name in (BUF, MUX2, INV)}
+    plans = paths.start_plans(design, used, paths.pairs(design, used))
+    script = paths.sta_script(str(tmp_path / "x.lib"), os.path.join(CASES, "mux_side.v"),
+                              design, 30e-12, 20e-15, kit.read_header(CORNER), plans,
+                              str(tmp_path / "run.tcl"))
+    text = open(script).read()
+    assert "    {a {y} {s} {{u_mux A1 X} {u_mux S X}}}\n" in text
+    assert "    {s {y} {a} {{u_late A X} {u_mux A0 X} {u_mux A1 X}}}\n" in text
+    assert text.rstrip().endswith(f"source {{{paths.STA_SCRIPT}}}")
 
 
 # STA report
@@ -125,6 +222,88 @@ def test_empty_path_report_fails():
     text = "otdrift-path a y rise\n{\"checks\": [\n]\n}\notdrift-end\n"
     with pytest.raises(paths.PathError, match="holds 0 paths"):
         paths.parse_sta(text, EXPECTED[:1])
+
+
+# OpenSTA with the held levels and arcs of each start
+@pytest.fixture(scope="module")
+def side_library(tmp_path_factory):
+    """buf_1, inv_1 and mux2_1 through the writer, every arc with the same
+    tables, whose delay and transition grow with the input slew."""
+    header = kit.read_header(CORNER)
+    writer = liberty.Writer(header, "paths_test", CORNER)
+    body = []
+    for name in (BUF, INV, MUX2):
+        body += writer.cell(cells.cell(name), result(name))
+    path = tmp_path_factory.mktemp("side_library") / "side.lib"
+    path.write_text(writer.text(body, "paths test library"))
+    return str(path), header
+
+
+def sta_delays(library, script, netlist, transition, change=None):
+    """Path delays from OpenSTA through designs/io_macro.tcl; change may edit
+    each plan first."""
+    path, header = library
+    design = paths.read_verilog(netlist)
+    used = {name: cells.cell(name) for name in {i.cell for i in design.instances}}
+    plans = paths.start_plans(design, used, paths.pairs(design, used))
+    if change:
+        for plan in plans:
+            change(plan)
+    script = paths.sta_script(path, netlist, design, transition, 5e-15, header, plans,
+                              str(script))
+    expected = [(plan["start"], end, edge) for plan in plans for end in plan["ends"]
+                for edge in ("rise", "fall")]
+    found = paths.parse_sta(paths.run_sta(script), expected)
+    return {key: value["delay"] for key, value in found.items()}
+
+
+def tied(tmp_path, case, old, new):
+    """A copy of a case with one connection tied."""
+    text = open(os.path.join(CASES, case)).read()
+    assert old in text
+    path = tmp_path / f"tied_{case}"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
+def test_held_select_sets_no_slew(side_library, tmp_path):
+    # at 250 ps the select is slower than A0, which u_late sharpens
+    netlist = os.path.join(CASES, "mux_side.v")
+    held = sta_delays(side_library, tmp_path / "held.tcl", netlist, 250e-12)
+    loose = sta_delays(side_library, tmp_path / "loose.tcl", netlist, 250e-12,
+                       lambda plan: plan.update(held_arcs=[]))
+    alone = sta_delays(side_library, tmp_path / "alone.tcl",
+                       tied(tmp_path, "mux_side.v", ".S(s)", ".S(1'b0)"), 250e-12)
+    for edge in ("rise", "fall"):
+        key = ("a", "y", edge)
+        report(f"mux_side a to y, {edge}: held {held[key] * 1e12:.2f} ps, loose "
+               f"{loose[key] * 1e12:.2f} ps, select tied {alone[key] * 1e12:.2f} ps")
+        assert held[key] == pytest.approx(alone[key], rel=0, abs=0.05e-12)
+        assert loose[key] > held[key] + 1e-12
+
+
+def test_mux_when_follows_held_levels(side_library, tmp_path):
+    # with a low, A0 is low and A1 high, so S to X is the positive_unate arc
+    netlist = os.path.join(CASES, "mux_when.v")
+    connection = ".A0(a_late), .A1(a_flip)"
+    held = sta_delays(side_library, tmp_path / "held.tcl", netlist, 30e-12)
+    loose = sta_delays(side_library, tmp_path / "loose.tcl", netlist, 30e-12,
+                       lambda plan: plan.update(holds=[]))
+    positive = sta_delays(side_library, tmp_path / "positive.tcl",
+                          tied(tmp_path, "mux_when.v", connection, ".A0(1'b0), .A1(1'b1)"),
+                          30e-12)
+    negative = sta_delays(side_library, tmp_path / "negative.tcl",
+                          tied(tmp_path, "mux_when.v", connection, ".A0(1'b1), .A1(1'b0)"),
+                          30e-12)
+    for edge in ("rise", "fall"):
+        key = ("s", "y", edge)
+        report(f"mux_when s to y, {edge}: held {held[key] * 1e12:.2f} ps, loose "
+               f"{loose[key] * 1e12:.2f} ps, positive arc {positive[key] * 1e12:.2f} ps, "
+               f"negative arc {negative[key] * 1e12:.2f} ps")
+        assert held[key] == pytest.approx(positive[key], rel=0, abs=0.05e-12)
+        assert abs(negative[key] - held[key]) > 1e-12
+    # without the holds, OpenSTA takes the later arc, which is the negative one for one edge
+    assert any(abs(loose[key] - held[key]) > 1e-12 for key in held)
 
 
 # comparison

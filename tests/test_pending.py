@@ -54,3 +54,36 @@ def test_garbled_rows_fail(tmp_path, text):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(pending.PendingError):
         pending.read(str(tmp_path / "absent"))
+
+
+# a fault of signoff itself, with the project's own check standing in
+def tool_case(tmp_path, reason, make=("tests/test_own.py",)):
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    for name in make:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("# own check\n")
+    path = root / "signoff" / "pending"
+    path.write_text(f"plan:sdf  not written\notdrift:arcs:cell/tt/delay/A-Z/*  {reason}\n")
+    return str(path), str(root)
+
+
+def test_tool_row_with_its_own_check_passes(tmp_path):
+    path, root = tool_case(tmp_path, "tool: the deck loads the index; own check: "
+                                     "tests/test_own.py stands in")
+    assert pending.accuracy_rows(pending.read(path), root) == []
+    assert pending.stands_in(pending.read(path)[1][1], root) == "tests/test_own.py"
+    assert cli.main(["pending", path]) == 0
+
+
+@pytest.mark.parametrize("reason", [
+    "tool: the deck loads the index; own check: tests/test_absent.py stands in",
+    "tool: the deck loads the index, and nothing stands in",
+    "the deck loads the index (tool:); own check: tests/test_own.py",
+    "Tool: the deck loads the index; own check: tests/test_own.py",
+    "tool: own check:",
+])
+def test_tool_row_without_a_standing_check_is_refused(tmp_path, reason):
+    path, root = tool_case(tmp_path, reason)
+    assert len(pending.accuracy_rows(pending.read(path), root)) == 1
+    assert cli.main(["pending", path]) == 1

@@ -24,6 +24,22 @@ def test_worst_arc_error_in_both_orders():
         assert ps == pytest.approx(4.0, rel=1e-6, abs=0)
 
 
+def test_error_against_the_nearest_state():
+    # an arc with side states lists its fastest and its slowest state
+    for values in ([80.0, 101.0], [101.0, 80.0]):
+        item = {"name": "mux/tt_025C_1v80/delay/A0-X@!S/fall", "table_ps": 100.0,
+                "ngspice_ps": values}
+        pct, ps, _ = report.arc_errors(arcs_report([item]))["mux"]
+        assert ps == pytest.approx(1.0, rel=1e-6, abs=0)
+        assert pct == pytest.approx(100 / 101, rel=1e-6, abs=0)
+
+
+def test_item_without_ngspice_values_fails():
+    item = {"name": "inv/tt_025C_1v80/delay/A-Y/rise", "table_ps": 10.0, "ngspice_ps": []}
+    with pytest.raises(report.ReportError, match="no ngspice value"):
+        report.arc_errors(arcs_report([item]))
+
+
 def test_items_without_tables_are_passed_over():
     items = [{"name": "inv/tt_025C_1v80/leakage/A", "text": "..."}, delay_item("inv", 10, 10)]
     assert report.arc_errors(arcs_report(items))["inv"][0] == 0

@@ -161,6 +161,7 @@ class FakeBench:
         self.stops = stops
         self.calls = []
         self.last_step = None
+        self.last_second_from_dc = False
 
     def where(self, arc="", point=""):
         return f"fake, {arc}, {point}"
@@ -168,7 +169,8 @@ class FakeBench:
     def ramp(self, slew, rising):
         return [], slew / 0.6
 
-    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
+    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None,
+                  second_from_dc=None):
         self.calls.append((half, step))
         self.last_step = step / run.RUNG if step in self.stops else step
         if half < self.settle_time:
@@ -189,7 +191,7 @@ def test_point_settings_do_not_depend_on_history():
         settings.append(points.edge_pair(ARC, (), 100e-12, 2e-15)[1])
     assert settings[0] == settings[1] == settings[2]
     step, half = run.ladder(*run.rungs(100e-12, 100e-12 / 0.6, 40e-12))
-    assert settings[0] == {"half": half, "step": step}
+    assert settings[0] == {"half": half, "step": step, "second_from_dc": False}
 
 
 def test_window_grows_until_settled():
@@ -390,8 +392,8 @@ class HalfStepCase:
                 self.run.windows[(arc, (), slew, load)] = run.to_point(edges)
         kept = self.run.bench.edge_pair
 
-        def moved(arc_, state, slew, load, half, step, leak_after=None):
-            edges = kept(arc_, state, slew, load, half, step, leak_after)
+        def moved(arc_, state, slew, load, half, step, leak_after=None, second_from_dc=None):
+            edges = kept(arc_, state, slew, load, half, step, leak_after, second_from_dc)
             share = (moves or {at: move}).get((slew, load), 0.0)
             edges[0].delay += share * edges[0].transition
             return edges
@@ -447,3 +449,26 @@ def test_half_step_rerun_halves_the_step_that_ran():
     case.run.bench.calls.clear()
     case.run.half_step_check(case.tables)
     assert case.run.bench.calls[-1][1] == pytest.approx(kept / 2, rel=1e-12, abs=0)
+
+
+def test_worst_case_counts_two_side_states_an_arc():
+    mux = cells.cell("sky130_fd_sc_hd__mux2_1")
+    base = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2
+    grown = run.BASE_POINTS ** 2 + mux.refinement_runs
+    states = [len(arc.states) for arc in mux.arcs]
+    assert states == [2, 2, 1, 1]
+    assert run.worst_case_transients(mux) == sum(states) * (base + mux.refinement_runs
+                                                            + 2 * grown)
+
+
+def test_worst_case_of_three_state_arcs():
+    ebufn = cells.cell("sky130_fd_sc_hd__ebufn_1")
+    ceiling = ebufn.refinement_runs
+    grown = run.BASE_POINTS ** 2 + ceiling
+    data = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2 + ceiling + 2 * grown
+    enable = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2 + ceiling + grown
+
+    # a disable table has one load and at most 19 slews
+    disable = 2 * run.BASE_POINTS - 1 + ceiling + run.BASE_POINTS + grid.MAX_INSERTIONS
+    assert ceiling > grid.MAX_INSERTIONS
+    assert run.worst_case_transients(ebufn) == data + enable + disable

@@ -1,4 +1,5 @@
 """One loaded bench per cell and corner"""
+import bisect
 import os
 import re
 import string
@@ -88,6 +89,9 @@ class Bench:
         self.last_step = None
         # a three-state output's own capacitance, which its load index includes
         self.own_capacitance = {pin: 0.0 for pin in cell.outputs}
+        # inner node levels at the operating point of each input state
+        self.dc_levels = {}
+        self.last_second_from_dc = False
 
     def where(self, arc="", point=""):
         return f"{self.cell.name} at {self.corner.name}" + (f", {arc}" if arc else "") + \
@@ -158,8 +162,33 @@ class Bench:
         for pin, level in levels.items():
             self.set_level(pin, level)
         current = self.run_commands("leakage.sp", where)["vvpwr#branch"]
+        self.dc_levels[tuple(sorted(levels.items()))] = {
+            name: self.session.vector(name)[0] for name in self.inner_nodes()}
         self.session.destroy_plots()
         return -current * self.vdd
+
+    def inner_nodes(self):
+        """The cell's own nodes in the current plot, device nodes left out."""
+        return sorted(name for name in self.session.vector_names()
+                      if name.lower().startswith("xdut.") and "#" not in name)
+
+    def unsettled_nodes(self, levels, at):
+        """Inner nodes that lie more than 1% of the supply from their level at the
+        operating point of the input levels, at a time of the current transient."""
+        wanted = self.dc_levels.get(tuple(sorted(levels.items())))
+        if wanted is None:
+            raise SpiceError(f"{self.where()}: no operating point of the state "
+                             f"{dict(levels)} to settle the inner nodes against")
+        times = self.session.vector("time")
+        k = max(1, min(len(times) - 1, bisect.bisect_left(times, at)))
+        share = (at - times[k - 1]) / (times[k] - times[k - 1])
+        found = []
+        for name, level in wanted.items():
+            values = self.session.vector(name)
+            value = values[k - 1] + share * (values[k] - values[k - 1])
+            if not settled(value, level, self.vdd):
+                found.append((name, value, level))
+        return found
 
     # one transient with a rising then a falling edge on one input
     def pulse(self, pin, state, slew, output, load, half, step, where, hold=0.0):
@@ -186,12 +215,22 @@ class Bench:
         # ngspice's integ drops the first step after a start that falls on a breakpoint
         return t_rise, t_fall, t_end, min(START, half) / 4, length
 
-    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None):
+    def edge_pair(self, arc, state, slew, load, half, step, leak_after=None,
+                  second_from_dc=None):
+        """Both output edges of one transient. The second edge is run again on its
+        own from the operating point of its starting state where an inner node
+        has not settled within 1% of the supply when it starts, or where
+        second_from_dc says so; second_from_dc None lets the run decide, and the
+        choice is kept in last_second_from_dc."""
+        self.last_second_from_dc = False
         if arc.kind == ENABLE:
             return self.enable_pair(arc, state, slew, load, half, step)
         if arc.kind == DISABLE:
             return self.disable_pair(arc, state, slew, half, step)
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+        high = dict(state, **{arc.related: 1})
+        if tuple(sorted(high.items())) not in self.dc_levels:
+            self.leakage(high)
         t_rise, t_fall, t_end, lead, _ = self.pulse(arc.related, state, slew, arc.output, load,
                                                     half, step, where)
 
@@ -206,32 +245,73 @@ class Bench:
             self.session.destroy_plots()
             return None
 
+        # inner nodes at the second edge
+        if second_from_dc is None:
+            second_from_dc = bool(self.unsettled_nodes(high, t_fall - 1e-13))
+        self.last_second_from_dc = second_from_dc
+
         windows = ((t_rise, t_rise - lead, t_fall - lead, True),
                    (t_fall, t_fall - lead, t_end, False))
         results = []
-        for start, charge_from, charge_to, input_rising in windows:
-            rising = input_rising == first_rising
-            edge = "rise" if rising else "fall"
-            low = self.header.pct(f"slew_lower_threshold_pct_{edge}") * self.vdd
-            high = self.header.pct(f"slew_upper_threshold_pct_{edge}") * self.vdd
-            in_edge = "rise" if input_rising else "fall"
-            values = self.run_commands(
-                "delay.sp", where, input=net(arc.related), output=net(arc.output),
-                input_threshold=self.header.pct(f"input_threshold_pct_{in_edge}") * self.vdd,
-                output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
-                input_edge=in_edge, output_edge=edge, start=f"{start:.10e}",
-                slew_from=low if rising else high, slew_to=high if rising else low)
-            charge = -self.run_commands("power.sp", where, start=f"{charge_from:.10e}",
-                                        stop=f"{charge_to:.10e}")["supply_charge"]
-            energy = charge * self.vdd
-            if leak_after is not None:
-                energy -= leak_after[rising] * (charge_to - charge_from)
-            if rising:
-                energy -= load * self.vdd ** 2
-            results.append(EdgeResult(values["delay"], values["transition"] / self.header.derate,
-                                      energy, rising))
+        for start, charge_from, charge_to, input_rising in windows[:1 if second_from_dc else 2]:
+            results.append(self._edge(arc, first_rising, input_rising, start, charge_from,
+                                      charge_to, load, leak_after, where))
         self.session.destroy_plots()
+        if second_from_dc:
+            second = self._edge_from_dc(arc, state, slew, load, half, step, leak_after, where)
+            if second is None:
+                return None
+            results.append(second)
         return results
+
+    def _edge(self, arc, first_rising, input_rising, start, charge_from, charge_to, load,
+              leak_after, where):
+        """Delay, transition and energy of one output edge of the current transient."""
+        rising = input_rising == first_rising
+        edge = "rise" if rising else "fall"
+        low = self.header.pct(f"slew_lower_threshold_pct_{edge}") * self.vdd
+        high = self.header.pct(f"slew_upper_threshold_pct_{edge}") * self.vdd
+        in_edge = "rise" if input_rising else "fall"
+        values = self.run_commands(
+            "delay.sp", where, input=net(arc.related), output=net(arc.output),
+            input_threshold=self.header.pct(f"input_threshold_pct_{in_edge}") * self.vdd,
+            output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
+            input_edge=in_edge, output_edge=edge, start=f"{start:.10e}",
+            slew_from=low if rising else high, slew_to=high if rising else low)
+        charge = -self.run_commands("power.sp", where, start=f"{charge_from:.10e}",
+                                    stop=f"{charge_to:.10e}")["supply_charge"]
+        energy = charge * self.vdd
+        if leak_after is not None:
+            energy -= leak_after[rising] * (charge_to - charge_from)
+        if rising:
+            energy -= load * self.vdd ** 2
+        return EdgeResult(values["delay"], values["transition"] / self.header.derate, energy,
+                          rising)
+
+    def _edge_from_dc(self, arc, state, slew, load, half, step, leak_after, where):
+        """The falling input edge alone, from the operating point with the related
+        input high, measured over one half window."""
+        for other, level in state:
+            self.set_level(other, level)
+        fall_points, length = self.ramp(slew, False)
+        t_fall = START
+        t_end = t_fall + length + half
+        self.set_pwl(arc.related, [(0.0, self.vdd)] + [(t_fall + t, v) for t, v in fall_points])
+        self.set_loads(arc.output, load)
+        self.release_forces()
+        self.last_step = self.session.tran(step, t_end, where)
+        self.runs += 1
+        first_rising = arc.sense == "positive_unate"
+        value = self.run_commands("settle.sp", where, output=net(arc.output),
+                                  at=f"{t_end - 1e-13:.10e}")["level"]
+        if not settled(value, 0.0 if first_rising else self.vdd, self.vdd):
+            self.session.destroy_plots()
+            return None
+        lead = min(START, half) / 4
+        result = self._edge(arc, first_rising, False, t_fall, t_fall - lead, t_end, load,
+                            leak_after, where)
+        self.session.destroy_plots()
+        return result
 
     # supply energy after each energy window has closed
     def energy_tail(self, arc, state, slew, load, half, step, leak_after):
@@ -426,7 +506,7 @@ class Bench:
 
     def output_charge(self, output, levels, slew, half, step):
         """Charge into a floating output while the force ramps it up and down,
-        keyed by edge."""
+        and over each whole settled edge, keyed by edge."""
         where = self.where(f"{output} capacitance", f"slew {slew * 1e12:.4g} ps")
         for pin, level in levels.items():
             self.set_level(pin, level)
@@ -444,7 +524,9 @@ class Bench:
         lead = START / 4
         charges = {}
         for name, start, stop in (("rise", t_rise - lead, t_rise + length),
-                                  ("fall", t_fall - lead, t_fall + length)):
+                                  ("fall", t_fall - lead, t_fall + length),
+                                  ("rise_whole", 0.0, t_fall - lead),
+                                  ("fall_whole", t_fall - lead, t_end)):
             charges[name] = self.run_commands("zcap.sp", where, pin=output.lower(),
                                               start=f"{start:.10e}", stop=f"{stop:.10e}")[
                                                   "pin_charge"]

@@ -80,7 +80,8 @@ class Points:
         where = self.bench.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
         if fixed:
             edges = self.bench.edge_pair(arc, state, slew, load, fixed["half"],
-                                         fixed["step"] * step_scale, leak_after)
+                                         fixed["step"] * step_scale, leak_after,
+                                         second_from_dc=fixed.get("second_from_dc", False))
             if edges is None:
                 raise SpiceError(f"{where}: output did not settle at the fixed window")
             return edges, dict(fixed)
@@ -101,7 +102,8 @@ class Points:
                 continue
             fastest = min(edge.transition for edge in edges)
             self.transitions[(slew, load)] = fastest
-            settings = {"half": half, "step": self.bench.last_step}
+            settings = {"half": half, "step": self.bench.last_step,
+                        "second_from_dc": self.bench.last_second_from_dc}
             tried[wanted] = (edges, settings)
             called = rungs(slew, length, fastest)
             if called == wanted:
@@ -317,8 +319,10 @@ class CellRun:
                 charges = self.bench.output_charge(output, levels, slew, half, step)
                 found[when_text(tuple(sorted(levels.items())))] = {
                     "rise": -charges["rise"] / self.corner.vdd,
-                    "fall": charges["fall"] / self.corner.vdd}
-        largest = max(value for edges in found.values() for value in edges.values())
+                    "fall": charges["fall"] / self.corner.vdd,
+                    "rise_whole_edge": -charges["rise_whole"] / self.corner.vdd,
+                    "fall_whole_edge": charges["fall_whole"] / self.corner.vdd}
+        largest = max(edges[name] for edges in found.values() for name in ("rise", "fall"))
         if largest <= 0:
             raise SpiceError(f"{self.bench.where(output)}: capacitance of {output} is not "
                              "positive")
@@ -435,13 +439,16 @@ class CellRun:
             self.log(f"{self.cell.name}: {arc.name} {len(table.slews)}x{len(table.loads)}, "
                      f"{table.refinement_runs} refinement runs, worst centre miss ratio "
                      f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
-            record = arc_record(arc, table)
+            tail = None
             if arc.kind == COMBINATIONAL:
+                # the tails go into the table's points, so the record is taken after them
                 tail = self.add_tails(arc, table)
                 self.log(f"{self.cell.name}: {arc.name} largest energy tail "
                          f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
                          f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
                          f"{tail['load'] * 1e15:.4g} fF")
+            record = arc_record(arc, table)
+            if tail is not None:
                 record["energy_tail"] = tail
             arcs.append(record)
 

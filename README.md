@@ -6,7 +6,7 @@ Every number in the written library comes from Otdrift's own ngspice runs. A wor
 
 A build writes the library only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
 
-The first release builds the fresh corner tt_025C_1v80 for these cells. buf_1 to buf_8 form the output driver chain of the macro.
+The first release builds the fresh corner tt_025C_1v80 for these cells. buf_1 to buf_8 form the output driver chain of the macro, ebufn_1 drives a shared pad under an active-low enable, and mux2_1 chooses between two data sources.
 
 | Cell | Function | Arcs |
 | --- | --- | --- |
@@ -14,6 +14,8 @@ The first release builds the fresh corner tt_025C_1v80 for these cells. buf_1 to
 | sky130_fd_sc_hd__buf_1 | X = A | A to X, positive unate |
 | sky130_fd_sc_hd__nand2_1 | Y = !(A & B) | A and B to Y, negative unate |
 | sky130_fd_sc_hd__buf_2, buf_4, buf_8 | X = A | A to X, positive unate |
+| sky130_fd_sc_hd__ebufn_1 | Z = A while TE_B is low, else high impedance | A to Z, positive unate; TE_B to Z three_state_enable and three_state_disable; Z capacitance with the driver off |
+| sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | A0 to X when !S, A1 to X when S, S to X when !A0&A1 and when A0&!A1 |
 
 The other cells of the plan, the aged corner and the other views are listed in signoff/pending until they are built.
 
@@ -37,6 +39,8 @@ signoff run signoff/otdrift.toml
 lib/ holds a committed sample of each written library. Signoff's rebuilt check compares it with the library that the build has just written, within 1% or 0.5 ps, so a change that moves a table shows in CI. After such a change, run `make samples`, which builds every cell and copies the new library to lib/, and commit the sample.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the library is not signed off.
+
+An accuracy item (delays, slews, the kit median, timed paths) may stand in signoff/pending only where signoff itself can't serve the design. Its reason then begins with `tool:` and names the project's own check that stands in (`own check: PATH`), and `python3 -m otdrift pending`, which CI runs, refuses any other accuracy row and any tool row whose check does not exist. The only such rows are ebufn_1's delay, slew and energy items of Z: signoff loads Z with the whole table index beside Z's own capacitance, while OpenSTA adds that capacitance to the net, and tests/test_three_state_tables.py checks those tables against a deck of its own (doc/method.rst, section Three-state output).
 
 Two checks of the project's own run beside it in CI, and each fails CI when it misses:
 
@@ -71,6 +75,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of every worker, and at the end, for each corner, the transients against the plan's ceiling of 6,000 a corner, the refinement runs against the sum of the catalogue's ceilings, and the build time. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, and the build time. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
