@@ -51,20 +51,24 @@ python3 -m otdrift map     # Yosys maps designs/map_logic.v onto the library, Ic
 
 ## Results
 
-The figures below were made on 2026-12-19 by `.ci/run` on a fresh clone of commit e9f6e82, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and signoff's own ngspice run, over its on-grid and between-grid items. The build time is each worker's own time for its cell, after its model load. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
+The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit d1c6734, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell, after its model load. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
 
 | Cell | Kit median | Worst arcs error | Build time | Transients | Half-step move |
 | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 54 s | 1147 | 0.342% |
-| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 38 s | 315 | 0.327% |
-| sky130_fd_sc_hd__buf_2 | 7.9% | 1.34% (0.49 ps) | 46 s | 320 | 0.372% |
-| sky130_fd_sc_hd__buf_4 | 15.4% | 0.77% (1.01 ps) | 105 s | 367 | 0.403% |
-| sky130_fd_sc_hd__buf_8 | 13.9% | 1.05% (0.55 ps) | 192 s | 375 | 0.396% |
-| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 138 s | 1755 | 0.383% |
+| sky130_fd_sc_hd__inv_1 | 10.6% | 0.90% (1.93 ps) | 53 s | 1147 | 0.342% |
+| sky130_fd_sc_hd__buf_1 | 9.9% | 1.66% (0.75 ps) | 49 s | 315 | 0.327% |
+| sky130_fd_sc_hd__buf_2 | 7.9% | 1.34% (0.49 ps) | 53 s | 320 | 0.372% |
+| sky130_fd_sc_hd__buf_4 | 15.4% | 0.77% (1.01 ps) | 93 s | 367 | 0.403% |
+| sky130_fd_sc_hd__buf_8 | 13.9% | 1.05% (0.55 ps) | 173 s | 375 | 0.396% |
+| sky130_fd_sc_hd__nand2_1 | 6.6% | 0.98% (3.37 ps) | 135 s | 1755 | 0.383% |
+| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 152 s | 800 | 0.480% |
+| sky130_fd_sc_hd__mux2_1 | 17.7% | 1.72% (1.06 ps) | 618 s | 2583 | 0.398% |
 
-The kit median of the whole corner was 9.48%, against signoff's limit of 25% for plain netlists. The corner took 4,279 transients, against the plan's ceiling of 6,000, and 1,245 refinement runs, against the catalogue's ceiling of 1,800. The transient count includes one energy tail run and one half-step run at every point of each finished table. The build took 391 s of wall time, and the whole `.ci/run` 591 s (tests 156 s, build 400 s with installation, paths and mapping 26 s, signoff 9 s). The library that the run wrote was byte for byte the committed sample in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and the aged corner open.
+ebufn_1's worst arcs error comes from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of the same library within 1.7% of its hand deck (cell_fall at 202.4 ps and 5.16 fF between grid points, 164.0 against 166.8 ps) in a run on the development machine on 2026-12-20. Its largest half-step move, 0.480%, is the disable delay's cell_rise at 202.4 ps.
 
-The same run timed the three paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad. dout to pad_dout passes through the whole driver chain. The worst path error was −3.13% (dout to pad_dout_n, falling input, 30 ps: 191.2 ps in OpenSTA against 197.4 ps in ngspice), against the limit of 10%. Through the driver chain, the worst was −2.96% (rising input, 30 ps: 313.7 against 323.3 ps). The worst stage error, which is for reading only, was +6.8% (u_dout_gate at 250 ps: 36.8 against 34.4 ps). Yosys mapped designs/map_logic.v onto the library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
+The kit median of the whole corner was 10.51%, against signoff's limit of 25% for plain netlists. The corner took 7,662 transients, against the ceiling of 10,000 (the catalogue's worst case is 9,180 before reruns), and 1,497 refinement runs, against the catalogue's ceiling of 2,490. The transient count includes one energy tail run and one half-step run at every point of each finished table, and the second edges that start from an operating point, which added 206 transients to ebufn_1 and 872 to mux2_1 against builds of the same cells without that rule on the development machine. The build took 764 s of wall time, and the whole `.ci/run` 1,078 s (tests 250 s, build 772 s with installation, paths and mapping 44 s, signoff 12 s). The library that the run wrote was byte for byte the committed sample in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks, the aged corner and ebufn_1's items of Z open.
+
+The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad. dout to pad_dout passes through the whole driver chain, and dout and test_mode reach pad_shared through mux2_1 and ebufn_1. The worst path error was −3.16% (dout to pad_dout_n, falling input, 30 ps: 191.2 ps in OpenSTA against 197.4 ps in ngspice), against the limit of 10%. Through mux2_1 and ebufn_1, the worst was +0.86% (test_mode to pad_shared, falling input, 30 ps: 381.5 against 378.3 ps). The worst stage error, which is for reading only, was +6.8% (u_dout_gate at 250 ps: 36.8 against 34.4 ps). Yosys mapped designs/map_logic.v onto the library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
 ## Developer notes
 
