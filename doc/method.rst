@@ -107,7 +107,7 @@ A&TE_B      1.523 fF (1.601 fF)   1.421 fF (1.503 fF)
 
 tests/test_three_state.py measures an ideal 5 fF capacitor in place of the cell with the same code and reads 4.989 fF. The 0.22% shortfall is ngspice's first step after the ramp starts, whose charge ``integ`` counts only half of, and it shrinks with the step.
 
-OpenSTA adds the capacitance of a driver pin to its net (tests/test_report_net.py confirms it with report_net), so the index_2 of every table of Z is the total net capacitance with Z's own capacitance in it, as in the kit's tables. The bench loads Z with the index less Z's capacitance. The first load of the base grid is 0.5 fF plus Z's capacitance, and max_capacitance is found in the same terms. The timed path through ebufn_1's A to Z agrees with ngspice within 0.3% in this convention.
+OpenSTA adds the capacitance of a driver pin to its net (tests/test_report_net.py confirms it with report_net), so the index_2 of every table of Z is the total net capacitance with Z's own capacitance in it, as in the kit's tables. The bench loads Z with the index less Z's capacitance. The first load of the base grid is 0.5 fF plus Z's capacitance, and max_capacitance is found in the same terms. The timed path through ebufn_1's A to Z agrees with ngspice within 0.9% in this convention. The load's C·V² that the energy of a rising edge leaves out is taken at the index too, so it holds Z's largest capacitance (1.52 fF, with A high), while Z measures 0.51 fF with A low. At the smallest loads this C·V² is more than the supply gives the rising edge, and A to Z's rise_power is slightly negative (−0.55 fJ at 53.1 ps and 2.02 fF in the library of the CI run of commit d1c6734). Its sum with fall_power is what a toggling net draws.
 
 ``signoff`` loads Z in its own deck with the index itself, beside Z's own capacitance in the netlist, so it simulates every point of these tables 1.52 fF heavier than OpenSTA reads them. At the first index (2.023 fF, a load of 0.5 fF) its A to Z cell_rise came out 20.6% slower than the table, and its enable and energy items of Z missed the same way, each by the 1.52 fF. These items stand in signoff/pending as a fault of the tool. tests/test_three_state_tables.py stands in for them: a hand-written deck (tests/cases/ebufn_tables.sp) that holds Z with a switch instead of the force, starts each edge from its operating point and loads Z with the index less the capacitance written on the pin, checks the A to Z and enable tables of the committed library at a grid point and a point between grid points within signoff's 5% or 2 ps, and A to Z's rise_power and fall_power at the grid point within 10%.
 
