@@ -111,7 +111,7 @@ OpenSTA adds the capacitance of a driver pin to its net (tests/test_report_net.p
 
 ``signoff`` loads Z in its own deck with the index itself, beside Z's own capacitance in the netlist, so it simulates every point of these tables 1.52 fF heavier than OpenSTA reads them. At the first index (2.023 fF, a load of 0.5 fF) its A to Z cell_rise came out 20.6% slower than the table, and its enable and energy items of Z missed the same way, each by the 1.52 fF. These items stand in signoff/pending as a fault of the tool. tests/test_three_state_tables.py stands in for them: a hand-written deck (tests/cases/ebufn_tables.sp) that holds Z with a switch instead of the force, starts each edge from its operating point and loads Z with the index less the capacitance written on the pin, checks the A to Z and enable tables of the committed library at a grid point and a point between grid points within signoff's 5% or 2 ps, and A to Z's rise_power and fall_power at the grid point within 10%.
 
-**Enable.** One transient gives both three_state_enable edges. The force holds Z low until a quarter of a window start before TE_B falls, with A high, so Z rises from the opposite rail. TE_B then rises again, A falls, the force holds Z high and lets go, and TE_B falls once more, so Z falls from the opposite rail. Delays, transitions, windows and steps follow the rules of the other arcs, and the table is refined in slew and load like theirs.
+**Enable.** One transient gives both three_state_enable edges. With A high, the force holds Z low and lets go 12.5 ps before TE_B starts to fall, so Z rises from the opposite rail. TE_B then rises again, A falls, the force holds Z high and lets go, and TE_B falls once more, so Z falls from the opposite rail. Delays, transitions, windows and steps follow the rules of the other arcs, and the table is refined in slew and load like theirs.
 
 **Disable.** Otdrift's own definition, because ``signoff`` does not simulate three_state_disable. The force holds Z at the rail opposite to the one that the cell drives it to, as an ideal source, and the disable delay runs from TE_B's input threshold until the current through Z falls to 10% of its enabled value for the last time in the window. One transient gives both edges: first the high output (Liberty's cell_fall, 1 to Z), then the low one (cell_rise, 0 to Z). The table is one-dimensional in the TE_B slew, and its slews are refined by linear interpolation with the 2.5% or 1 ps rule. The current's fall time from 90% to 10% sets the step and window of each run and is not written. rise_transition and fall_transition are written as scalar zeros, because a floating output makes no transition and OpenSTA warns on a disable arc without them. tests/test_three_state.py checks one point against a second method, the times at which the gate nodes of the enable devices cross their thresholds: TE_B rising past VPWR less the |Vth| of the pFET enable device, and te falling past the Vth of the nFET enable device, each threshold taken from the device's own operating point with the output enabled. A run of the test on the development machine on 2026-12-20 gave these values at the base grid's third slew (53.1 ps), with |Vth| of 0.860 V and 0.821 V:
 
@@ -126,7 +126,7 @@ The 0 to Z delay must lie between 0.8 and 1.5 times the gate crossing, and the 1
 
 At slow slews the 1 to Z edge has a quasi-static second method. With A high and Z held at 0 V, DC operating points over TE_B give the level V10 at which the current through the force falls to 10% of its value with TE_B low, and because the input ramp is straight the delay is (V10 − 0.9 V) / 1.8 V times the ramp length. In the same run of tests/test_three_state.py, V10 was 0.7907 V, and at 650.7 ps the method gave −65.85 ps against −67.25 ps from the bench (ratio 1.02). The ratio must lie between 0.8 and 1.25, which half or twice the delay or the 0 to Z value (+27.8 ps) would leave. The method holds only from about 650 ps upward, because it sees only the channel current of the pFET enable device. The stack's internal node discharging into Z and te coupling into the nFET stack add two nearly fixed charges, which nearly cancel at 650.7 ps (ratio 1.10 at 1.5 ns, 0.79 at 282 ps, and of the wrong sign below about 100 ps). It does not hold for 0 to Z at any slew of the grid, because te lags its DC level.
 
-The 1 to Z delay turns negative from a slew of about 80 ps and reaches −168 ps at 1.5 ns, and the 0 to Z delay is −17 ps at 1.5 ns: with a slow TE_B the pFET enable device has cut its current to 10% before TE_B reaches its threshold. OpenSTA then releases the bus that much before TE_B's threshold, which matters for a hand-over between two drivers of one net.
+The 1 to Z delay turns negative from a slew of about 80 ps and reaches −168 ps at 1.5 ns, and the 0 to Z delay is −17 ps at 1.5 ns. With a slow TE_B the enable devices cut the current to 10% before TE_B reaches its threshold. OpenSTA then releases the bus that much before TE_B's threshold, which matters for a hand-over between two drivers of one net.
 
 The current through Z can cross 10% more than once. With the enable devices of both stacks at the rails, as first built, te coupled into the internal node of the nFET stack, and the current of the 1 to Z edge rose again where TE_B's ramp ended. The crossing then jumped by 5.5 ps (first crossing) or 6.3 ps (last crossing) within 0.1 ps and 3.5 ps of slew near 38 ps, and no refinement could meet the rule. With both enable devices at Z, the enable table kept inserting loads to its ceiling, because the charge of the stack's internal node reaches Z as soon as the enable device turns on. With the pFET enable at VPWR and the nFET enable at Z both tables pass.
 
