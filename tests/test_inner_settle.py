@@ -86,3 +86,27 @@ def test_second_edge_from_its_operating_point(tmp_path):
     assert found["decided"] is True
     assert found["kept"] == found[True]
     assert abs(found[True] - found[False]) > 0.01 * abs(found[True])
+
+
+# a load index against the output's own capacitance
+class Loads:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+@pytest.mark.parametrize("index, refused", [(1.4999e-15, True), (1.5e-15, False),
+                                            (1.5001e-15, False)])
+def test_index_below_own_capacitance_is_refused(index, refused):
+    bench = fake_bench(1.0, 1.0)
+    bench.session = Loads()
+    bench.own_capacitance = {"Z": 1.5e-15}
+    if refused:
+        with pytest.raises(SpiceError, match="below the output's own 1.5 fF"):
+            bench.set_loads("Z", index)
+        assert bench.session.commands == []
+    else:
+        bench.set_loads("Z", index)
+        assert len(bench.session.commands) == 1

@@ -110,9 +110,19 @@ class Bench:
         self.session.command(f"alter c_{pin.lower()} {max(farads, 1e-21):.10e}")
 
     def set_loads(self, output, load):
-        """The index load on one output, less its own capacitance, and none on the others."""
+        """The index load on one output, less its own capacitance, and none on the
+        others. An index below the output's own capacitance has no load that
+        OpenSTA could read it at, so it is refused rather than clamped."""
+        if load < self.own_capacitance[output]:
+            raise SpiceError(f"{self.where(output)}: an index of {load * 1e15:.4g} fF lies below "
+                             f"the output's own {self.own_capacitance[output] * 1e15:.4g} fF")
         for out in self.cell.outputs:
             self.set_load(out, load - self.own_capacitance[out] if out == output else 0.0)
+
+    def clear_loads(self):
+        """No load capacitor on any output, for runs in which the force holds it."""
+        for out in self.cell.outputs:
+            self.set_load(out, 0.0)
 
     def set_force(self, pin, conductance, level):
         """PWL points of the force's conductance and of the level that it forces."""
@@ -451,7 +461,7 @@ class Bench:
         with the slew. The first edge is Liberty's fall (1 to Z), the second
         its rise (0 to Z)."""
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps")
-        self.set_loads(arc.output, 0.0)
+        self.clear_loads()
 
         def force_on(t_first, t_ready, t_second):
             return [(0.0, FORCE_SIEMENS), (t_second + 1.0, FORCE_SIEMENS)]
@@ -510,7 +520,7 @@ class Bench:
         where = self.where(f"{output} capacitance", f"slew {slew * 1e12:.4g} ps")
         for pin, level in levels.items():
             self.set_level(pin, level)
-        self.set_loads(output, 0.0)
+        self.clear_loads()
         rise_points, length = self.ramp(slew, True)
         fall_points, _ = self.ramp(slew, False)
         t_rise = START

@@ -162,8 +162,8 @@ def floats(driven, floating):
     enabled output drives into the force at the opposite rail."""
     if not driven or not floating:
         raise SpiceError("no force current to judge whether the output floats")
-    strongest = min(abs(current) for current in driven)
-    return all(abs(current) <= FLOAT_SHARE * strongest for current in floating)
+    weakest = min(abs(current) for current in driven)
+    return all(abs(current) <= FLOAT_SHARE * weakest for current in floating)
 
 
 def step_differences(full, half, transitions=True):
