@@ -47,6 +47,16 @@ def test_step_differences_of_a_delay_near_zero():
     assert moves["delay_rise"] == pytest.approx(0.6, rel=1e-6, abs=0)
 
 
+def test_step_differences_of_a_disable_run_leave_out_its_transitions():
+    # a disable run's transition is the current's fall time, which is not written
+    full, half = edges(100e-12), edges(100.51e-12, fall_transition=33e-12)
+    moves = run.step_differences(full, half, transitions=False)
+    assert sorted(moves) == ["delay_fall", "delay_rise"]
+    assert moves["delay_rise"] > run.HALF_STEP_PCT
+    assert run.step_differences(full, half)["transition_fall"] == pytest.approx(10.0, rel=1e-6,
+                                                                                abs=0)
+
+
 @pytest.mark.parametrize("half", [
     edges(100e-12)[:1],
     edges(100e-12)[::-1],
