@@ -24,7 +24,7 @@ First review of the plan
      - The nFET fault at the default profile moves the NAND2 rise delay by 3.0 ps (76.6 against 79.6 ps in the plan reviewers' scratch ngspice run of the kit's nand2_1), inside the 4 ps tolerance, so it escapes.
      - serious
      - Faults 1 and 2 are judged on the built gate sources against a hand list, and every delay check of a fault runs at a fault profile where the faulty delay moves by more than twice max(5%, 2 ps).
-     - Not built: ``faults:nfet_shift``, ``faults:shift_sign``, ``faults:duty_ignored``.
+     - The three [[fault]] entries of signoff/otdrift.toml and tests/test_ageing_faults.py, at a fault profile of 1000 years where each fault moves the delay by 3.1 to 5.4 times the tolerance (rows 32 to 36).
    * - 3
      - ebufn_1 disable delay: a resistor that holds Z near the rail makes Z take 8.2 ns to move (the plan reviewers' RC calculation with 1 MΩ and 78 fF), against the 30 to 36 ps of the kit's ebufn_1 tables.
      - serious
@@ -39,17 +39,17 @@ First review of the plan
      - An overdrive of |VGS − Vth0| gives 0.86 V of shift in 10 years (the plan reviewers' hand calculation with VGS = 1.8 V and Vth0 = −0.9 V), and a stress supply of 0 V gives more shift than 1.8 V.
      - serious
      - Vov = V_stress − |Vth0| at the stress temperature, zero shift at or below zero overdrive, one worked value in models/bti.toml.
-     - Not built: ``plan:ageing-model``.
+     - tests/test_bti_model.py (the shift 1 mV above, at and 1 mV below zero overdrive, and the worked value by hand).
    * - 6
      - The linear duty rule was cited to a slide that gives only the 50% point.
      - serious
      - Only k(0.5) = 0.5 is cited, the rest is the project's assumption, and the datasheet shows the plateau rule beside it.
-     - Not built: ``plan:ageing-model`` and ``plan:datasheet``.
+     - models/bti.toml and tests/test_bti_model.py (the duty rule's source names only the 50% point). The datasheet is not built: ``plan:datasheet``.
    * - 7
      - Each fault trial remade the whole aged corner, 32 minutes on 2 cores (the plan reviewers' arithmetic from the plan's 1,275 core-seconds a corner).
      - serious
      - A fault's build remakes only the reference cell's aged netlist and the point its test reads.
-     - Not built: the three ``faults:`` rows.
+     - tests/test_ageing_faults.py remakes nand2_1's aged netlist and one point in three model loads, and the faults check of signoff's run in CI (rows 32 to 36).
    * - 8
      - Probing every interval and a 15-point cap would cost 54 minutes a corner on 2 cores (the plan reviewers' arithmetic from the plan's 0.03 s a transient).
      - serious
@@ -91,11 +91,11 @@ These cases were found by reading the plan, before the parts they concern were b
    * - 2
      - Fresh and aged grids refined apart can make the aged table read 0.4% faster than the fresh one at a grid-cell centre.
      - Fresh and aged tables of an arc share one max_capacitance and every inserted row and column.
-     - Not built: ``review:shared-aged-grid``.
+     - tests/test_aged_pair.py (rows that one state needs go into both, in both orders) and otdrift.characterise.run.characterise, which refines both states together.
    * - 3
      - A pass pFET whose gate is low while it carries a 0 is counted as stressed, which doubles its duty.
      - A state is stress only when the gate is low and the source or drain is near VPWR.
-     - Not built: ``review:duty-channel``.
+     - tests/test_stress.py (the series stack of tests/cases/nor2_case.sp, whose lower pFET carries a 0 with A high).
    * - 4
      - The Monte Carlo gives nFETs no mismatch, so falling edges show almost no spread.
      - nFET A_VT is measured too, and each nFET gets a zero-mean gate source with its time-zero sigma.
@@ -129,7 +129,7 @@ The first build showed that the plan's refinement ceilings can't pass inv_1 (see
      - With fresh and aged refined apart, the aged inv_1 cell_fall came out faster than the fresh one at 92% of points (up to 5 ps), and rise_transition up to 1.48% faster at a shared grid point. This is mostly physics: a weaker pFET lowers the switching threshold. The grid alone caused no cell_rise inversion at this shift.
      - moderate
      - The fresh and aged tables of an arc share one grid, as the second review of the plan asks. A check that aged is not faster applies only to edges the pFETs drive, and the datasheet states the fall-delay gain.
-     - Not built: ``review:shared-aged-grid``. The rule is in doc/method.rst.
+     - The shared grid (tests/test_aged_pair.py) and the check of the edges that the pFETs drive, which fails a build job (tests/test_aged_pair.py, just past the limit and in both orders). The datasheet is not built: ``plan:datasheet``.
    * - 4
      - At ff_n40C_1v95 inv_1 used 10 of its 12 load insertions, and a library that loses inv_1 can't be mapped by Yosys.
      - moderate

@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-Otdrift measures each cell at each corner in one worker process. The worker writes the cell's netlist to build/CORNER/CELL.sp, loads it with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process) into libngspice once, and runs every point by altering the sources and the load capacitor between transients. The netlist that the worker simulates is the one that ``signoff`` simulates again.
+Otdrift measures each cell in one worker process, at a fresh corner and its aged twin together (see NBTI ageing). The worker writes the cell's netlist of each corner to build/CORNER/CELL.sp, loads each with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process) into libngspice once, as two circuits of one session, and runs every point by altering the sources and the load capacitor between transients. The netlists that the worker simulates are the ones that ``signoff`` simulates again.
 
 Bench and decks
 ---------------
@@ -196,13 +196,55 @@ Mapping
 
 ``python3 -m otdrift map`` maps designs/map_logic.v, a few gates that need an inverter, a NAND2 and a buffer, onto each written library with Yosys (designs/map.tcl: ``synth``, ``abc -liberty`` and ``insbuf`` for an output driven straight by an input). The design has no flops, so ``dfflibmap`` is not run. Icarus then simulates the mapped netlist, with the Verilog models in cells/, beside the RTL over every input vector. The check fails when a tool fails, when the mapped netlist holds a cell outside the library or lacks one of the three cells, or when any vector differs.
 
+NBTI ageing
+-----------
+
+The aged corner aged10y_tt_025C_1v80 holds the same cells after ten years of negative bias temperature instability (NBTI) in their pFETs. Every pFET of the fresh subcircuit gets a DC source in series with its gate, so that its gate pin sits higher than the gate net by the device's mean threshold shift and the device is weaker. The nFETs get no source. The aged netlists are written to build/aged10y_tt_025C_1v80/CELL.sp and are characterised by the same code as the fresh ones, and ``signoff`` simulates them again at that corner.
+
+For example, the aged nand2_1 holds these lines for its A pFET (the shift of the default profile):
+
+.. code-block:: spice
+
+   XMPA Y A_bti_xmpa VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+   VBTI_XMPA A_bti_xmpa A 0.0583643
+
+**Shift.** A pFET's mean shift is
+
+.. math::
+
+   \langle \Delta V_{th} \rangle = k(d) \cdot 30\,\mathrm{mV} \cdot (t / 10\,\mathrm{years})^{n} \cdot (V_{ov} / 0.7\,\mathrm{V})^{\gamma}, \qquad V_{ov} = V_{stress} - |V_{th0}|
+
+and zero at or below zero overdrive. models/bti.toml holds every parameter with its source, a reference document by title and slide or section, or marks it as the project's assumption with the reason. The calibration point (30 mV after 10 years at 125 °C and 0.7 V of overdrive) and k(0.5) = 0.5 are cited. The time exponent n = 1/6, the overdrive exponent γ = 3 and the linear duty rule through (0, 0), (0.5, 0.5) and (1, 1) are assumptions. The measured duty dependence has a plateau instead, as the file says. models/bti.toml also carries the worked value of the NAND2 pFET (W 1.0 µm, L 0.15 µm) at the default profile: Vth0 −0.69901 V at 125 °C, overdrive 1.10099 V, duty 0.5 and a shift of 58.36 mV. tests/test_bti_model.py checks it by hand.
+
+**Mission profile.** profiles/default.toml gives 10 years of stress at 125 °C and 1.8 V, with every input high with probability 0.5. A profile may give a probability per pin, keyed CELL/PIN or PIN. A profile at another stress temperature is refused, because the model has no cited activation energy. A probability outside 0 to 1, a negative lifetime, a stress supply that is not positive and a garbled file are refused with the file and key named.
+
+**Threshold.** Vth0 of every distinct pFET size (model, W and L) is found at the profile's stress temperature from the kit's model by a constant-current operating point: source and bulk at 0 V, the drain at −50 mV, and a high-gain controlled source that sets the gate so that |ID| is 100 nA · W/L. The loop's current must reach its target within 0.1%. A pFET with nf, m or mult other than 1 is refused, because the rule takes W/L of one device. tests/test_stress.py compares the rule with a second method, the linear extrapolation of an ID–VG sweep at |VDS| = 50 mV from its point of largest gm (less VDS/2). For W 1.0 µm and L 0.15 µm at 125 °C the constant-current Vth0 is −0.69901 V and the extrapolated |Vth| 0.67864 V, 20 mV apart against a limit of 100 mV. The same test holds every |Vth0| at 125 °C below its value at 25 °C. These are the thresholds of the four sizes of this release (the test's run on the development machine on 2026-12-20):
+
+============  ==============  ==============
+W (L 0.15)    Vth0 at 125 °C  Vth0 at 25 °C
+============  ==============  ==============
+0.42 µm       −0.69746 V      −0.86972 V
+0.64 µm       −0.67759 V      −0.86802 V
+0.79 µm       −0.68674 V      −0.88111 V
+1.0 µm        −0.69901 V      −0.89704 V
+============  ==============  ==============
+
+**Stress duty.** A pFET is under stress while its gate is low and its source or drain is within 10% of the supply from VPWR. A pass pFET that carries a 0, or the lower pFET of an off stack, sees no field across its channel. The levels come from one operating point for every input vector of every cell, with VPWR and VPB at the stress supply and at the stress temperature. The duty of a pFET is the summed probability of the vectors in which it is stressed, with the inputs independent. A gate node is low within 10% of the supply from ground and high within 10% from the supply, and a gate between the two is refused with the cell, device, node and vector named, because a static cell's gates sit at a rail. tests/test_stress.py checks the duty of every pFET of nand2_1 and buf_1 by hand, at 0.5 and with unequal probabilities in both orders, and the series stack of a NOR2 case cell (tests/cases/nor2_case.sp), whose lower pFET is stressed only when both inputs are low.
+
+At the default profile every pFET of this release has a duty of 0.5, except mux2_1's stacked data pFETs XMP0 and XMP1, which have 0.375. When S selects the other input, the node between XMP0 and XMP0S carries xb's level, so XMP0 is stressed only while xb is high. ebufn_1's data pFET XMPD counts the disabled state with A high as stress, because the floating Z sits at 1.75 V through leakage at the operating point. On a shared bus, Z is set by another driver instead, and XMPD's duty could be as low as 0.25. The rule takes the operating point as it is, which is the pessimistic choice (signoff/pending, review:floating-output-duty).
+
+**One analysis a build.** Before the cell jobs start, one spawned process loads a deck that holds a threshold loop for every distinct size and one instance of every cell with DC sources on its inputs, at the stress temperature, and runs every operating point from that one model load. It took 11 s for the eight cells of this release. The duty, threshold, overdrive and shift of every pFET are kept beside the aged netlist (build/aged10y_tt_025C_1v80/CELL.stress.json) and written as a short report to build/ageing/aged10y_tt_025C_1v80.md.
+
+**One grid for both states.** A build job is one cell at the fresh corner together with its aged twin. The worker loads the fresh and the aged netlist as two circuits of one libngspice session and switches between them with ``setcirc``. Every table point is run in both, and the refinement judges the centres of both states' tables together, so a row or column that either state needs is inserted in both. max_capacitance of an output is the smaller of the two states' searched values, which is the aged one, because the weaker pFET slows the rising output. A three-state output's index starts at 0.5 fF plus the larger of the two states' own capacitance of Z. Each state's table is then judged on its own values, so a cell can leave one library through a measured miss while it stays in the other. A grid that differs between the two states can't make an aged table read faster than the fresh one. tests/test_aged_pair.py runs one point of inv_1 in a fresh session and in a session that holds both circuits, and the fresh value agrees to 1e-6. ngspice parses the kit's models again for the second circuit, which takes about 27 s against 10 s for the first.
+
+**The aged cell is not faster where the pFETs drive.** After both tables are built, the job fails if an aged cell_rise or rise_transition reads faster than the fresh one by more than the half-step limit (0.5% of the delay or of its transition, whichever is larger). The check applies to arcs whose related pin gates a pFET of the output's own pull-up network: inv_1's A, nand2_1's A and B, and ebufn_1's TE_B enable. In a cell of two stages the first stage's weaker pFET can make the aged rise faster. In a trial build of buf_1, A to X's aged cell_rise at 1075 ps and 0.5 fF was 90.77 ps against 93.36 ps fresh, because the weaker pFET of the input stage fights a slowly rising A less. A weaker pFET also lowers an inverter's switching threshold, so its aged cell_fall is faster at most points.
+
+**Planted faults.** Three patches under tests/faults each plant a deliberate bug in the ageing code: the shift on the nFETs instead of the pFETs, the sign of the shift reversed, and the duty ignored. signoff's faults check plants each in a copy of the project and runs tests/test_ageing_faults.py, which must then fail on a value. The check runs the build's own ageing analysis of nand2_1 at a fault profile (tests/cases/fault_profile.toml, 1000 years) and writes its aged netlist. The gate sources read from that netlist must match a hand list computed from the literal numbers of models/bti.toml (both pFETs +125.74 mV, nothing on the nFETs) within 0.05 mV. The build's aged rise delay of A to Y at 53.13 ps and 10 fF must match a hand-written deck with those shifts (tests/cases/nand2_aged_fault.sp) within 5% or 2 ps. The fault profile's lifetime was chosen by simulation so that each fault moves that delay by more than twice that tolerance. The moves are recorded in doc/design_review.rst.
+
 Rules for parts not built yet
 -----------------------------
 
 These rules come from a second review of the plan. They hold for the parts named when those are built, and each stands in signoff/pending until then.
 
 * A setup or pulse-width trial of the latch passes only if the level is stored and the D to Q or GATE to Q delay lies within 10% of its value at an ample margin, so that the written constraint is not at the edge of metastability.
-* The fresh and aged tables of an arc share their index values: one max_capacitance, and every row or column that either state needs is inserted in both, so that an aged table can never read faster than the fresh one through a difference of grid alone.
-* A pFET is under NBTI stress only while its gate is low and its source or drain is near VPWR. A pass pFET that carries a 0 is not stressed. The operating points that find the gate levels give the source and drain levels too.
-* An aged table may read faster than the fresh one where physics makes it so. A weaker pFET lowers the switching threshold, so an inverter's aged cell_fall is faster at most points (by up to 5 ps in a trial with a 30 mV shift on inv_1). A check that the aged cell is not faster applies only to the edges that the pFETs drive, with the half-step limit as its tolerance, and the datasheet states the fall-delay gain.
 * The delay spread includes nFET mismatch: A_VT is measured for the nFET as well, and each nFET gets a zero-mean gate source with its time-zero sigma, while its mean ageing shift stays zero.

@@ -1,5 +1,6 @@
 """Build of netlists, measurements and libraries"""
 import ctypes
+import dataclasses
 import json
 import multiprocessing
 import multiprocessing.connection
@@ -10,7 +11,7 @@ import traceback
 
 from . import cells as catalogue
 from . import kit
-from .spice import SpiceError
+from .spice import Session, SpiceError
 
 BUILD = "build"
 PR_SET_PDEATHSIG = 1
@@ -42,6 +43,15 @@ def staged(build, corner_name, cell_name):
     return os.path.join(folder, f"{cell_name}.sp"), os.path.join(folder, "result.json")
 
 
+def stress_path(build, corner_name, cell_name):
+    """The duty, threshold and shift of every pFET of an aged cell."""
+    return os.path.join(build, corner_name, f"{cell_name}.stress.json")
+
+
+def staged_stress(build, corner_name, cell_name):
+    return os.path.join(run_folder(build, corner_name, cell_name), "stress.json")
+
+
 def essential_losses(corner, left_out):
     """Messages for each essential cell that a library was written without."""
     return [f"{corner.library} has no {name}, so Yosys can't map onto it"
@@ -50,7 +60,8 @@ def essential_losses(corner, left_out):
 
 def corner_counts(results):
     """Per corner: transients and refinement runs of the jobs that passed,
-    with the catalogue's refinement ceiling and worst case for those cells."""
+    with the catalogue's refinement ceiling and worst case for those cells.
+    A job reports each corner that it built in its states."""
     from .characterise.run import worst_case_transients
 
     counts = {}
@@ -58,38 +69,144 @@ def corner_counts(results):
         if not result.get("ok"):
             continue
         cell = catalogue.cell(result["cell"])
-        count = counts.setdefault(result["corner"], {"cells": 0, "transients": 0,
-                                                     "refinement_runs": 0,
-                                                     "refinement_ceiling": 0, "worst_case": 0})
-        count["cells"] += 1
-        count["transients"] += result["transients"]
-        count["refinement_runs"] += result["refinement_runs"]
-        count["refinement_ceiling"] += cell.refinement_runs * len(cell.arcs)
-        count["worst_case"] += worst_case_transients(cell)
+        for state in result["states"]:
+            count = counts.setdefault(state["corner"], {"cells": 0, "transients": 0,
+                                                        "refinement_runs": 0,
+                                                        "refinement_ceiling": 0,
+                                                        "worst_case": 0})
+            count["cells"] += 1
+            count["transients"] += state["transients"]
+            count["refinement_runs"] += state["refinement_runs"]
+            count["refinement_ceiling"] += cell.refinement_runs * len(cell.arcs)
+            count["worst_case"] += worst_case_transients(cell)
     return counts
 
 
-def characterise(job):
-    """Worker: one cell at one corner, in its own process and run folder. The
-    netlist and the result stay in the run folder; the leader moves them into
-    place once every job of the build has passed."""
-    cell_name, corner_name, build = job
-    from .characterise.run import CellRun
+def analyse(job):
+    """Worker: threshold, stress duty and shift of every pFET of the cells, for
+    the aged twin of one corner, in one model load. Each cell's figures stay
+    in its aged run folder until the whole build has passed."""
+    cell_names, corner_name, build = job
+    from .ageing import model as bti
+    from .ageing import stress
 
     started = time.time()
+    label = f"ageing analysis at {corner_name}"
+    workdir = os.path.join(build, "run", corner_name, "ageing")
+    try:
+        fresh, aged = kit.pair(kit.corner(corner_name))
+        cells = [catalogue.cell(name) for name in cell_names]
+        model = bti.read_model(bti.DEFAULT_MODEL)
+        profile = bti.read_profile(bti.DEFAULT_PROFILE, model)
+        os.makedirs(workdir, exist_ok=True)
+        found = stress.analyse(cells, model, profile, kit.model_path(), fresh.process, workdir,
+                               log=lambda text: print(f"[ageing] {text}", flush=True))
+        for name, devices in found.items():
+            path = staged_stress(build, aged.name, name)
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            with open(path + ".new", "w") as handle:
+                json.dump({"cell": name, "corner": aged.name,
+                           "model": os.path.relpath(bti.DEFAULT_MODEL, catalogue.ROOT),
+                           "profile": os.path.relpath(bti.DEFAULT_PROFILE, catalogue.ROOT),
+                           "devices": [dataclasses.asdict(device) for device in devices]},
+                          handle, indent=1)
+            os.replace(path + ".new", path)
+        return {"label": label, "ok": True, "seconds": time.time() - started}
+    except (SpiceError, kit.KitError, catalogue.CellError, bti.AgeingError) as err:
+        return {"label": label, "ok": False, "error": str(err),
+                "seconds": time.time() - started}
+    except Exception as err:
+        os.makedirs(workdir, exist_ok=True)
+        trace = os.path.join(workdir, "error.log")
+        with open(trace, "w") as handle:
+            handle.write(traceback.format_exc())
+        return {"label": label, "ok": False,
+                "error": f"{type(err).__name__}: {err} (traceback in {trace})",
+                "seconds": time.time() - started}
+
+
+def age_cells(cell_names, corner_name, build):
+    """The ageing analysis in a spawned process of its own, since libngspice
+    keeps global state. Returns its outcome."""
+    (outcome,) = run_jobs([(tuple(cell_names), corner_name, build)], 1, analyse)
+    return outcome
+
+
+def read_shifts(path):
+    """Gate-source shifts by device from a cell's stress figures."""
+    try:
+        with open(path) as handle:
+            figures = json.load(handle)
+        return {device["device"]: device["shift_v"] for device in figures["devices"]}
+    except OSError as err:
+        raise kit.KitError(f"{path}: {err.strerror}; the ageing analysis did not run") from None
+    except (ValueError, KeyError, TypeError) as err:
+        raise kit.KitError(f"{path}: not the stress figures of a cell ({err})") from None
+
+
+def write_stress_report(build, corner):
+    """build/ageing/CORNER.md from the stress figures of every cell of the
+    aged corner that has them."""
+    from .ageing import model as bti
+    from .ageing import stress
+
+    found = {}
+    for name in catalogue.CATALOGUE:
+        path = stress_path(build, corner.name, name)
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            figures = json.load(handle)
+        found[name] = [stress.DeviceStress(**device) for device in figures["devices"]]
+    model = bti.read_model(bti.DEFAULT_MODEL)
+    profile = bti.read_profile(bti.DEFAULT_PROFILE, model)
+    target = os.path.join(build, "ageing", f"{corner.name}.md")
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    with open(target + ".new", "w") as handle:
+        handle.write(stress.report_text(found, model, profile))
+    os.replace(target + ".new", target)
+    return target
+
+
+def write_aged_netlist(cell, path, corner_name, shifts):
+    """The fresh subcircuit with a DC source in series with every pFET gate."""
+    from .ageing.netlist import aged_text
+
+    text = aged_text(cell, shifts)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"* {cell.name} at {corner_name}, written by otdrift build from "
+                     f"cells/{cell.name}.sp with a gate source of the NBTI shift on every "
+                     "pFET\n")
+        handle.write(text)
+    return path
+
+
+def characterise(job):
+    """Worker: one cell at a fresh corner and its aged twin, in its own process
+    and run folder, with both netlists loaded into one session so that the two
+    tables of an arc share one grid. Netlists and results stay in the run
+    folders; the leader moves them into place once every job has passed."""
+    cell_name, corner_name, build = job
+    from .ageing import stress
+    from .characterise.run import AgedFaster, CellRun, characterise as measure, rising_moves
+
+    started = time.time()
+    label = f"{cell_name} at {corner_name}"
     workdir = run_folder(build, corner_name, cell_name)
     try:
         cell = catalogue.cell(cell_name)
-        corner = kit.corner(corner_name)
-        if corner.aged:
-            raise kit.KitError(f"corner {corner.name}: the aged netlists are not built yet")
-        header = kit.read_header(corner)
+        corners = kit.pair(kit.corner(corner_name))
+        headers = [kit.read_header(corner) for corner in corners]
+        shifts = read_shifts(staged_stress(build, corners[1].name, cell_name))
         os.makedirs(workdir, exist_ok=True)
-        netlist, result_file = staged(build, corner_name, cell_name)
-        for path in (netlist, result_file):
-            if os.path.exists(path):
-                os.remove(path)
-        cell.write_netlist(netlist, corner_name)
+        files = [staged(build, corner.name, cell_name) for corner in corners]
+        for paths in files:
+            for path in paths:
+                if os.path.exists(path):
+                    os.remove(path)
+        cell.write_netlist(files[0][0], corners[0].name)
+        write_aged_netlist(cell, files[1][0], corners[1].name, shifts)
         with open(os.path.join(workdir, "progress.log"), "w") as log_file:
             def log(text):
                 stamp = f"[{time.time() - started:6.1f} s] {text}"
@@ -97,25 +214,40 @@ def characterise(job):
                 log_file.write(stamp + "\n")
                 log_file.flush()
 
-            run = CellRun(cell, corner, header, netlist, kit.model_path(), workdir, log)
-            result = run.run()
-        result["header"] = header.source
-        with open(result_file + ".new", "w") as handle:
-            json.dump(result, handle, indent=1)
-        os.replace(result_file + ".new", result_file)
-        return {"cell": cell_name, "corner": corner_name, "ok": True,
-                "transients": result["transients"], "seconds": time.time() - started,
-                "refinement_runs": result["refinement_runs"]}
+            session = Session(workdir, label=label)
+            runs = [CellRun(cell, corner, header, paths[0], kit.model_path(), workdir, log,
+                            session=session)
+                    for corner, header, paths in zip(corners, headers, files)]
+            results = measure(runs, log)
+        driven = {(pin, output) for output in cell.outputs
+                  for pin in stress.pull_up_gates(cell, output) if pin in cell.inputs}
+        faster = rising_moves(*results, driven)
+        if faster:
+            arc, quantity, slew, load, fresh, aged = faster[0]
+            raise AgedFaster(f"{cell_name}: {arc} {quantity} reads faster aged than fresh at "
+                             f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF "
+                             f"({aged * 1e12:.3f} against {fresh * 1e12:.3f} ps), beyond the "
+                             f"half-step limit; {len(faster)} such entries")
+        for result, header, (_, result_file) in zip(results, headers, files):
+            result["header"] = header.source
+            with open(result_file + ".new", "w") as handle:
+                json.dump(result, handle, indent=1)
+            os.replace(result_file + ".new", result_file)
+        return {"label": label, "cell": cell_name, "corner": corner_name, "ok": True,
+                "seconds": time.time() - started,
+                "states": [{"corner": result["corner"], "transients": result["transients"],
+                            "refinement_runs": result["refinement_runs"]}
+                           for result in results]}
     except (SpiceError, kit.KitError, catalogue.CellError) as err:
-        return {"cell": cell_name, "corner": corner_name, "ok": False, "error": str(err),
-                "seconds": time.time() - started}
+        return {"label": label, "cell": cell_name, "corner": corner_name, "ok": False,
+                "error": str(err), "seconds": time.time() - started}
     except Exception as err:
         # a crash leaves its traceback in the run folder, not on the terminal
         os.makedirs(workdir, exist_ok=True)
         trace = os.path.join(workdir, "error.log")
         with open(trace, "w") as handle:
             handle.write(traceback.format_exc())
-        return {"cell": cell_name, "corner": corner_name, "ok": False,
+        return {"label": label, "cell": cell_name, "corner": corner_name, "ok": False,
                 "error": f"{type(err).__name__}: {err} (traceback in {trace})",
                 "seconds": time.time() - started}
 
@@ -147,14 +279,14 @@ def restore_signals(previous):
         signal.signal(number, handler)
 
 
-def work(job, sender):
+def work(job, sender, function=characterise):
     """A worker process: one job, its result sent back to the leader."""
     start_worker()
-    sender.send(characterise(job))
+    sender.send(function(job))
     sender.close()
 
 
-def run_jobs(jobs, workers):
+def run_jobs(jobs, workers, function=characterise):
     """One spawned process per job, so that each loads libngspice anew, with
     at most `workers` running. Any exception here, BuildInterrupted among
     them, ends every worker first."""
@@ -165,27 +297,31 @@ def run_jobs(jobs, workers):
             while waiting and len(running) < workers:
                 job = waiting.pop(0)
                 receiver, sender = context.Pipe(duplex=False)
-                process = context.Process(target=work, args=(job, sender), daemon=True)
+                process = context.Process(target=work, args=(job, sender, function),
+                                          daemon=True)
                 process.start()
                 sender.close()
                 running[receiver] = (process, job)
             for receiver in multiprocessing.connection.wait(list(running)):
-                process, (cell_name, corner_name, _) = running.pop(receiver)
+                process, job = running.pop(receiver)
                 try:
                     result = receiver.recv()
                 except EOFError:
                     process.join()
-                    result = {"cell": cell_name, "corner": corner_name, "ok": False,
-                              "seconds": 0.0, "error": "the worker process died with exit "
-                                                       f"code {process.exitcode}"}
+                    result = {"label": f"job {job[:2]}", "cell": job[0], "corner": job[1],
+                              "ok": False, "seconds": 0.0,
+                              "error": f"the worker process died with exit code "
+                                       f"{process.exitcode}"}
                 receiver.close()
                 process.join()
-                state = "done" if result["ok"] else "FAILED"
-                print(f"{result['cell']} at {result['corner']}: {state} in "
-                      f"{result['seconds']:.0f} s" + (f", {result['transients']} transients"
-                                                       if result["ok"]
-                                                       else f": {result['error']}"),
-                      flush=True)
+                if result["ok"]:
+                    counts = ", ".join(f"{state['transients']} transients at {state['corner']}"
+                                       for state in result.get("states", []))
+                    print(f"{result['label']}: done in {result['seconds']:.0f} s"
+                          + (f", {counts}" if counts else ""), flush=True)
+                else:
+                    print(f"{result['label']}: FAILED in {result['seconds']:.0f} s: "
+                          f"{result['error']}", flush=True)
                 results.append(result)
     finally:
         held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
@@ -213,10 +349,14 @@ def install(jobs, libraries):
         for path, text in libraries:
             write_text(path + ".next", text)
         for cell_name, corner_name, build in jobs:
-            netlist, result = staged(build, corner_name, cell_name)
-            os.makedirs(os.path.join(build, corner_name), exist_ok=True)
-            os.replace(netlist, netlist_path(build, corner_name, cell_name))
-            os.replace(result, result_path(build, corner_name, cell_name))
+            fresh, aged = kit.pair(kit.corner(corner_name))
+            for corner in (fresh, aged):
+                netlist, result = staged(build, corner.name, cell_name)
+                os.makedirs(os.path.join(build, corner.name), exist_ok=True)
+                os.replace(netlist, netlist_path(build, corner.name, cell_name))
+                os.replace(result, result_path(build, corner.name, cell_name))
+            os.replace(staged_stress(build, aged.name, cell_name),
+                       stress_path(build, aged.name, cell_name))
         for path, _ in libraries:
             os.replace(path + ".next", path)
         pending = signal.sigpending() & stops

@@ -17,15 +17,14 @@ from .views import liberty
 
 def cmd_build(args):
     started = time.time()
-    corners = [kit.corner(name) for name in (args.corner or ["tt_025C_1v80"])]
+    asked = [kit.corner(name) for name in (args.corner or ["tt_025C_1v80"])]
+    pairs = list(dict.fromkeys(kit.pair(corner) for corner in asked))
+    corners = [corner for pair in pairs for corner in pair]
     cell_names = args.cell or list(catalogue.CATALOGUE)
     for name in cell_names:
         catalogue.cell(name).netlist_text()
     for corner in corners:
         kit.read_header(corner)
-        if corner.aged:
-            raise kit.KitError(f"corner {corner.name} is not built in this release; "
-                               "see signoff/pending")
     kit.model_path()
     library = check_library()
 
@@ -33,12 +32,21 @@ def cmd_build(args):
     from .characterise.run import run_states
     order = sorted(cell_names, key=lambda name: -sum(
         len(run_states(arc)) for arc in catalogue.cell(name).arcs))
-    jobs = [(cell, corner.name, args.build) for corner in corners for cell in order]
+    jobs = [(cell, fresh.name, args.build) for fresh, _ in pairs for cell in order]
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
-    print(f"otdrift build: {len(jobs)} cell and corner jobs on {workers} workers, "
-          f"libngspice {library}", flush=True)
+    print(f"otdrift build: {len(jobs)} cell jobs on {workers} workers, each a fresh corner "
+          f"and its aged twin ({', '.join(c.name for c in corners)}), libngspice {library}",
+          flush=True)
     previous = builder.catch_signals()
     try:
+        # the aged netlists need every pFET's shift before any cell job starts
+        for fresh, aged in pairs:
+            outcome = builder.age_cells(order, fresh.name, args.build)
+            if not outcome["ok"]:
+                print(f"otdrift build: the ageing analysis failed ({outcome['error']}), so no "
+                      "library was written and every earlier result is kept", file=sys.stderr)
+                return 1
+
         results = builder.run_jobs(jobs, workers)
         failed = [r for r in results if not r["ok"]]
         if failed:
@@ -71,6 +79,8 @@ def cmd_build(args):
             print(f"wrote {liberty.library_path(args.build, corner)}")
         for text in unwritten:
             print(f"otdrift build: {text}")
+        for _, aged in pairs:
+            print(f"wrote {builder.write_stress_report(args.build, aged)}")
         if late:
             print(f"otdrift build: stopped by {late.name} after the new results and "
                   "libraries were written", file=sys.stderr)
@@ -136,7 +146,18 @@ def cmd_map(args):
 
 
 def cmd_summary(args):
-    print(report.summary(args.build, args.corner))
+    from .characterise.run import BASE_POINTS, FIRST_SLEW
+    from .characterise.grid import geometric
+
+    fresh, aged = kit.pair(kit.corner(args.corner))
+    print(f"{fresh.name}\n")
+    print(report.summary(args.build, fresh.name))
+    print(f"\n{aged.name}\n")
+    print(report.summary(args.build, aged.name, against_kit=False))
+    slews = geometric(FIRST_SLEW, kit.read_header(fresh).max_transition, BASE_POINTS)
+    print(f"\nAged to fresh delay at each arc's named point (the base grid's fourth slew "
+          f"and third load)\n")
+    print(report.ratio_table(report.ageing_ratios(args.build, fresh.name, aged.name, slews)))
     return 0
 
 

@@ -50,7 +50,7 @@ class Corner:
     @property
     def library(self):
         state = "aged10y" if self.aged else "fresh"
-        base = self.name.removeprefix("aged10y_")
+        base = self.name.removeprefix(AGED_PREFIX)
         return f"otdrift_{state}_{base}"
 
 
@@ -60,11 +60,21 @@ CORNERS = {
 }
 
 
+AGED_PREFIX = "aged10y_"
+
+
 def corner(name):
     try:
         return CORNERS[name]
     except KeyError:
         raise KitError(f"unknown corner '{name}'; known: {', '.join(CORNERS)}") from None
+
+
+def pair(corner_obj):
+    """The fresh corner and its aged twin, which are built together because
+    their tables share one grid."""
+    fresh_name = corner_obj.name.removeprefix(AGED_PREFIX)
+    return corner(fresh_name), corner(AGED_PREFIX + fresh_name)
 
 
 def kit(name):

@@ -134,6 +134,8 @@ class Session:
             self.command(option)
         self.transients = 0
         self.finer_runs = []
+        self.titles = []
+        self.current = None
 
     # output capture
     def _on_char(self, text, _ident, _user):
@@ -180,7 +182,27 @@ class Session:
         errors = load_errors(out)
         if code != 0 or errors:
             raise SpiceError(f"{self.label}: circuit did not load: " + " | ".join(errors or out[-5:]))
+        self.titles.append(lines[0].strip())
+        self.current = lines[0].strip()
         return out
+
+    def select(self, title):
+        """Make the loaded circuit of this title line the current one. ngspice
+        numbers its circuits newest first, so the number is looked up anew, and
+        it lists titles in lower case."""
+        if title == self.current:
+            return
+        if [name.lower() for name in self.titles].count(title.lower()) != 1:
+            raise SpiceError(f"{self.label}: no single loaded circuit titled '{title}'")
+        listing = self.command_quiet("setcirc")
+        for line in listing:
+            found = re.match(r"\s*(?:Current\s+)?(\d+)\s+(.*\S)\s*$", line)
+            if found and found.group(2).lower() == title.lower():
+                self.command(f"setcirc {found.group(1)}")
+                self.current = title
+                return
+        raise SpiceError(f"{self.label}: ngspice does not list the circuit '{title}' among "
+                         + " | ".join(listing))
 
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())
@@ -260,3 +282,54 @@ class Session:
         self.command_quiet("remcirc")
         with _claimed:
             _owner = None
+
+
+class Circuit:
+    """One circuit of a session that holds several, with its own count of
+    transients. Every call makes it the session's current circuit first."""
+
+    def __init__(self, session, deck_text, label=None):
+        self.session = session
+        self.label = label or session.label
+        self.workdir = session.workdir
+        session.load(deck_text)
+        self.title = session.current
+        self.transients = 0
+        self.finer_runs = []
+
+    def _use(self):
+        self.session.select(self.title)
+        return self.session
+
+    def command(self, text):
+        return self._use().command(text)
+
+    def command_quiet(self, text):
+        return self._use().command_quiet(text)
+
+    def measure(self, name, spec, where, analysis="tran"):
+        return self._use().measure(name, spec, where, analysis)
+
+    def op(self, where):
+        return self._use().op(where)
+
+    def vector(self, name):
+        return self._use().vector(name)
+
+    def vector_names(self):
+        return self._use().vector_names()
+
+    def destroy_plots(self):
+        self._use().destroy_plots()
+
+    def version(self):
+        return self._use().version()
+
+    def tran(self, step, stop, where, longest=None):
+        session = self._use()
+        transients, finer = session.transients, len(session.finer_runs)
+        try:
+            return session.tran(step, stop, where, longest)
+        finally:
+            self.transients += session.transients - transients
+            self.finer_runs += session.finer_runs[finer:]

@@ -41,3 +41,10 @@ def in_worker(function, workdir):
     context = multiprocessing.get_context("spawn")
     with context.Pool(processes=1, maxtasksperchild=1) as pool:
         return pool.apply(function, (str(workdir),))
+
+
+def in_worker_with(function, *arguments):
+    """in_worker for a function of several arguments."""
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(processes=1, maxtasksperchild=1) as pool:
+        return pool.apply(function, arguments)

@@ -22,8 +22,6 @@ def test_command_line_refuses_unknown_names(tmp_path, capsys):
     assert "unknown corner 'nokit'" in capsys.readouterr().err
     assert cli.main(["build", "--cell", "sky130_fd_sc_hd__nor9_1", "--build", str(tmp_path)]) == 2
     assert "unknown cell" in capsys.readouterr().err
-    assert cli.main(["build", "--corner", "aged10y_tt_025C_1v80", "--build", str(tmp_path)]) == 2
-    assert "not built in this release" in capsys.readouterr().err
 
 
 def test_losing_the_inverter_fails_the_build():
@@ -36,7 +34,7 @@ def test_losing_the_inverter_fails_the_build():
 
 def job(cell, corner="tt_025C_1v80", transients=100, runs=10, ok=True):
     return {"cell": f"sky130_fd_sc_hd__{cell}", "corner": corner, "ok": ok,
-            "transients": transients, "refinement_runs": runs}
+            "states": [{"corner": corner, "transients": transients, "refinement_runs": runs}]}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -59,4 +57,51 @@ def test_corner_counts_add_cells_of_each_corner(order):
 def test_corner_counts_need_the_figures():
     with pytest.raises(KeyError):
         build.corner_counts([{"cell": "sky130_fd_sc_hd__inv_1", "corner": "tt_025C_1v80",
-                              "ok": True, "transients": 5}])
+                              "ok": True, "states": [{"corner": "tt_025C_1v80",
+                                                      "transients": 5}]}])
+
+
+def test_corner_counts_of_a_pair():
+    results = [{"cell": "sky130_fd_sc_hd__inv_1", "corner": "tt_025C_1v80", "ok": True,
+                "states": [{"corner": "tt_025C_1v80", "transients": 900, "refinement_runs": 40},
+                           {"corner": "aged10y_tt_025C_1v80", "transients": 930,
+                            "refinement_runs": 40}]}]
+    counts = build.corner_counts(results)
+    assert counts["tt_025C_1v80"]["transients"] == 900
+    assert counts["aged10y_tt_025C_1v80"]["transients"] == 930
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v80", "aged10y_tt_025C_1v80"])
+def test_either_corner_names_the_pair(name):
+    fresh, aged = kit.pair(kit.corner(name))
+    assert (fresh.name, aged.name) == ("tt_025C_1v80", "aged10y_tt_025C_1v80")
+    assert (fresh.aged, aged.aged) == (False, True)
+    assert aged.library == "otdrift_aged10y_tt_025C_1v80"
+
+
+# the gate sources that a cell job reads
+def test_shifts_are_read_by_device(tmp_path):
+    path = tmp_path / "stress.json"
+    path.write_text(json.dumps({"devices": [{"device": "XMPA", "shift_v": 0.05},
+                                            {"device": "XMPB", "shift_v": 0.03}]}))
+    assert build.read_shifts(str(path)) == {"XMPA": 0.05, "XMPB": 0.03}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "the ageing analysis did not run"),
+    ("{not json", "not the stress figures of a cell"),
+    ('{"devices": [{"device": "XMPA"}]}', "not the stress figures of a cell"),
+])
+def test_missing_or_garbled_shifts_are_refused(tmp_path, text, message):
+    path = tmp_path / "stress.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(kit.KitError, match=message):
+        build.read_shifts(str(path))
+
+
+def test_cell_job_without_its_ageing_analysis_fails(tmp_path):
+    outcome = build.characterise(("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", str(tmp_path)))
+    assert not outcome["ok"]
+    assert "the ageing analysis did not run" in outcome["error"]
+    assert not (tmp_path / "tt_025C_1v80").exists()

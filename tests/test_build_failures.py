@@ -29,7 +29,7 @@ def report(text):
 def project(tmp_path):
     """A copy of the package, cells and decks, with a library and results from
     an earlier build in its build folder."""
-    for folder in ("otdrift", "cells", "decks"):
+    for folder in ("otdrift", "cells", "decks", "models", "profiles"):
         shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder,
                         ignore=shutil.ignore_patterns("__pycache__"))
     results = tmp_path / "build" / CORNER.name
@@ -169,20 +169,33 @@ def test_library_needs_a_result_of_every_cell(tmp_path):
 
 # the leader's part, with the workers' results staged by hand
 def staged_jobs(monkeypatch, results):
-    """Replace the workers by results staged as a worker leaves them."""
+    """Replace the ageing analysis and the workers by results staged as they
+    leave them, the same result at the fresh corner and its aged twin."""
+    def age_cells(cell_names, corner_name, build_folder):
+        _, aged = kit.pair(kit.corner(corner_name))
+        for name in cell_names:
+            path = build.staged_stress(build_folder, aged.name, name)
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            with open(path, "w") as handle:
+                json.dump({"cell": name, "corner": aged.name, "devices": []}, handle)
+        return {"label": "ageing", "ok": True, "seconds": 0.0}
+
     def run_jobs(jobs, workers):
         outcomes = []
         for cell_name, corner_name, build_folder in jobs:
-            netlist, result_file = build.staged(build_folder, corner_name, cell_name)
-            os.makedirs(os.path.dirname(netlist), exist_ok=True)
-            with open(netlist, "w") as handle:
-                handle.write(f"* {cell_name} of this build\n")
-            with open(result_file, "w") as handle:
-                json.dump(results[cell_name], handle)
+            for corner in kit.pair(kit.corner(corner_name)):
+                netlist, result_file = build.staged(build_folder, corner.name, cell_name)
+                os.makedirs(os.path.dirname(netlist), exist_ok=True)
+                with open(netlist, "w") as handle:
+                    handle.write(f"* {cell_name} of this build\n")
+                with open(result_file, "w") as handle:
+                    json.dump(dict(results[cell_name], corner=corner.name), handle)
             outcomes.append({"cell": cell_name, "corner": corner_name, "ok": True,
-                             "transients": 1, "refinement_runs": 0, "seconds": 0.0})
+                             "states": [], "seconds": 0.0})
         return outcomes
+    monkeypatch.setattr(build, "age_cells", age_cells)
     monkeypatch.setattr(build, "run_jobs", run_jobs)
+    monkeypatch.setattr(build, "write_stress_report", lambda folder, corner: "no report")
 
 
 def test_first_cell_of_a_fresh_build_is_kept(tmp_path, monkeypatch, capsys):

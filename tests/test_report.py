@@ -89,3 +89,76 @@ def test_summary_table(tmp_path):
     text = report.summary(str(tmp_path), "tt_025C_1v80")
     assert "| inv | 5.0% | 2.04% (1.00 ps) | 12 s | 300 |" in text
     assert "8.50%" in text
+
+
+# aged to fresh ratios at the named point
+def ratio_result(cell, corner, scale):
+    from otdrift.characterise.grid import geometric
+
+    slews = geometric(10e-12, 1.5e-9, 7)
+    loads = geometric(0.5e-15, 100e-15, 7)
+    # an inserted slew and load must not move the named point
+    slews = sorted(slews + [0.5 * (slews[3] + slews[4])])
+    loads = sorted(loads + [0.5 * (loads[1] + loads[2])])
+    table = [[scale * (1 + i) * (10 + j) * 1e-12 for j in range(len(loads))]
+             for i in range(len(slews))]
+    fall = [[2 * value for value in row] for row in table]
+    return {"cell": cell, "corner": corner, "arcs": [
+        {"related": "A", "output": "Y", "when": "", "kind": "combinational", "slews": slews,
+         "loads": loads, "cell_rise": table, "cell_fall": fall}]}
+
+
+def write_pair(tmp_path, fresh, aged):
+    for data in (fresh, aged):
+        folder = tmp_path / data["corner"]
+        folder.mkdir(exist_ok=True)
+        (folder / f"{data['cell']}.json").write_text(json.dumps(data))
+
+
+def test_ratio_at_the_named_point(tmp_path):
+    from otdrift.characterise.grid import geometric
+
+    slews = geometric(10e-12, 1.5e-9, 7)
+    write_pair(tmp_path, ratio_result("inv", "fresh", 1.0), ratio_result("inv", "aged", 1.1))
+    ((cell, arc, slew, load, values),) = report.ageing_ratios(str(tmp_path), "fresh", "aged",
+                                                              slews)
+    assert (cell, arc) == ("inv", "A->Y")
+    assert slew == pytest.approx(122.47e-12, rel=1e-4)
+    assert load == pytest.approx(geometric(0.5e-15, 100e-15, 7)[2], rel=1e-9)
+    # the named point sits at row 3 and column 3 of the refined table (one load inserted below it)
+    assert values["cell_rise"] == pytest.approx((4 * 13e-12, 1.1 * 4 * 13e-12), rel=1e-9)
+    assert values["cell_fall"] == pytest.approx((8 * 13e-12, 1.1 * 8 * 13e-12), rel=1e-9)
+    assert "| 1.100 |" in report.ratio_table(
+        report.ageing_ratios(str(tmp_path), "fresh", "aged", slews))
+
+
+def test_ratio_needs_the_same_grid_and_both_results(tmp_path):
+    from otdrift.characterise.grid import geometric
+
+    slews = geometric(10e-12, 1.5e-9, 7)
+    aged = ratio_result("inv", "aged", 1.1)
+    aged["arcs"][0]["loads"] = [load * 1.01 for load in aged["arcs"][0]["loads"]]
+    write_pair(tmp_path, ratio_result("inv", "fresh", 1.0), aged)
+    with pytest.raises(report.ReportError, match="another grid when aged"):
+        report.ageing_ratios(str(tmp_path), "fresh", "aged", slews)
+    (tmp_path / "aged" / "inv.json").unlink()
+    with pytest.raises(report.ReportError, match="not found"):
+        report.ageing_ratios(str(tmp_path), "fresh", "aged", slews)
+
+
+def test_named_point_off_the_grid_fails():
+    from otdrift.characterise.grid import geometric
+
+    arc = {"slews": [1e-12, 2e-12], "loads": [1e-15, 2e-15]}
+    with pytest.raises(report.ReportError, match="no grid entry"):
+        report.named_point(arc, geometric(10e-12, 1.5e-9, 7))
+
+
+def test_arc_errors_of_one_corner():
+    fresh = delay_item("inv", 100.0, 99.0)
+    aged = dict(delay_item("inv", 100.0, 90.0), name="inv/aged/delay/A-Y/rise")
+    for items in ([fresh, aged], [aged, fresh]):
+        assert report.arc_errors(arcs_report(items), "tt_025C_1v80")["inv"][1] == \
+            pytest.approx(1.0, rel=1e-9)
+        assert report.arc_errors(arcs_report(items), "aged")["inv"][1] == \
+            pytest.approx(10.0, rel=1e-9)

@@ -7,16 +7,16 @@ import tomllib
 
 import pytest
 
-from benches import CASES, CORNER, in_worker, report
+from benches import CASES, CORNER, in_worker, in_worker_with, report
 from otdrift import kit
 from otdrift.characterise.grid import bilinear
 from otdrift.spice import Session
 from test_three_state_units import floats_of, parse_liberty
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SAMPLE = os.path.join(ROOT, "lib", "otdrift_fresh_tt_025C_1v80.lib")
 NETLIST = os.path.join(ROOT, "cells", "sky130_fd_sc_hd__ebufn_1.sp")
 EBUFN = "sky130_fd_sc_hd__ebufn_1"
+CORNERS = [corner.name for corner in kit.pair(CORNER)]
 VDD = CORNER.vdd
 
 # fixed fine step and long windows, so that nothing here follows the bench's ladders
@@ -32,8 +32,30 @@ def limits():
     return found["arc_error_pct"] / 100, found["arc_error_ps"] * 1e-12
 
 
-def sample_cell():
-    with open(SAMPLE) as handle:
+def sample_path(corner_name):
+    return os.path.join(ROOT, "lib", f"{kit.corner(corner_name).library}.lib")
+
+
+def aged_netlist(workdir):
+    """ebufn_1 with the gate sources of the default profile, by the build's own
+    ageing analysis, since the aged netlist is a build output."""
+    from otdrift import build, cells
+    from otdrift.ageing import model as bti
+    from otdrift.ageing import stress
+
+    cell = cells.cell(EBUFN)
+    model = bti.read_model(bti.DEFAULT_MODEL)
+    profile = bti.read_profile(bti.DEFAULT_PROFILE, model)
+    (devices,) = stress.analyse([cell], model, profile, kit.model_path(), CORNER.process,
+                                workdir, log=report).values()
+    path = os.path.join(workdir, f"{EBUFN}.sp")
+    build.write_aged_netlist(cell, path, CORNERS[1],
+                             {device.device: device.shift_v for device in devices})
+    return path
+
+
+def sample_cell(corner_name):
+    with open(sample_path(corner_name)) as handle:
         library = parse_liberty(handle.read()).one("library")
     cell = library.one("cell", EBUFN)
     pin = cell.one("pin", "Z")
@@ -89,12 +111,13 @@ def pwl(points):
     return " ".join(f"{t:.10e} {v:.6g}" for t, v in points)
 
 
-def measure(workdir):
-    header = kit.read_header(CORNER)
-    own, tables = sample_cell()
+def measure(job):
+    workdir, corner_name, netlist = job
+    header = kit.read_header(kit.corner(corner_name))
+    own, tables = sample_cell(corner_name)
     template = string.Template(open(os.path.join(CASES, "ebufn_tables.sp")).read())
-    session = Session(workdir, label="ebufn_1 tables")
-    session.load(template.substitute(models=kit.model_path(), netlist=NETLIST))
+    session = Session(workdir, label=f"ebufn_1 tables at {corner_name}")
+    session.load(template.substitute(models=kit.model_path(), netlist=netlist))
     thresholds = {name: header.pct(name) * VDD for name in (
         "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
         "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
@@ -176,9 +199,15 @@ def measure(workdir):
     return found
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    return in_worker(measure, tmp_path_factory.mktemp("ebufn_tables"))
+@pytest.fixture(scope="module", params=CORNERS)
+def figures(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ebufn_tables")
+    netlist = NETLIST
+    if kit.corner(request.param).aged:
+        netlist = in_worker(aged_netlist, folder)
+    report(f"ebufn_1 at {request.param}: {os.path.basename(sample_path(request.param))} "
+           f"against the hand deck on {netlist}")
+    return in_worker_with(measure, (str(folder), request.param, netlist))
 
 
 # The hand deck's window closes 3 ns after each edge, before a slow inner node

@@ -6,7 +6,7 @@ import string
 from dataclasses import dataclass
 
 from ..cells import DISABLE, ENABLE
-from ..spice import Session, SpiceError
+from ..spice import Circuit, Session, SpiceError
 
 DECKS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
                      "decks")
@@ -71,7 +71,8 @@ class Bench:
         self.corner = corner
         self.header = header
         self.vdd = corner.vdd
-        self.session = session or Session(workdir, label=f"{cell.name}/{corner.name}")
+        label = f"{cell.name}/{corner.name}"
+        owner = session or Session(workdir, label=label)
         supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
         ports = " ".join(supplies.get(pin, net(pin)) for pin in cell.ports)
         sources = "\n".join(f"v_{pin.lower()} {net(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs)
@@ -82,9 +83,9 @@ class Bench:
                            process=corner.process, temp=f"{corner.temp:g}",
                            netlist=os.path.abspath(netlist), vdd=f"{self.vdd:g}",
                            ports=ports, sources=sources, loads=loads, forces=forces)
-        with open(os.path.join(self.session.workdir, "bench.sp"), "w") as handle:
+        with open(os.path.join(owner.workdir, f"bench.{corner.name}.sp"), "w") as handle:
             handle.write(self.deck)
-        self.session.load(self.deck)
+        self.session = Circuit(owner, self.deck, label)
         self.runs = 0
         self.last_step = None
         # a three-state output's own capacitance, which its load index includes

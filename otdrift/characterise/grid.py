@@ -101,6 +101,7 @@ class Refiner:
         self.cache = {}
         self.counting = False
         self.spent = 0
+        self.stopped = False
 
     def point(self, slew, load):
         key = (slew, load)
@@ -187,6 +188,7 @@ class Refiner:
                 misses = self.centre_misses()
         except BudgetSpent:
             misses = None
+            self.stopped = True
         table = self._table(insertions)
         if misses is None:
             # budget spent mid-round: grid points may be missing, so judge the whole table
@@ -260,3 +262,27 @@ class SlewRefiner(Refiner):
         ratio, quantity, miss, value = worst
         return Table(self.slews, [self.LOAD], points, ratio, worst_at, quantity, miss, value,
                      ratio <= 1.0, insertions, self.spent)
+
+
+def state_table(refiner, table, prefix):
+    """One state's part of a table that was refined for several states at once:
+    the same grid, the values whose names begin with prefix, without it, and
+    the worst centre of those values alone. A table whose refinement stopped
+    at its ceiling fails in every state."""
+    saved = refiner.quantities
+    refiner.quantities = tuple(name for name in saved if name.startswith(prefix))
+    if not refiner.quantities:
+        refiner.quantities = saved
+        raise GridError(f"no quantity of the state '{prefix}' in the table")
+    try:
+        own = refiner._table(dict(table.insertions))
+    finally:
+        refiner.quantities = saved
+    own.points = {key: {name[len(prefix):]: value for name, value in point.items()
+                        if name.startswith(prefix)}
+                  for key, point in own.points.items()}
+    own.worst_quantity = own.worst_quantity[len(prefix):]
+    if refiner.stopped:
+        own.passed = False
+        own.worst = max(own.worst, 1.0 + 1e-9)
+    return own

@@ -6,7 +6,7 @@ import time
 from ..cells import COMBINATIONAL, DISABLE, ENABLE
 from ..spice import STEP_TOO_SMALL, SpiceError
 from .bench import FLOAT_SHARE, Bench, EdgeResult
-from .grid import MAX_INSERTIONS, Refiner, SlewRefiner, geometric
+from .grid import MAX_INSERTIONS, TIMING, Refiner, SlewRefiner, geometric, state_table
 
 BASE_POINTS = 7
 FIRST_SLEW = 10e-12
@@ -25,6 +25,8 @@ WINDOW_BASE = 200e-12
 RUNG = math.sqrt(2)
 SETTLE_TRANSITIONS = 8
 SETTLE_RAMPS = 3
+STEP_SHARE = 1 / 10
+DISABLE_STEP_SHARE = 1 / 20
 
 
 def step_rung(limit):
@@ -37,13 +39,22 @@ def window_rung(need):
     return max(0, math.ceil(math.log(need / WINDOW_BASE, RUNG) - 1e-9))
 
 
-def rungs(slew, ramp_length, transition):
+def rungs(slew, ramp_length, transition, share=STEP_SHARE):
     """Step and window rungs that a point's slew and output transition call for:
-    a tenth of the faster of the two, and room for the ramp and 8 transitions."""
+    a share (a tenth) of the faster of the two, and room for the ramp and 8
+    transitions."""
     if transition <= 0 or slew <= 0:
         raise SpiceError(f"no step for a slew of {slew} s and a transition of {transition} s")
-    return (step_rung(min(slew, transition) / 10),
+    return (step_rung(min(slew, transition) * share),
             window_rung(max(SETTLE_RAMPS * ramp_length, SETTLE_TRANSITIONS * transition)))
+
+
+def step_share(arc):
+    """A disable run reads its delay where the current through the force falls
+    to a tenth, and that current falls over the whole transition, so its step
+    is a twentieth: at a tenth the aged ebufn_1's 0 to Z delay at 202.4 ps moved
+    0.54% at half the step."""
+    return DISABLE_STEP_SHARE if arc.kind == DISABLE else STEP_SHARE
 
 
 def ladder(step, window, extra=0):
@@ -87,7 +98,8 @@ class Points:
             return edges, dict(fixed)
 
         _, length = self.bench.ramp(slew, True)
-        wanted = rungs(slew, length, self.estimate(slew, load))
+        share = step_share(arc)
+        wanted = rungs(slew, length, self.estimate(slew, load), share)
         extra = 0
         tried = {}
         for _ in range(RUN_TRIES):
@@ -105,7 +117,7 @@ class Points:
             settings = {"half": half, "step": self.bench.last_step,
                         "second_from_dc": self.bench.last_second_from_dc}
             tried[wanted] = (edges, settings)
-            called = rungs(slew, length, fastest)
+            called = rungs(slew, length, fastest, share)
             if called == wanted:
                 return edges, settings
             if called in tried:
@@ -211,12 +223,12 @@ def slowest(points):
 
 class CellRun:
     def __init__(self, cell, corner, header, netlist, models, workdir,
-                 log=print):
+                 log=print, session=None):
         self.cell = cell
         self.corner = corner
         self.header = header
         self.log = log
-        self.bench = Bench(cell, corner, header, netlist, models, workdir)
+        self.bench = Bench(cell, corner, header, netlist, models, workdir, session=session)
         self.points = Points(self.bench)
         self.budget = cell.refinement_runs
         self.leakage = {}
@@ -402,73 +414,143 @@ class CellRun:
         return dict(worst, points=len(table.points))
 
     def run(self):
-        started = time.time()
-        header = self.header
-        slews = geometric(FIRST_SLEW, header.max_transition, BASE_POINTS)
-        self.log(f"{self.cell.name}: leakage of {2 ** len(self.cell.inputs)} states")
-        leakage = self.measure_leakage()
+        return characterise([self], self.log)[0]
 
-        middle = slews[len(slews) // 2]
-        outputs = {}
-        for output in self.cell.three_state:
-            outputs[output] = self.output_capacitance(output, middle)
-            self.bench.own_capacitance[output] = outputs[output]["capacitance"]
-            self.log(f"{self.cell.name}: {output} floats, capacitance "
-                     f"{outputs[output]['capacitance'] * 1e15:.4f} fF")
 
-        # a three-state output's load index includes its own capacitance
-        max_caps, loads = {}, {}
-        for output in self.cell.outputs:
-            max_caps[output] = self.max_capacitance(output, slews[0])
-            own = self.bench.own_capacitance[output]
-            loads[output] = geometric(FIRST_LOAD + own, max_caps[output], BASE_POINTS)
-            self.log(f"{self.cell.name}: max_capacitance of {output} "
-                     f"{max_caps[output] * 1e15:.2f} fF")
+class AgedFaster(SpiceError):
+    """An aged table that reads faster than the fresh one on an edge that the
+    pFETs drive."""
 
-        tables = []
-        arcs = []
-        for arc in self.cell.arcs:
-            if arc.kind == DISABLE:
-                refiner = SlewRefiner(lambda s, arc=arc: self.simulate(arc, s, 0.0), slews,
-                                      self.budget)
-            else:
-                refiner = Refiner(lambda s, l, arc=arc: self.simulate(arc, s, l), slews,
-                                  loads[arc.output], self.budget)
-            table = refiner.run()
-            tables.append((arc, table))
-            self.log(f"{self.cell.name}: {arc.name} {len(table.slews)}x{len(table.loads)}, "
-                     f"{table.refinement_runs} refinement runs, worst centre miss ratio "
-                     f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
+
+def characterise(runs, log=print):
+    """One cell in one or more states (fresh and aged) on one grid: one
+    max_capacitance for each output, the least of the states', and every row
+    or column that any state needs inserted in all of them. Returns a result
+    for each run, in the order given."""
+    started = time.time()
+    first = runs[0]
+    cell, header = first.cell, first.header
+    slews = geometric(FIRST_SLEW, header.max_transition, BASE_POINTS)
+    leakage = {}
+    for run in runs:
+        log(f"{run.bench.where()}: leakage of {2 ** len(cell.inputs)} states")
+        leakage[run] = run.measure_leakage()
+
+    middle = slews[len(slews) // 2]
+    outputs = {run: {} for run in runs}
+    for output in cell.three_state:
+        for run in runs:
+            outputs[run][output] = run.output_capacitance(output, middle)
+            run.bench.own_capacitance[output] = outputs[run][output]["capacitance"]
+            log(f"{run.bench.where()}: {output} floats, capacitance "
+                f"{outputs[run][output]['capacitance'] * 1e15:.4f} fF")
+
+    # a three-state output's load index includes its own capacitance, so the
+    # shared index starts above the largest of the states'
+    searched = {run: {} for run in runs}
+    max_caps, loads = {}, {}
+    for output in cell.outputs:
+        for run in runs:
+            searched[run][output] = run.max_capacitance(output, slews[0])
+            log(f"{run.bench.where()}: max_capacitance of {output} "
+                f"{searched[run][output] * 1e15:.2f} fF")
+        max_caps[output] = min(found[output] for found in searched.values())
+        own = max(run.bench.own_capacitance[output] for run in runs)
+        loads[output] = geometric(FIRST_LOAD + own, max_caps[output], BASE_POINTS)
+
+    tables = {run: [] for run in runs}
+    records = {run: [] for run in runs}
+    for arc in cell.arcs:
+        def simulate(slew, load, arc=arc):
+            point = {}
+            for run in runs:
+                for key, value in run.simulate(arc, slew, load).items():
+                    point[f"{run.corner.name}/{key}"] = value
+            return point
+
+        if arc.kind == DISABLE:
+            quantities = tuple(f"{run.corner.name}/{name}" for run in runs
+                               for name in ("delay_rise", "delay_fall"))
+            refiner = SlewRefiner(lambda s: simulate(s, 0.0), slews, first.budget,
+                                  quantities=quantities)
+        else:
+            quantities = tuple(f"{run.corner.name}/{name}" for run in runs for name in TIMING)
+            refiner = Refiner(simulate, slews, loads[arc.output], first.budget,
+                              quantities=quantities)
+        joint = refiner.run()
+        for run in runs:
+            table = state_table(refiner, joint, f"{run.corner.name}/")
+            tables[run].append((arc, table))
+            log(f"{run.bench.where()}: {arc.name} {len(table.slews)}x{len(table.loads)}, "
+                f"{table.refinement_runs} refinement runs, worst centre miss ratio "
+                f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
             tail = None
             if arc.kind == COMBINATIONAL:
                 # the tails go into the table's points, so the record is taken after them
-                tail = self.add_tails(arc, table)
-                self.log(f"{self.cell.name}: {arc.name} largest energy tail "
-                         f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
-                         f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
-                         f"{tail['load'] * 1e15:.4g} fF")
+                tail = run.add_tails(arc, table)
+                log(f"{run.bench.where()}: {arc.name} largest energy tail "
+                    f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
+                    f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
+                    f"{tail['load'] * 1e15:.4g} fF")
             record = arc_record(arc, table)
             if tail is not None:
                 record["energy_tail"] = tail
-            arcs.append(record)
+            records[run].append(record)
 
-        pins = {}
-        for pin in self.cell.inputs:
-            pins[pin] = self.pin_capacitance(pin, middle, loads)
+    results = []
+    for run in runs:
+        pins = {pin: run.pin_capacitance(pin, middle, loads) for pin in cell.inputs}
+        half_step = run.half_step_check(tables[run])
+        session = run.bench.session
+        for text in session.finer_runs:
+            log(f"{text}: ngspice stopped with '{STEP_TOO_SMALL}', run again at a finer step")
+        results.append({
+            "cell": cell.name, "corner": run.corner.name,
+            "max_capacitance": dict(max_caps), "max_capacitance_searched": searched[run],
+            "pins": pins, "outputs": outputs[run], "leakage": leakage[run],
+            "arcs": records[run],
+            "half_step": half_step, "transients": session.transients,
+            "finer_step_runs": list(session.finer_runs),
+            "ngspice": session.version(),
+            "refinement_runs": sum(t.refinement_runs for _, t in tables[run]),
+            "refinement_budget_per_arc": run.budget, "seconds": time.time() - started,
+            "states": [other.corner.name for other in runs],
+        })
+    return results
 
-        half_step = self.half_step_check(tables)
-        for text in self.bench.session.finer_runs:
-            self.log(f"{text}: ngspice stopped with '{STEP_TOO_SMALL}', run again at a finer step")
-        return {
-            "cell": self.cell.name, "corner": self.corner.name,
-            "max_capacitance": max_caps, "pins": pins, "outputs": outputs, "leakage": leakage,
-            "arcs": arcs,
-            "half_step": half_step, "transients": self.bench.session.transients,
-            "finer_step_runs": list(self.bench.session.finer_runs),
-            "ngspice": self.bench.session.version(),
-            "refinement_runs": sum(t.refinement_runs for _, t in tables),
-            "refinement_budget_per_arc": self.budget, "seconds": time.time() - started,
-        }
+
+def rising_moves(fresh, aged, driven):
+    """Where the aged cell_rise of an arc reads faster than the fresh one on an
+    output edge that the pFETs drive, by more than the half-step limit: the
+    delay against its own value or its edge's transition, whichever is larger,
+    as in the half-step check. driven holds the (related pin, output) pairs
+    whose pin gates the output's pull-up pFETs directly, so that the output's
+    rise is one pFET stage; in a cell of two stages the weaker pFET of the
+    first stage can make the rise faster. Transitions are not judged, because
+    at the lightest loads a later, steeper aged rise is physics too. Disable
+    arcs are not judged. Returns (arc, quantity, slew, load, fresh, aged) for
+    each entry found."""
+    found = []
+    pairs = list(zip(fresh["arcs"], aged["arcs"]))
+    if len(fresh["arcs"]) != len(aged["arcs"]):
+        raise SpiceError(f"{fresh['cell']}: the fresh and aged results hold different arcs")
+    for before, after in pairs:
+        name = f"{before['related']}->{before['output']}" + \
+            (f" when {before['when']}" if before["when"] else "")
+        if (before["related"], before["output"], before["when"], before["kind"]) != \
+                (after["related"], after["output"], after["when"], after["kind"]):
+            raise SpiceError(f"{fresh['cell']}: arc {name} has no aged twin")
+        if before["slews"] != after["slews"] or before["loads"] != after["loads"]:
+            raise SpiceError(f"{fresh['cell']}: {name} has another grid when aged")
+        if before["kind"] == DISABLE or (before["related"], before["output"]) not in driven:
+            continue
+        for i, slew in enumerate(before["slews"]):
+            for j, load in enumerate(before["loads"]):
+                old, new = before["cell_rise"][i][j], after["cell_rise"][i][j]
+                base = max(abs(old), before["rise_transition"][i][j])
+                if new < old - HALF_STEP_PCT / 100 * base:
+                    found.append((name, "cell_rise", slew, load, old, new))
+    return found
 
 
 def when_text(state):

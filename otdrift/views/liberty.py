@@ -234,6 +234,10 @@ def library_text(build, corner, sources=None):
     comment = (f"{corner.library}: written by otdrift build from its own ngspice runs of the "
                f"netlists in {build}/{corner.name}; units, thresholds, slew derating and the "
                f"driver waveform are those of {os.path.basename(header.source)}")
+    if corner.aged:
+        comment += ("; every pFET gate carries the mean NBTI shift of models/bti.toml under "
+                    "profiles/default.toml, and the tables share their index with the fresh "
+                    "library's")
     return writer.text(body, comment), left_out
 
 

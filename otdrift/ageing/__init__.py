@@ -1,0 +1,1 @@
+"""NBTI ageing of the pFETs"""

@@ -1,0 +1,6 @@
+# Lifetime as text
+
+lifetime_years = "ten"
+stress_temperature_c = 125.0
+stress_supply_v = 1.8
+signal_probability = 0.5

@@ -1,0 +1,9 @@
+# Pin probability above 1
+
+lifetime_years = 10.0
+stress_temperature_c = 125.0
+stress_supply_v = 1.8
+signal_probability = 0.5
+
+[pins]
+B = 1.1

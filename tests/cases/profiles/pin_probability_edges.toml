@@ -1,0 +1,10 @@
+# Pin probabilities at 0 and 1
+
+lifetime_years = 10.0
+stress_temperature_c = 125.0
+stress_supply_v = 1.8
+signal_probability = 0.5
+
+[pins]
+A = 0.0
+B = 1.0

@@ -1,0 +1,10 @@
+# Entries for the cell's pin (0.3) and for the pin name (0.8)
+
+lifetime_years = 10.0
+stress_temperature_c = 125.0
+stress_supply_v = 1.8
+signal_probability = 0.5
+
+[pins]
+"sky130_fd_sc_hd__nand2_1/A" = 0.3
+A = 0.8

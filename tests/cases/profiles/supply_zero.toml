@@ -1,0 +1,6 @@
+# Stress supply of 0
+
+lifetime_years = 10.0
+stress_temperature_c = 125.0
+stress_supply_v = 0.0
+signal_probability = 0.5

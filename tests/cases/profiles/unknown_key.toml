@@ -1,0 +1,7 @@
+# Profile with an activation energy
+
+lifetime_years = 10.0
+stress_temperature_c = 125.0
+stress_supply_v = 1.8
+signal_probability = 0.5
+activation_energy_ev = 0.1

@@ -1,0 +1,224 @@
+"""Fresh and aged tables on one grid"""
+import copy
+import math
+import time
+
+import pytest
+
+from otdrift import cells, kit
+from otdrift.characterise import grid, run
+from otdrift.spice import SpiceError
+
+from benches import in_worker, report
+
+SLEWS = [10e-12, 40e-12, 160e-12]
+DRIVEN = {("A", "Y"), ("B", "Y")}
+LOADS = [1e-15, 4e-15, 16e-15]
+
+
+# the aged cell is not faster on edges that the pFETs drive
+def arc(kind="combinational", rise=100e-12, transition=50e-12):
+    loads = [0.0] if kind == cells.DISABLE else LOADS[:1]
+    return {"related": "A", "output": "Y", "when": "", "kind": kind, "slews": SLEWS[:1],
+            "loads": loads, "cell_rise": [[rise]], "cell_fall": [[80e-12]],
+            "rise_transition": [[transition]], "fall_transition": [[40e-12]]}
+
+
+def results(fresh_arcs, aged_arcs):
+    return ({"cell": "case", "arcs": fresh_arcs}, {"cell": "case", "arcs": aged_arcs})
+
+
+@pytest.mark.parametrize("aged_rise, flagged", [
+    (99.51e-12, False),     # 0.49% faster, within the half-step limit of the 100 ps delay
+    (99.49e-12, True),      # 0.51% faster
+    (130e-12, False),
+])
+def test_rise_delay_just_past_the_limit(aged_rise, flagged):
+    found = run.rising_moves(*results([arc()], [arc(rise=aged_rise)]), DRIVEN)
+    report(f"aged cell_rise {aged_rise * 1e12:.2f} ps: {found}")
+    assert bool(found) == flagged
+    if flagged:
+        assert found[0][:2] == ("A->Y", "cell_rise")
+
+
+def test_small_delay_is_judged_against_its_transition():
+    # 2 ps of a 10 ps delay is 20%, but 0.4% of the 500 ps transition
+    assert run.rising_moves(*results([arc(rise=10e-12, transition=500e-12)],
+                                     [arc(rise=8e-12, transition=500e-12)]), DRIVEN) == []
+    assert run.rising_moves(*results([arc(rise=10e-12, transition=500e-12)],
+                                     [arc(rise=7.4e-12, transition=500e-12)]), DRIVEN)
+
+
+def test_rise_transition_is_not_judged():
+    # inv_1's aged rise_transition at 53.1 ps and 0.5 fF is 3% faster, while its delay is slower
+    assert run.rising_moves(*results([arc()], [arc(rise=108e-12, transition=48.5e-12)]),
+                            DRIVEN) == []
+
+
+def test_faster_fall_and_disable_are_allowed():
+    faster_fall = arc()
+    faster_fall["cell_fall"] = [[60e-12]]
+    faster_fall["fall_transition"] = [[20e-12]]
+    assert run.rising_moves(*results([arc()], [faster_fall]), DRIVEN) == []
+    assert run.rising_moves(*results([arc(cells.DISABLE)],
+                                     [arc(cells.DISABLE, rise=50e-12)]), DRIVEN) == []
+
+
+def test_worst_of_two_arcs_in_both_orders():
+    slow, fast = arc(), dict(arc(), related="B")
+    aged_fast = dict(arc(rise=90e-12), related="B")
+    for fresh_arcs, aged_arcs in (([slow, fast], [arc(), aged_fast]),
+                                  ([fast, slow], [aged_fast, arc()])):
+        found = run.rising_moves(*results(fresh_arcs, aged_arcs), DRIVEN)
+        assert [entry[0] for entry in found] == ["B->Y"]
+
+
+def test_other_grid_or_arc_is_refused():
+    other = arc()
+    other["loads"] = [2e-15]
+    with pytest.raises(SpiceError, match="another grid when aged"):
+        run.rising_moves(*results([arc()], [other]), DRIVEN)
+    with pytest.raises(SpiceError, match="no aged twin"):
+        run.rising_moves(*results([arc()], [dict(arc(), related="B")]), DRIVEN)
+    with pytest.raises(SpiceError, match="different arcs"):
+        run.rising_moves(*results([arc()], []), DRIVEN)
+
+
+# one grid for both states
+def surface(slew, load, bend):
+    return 1e-12 * (10 + 200 * slew / 160e-12 + 5 * load / 1e-15
+                    + bend * (slew / 160e-12) ** 2 * 40)
+
+
+def joint(bend_fresh, bend_aged, budget=100):
+    def simulate(slew, load):
+        point = {}
+        for name, bend in (("fresh", bend_fresh), ("aged", bend_aged)):
+            value = surface(slew, load, bend)
+            point.update({f"{name}/{q}": value for q in grid.TIMING})
+        return point
+
+    quantities = tuple(f"{name}/{q}" for name in ("fresh", "aged") for q in grid.TIMING)
+    refiner = grid.Refiner(simulate, SLEWS, LOADS, budget, quantities=quantities)
+    table = refiner.run()
+    return refiner, table
+
+
+@pytest.mark.parametrize("bends", [(0.0, 1.0), (1.0, 0.0)])
+def test_rows_that_one_state_needs_go_into_both(bends):
+    refiner, table = joint(*bends)
+    fresh = grid.state_table(refiner, table, "fresh/")
+    aged = grid.state_table(refiner, table, "aged/")
+    report(f"bends {bends}: slews {len(fresh.slews)}, loads {len(fresh.loads)}")
+    assert table.insertions["slew"] > 0
+    assert (fresh.slews, fresh.loads) == (aged.slews, aged.loads) == (table.slews, table.loads)
+    assert fresh.passed and aged.passed
+    assert set(fresh.points[(SLEWS[0], LOADS[0])]) == set(grid.TIMING)
+    straight = fresh if bends[0] == 0.0 else aged
+    assert straight.worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_spent_ceiling_fails_every_state():
+    refiner, table = joint(0.0, 3.0, budget=1)
+    assert refiner.stopped
+    for prefix in ("fresh/", "aged/"):
+        assert not grid.state_table(refiner, table, prefix).passed
+
+
+def test_unknown_state_is_refused():
+    refiner, table = joint(0.0, 0.0)
+    with pytest.raises(grid.GridError, match="no quantity"):
+        grid.state_table(refiner, table, "old/")
+
+
+# two circuits in one session
+def pair_point(workdir):
+    """The same point of inv_1 from a fresh-only session and from a session
+    that holds the fresh and an aged netlist, run in turn."""
+    import os
+
+    from otdrift.ageing.netlist import aged_text
+    from otdrift.spice import Session
+
+    cell = cells.cell("sky130_fd_sc_hd__inv_1")
+    fresh, aged = kit.pair(kit.corner("tt_025C_1v80"))
+    header = kit.read_header(fresh)
+    fresh_netlist = cell.write_netlist(os.path.join(workdir, "fresh.sp"), fresh.name)
+    aged_netlist = os.path.join(workdir, "aged.sp")
+    with open(aged_netlist, "w") as handle:
+        handle.write(aged_text(cell, {"XMP": 0.05}))
+    arc = cell.arcs[0]
+    point = (122.47e-12, 10e-15)
+
+    def rise(case):
+        edges, _ = case.points.edge_pair(arc, arc.states[0], *point)
+        return next(edge.delay for edge in edges if edge.rising)
+
+    started = time.time()
+    session = Session(os.path.join(workdir, "pair"), label="pair")
+    runs = [run.CellRun(cell, corner, header, netlist, kit.model_path(), workdir, report,
+                        session=session)
+            for corner, netlist in ((fresh, fresh_netlist), (aged, aged_netlist))]
+    values = [rise(runs[0]), rise(runs[1]), rise(runs[0])]
+    transients = [case.bench.session.transients for case in runs]
+    report(f"pair session: {values}, transients {transients}, {time.time() - started:.0f} s")
+    return values, transients
+
+
+def single_point(workdir):
+    import os
+
+    cell = cells.cell("sky130_fd_sc_hd__inv_1")
+    corner = kit.corner("tt_025C_1v80")
+    netlist = cell.write_netlist(os.path.join(workdir, "fresh.sp"), corner.name)
+    case = run.CellRun(cell, corner, kit.read_header(corner), netlist, kit.model_path(),
+                       os.path.join(workdir, "single"), report)
+    arc = cell.arcs[0]
+    edges, _ = case.points.edge_pair(arc, arc.states[0], 122.47e-12, 10e-15)
+    return next(edge.delay for edge in edges if edge.rising)
+
+
+def test_circuits_of_one_session_do_not_touch(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    (fresh, aged, again), transients = in_worker(pair_point, tmp_path / "a")
+    alone = in_worker(single_point, tmp_path / "b")
+    report(f"fresh alone {alone * 1e12:.4f} ps, in the pair {fresh * 1e12:.4f} and "
+           f"{again * 1e12:.4f} ps, aged {aged * 1e12:.4f} ps")
+    assert fresh == pytest.approx(alone, rel=1e-6, abs=0)
+    assert again == pytest.approx(alone, rel=1e-6, abs=0)
+    assert aged > fresh * 1.02
+    assert transients[0] >= 2 and transients[1] >= 1
+
+
+def test_rise_of_a_two_stage_arc_is_not_judged():
+    assert run.rising_moves(*results([arc()], [arc(rise=50e-12)]), {("B", "Y")}) == []
+
+
+def test_pull_up_gates_of_the_catalogue():
+    from otdrift.ageing.stress import pull_up_gates
+
+    expected = {"inv_1": {"A"}, "nand2_1": {"A", "B"}, "buf_1": set(), "buf_8": set(),
+                "mux2_1": set(), "ebufn_1": {"TE_B"}}
+    for name, pins in expected.items():
+        cell = cells.cell(f"sky130_fd_sc_hd__{name}")
+        (output,) = cell.outputs
+        assert pull_up_gates(cell, output) & set(cell.inputs) == pins, name
+
+
+def test_pull_up_gates_of_a_series_stack():
+    from otdrift.ageing.stress import pull_up_gates
+
+    from benches import case_cell
+    cell = case_cell("nor2_case", {"Y": "!(A|B)"}, inputs=("A", "B"))
+    assert pull_up_gates(cell, "Y") == {"A", "B"}
+
+
+def test_disable_runs_take_a_twentieth_of_the_step():
+    cell = cells.cell("sky130_fd_sc_hd__ebufn_1")
+    kinds = {a.kind: run.step_share(a) for a in cell.arcs}
+    assert kinds == {"combinational": 1 / 10, "three_state_enable": 1 / 10,
+                     "three_state_disable": 1 / 20}
+    # 35.56 ps is the 0 to Z transition of the aged disable at 202.4 ps
+    step, _ = run.ladder(*run.rungs(202.4e-12, 337.3e-12, 35.56e-12, 1 / 20))
+    assert step <= 35.56e-12 / 20 < step * math.sqrt(2)

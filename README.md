@@ -2,11 +2,11 @@
 
 Otdrift characterises a small set of standard cells, built from sky130_fd_pr devices, and writes their timing as Liberty. It is meant for integrators of a small I/O macro who want its timing fresh and after years of NBTI ageing in the field. Each cell carries the name and pins of the sky130_fd_sc_hd cell of the same function, but its transistor netlist, sizing and Verilog model are Otdrift's own.
 
-Every number in the written library comes from Otdrift's own ngspice runs. A worker process loads the kit's models and one cell netlist into libngspice once, and then runs every point of that cell by altering the input sources and the load between transients. The units, thresholds, slew derating, default_max_transition and driver waveform are read from the header of the kit's sky130_fd_sc_hd Liberty of the same corner when the build runs, and the written library states the same values.
+Every number in the written libraries comes from Otdrift's own ngspice runs. A worker process loads the kit's models with a cell's fresh and aged netlists into libngspice, once each, and then runs every point of that cell in both by altering the input sources and the load between transients. The units, thresholds, slew derating, default_max_transition and driver waveform are read from the header of the kit's sky130_fd_sc_hd Liberty of the same corner when the build runs, and the written library states the same values.
 
-A build writes the library only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
+A build writes the libraries only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
 
-The first release builds the fresh corner tt_025C_1v80 for these cells. buf_1 to buf_8 form the output driver chain of the macro, ebufn_1 drives a shared pad under an active-low enable, and mux2_1 chooses between two data sources.
+The first release builds these cells at the fresh corner tt_025C_1v80 and at its aged twin aged10y_tt_025C_1v80, which is the same corner after ten years of NBTI under the default mission profile (10 years of stress at 125 °C and 1.8 V, every input high half the time). buf_1 to buf_8 form the output driver chain of the macro, ebufn_1 drives a shared pad under an active-low enable, and mux2_1 chooses between two data sources.
 
 | Cell | Function | Arcs |
 | --- | --- | --- |
@@ -17,36 +17,49 @@ The first release builds the fresh corner tt_025C_1v80 for these cells. buf_1 to
 | sky130_fd_sc_hd__ebufn_1 | Z = A while TE_B is low, else high impedance | A to Z, positive unate; TE_B to Z three_state_enable and three_state_disable; Z capacitance with the driver off |
 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | A0 to X when !S, A1 to X when S, S to X when !A0&A1 and when A0&!A1 |
 
-The other cells of the plan, the aged corner and the other views are listed in signoff/pending until they are built.
+The other cells and corners of the plan and the other views are listed in signoff/pending until they are built.
+
+## Ageing
+
+Each pFET of an aged netlist has a DC source in series with its gate, so that the gate pin sits higher than the gate net by the device's mean threshold shift, and the device is weaker. nFETs get no source. The shift follows the model of models/bti.toml, where every parameter names its source or says that it is the project's assumption:
+
+⟨ΔVth⟩ = k(d) · 30 mV · (t / 10 years)^(1/6) · (Vov / 0.7 V)^3, with Vov = V_stress − |Vth0|, and zero at or below zero overdrive.
+
+Vth0 of each pFET size comes from the kit's model at the stress temperature by a constant-current operating point (|ID| = 100 nA · W/L at |VDS| = 50 mV). The duty d of each pFET is the probability that its gate is low while its source or drain is near VPWR, from one operating point for every input vector. The build runs this analysis for every cell in one model load before the cell jobs start, and writes the duty and shift of every pFET to build/ageing/aged10y_tt_025C_1v80.md. A profile is a small TOML file (profiles/default.toml). A profile at a stress temperature other than 125 °C is refused, because the model has no cited activation energy.
+
+The fresh and aged tables of an arc share their index values, so that a difference of grid can't make the aged table read faster. The aged rise of a cell whose input drives the output's pull-up pFETs directly (inv_1, nand2_1 and ebufn_1's enable) must not be faster than the fresh one by more than the half-step limit of 0.5%, or the build fails. Other aged values may be faster where physics makes them so. A weaker pFET speeds up an inverter's fall, and in a buffer it speeds up the first stage of the rise.
+
+The method is described in doc/method.rst, section NBTI ageing.
 
 ## Set-up on a fresh machine
 
 The machine needs Python 3.11 or newer, ngspice with its shared library (libngspice), the sky130A kit under `$PDK_ROOT`, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog` and `vvp`), and the `signoff` command. Then, from a clone:
 
 ```
-make          # installs the package and writes build/lib/otdrift_fresh_tt_025C_1v80.lib
+make          # installs the package and writes build/lib/otdrift_fresh_tt_025C_1v80.lib and build/lib/otdrift_aged10y_tt_025C_1v80.lib
 make test     # installs the package with pytest and runs the tests
 ```
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is not part of this repository. It reads the written library with OpenSTA and Yosys, checks the logic of every cell, simulates delays and slews on and off the grid against the very netlists that Otdrift characterised (build/CORNER/CELL.sp), and compares the fresh tables with the kit's own.
+`signoff` is a tool the project needs. It is not part of this repository. It reads both written libraries with OpenSTA and Yosys, checks the logic of every cell, simulates delays and slews on and off the grid against the very netlists that Otdrift characterised at each corner (build/CORNER/CELL.sp), and compares the fresh tables with the kit's own. The aged corner states its unlike_kit reason, because the kit ships no aged tables. signoff also plants the three faults of tests/faults in copies of the project (the shift on the nFETs, the sign of the shift reversed, the duty ignored), each of which tests/test_ageing_faults.py must then catch on a value.
 
 ```
 signoff run signoff/otdrift.toml
 ```
 
-lib/ holds a committed sample of each written library. Signoff's rebuilt check compares it with the library that the build has just written, within 1% or 0.5 ps, so a change that moves a table shows in CI. After such a change, run `make samples`, which builds every cell and copies the new library to lib/, and commit the sample.
+lib/ holds a committed sample of each written library. Signoff's rebuilt check compares it with the library that the build has just written, within 1% or 0.5 ps, so a change that moves a table shows in CI. After such a change, run `make samples`, which builds every cell and copies the new libraries to lib/, and commit the samples.
 
-Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the library is not signed off.
+Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the libraries are not signed off.
 
-An accuracy item (delays, slews, the kit median, timed paths) may stand in signoff/pending only where signoff itself can't serve the design. Its reason then begins with `tool:` and names the project's own check that stands in (`own check: PATH`), and `python3 -m otdrift pending`, which CI runs, refuses any other accuracy row and any tool row whose check does not exist. The only such rows are ebufn_1's delay, slew and energy items of Z: signoff loads Z with the whole table index beside Z's own capacitance, while OpenSTA adds that capacitance to the net, and tests/test_three_state_tables.py checks those tables against a deck of its own (doc/method.rst, section Three-state output).
+An accuracy item (delays, slews, the kit median, timed paths) may stand in signoff/pending only where signoff itself can't serve the design. Its reason then begins with `tool:` and names the project's own check that stands in (`own check: PATH`), and `python3 -m otdrift pending`, which CI runs, refuses any other accuracy row and any tool row whose check does not exist. The only such rows are ebufn_1's delay, slew and energy items of Z at both corners: signoff loads Z with the whole table index beside Z's own capacitance, while OpenSTA adds that capacitance to the net, and tests/test_three_state_tables.py checks the tables of both committed samples against a deck of its own (doc/method.rst, section Three-state output).
 
-Two checks of the project's own run beside it in CI, and each fails CI when it misses:
+Two checks of the project's own run beside it in CI, at both corners, and each fails CI when it misses:
 
 ```
-python3 -m otdrift paths   # every path of designs/io_macro.v, OpenSTA against ngspice, within 10%
-python3 -m otdrift map     # Yosys maps designs/map_logic.v onto the library, Icarus compares every vector
+python3 -m otdrift paths --corner tt_025C_1v80           # every path of designs/io_macro.v, OpenSTA against ngspice, within 10%
+python3 -m otdrift paths --corner aged10y_tt_025C_1v80   # the same on the aged library and netlists
+python3 -m otdrift map --corner tt_025C_1v80 --corner aged10y_tt_025C_1v80   # Yosys maps designs/map_logic.v onto each library, Icarus compares every vector
 ```
 
 ## Results
@@ -72,13 +85,13 @@ The same run timed the five paths of designs/io_macro.v for both input edges at 
 
 ## Developer notes
 
-Build one cell at one corner while you work on it, and run only the signoff groups you need:
+Build one cell while you work on it, and run only the signoff groups you need. A build of a corner always builds its fresh and aged states together, because their tables share one grid:
 
 ```
 python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, and the build time. Each worker works in build/run/CORNER/CELL, where it leaves bench.sp, progress.log, the cell's netlist and its result until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, and the build time. Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck of each state and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
