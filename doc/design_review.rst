@@ -310,3 +310,59 @@ The reviewer also raised points that were not changed: the disable half-step che
 These cases held in the review: OpenSTA's report_dcalc with 10 fF on the net read a total of 11.52 fF, Z's 1.52 fF included, as the bench loads it; the enable runs started Z at 0.0000 V and 1.8002 V, with the node between the nFETs at 0 V before the rising enable; an ideal 5 fF capacitor read 4.988 fF to 5.009 fF at three slews; an output that is always driven was refused with its currents named; mux2_1's ``when`` conditions were right and its tables held the slower side state (cell_fall 173.56 ps against 143.09 ps at 10 ps and 0.5 fF); and the disable table needed only 8 refinement runs.
 
 Before the review, the first build of the change found two faults in the plan's own definitions, which the user guide records (section Three-state output). With the enable devices of both stacks at the rails, the current through Z crossed 10% more than once and the disable delay jumped by 5.5 ps within 0.1 ps of slew, so no refinement could pass the table. With both enable devices at Z, the enable table kept inserting loads to its ceiling. The first ``signoff run`` of the change showed that signoff loads a three-state output with the whole index, beside the output's own capacitance, while OpenSTA adds that capacitance to the net. Those items stand in signoff/pending as a fault of the tool, with tests/test_three_state_tables.py in their place.
+
+Review of the ageing change
+---------------------------
+
+The ageing change builds the aged corner in the same job as the fresh one, with both netlists loaded as two circuits of one session and one grid for both tables, and adds the ageing analysis, the aged netlists, a check that the aged cell is not faster and the three planted faults. One reviewer with no part in the change was given the issue, the plan and a summary of the change, and worked cases against it on 2026-12-20 with decks of its own in ngspice-45 (tt models, transients at 25 °C, operating points at 125 °C), with the project's Session and stress measurement where it says so. Every figure below comes from those runs, except where a row says that it was worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The check that the aged cell is not faster judged rise_transition too. At 53.1 ps and 0.5 fF, a base grid point, inv_1's aged rise_transition is 17.33 ps against 17.89 ps fresh (3.1% faster), nand2_1 A to Y's 19.06 against 19.34 ps, and ebufn_1's enable rise is 1.1% to 1.3% faster at 282 to 651 ps and 0.5 fF. The aged inverter switches later, where the falling input has gone further and the nFET is further off, so its output edge is steeper. cell_rise was slower aged at every point run (6% to 35%). The first trial build of the change failed on the same point (17.375 against 17.922 ps).
+     - serious
+     - The check judges cell_rise alone.
+     - tests/test_aged_pair.py (test_rise_transition_is_not_judged, and cell_rise just inside and just past the half-step limit) and every build job, which fails on a faster aged cell_rise.
+   * - 33
+     - Running every point in both states makes mux2_1's job at least twice its 618 s a corner, and a second circuit in one session takes 28 s to 34 s to load against 11 s for the first (a third 58 s). The reviewer's arithmetic gives about 2,980 core-seconds for both corners, about 25 minutes of wall time on 2 cores, against the plan's 10 to 18 minutes for the two tt corners. The whole CI run stays under its 60 minutes.
+     - serious
+     - Not fixed in this change, whose build time CI prints. A cost table by run kind and a budget in core-seconds are the next repair (signoff/pending, plan:corner-ceiling). The reviewer measured one candidate for it: a single circuit of the aged netlist, with the gate sources altered to 0 V for the fresh state, loads once and gives the fresh delay within 0.003% (29.18118 against 29.18042 ps).
+     - The build time and transients that .ci/run prints, and plan:corner-ceiling.
+   * - 34
+     - ebufn_1's data pFET XMPD counts the disabled state with A high as stress, because the floating Z sits at 1.746 V at 125 °C and gmin 1e-12 S (1.775 V at 1e-15 S, 1.345 V at 25 °C). The duty then rests on the leakage of the off devices, while on a bus another driver sets Z.
+     - moderate
+     - Kept as the operating point gives it, which is the larger shift, and stated in the user guide. Forcing a disabled Z to a bus level with a probability of the profile would give XMPD a duty of 0.375 and a shift of about 43.8 mV (worked by hand). The profile has no such key yet.
+     - signoff/pending, review:floating-output-duty.
+   * - 35
+     - A fault trial that ran its point through the paired worker would load a second circuit (28 s more) and miss its minute.
+     - moderate
+     - The fault check loads the aged netlist alone for its point, and runs the hand deck beside the ageing analysis in its own process.
+     - signoff's faults check in CI, which took 68 s for the three trials side by side in a run on the development machine on 2026-12-20.
+   * - 36
+     - A hand list computed from the rounded worked shift (58.36 mV) gives 125.733 mV at the fault profile, against 125.742 mV from the worked Vth0, so an exact comparison would fail on a clean copy, where signoff requires the check to pass.
+     - moderate
+     - The hand list is computed from the worked Vth0 (−0.69901 V) by the formula, and the gate sources are compared within 0.05 mV. A doubled or reversed shift lies far outside.
+     - tests/test_ageing_faults.py, which signoff also runs on a clean copy.
+
+These cases held in the review: the thresholds of the four pFET sizes (0.69746 V to 0.69901 V at 125 °C), the duties (mux2_1's XMP0 and XMP1 at 0.375, every other pFET at 0.5) and the worked shift of 58.36 mV; the second threshold method within 20.4 mV at 125 °C and 34.3 mV at 25 °C, with |Vth0| lower when hot; results from two circuits of one session equal to separate runs; and cell_rise slower aged at every point run for inv_1, nand2_1 A and B and ebufn_1's enable.
+
+Before the review, the first build of the change failed on a second point besides row 32: the aged ebufn_1's 0 to Z disable delay at 202.4 ps moved 0.537% at half the step (35.126 ps at a step of 3.2 ps, 34.935 ps at half, 34.884 ps at an eighth). The disable delay is read where the current through the force falls to a tenth, and that current falls over the whole transition, so a disable run now takes a twentieth of the faster of the slew and the transition as its step, where every other run takes a tenth (tests/test_aged_pair.py, test_disable_runs_take_a_twentieth_of_the_step).
+
+The fault profile (tests/cases/fault_profile.toml) was chosen by simulation of the hand deck (tests/cases/nand2_aged_fault.sp, a fixed step of 0.5 ps) with its gate sources set by ``alter`` to each fault's shifts, on the development machine on 2026-12-20. The delay is nand2_1's A to Y rise at 53.13 ps and 10 fF, whose tolerance is max(5%, 2 ps), 6.60 ps at 1000 years, so a fault must move it by more than 13.2 ps. At 10 and 100 years the nFET fault or the ignored duty moves it by less than that, so the profile takes 1000 years:
+
+==========  =========  ==========================  ==========================  ==========================
+Lifetime    Correct    Duty ignored (shift × 2)    Shift on the nFETs          Sign reversed
+==========  =========  ==========================  ==========================  ==========================
+10 years    120.21 ps  130.31 ps (+10.10 ps)       111.56 ps (−8.65 ps)        104.13 ps (−16.08 ps)
+100 years   124.73 ps  141.49 ps (+16.76 ps)       111.54 ps (−13.19 ps)       100.98 ps (−23.75 ps)
+1000 years  132.03 ps  161.99 ps (+29.96 ps)       111.52 ps (−20.51 ps)       96.66 ps (−35.37 ps)
+==========  =========  ==========================  ==========================  ==========================
+
+On a clean tree the check read 131.990 ps from the build's own point run against 132.029 ps from the hand deck, and shifts of 125.7405 mV against 125.7421 mV by hand. With each patch applied, both of its comparisons failed: the nFET fault put +125.74 mV on XMNA and XMNB and none on the pFETs and read 111.505 ps, the sign fault −125.74 mV and 96.649 ps, and the ignored duty +251.48 mV and 161.927 ps.

@@ -206,7 +206,7 @@ For example, the aged nand2_1 holds these lines for its A pFET (the shift of the
 .. code-block:: spice
 
    XMPA Y A_bti_xmpa VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-   VBTI_XMPA A_bti_xmpa A 0.0583643
+   VBTI_XMPA A_bti_xmpa A 0.0583635501591
 
 **Shift.** A pFET's mean shift is
 
@@ -237,7 +237,11 @@ At the default profile every pFET of this release has a duty of 0.5, except mux2
 
 **One grid for both states.** A build job is one cell at the fresh corner together with its aged twin. The worker loads the fresh and the aged netlist as two circuits of one libngspice session and switches between them with ``setcirc``. Every table point is run in both, and the refinement judges the centres of both states' tables together, so a row or column that either state needs is inserted in both. max_capacitance of an output is the smaller of the two states' searched values, which is the aged one, because the weaker pFET slows the rising output. A three-state output's index starts at 0.5 fF plus the larger of the two states' own capacitance of Z. Each state's table is then judged on its own values, so a cell can leave one library through a measured miss while it stays in the other. A grid that differs between the two states can't make an aged table read faster than the fresh one. tests/test_aged_pair.py runs one point of inv_1 in a fresh session and in a session that holds both circuits, and the fresh value agrees to 1e-6. ngspice parses the kit's models again for the second circuit, which takes about 27 s against 10 s for the first.
 
-**The aged cell is not faster where the pFETs drive.** After both tables are built, the job fails if an aged cell_rise or rise_transition reads faster than the fresh one by more than the half-step limit (0.5% of the delay or of its transition, whichever is larger). The check applies to arcs whose related pin gates a pFET of the output's own pull-up network: inv_1's A, nand2_1's A and B, and ebufn_1's TE_B enable. In a cell of two stages the first stage's weaker pFET can make the aged rise faster. In a trial build of buf_1, A to X's aged cell_rise at 1075 ps and 0.5 fF was 90.77 ps against 93.36 ps fresh, because the weaker pFET of the input stage fights a slowly rising A less. A weaker pFET also lowers an inverter's switching threshold, so its aged cell_fall is faster at most points.
+**The aged cell is not faster where the pFETs drive.** After both tables are built, the job fails if an aged cell_rise reads faster than the fresh one by more than the half-step limit (0.5% of the delay or of its transition, whichever is larger). The check applies to arcs whose related pin gates a pFET of the output's own pull-up network: inv_1's A, nand2_1's A and B, and ebufn_1's TE_B enable. Other aged values may be faster where physics makes them so, and three cases were seen in trial builds of the change:
+
+* In a cell of two stages the first stage's weaker pFET can make the aged rise faster. buf_1's A to X aged cell_rise at 1075 ps and 0.5 fF was 90.77 ps against 93.36 ps fresh, because the weaker pFET of the input stage fights a slowly rising A less.
+* At the lightest loads an aged rise_transition can be faster. inv_1's at 53.13 ps and 0.5 fF was 17.375 ps against 17.922 ps fresh, while its cell_rise was 8.4% slower. The aged pFET turns on later, when the falling input has gone further and the nFET is further off, so the output rises later and more steeply.
+* A weaker pFET lowers an inverter's switching threshold, so its aged cell_fall is faster at most points.
 
 **Planted faults.** Three patches under tests/faults each plant a deliberate bug in the ageing code: the shift on the nFETs instead of the pFETs, the sign of the shift reversed, and the duty ignored. signoff's faults check plants each in a copy of the project and runs tests/test_ageing_faults.py, which must then fail on a value. The check runs the build's own ageing analysis of nand2_1 at a fault profile (tests/cases/fault_profile.toml, 1000 years) and writes its aged netlist. The gate sources read from that netlist must match a hand list computed from the literal numbers of models/bti.toml (both pFETs +125.74 mV, nothing on the nFETs) within 0.05 mV. The build's aged rise delay of A to Y at 53.13 ps and 10 fF must match a hand-written deck with those shifts (tests/cases/nand2_aged_fault.sp) within 5% or 2 ps. The fault profile's lifetime was chosen by simulation so that each fault moves that delay by more than twice that tolerance. The moves are recorded in doc/design_review.rst.
 

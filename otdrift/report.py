@@ -66,6 +66,12 @@ def kit_medians(path):
     return {cell: statistics.median(values) for cell, values in errors.items()}
 
 
+def result_files(build, corner):
+    """Each cell's result at a corner, without the stress figures beside them."""
+    return sorted(path for path in glob.glob(os.path.join(build, corner, "*.json"))
+                  if not path.endswith(".stress.json"))
+
+
 def summary(build, corner, name="otdrift", against_kit=True):
     """Per cell figures of one corner. An aged corner has no kit tables, so
     it is summed up without kit medians."""
@@ -77,7 +83,7 @@ def summary(build, corner, name="otdrift", against_kit=True):
     worst = arc_errors(report, corner)
     lines = ["| cell | kit median | worst arcs error | build time | transients |",
              "| --- | --- | --- | --- | --- |"]
-    for path in sorted(glob.glob(os.path.join(build, corner, "*.json"))):
+    for path in result_files(build, corner):
         result = _load(path)
         cell = result["cell"]
         error = worst.get(cell)
@@ -118,7 +124,7 @@ def named_point(arc, slews):
 def ageing_ratios(build, fresh, aged, base_slews):
     """Aged over fresh cell_rise and cell_fall of every arc at its named point."""
     rows = []
-    for path in sorted(glob.glob(os.path.join(build, fresh, "*.json"))):
+    for path in result_files(build, fresh):
         before = _load(path)
         after = _load(os.path.join(build, aged, os.path.basename(path)))
         if len(before["arcs"]) != len(after["arcs"]):

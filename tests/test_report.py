@@ -1,5 +1,6 @@
 """Build and signoff figures"""
 import json
+import os
 
 import pytest
 
@@ -162,3 +163,10 @@ def test_arc_errors_of_one_corner():
             pytest.approx(1.0, rel=1e-9)
         assert report.arc_errors(arcs_report(items), "aged")["inv"][1] == \
             pytest.approx(10.0, rel=1e-9)
+
+
+def test_stress_figures_are_not_results(tmp_path):
+    write_pair(tmp_path, ratio_result("inv", "fresh", 1.0), ratio_result("inv", "aged", 1.1))
+    (tmp_path / "aged" / "inv.stress.json").write_text("{}")
+    assert [os.path.basename(p) for p in report.result_files(str(tmp_path), "aged")] == \
+        ["inv.json"]

@@ -513,9 +513,13 @@ def characterise(runs, log=print):
             "finer_step_runs": list(session.finer_runs),
             "ngspice": session.version(),
             "refinement_runs": sum(t.refinement_runs for _, t in tables[run]),
-            "refinement_budget_per_arc": run.budget, "seconds": time.time() - started,
+            "refinement_budget_per_arc": run.budget,
             "states": [other.corner.name for other in runs],
         })
+
+    # the states share one worker, so each carries the time of the whole job
+    for result in results:
+        result["seconds"] = time.time() - started
     return results
 
 
