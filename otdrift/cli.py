@@ -155,8 +155,8 @@ def cmd_summary(args):
     print(f"\n{aged.name}\n")
     print(report.summary(args.build, aged.name, against_kit=False))
     slews = geometric(FIRST_SLEW, kit.read_header(fresh).max_transition, BASE_POINTS)
-    print(f"\nAged to fresh delay at each arc's named point (the base grid's fourth slew "
-          f"and third load)\n")
+    print("\nAged to fresh delay at each arc's named point (the base grid's fourth slew "
+          "and third load)\n")
     print(report.ratio_table(report.ageing_ratios(args.build, fresh.name, aged.name, slews)))
     return 0
 

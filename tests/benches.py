@@ -1,4 +1,5 @@
 """Case cells and spawned workers for the ngspice tests"""
+import dataclasses
 import multiprocessing
 import os
 import time
@@ -48,3 +49,14 @@ def in_worker_with(function, *arguments):
     context = multiprocessing.get_context("spawn")
     with context.Pool(processes=1, maxtasksperchild=1) as pool:
         return pool.apply(function, arguments)
+
+
+def variant(tmp_path, old, new, name):
+    """A copy of a catalogue cell with one piece of its netlist replaced."""
+    cell = cells.cell(name)
+    with open(cell.netlist) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / f"{name}.sp"
+    path.write_text(text.replace(old, new, 1))
+    return dataclasses.replace(cell, netlist=str(path), arcs=list(cell.arcs))

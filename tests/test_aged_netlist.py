@@ -1,17 +1,21 @@
 """Aged cell netlists"""
-import dataclasses
+import functools
 import math
 import re
 
 import pytest
 
 from benches import in_worker, report
+from benches import variant as cell_variant
 from otdrift import cells, kit
 from otdrift.ageing import model as bti
 from otdrift.ageing import netlist, stress
 from otdrift.spice import Session
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+# a copy of a catalogue cell with one piece of its netlist replaced, nand2_1 unless named
+variant = functools.partial(cell_variant, name=NAND2)
 BUF1 = "sky130_fd_sc_hd__buf_1"
 SHIFT = 0.05
 
@@ -22,16 +26,6 @@ SOURCE_LIMIT_V = 1e-9
 def nand2_text():
     with open(cells.cell(NAND2).netlist) as handle:
         return handle.read()
-
-
-def variant(tmp_path, old, new, name=NAND2):
-    cell = cells.cell(name)
-    with open(cell.netlist) as handle:
-        text = handle.read()
-    assert old in text
-    path = tmp_path / f"{name}.sp"
-    path.write_text(text.replace(old, new, 1))
-    return dataclasses.replace(cell, netlist=str(path), arcs=list(cell.arcs))
 
 
 def refused(cell, shifts, *words):

@@ -1,5 +1,4 @@
 """Fresh and aged tables on one grid"""
-import copy
 import math
 import time
 
@@ -222,3 +221,64 @@ def test_disable_runs_take_a_twentieth_of_the_step():
     # 35.56 ps is the 0 to Z transition of the aged disable at 202.4 ps
     step, _ = run.ladder(*run.rungs(202.4e-12, 337.3e-12, 35.56e-12, 1 / 20))
     assert step <= 35.56e-12 / 20 < step * math.sqrt(2)
+
+
+# the shared index of a fresh and an aged state, with stand-in runs
+class StandInRun:
+    """Answers like a CellRun of one state, from a plane in slew and load."""
+
+    def __init__(self, name, max_capacitance, own, scale):
+        from types import SimpleNamespace
+
+        self.cell = cells.cell("sky130_fd_sc_hd__ebufn_1")
+        self.corner = SimpleNamespace(name=name)
+        self.header = SimpleNamespace(max_transition=1.5e-9)
+        self.budget = 100
+        self.searched, self.own, self.scale = max_capacitance, own, scale
+        session = SimpleNamespace(transients=0, finer_runs=[], version=lambda: "ngspice-test")
+        self.bench = SimpleNamespace(where=lambda *_: name, session=session,
+                                     own_capacitance={"Z": 0.0})
+
+    def measure_leakage(self):
+        return []
+
+    def output_capacitance(self, output, slew):
+        return {"capacitance": self.own}
+
+    def max_capacitance(self, output, slew):
+        return self.searched
+
+    def simulate(self, arc, slew, load):
+        value = self.scale * (20e-12 + 0.5 * slew + 3e3 * load)
+        return {name: value for name in grid.TIMING + ("energy_rise", "energy_fall")}
+
+    def add_tails(self, arc, table):
+        return {"energy": 0.0, "share_pct": 0.0, "edge": "rise", "slew": 0.0, "load": 0.0}
+
+    def pin_capacitance(self, pin, slew, loads):
+        return {}
+
+    def half_step_check(self, tables):
+        return []
+
+
+@pytest.mark.parametrize("fresh_first", [True, False])
+def test_shared_index_takes_the_least_max_capacitance_and_largest_own(fresh_first):
+    fresh = StandInRun("fresh", 72e-15, 1.52e-15, 1.0)
+    aged = StandInRun("aged", 66e-15, 1.47e-15, 1.08)
+    if not fresh_first:
+        fresh = StandInRun("fresh", 66e-15, 1.47e-15, 1.0)
+        aged = StandInRun("aged", 72e-15, 1.52e-15, 1.08)
+    results = run.characterise([fresh, aged], log=lambda _: None)
+    for result in results:
+        assert result["max_capacitance"] == {"Z": 66e-15}
+        for record in result["arcs"]:
+            if record["kind"] != cells.DISABLE:
+                assert record["loads"][0] == pytest.approx(0.5e-15 + 1.52e-15, rel=1e-12)
+                assert record["loads"][-1] == pytest.approx(66e-15, rel=1e-12)
+    assert results[0]["max_capacitance_searched"]["Z"] != \
+        results[1]["max_capacitance_searched"]["Z"]
+    for before, after in zip(*(result["arcs"] for result in results)):
+        assert (before["slews"], before["loads"]) == (after["slews"], after["loads"])
+        assert after["cell_rise"][0][0] == pytest.approx(1.08 * before["cell_rise"][0][0],
+                                                          rel=1e-9)

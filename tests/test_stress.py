@@ -1,18 +1,22 @@
 """pFET thresholds and stress duty"""
 import dataclasses
-import os
+import functools
 import re
 import time
 
 import pytest
 
 from benches import case_cell, in_worker, report
+from benches import variant as cell_variant
 from otdrift import cells, kit
 from otdrift.ageing import model as bti
 from otdrift.ageing import stress
 from otdrift.spice import Session, SpiceError
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+# a copy of a catalogue cell with one piece of its netlist replaced, nand2_1 unless named
+variant = functools.partial(cell_variant, name=NAND2)
 BUF1 = "sky130_fd_sc_hd__buf_1"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 SUPPLY = 1.8
@@ -123,17 +127,6 @@ def test_nand2_pfets_in_netlist_order():
         ("XMPA", "Y", "A", "VPWR", "VPB"), ("XMPB", "Y", "B", "VPWR", "VPB")]
     assert all((d.model, d.w_um, d.l_um) == (PFET, 1.0, 0.15) for d in devices)
     assert devices[0].parameters == {"w": "1.0", "l": "0.15"}
-
-
-def variant(tmp_path, old, new, name=NAND2):
-    """A copy of a catalogue cell with one piece of its netlist replaced."""
-    cell = cells.cell(name)
-    with open(cell.netlist) as handle:
-        text = handle.read()
-    assert old in text
-    path = tmp_path / f"{name}.sp"
-    path.write_text(text.replace(old, new, 1))
-    return dataclasses.replace(cell, netlist=str(path), arcs=list(cell.arcs))
 
 
 def test_continuation_lines_are_joined(tmp_path):
