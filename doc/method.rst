@@ -233,9 +233,9 @@ W (L 0.15)    Vth0 at 125 °C  Vth0 at 25 °C
 
 At the default profile every pFET of this release has a duty of 0.5, except mux2_1's stacked data pFETs XMP0 and XMP1, which have 0.375. When S selects the other input, the node between XMP0 and XMP0S carries xb's level, so XMP0 is stressed only while xb is high. ebufn_1's data pFET XMPD counts the disabled state with A high as stress, because the floating Z sits at 1.75 V through leakage at the operating point. On a shared bus, Z is set by another driver instead, and XMPD's duty could be as low as 0.25. The rule takes the operating point as it is, which is the pessimistic choice (signoff/pending, review:floating-output-duty).
 
-**One analysis a build.** Before the cell jobs start, one spawned process loads a deck that holds a threshold loop for every distinct size and one instance of every cell with DC sources on its inputs, at the stress temperature, and runs every operating point from that one model load. It took 11 s for the eight cells of this release. The duty, threshold, overdrive and shift of every pFET are kept beside the aged netlist (build/aged10y_tt_025C_1v80/CELL.stress.json) and written as a short report to build/ageing/aged10y_tt_025C_1v80.md.
+**One analysis a build.** Before the cell jobs start, one spawned process loads a deck that holds a threshold loop for every distinct size and one instance of every cell with DC sources on its inputs, at the stress temperature, and runs every operating point from that one model load. It took 8 s for the eight cells of this release in the CI run of commit cb77f4c (README.md, section Results). The duty, threshold, overdrive and shift of every pFET are kept beside the aged netlist (build/aged10y_tt_025C_1v80/CELL.stress.json) and written as a short report to build/ageing/aged10y_tt_025C_1v80.md.
 
-**One grid for both states.** A build job is one cell at the fresh corner together with its aged twin. The worker loads the fresh and the aged netlist as two circuits of one libngspice session and switches between them with ``setcirc``. Every table point is run in both, and the refinement judges the centres of both states' tables together, so a row or column that either state needs is inserted in both. max_capacitance of an output is the smaller of the two states' searched values, which is the aged one, because the weaker pFET slows the rising output. A three-state output's index starts at 0.5 fF plus the larger of the two states' own capacitance of Z. Each state's table is then judged on its own values, so a cell can leave one library through a measured miss while it stays in the other. A grid that differs between the two states can't make an aged table read faster than the fresh one. tests/test_aged_pair.py runs one point of inv_1 in a fresh session and in a session that holds both circuits, and the fresh value agrees to 1e-6. ngspice parses the kit's models again for the second circuit, which takes about 27 s against 10 s for the first.
+**One grid for both states.** A build job is one cell at the fresh corner together with its aged twin. The worker loads the fresh and the aged netlist as two circuits of one libngspice session and switches between them with ``setcirc``. Every table point is run in both, and the refinement judges the centres of both states' tables together, so a row or column that either state needs is inserted in both. max_capacitance of an output is the smaller of the two states' searched values, which is the aged one, because the weaker pFET slows the rising output. A three-state output's index starts at 0.5 fF plus the larger of the two states' own capacitance of Z. Each state's table is then judged on its own values, so a cell can leave one library through a measured miss while it stays in the other. A grid that differs between the two states can't make an aged table read faster than the fresh one. tests/test_aged_pair.py runs one point of inv_1 in a fresh session and in a session that holds both circuits, and the fresh value agrees to 1e-6. ngspice parses the kit's models again for the second circuit, which took 27 s against 10 s for the first in a trial on the development machine on 2026-12-20, and a third circuit would take longer still.
 
 **The aged cell is not faster where the pFETs drive.** After both tables are built, the job fails if an aged cell_rise reads faster than the fresh one by more than the half-step limit (0.5% of the delay or of its transition, whichever is larger). The check applies to arcs whose related pin gates a pFET of the output's own pull-up network: inv_1's A, nand2_1's A and B, and ebufn_1's TE_B enable. Other aged values may be faster where physics makes them so, and three cases were seen in trial builds of the change:
 
