@@ -106,6 +106,9 @@ def cmd_build(args):
 def cmd_scan(args):
     from .characterise.scan import scan_base_grid
     corner = kit.corner(args.corner)
+    if corner.aged:
+        raise kit.KitError(f"scan runs the fresh netlist of a cell, so it takes a fresh corner, "
+                           f"not {corner.name}")
     cell = catalogue.cell(args.cell)
     for line in scan_base_grid(cell, corner, args.build):
         print(line, flush=True)

@@ -105,3 +105,9 @@ def test_cell_job_without_its_ageing_analysis_fails(tmp_path):
     assert not outcome["ok"]
     assert "the ageing analysis did not run" in outcome["error"]
     assert not (tmp_path / "tt_025C_1v80").exists()
+
+
+def test_scan_refuses_the_aged_corner(tmp_path, capsys):
+    assert cli.main(["scan", "--cell", "sky130_fd_sc_hd__inv_1", "--corner",
+                     "aged10y_tt_025C_1v80", "--build", str(tmp_path)]) == 2
+    assert "takes a fresh corner, not aged10y_tt_025C_1v80" in capsys.readouterr().err
