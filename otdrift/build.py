@@ -82,6 +82,20 @@ def corner_counts(results):
     return counts
 
 
+def job_order(cell_names):
+    """The costliest cells first, so that no large cell starts last and ends
+    the build alone. A point costs one transient for each run state of an arc,
+    and a transient's cost grows with the cell's devices, for which its sites
+    stand in (buf_8's transient cost twelve of inv_1's in CI)."""
+    from .characterise.run import run_states
+
+    def cost(name):
+        cell = catalogue.cell(name)
+        return cell.sites * sum(len(run_states(arc)) for arc in cell.arcs)
+
+    return sorted(cell_names, key=lambda name: (-cost(name), name))
+
+
 def analyse(job):
     """Worker: threshold, stress duty and shift of every pFET of the cells, for
     the aged twin of one corner, in one model load. Each cell's figures stay

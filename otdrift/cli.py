@@ -28,10 +28,7 @@ def cmd_build(args):
     kit.model_path()
     library = check_library()
 
-    # cells with the most runs a point start first, so that mux2_1 does not end the build alone
-    from .characterise.run import run_states
-    order = sorted(cell_names, key=lambda name: -sum(
-        len(run_states(arc)) for arc in catalogue.cell(name).arcs))
+    order = builder.job_order(cell_names)
     jobs = [(cell, fresh.name, args.build) for fresh, _ in pairs for cell in order]
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
     print(f"otdrift build: {len(jobs)} cell jobs on {workers} workers, each a fresh corner "

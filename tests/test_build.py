@@ -111,3 +111,14 @@ def test_scan_refuses_the_aged_corner(tmp_path, capsys):
     assert cli.main(["scan", "--cell", "sky130_fd_sc_hd__inv_1", "--corner",
                      "aged10y_tt_025C_1v80", "--build", str(tmp_path)]) == 2
     assert "takes a fresh corner, not aged10y_tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_costliest_cells_start_first():
+    names = [f"sky130_fd_sc_hd__{name}" for name in
+             ("inv_1", "buf_1", "nand2_1", "buf_2", "buf_4", "buf_8", "ebufn_1", "mux2_1")]
+    for given in (names, names[::-1]):
+        order = [name.removeprefix("sky130_fd_sc_hd__") for name in build.job_order(given)]
+        report_order = ", ".join(order)
+        print(f"job order: {report_order}", flush=True)
+        assert order[:3] == ["mux2_1", "ebufn_1", "buf_8"]
+        assert order.index("buf_8") < order.index("nand2_1") < order.index("inv_1")
