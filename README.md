@@ -113,7 +113,7 @@ The run's ageing analysis (build/ageing/aged10y_tt_025C_1v80.md) gave these figu
 
 XMP0 and XMP1 sit below the select pFETs. When S picks the other input, the node above each carries xb's level, so each is stressed in only three of the four input states in which its gate is low.
 
-The kit median of the fresh corner was 10.21%, against signoff's limit of 25% for plain netlists. Each corner took about 7,930 transients, against the ceiling of 10,000 (the catalogue's worst case is 9,180 before reruns), and 1,634 refinement runs, against the catalogue's ceiling of 2,490. The ageing analysis of all eight cells took 8 s. The build took 1,946 s of wall time, and the whole `.ci/run` 2,723 s (tests 499 s, build 1,956 s with installation, paths and mapping at both corners 159 s, signoff 109 s, of which the three fault trials took 83 s side by side). mux2_1 alone took 1,330 s, and buf_8 started last and ended the build. Since that run the build starts the costliest cells first, by their sites times the run states of their arcs, so buf_8 starts third. Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all three planted faults.
+The kit median of the fresh corner was 10.21%, against signoff's limit of 25% for plain netlists. Each corner took about 7,930 transients, against the ceiling of 10,000 (the catalogue's worst case is 9,180 before reruns), and 1,634 refinement runs, against the catalogue's ceiling of 2,490. The ageing analysis of all eight cells took 8 s. The build took 1,946 s of wall time, and the whole `.ci/run` 2,723 s (tests 499 s, build 1,956 s with installation, paths and mapping at both corners 159 s, signoff 109 s, of which the three fault trials took 83 s side by side). mux2_1 alone took 1,330 s, and buf_8 started last and ended the build. Since that run the build starts the costliest cells first, by their sites times the run states of their arcs, so buf_8 starts third. The CI run of commit 664f67b, set up the same way, built the same two libraries byte for byte in 1,544 s of wall time, and the whole `.ci/run` took 2,290 s (tests 556 s, build 1,557 s, paths and mapping 96 s, signoff 81 s). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all three planted faults.
 
 The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad, at both corners. The worst path error was −3.06% fresh (dout to pad_dout_n, falling input, 30 ps: 191.4 ps in OpenSTA against 197.4 ps in ngspice) and −2.89% aged (dout to pad_dout, rising input, 30 ps: 326.7 against 336.4 ps), against the limit of 10%. Ageing slowed dout to pad_shared, rising input at 30 ps, from 452.2 to 490.7 ps in OpenSTA (452.2 to 491.2 ps in ngspice), by 8.5%. Yosys mapped designs/map_logic.v onto each library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
