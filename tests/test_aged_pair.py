@@ -282,3 +282,37 @@ def test_shared_index_takes_the_least_max_capacitance_and_largest_own(fresh_firs
         assert (before["slews"], before["loads"]) == (after["slews"], after["loads"])
         assert after["cell_rise"][0][0] == pytest.approx(1.08 * before["cell_rise"][0][0],
                                                           rel=1e-9)
+
+
+# the circuit lookup, on a session whose ngspice answers are given
+class ListingSession:
+    def __init__(self, titles, listing):
+        from otdrift.spice import Session
+
+        self.session = object.__new__(Session)
+        self.session.label = "listing"
+        self.session.titles = list(titles)
+        self.session.current = titles[-1]
+        self.sent = []
+        self.session.command_quiet = lambda text: listing
+        self.session.command = lambda text: self.sent.append(text)
+
+
+def test_circuit_is_found_by_title_in_any_case():
+    case = ListingSession(["* bench at A", "* bench at B"],
+                          ["List of circuits loaded:", "Current\t1\t* bench at b",
+                           "2\t* bench at a"])
+    case.session.select("* bench at A")
+    assert case.sent == ["setcirc 2"]
+    assert case.session.current == "* bench at A"
+    case.session.select("* bench at A")
+    assert case.sent == ["setcirc 2"]
+
+
+def test_unknown_or_doubled_title_is_refused():
+    listing = ["List of circuits loaded:", "Current\t1\t* bench at b"]
+    with pytest.raises(SpiceError, match="does not list the circuit"):
+        ListingSession(["* bench at A", "* bench at B"], listing).session.select("* bench at A")
+    with pytest.raises(SpiceError, match="no single loaded circuit"):
+        ListingSession(["* bench at A", "* bench at a", "* x"], listing).session.select(
+            "* bench at A")
