@@ -96,6 +96,19 @@ def job_order(cell_names):
     return sorted(cell_names, key=lambda name: (-cost(name), name))
 
 
+def failed(outcome, started, error):
+    return {**outcome, "ok": False, "error": error, "seconds": time.time() - started}
+
+
+def crash_text(workdir, err):
+    """A crash leaves its traceback in the run folder, not on the terminal."""
+    os.makedirs(workdir, exist_ok=True)
+    trace = os.path.join(workdir, "error.log")
+    with open(trace, "w") as handle:
+        handle.write(traceback.format_exc())
+    return f"{type(err).__name__}: {err} (traceback in {trace})"
+
+
 def analyse(job):
     """Worker: threshold, stress duty and shift of every pFET of the cells, for
     the aged twin of one corner, in one model load. Each cell's figures stay
@@ -127,16 +140,9 @@ def analyse(job):
             os.replace(path + ".new", path)
         return {"label": label, "ok": True, "seconds": time.time() - started}
     except (SpiceError, kit.KitError, catalogue.CellError, bti.AgeingError) as err:
-        return {"label": label, "ok": False, "error": str(err),
-                "seconds": time.time() - started}
+        return failed({"label": label}, started, str(err))
     except Exception as err:
-        os.makedirs(workdir, exist_ok=True)
-        trace = os.path.join(workdir, "error.log")
-        with open(trace, "w") as handle:
-            handle.write(traceback.format_exc())
-        return {"label": label, "ok": False,
-                "error": f"{type(err).__name__}: {err} (traceback in {trace})",
-                "seconds": time.time() - started}
+        return failed({"label": label}, started, crash_text(workdir, err))
 
 
 def age_cells(cell_names, corner_name, build):
@@ -206,7 +212,8 @@ def characterise(job):
     from .characterise.run import AgedFaster, CellRun, characterise as measure, rising_moves
 
     started = time.time()
-    label = f"{cell_name} at {corner_name}"
+    outcome = {"label": f"{cell_name} at {corner_name}", "cell": cell_name,
+               "corner": corner_name}
     workdir = run_folder(build, corner_name, cell_name)
     try:
         cell = catalogue.cell(cell_name)
@@ -228,7 +235,7 @@ def characterise(job):
                 log_file.write(stamp + "\n")
                 log_file.flush()
 
-            session = Session(workdir, label=label)
+            session = Session(workdir, label=outcome["label"])
             runs = [CellRun(cell, corner, header, paths[0], kit.model_path(), workdir, log,
                             session=session)
                     for corner, header, paths in zip(corners, headers, files)]
@@ -247,23 +254,14 @@ def characterise(job):
             with open(result_file + ".new", "w") as handle:
                 json.dump(result, handle, indent=1)
             os.replace(result_file + ".new", result_file)
-        return {"label": label, "cell": cell_name, "corner": corner_name, "ok": True,
-                "seconds": time.time() - started,
+        return {**outcome, "ok": True, "seconds": time.time() - started,
                 "states": [{"corner": result["corner"], "transients": result["transients"],
                             "refinement_runs": result["refinement_runs"]}
                            for result in results]}
     except (SpiceError, kit.KitError, catalogue.CellError) as err:
-        return {"label": label, "cell": cell_name, "corner": corner_name, "ok": False,
-                "error": str(err), "seconds": time.time() - started}
+        return failed(outcome, started, str(err))
     except Exception as err:
-        # a crash leaves its traceback in the run folder, not on the terminal
-        os.makedirs(workdir, exist_ok=True)
-        trace = os.path.join(workdir, "error.log")
-        with open(trace, "w") as handle:
-            handle.write(traceback.format_exc())
-        return {"label": label, "cell": cell_name, "corner": corner_name, "ok": False,
-                "error": f"{type(err).__name__}: {err} (traceback in {trace})",
-                "seconds": time.time() - started}
+        return failed(outcome, started, crash_text(workdir, err))
 
 
 def start_worker():

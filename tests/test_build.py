@@ -122,3 +122,20 @@ def test_costliest_cells_start_first():
         print(f"job order: {report_order}", flush=True)
         assert order[:3] == ["mux2_1", "ebufn_1", "buf_8"]
         assert order.index("buf_8") < order.index("nand2_1") < order.index("inv_1")
+
+
+@pytest.mark.parametrize("job", ["characterise", "analyse"])
+def test_a_crash_leaves_its_traceback_in_the_run_folder(tmp_path, monkeypatch, job):
+    def crash(corner):
+        raise RuntimeError("planted crash")
+
+    monkeypatch.setattr(build.kit, "pair", crash)
+    if job == "characterise":
+        outcome = build.characterise(("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", str(tmp_path)))
+    else:
+        outcome = build.analyse((("sky130_fd_sc_hd__inv_1",), "tt_025C_1v80", str(tmp_path)))
+    assert not outcome["ok"]
+    assert outcome["error"].startswith("RuntimeError: planted crash (traceback in ")
+    trace = outcome["error"].split("(traceback in ")[1].rstrip(")")
+    with open(trace) as handle:
+        assert "planted crash" in handle.read()
