@@ -5,12 +5,14 @@ import json
 import multiprocessing
 import multiprocessing.connection
 import os
+import resource
 import signal
 import time
 import traceback
 
 from . import cells as catalogue
 from . import kit
+from .characterise.cost import Ledger
 from .spice import Session, SpiceError
 
 BUILD = "build"
@@ -82,6 +84,40 @@ def corner_counts(results):
     return counts
 
 
+def corner_costs(results):
+    """Per corner: the cost table summed over the jobs that passed, each
+    cell's core-seconds, and the ageing analysis where a corner has one. The
+    time that a job spends outside every run kind belongs to both of its
+    corners, so it is summed on its own, with the CPU time that the leader
+    measured for the jobs."""
+    from .characterise import cost
+
+    costs, jobs = {}, {"outside": 0.0, "ledger": 0.0, "measured": 0.0, "longest": None}
+    for result in results:
+        if not result.get("ok"):
+            continue
+        if "job_cost" in result:
+            jobs["outside"] += result["job_cost"]["outside"]
+            jobs["ledger"] += result["job_cost"]["core_seconds"]
+            jobs["measured"] += result["measured_core_seconds"]
+            if jobs["longest"] is None or result["seconds"] > jobs["longest"][1]:
+                jobs["longest"] = (result["label"], result["seconds"])
+        for state in result.get("states", []):
+            entry = costs.setdefault(state["corner"], {"results": [], "cells": {},
+                                                       "analysis": 0.0})
+            entry["results"].append({"cell": result["cell"], "corner": state["corner"],
+                                     "cost": state["cost"]})
+            entry["cells"][result["cell"]] = cost.total(state["cost"])
+        if result.get("analysis_of"):
+            entry = costs.setdefault(result["analysis_of"], {"results": [], "cells": {},
+                                                             "analysis": 0.0})
+            entry["analysis"] += result["measured_core_seconds"]
+    for entry in costs.values():
+        entry["table"] = cost.corner_table(entry["results"])
+        entry["core_seconds"] = cost.total(entry["table"]) + entry["analysis"]
+    return costs, jobs
+
+
 def job_order(cell_names):
     """The costliest cells first, so that no large cell starts last and ends
     the build alone. A point costs one transient for each run state of an arc,
@@ -138,7 +174,8 @@ def analyse(job):
                            "devices": [dataclasses.asdict(device) for device in devices]},
                           handle, indent=1)
             os.replace(path + ".new", path)
-        return {"label": label, "ok": True, "seconds": time.time() - started}
+        return {"label": label, "ok": True, "seconds": time.time() - started,
+                "analysis_of": kit.pair(kit.corner(corner_name))[1].name}
     except (SpiceError, kit.KitError, catalogue.CellError, bti.AgeingError) as err:
         return failed({"label": label}, started, str(err))
     except Exception as err:
@@ -218,6 +255,7 @@ def characterise(job):
     try:
         cell = catalogue.cell(cell_name)
         corners = kit.pair(kit.corner(corner_name))
+        ledger = Ledger([corner.name for corner in corners])
         headers = [kit.read_header(corner) for corner in corners]
         shifts = read_shifts(staged_stress(build, corners[1].name, cell_name))
         os.makedirs(workdir, exist_ok=True)
@@ -237,7 +275,7 @@ def characterise(job):
 
             session = Session(workdir, label=outcome["label"])
             runs = [CellRun(cell, corner, header, paths[0], kit.model_path(), workdir, log,
-                            session=session)
+                            session=session, ledger=ledger)
                     for corner, header, paths in zip(corners, headers, files)]
             results = measure(runs, log)
         driven = {(pin, output) for output in cell.outputs
@@ -249,14 +287,19 @@ def characterise(job):
                              f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF "
                              f"({aged * 1e12:.3f} against {fresh * 1e12:.3f} ps), beyond the "
                              f"half-step limit; {len(faster)} such entries")
+        core_seconds = ledger.total()
+        job_cost = {"outside": ledger.outside, "core_seconds": core_seconds}
         for result, header, (_, result_file) in zip(results, headers, files):
             result["header"] = header.source
+            result["job_cost"] = job_cost
             with open(result_file + ".new", "w") as handle:
                 json.dump(result, handle, indent=1)
             os.replace(result_file + ".new", result_file)
         return {**outcome, "ok": True, "seconds": time.time() - started,
+                "job_cost": job_cost,
                 "states": [{"corner": result["corner"], "transients": result["transients"],
-                            "refinement_runs": result["refinement_runs"]}
+                            "refinement_runs": result["refinement_runs"],
+                            "cost": result["cost"]}
                            for result in results]}
     except (SpiceError, kit.KitError, catalogue.CellError) as err:
         return failed(outcome, started, str(err))
@@ -298,12 +341,18 @@ def work(job, sender, function=characterise):
     sender.close()
 
 
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_jobs(jobs, workers, function=characterise):
     """One spawned process per job, so that each loads libngspice anew, with
     at most `workers` running. Any exception here, BuildInterrupted among
     them, ends every worker first."""
     context = multiprocessing.get_context("spawn")
     waiting, running, results = list(jobs), {}, []
+    reaped = children_seconds()
     try:
         while waiting or running:
             while waiting and len(running) < workers:
@@ -326,6 +375,10 @@ def run_jobs(jobs, workers, function=characterise):
                                        f"{process.exitcode}"}
                 receiver.close()
                 process.join()
+
+                # each join reaps one worker, whose CPU time then joins the children's
+                now = children_seconds()
+                result["measured_core_seconds"], reaped = now - reaped, now
                 if result["ok"]:
                     counts = ", ".join(f"{state['transients']} transients at {state['corner']}"
                                        for state in result.get("states", []))

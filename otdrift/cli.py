@@ -35,10 +35,12 @@ def cmd_build(args):
           f"and its aged twin ({', '.join(c.name for c in corners)}), libngspice {library}",
           flush=True)
     previous = builder.catch_signals()
+    analyses = []
     try:
         # the aged netlists need every pFET's shift before any cell job starts
         for fresh, aged in pairs:
             outcome = builder.age_cells(order, fresh.name, args.build)
+            analyses.append(outcome)
             if not outcome["ok"]:
                 print(f"otdrift build: the ageing analysis failed ({outcome['error']}), so no "
                       "library was written and every earlier result is kept", file=sys.stderr)
@@ -96,7 +98,42 @@ def cmd_build(args):
               f"worst case for these cells {count['worst_case']:,} before reruns), "
               f"{count['refinement_runs']:,} refinement runs against their ceiling of "
               f"{count['refinement_ceiling']:,}")
-    print(f"build time {time.time() - started:.0f} s")
+    return print_costs(results + analyses, time.time() - started)
+
+
+def print_costs(results, seconds):
+    """The cost table of each corner, each cell's core-seconds, and the
+    verdict of each corner against its budget. Returns 1 when a corner
+    is over."""
+    from .characterise import cost
+
+    costs, jobs = builder.corner_costs(results)
+    over = []
+    for name, entry in costs.items():
+        print(f"\n{name}: cost by run kind over {len(entry['cells'])} cells, in core-seconds "
+              "of the workers' CPU time\n")
+        print(cost.table_text(entry["table"]))
+        cells = ", ".join(f"{cell} {value:,.0f}" for cell, value in
+                          sorted(entry["cells"].items(), key=lambda item: -item[1]))
+        print(f"\nby cell: {cells}")
+        if entry["analysis"]:
+            print(f"ageing analysis: {entry['analysis']:,.1f} core-seconds")
+        verdict = cost.budget_verdict(entry["core_seconds"], cost.CORNER_BUDGET)
+        print(f"{name}: {entry['core_seconds']:,.0f} core-seconds against the budget of "
+              f"{cost.CORNER_BUDGET:,} a corner: {verdict}")
+        if verdict != "within":
+            over.append(name)
+    if jobs["longest"]:
+        print(f"\ncell jobs: {jobs['ledger']:,.0f} core-seconds in their cost tables, "
+              f"{jobs['measured']:,.0f} measured by the leader, of which "
+              f"{jobs['outside']:,.1f} lay outside every run kind; the longest job, "
+              f"{jobs['longest'][0]}, took {jobs['longest'][1]:,.0f} s")
+    print(f"build time {seconds:.0f} s")
+    if over:
+        print(f"otdrift build: {', '.join(over)} went over the budget of "
+              f"{cost.CORNER_BUDGET:,} core-seconds a corner; the libraries were written",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -213,6 +213,12 @@ class Session:
             raise SpiceError(f"{self.label}: vector '{name}' is not real")
         return [vec.v_realdata[i] for i in range(vec.v_length)]
 
+    def vector_length(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"{self.label}: no vector '{name}'")
+        return info.contents.v_length
+
     def vector_names(self):
         """Names of the vectors of the current plot."""
         plot = self._lib.ngSpice_CurPlot()
@@ -288,7 +294,7 @@ class Circuit:
     """One circuit of a session that holds several, with its own count of
     transients. Every call makes it the session's current circuit first."""
 
-    def __init__(self, session, deck_text, label=None):
+    def __init__(self, session, deck_text, label=None, cost=None):
         self.session = session
         self.label = label or session.label
         self.workdir = session.workdir
@@ -296,6 +302,7 @@ class Circuit:
         self.title = session.current
         self.transients = 0
         self.finer_runs = []
+        self.cost = cost
 
     def _use(self):
         self.session.select(self.title)
@@ -328,8 +335,17 @@ class Circuit:
     def tran(self, step, stop, where, longest=None):
         session = self._use()
         transients, finer = session.transients, len(session.finer_runs)
+        ran = None
         try:
-            return session.tran(step, stop, where, longest)
+            ran = session.tran(step, stop, where, longest)
         finally:
             self.transients += session.transients - transients
             self.finer_runs += session.finer_runs[finer:]
+            if self.cost:
+                # a run that ngspice stopped left no plot to count
+                stopped = session.transients - transients - (ran is not None)
+                for _ in range(stopped):
+                    self.cost.transient(0)
+        if self.cost:
+            self.cost.transient(session.vector_length("time"))
+        return ran

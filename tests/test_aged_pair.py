@@ -6,6 +6,7 @@ import pytest
 
 from otdrift import cells, kit
 from otdrift.characterise import grid, run
+from otdrift.characterise.cost import CornerCost, Ledger
 from otdrift.spice import SpiceError
 
 from benches import in_worker, report
@@ -238,6 +239,7 @@ class StandInRun:
         session = SimpleNamespace(transients=0, finer_runs=[], version=lambda: "ngspice-test")
         self.bench = SimpleNamespace(where=lambda *_: name, session=session,
                                      own_capacitance={"Z": 0.0})
+        self.cost = CornerCost(Ledger([name]), name)
 
     def measure_leakage(self):
         return []
@@ -248,7 +250,7 @@ class StandInRun:
     def max_capacitance(self, output, slew):
         return self.searched
 
-    def simulate(self, arc, slew, load):
+    def simulate(self, arc, slew, load, kind="base grid"):
         value = self.scale * (20e-12 + 0.5 * slew + 3e3 * load)
         return {name: value for name in grid.TIMING + ("energy_rise", "energy_fall")}
 

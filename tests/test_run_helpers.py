@@ -4,6 +4,7 @@ import pytest
 from otdrift import cells
 from otdrift.characterise import bench, grid, run
 from otdrift.characterise.bench import EdgeResult
+from otdrift.characterise.cost import CornerCost, Ledger
 from otdrift.spice import SpiceError
 
 INV, BUF = (cells.cell(f"sky130_fd_sc_hd__{name}_1").arcs[0] for name in ("inv", "buf"))
@@ -160,6 +161,10 @@ def test_worst_case_counts_side_states():
     assert run.worst_case_transients(cell) == 3 * (base + 10 + 2 * grown)
 
 
+def fake_cost():
+    return CornerCost(Ledger(["fake"]), "fake")
+
+
 class FakeBench:
     """Stands in for a loaded bench: an edge whose settling time is fixed and
     whose transition is a number or a function of the step. A step in stops
@@ -172,6 +177,7 @@ class FakeBench:
         self.calls = []
         self.last_step = None
         self.last_second_from_dc = False
+        self.cost = fake_cost()
 
     def where(self, arc="", point=""):
         return f"fake, {arc}, {point}"
@@ -275,6 +281,7 @@ def test_max_capacitance_takes_the_least_in_both_orders():
     nand = cells.cell("sky130_fd_sc_hd__nand2_1")
     for found in ({"A": 150e-15, "B": 120e-15}, {"A": 120e-15, "B": 150e-15}):
         cell_run = object.__new__(run.CellRun)
+        cell_run.cost = fake_cost()
         cell_run.cell = nand
         cell_run.header = type("Header", (), {"max_transition": 1.5e-9})()
         cell_run._search_load = lambda arc, state, slew, target, found=found: found[arc.related]
@@ -296,6 +303,7 @@ LOW, HIGH = (("B", 0),), (("B", 1),)
 def tail_run(states, windows, tails):
     arc = cells.Arc("A", "Y", "negative_unate", states)
     cell_run = object.__new__(run.CellRun)
+    cell_run.cost = fake_cost()
     cell_run.bench = TailBench(tails)
     cell_run.settings = {(arc, state, 10e-12, 1e-15): {"half": 1e-9, "step": 1e-12}
                          for state in states}
@@ -364,6 +372,7 @@ def curved_search():
     cell_run = object.__new__(run.CellRun)
     cell_run.points = CurvedLoad()
     cell_run.bench = FakeBench(transition=0.0, settle_time=0.0)
+    cell_run.cost = cell_run.bench.cost
     cell_run.leakage = {(("A", 0),): 0.0, (("A", 1),): 0.0}
     return cell_run
 
@@ -390,6 +399,7 @@ class HalfStepCase:
     def __init__(self, arc, tables, move, at, stops=(), moves=None):
         self.run = object.__new__(run.CellRun)
         self.run.bench = FakeBench(transition=40e-12, settle_time=0.0, stops=stops)
+        self.run.cost = self.run.bench.cost
         self.run.points = run.Points(self.run.bench)
         self.run.leakage = {(("A", 0),): 0.0, (("A", 1),): 0.0}
         self.run.settings, self.run.windows = {}, {}

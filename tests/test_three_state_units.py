@@ -10,6 +10,7 @@ import pytest
 
 from otdrift import cells, kit
 from otdrift.characterise import grid, run
+from otdrift.characterise.cost import CornerCost, Ledger
 from otdrift.views import liberty
 from test_liberty import CORNER, result
 
@@ -286,6 +287,7 @@ class SidePoints:
 def side_run(values):
     cell = cells.cell(MUX2)
     cell_run = object.__new__(run.CellRun)
+    cell_run.cost = CornerCost(Ledger(["fake"]), "fake")
     cell_run.cell = cell
     cell_run.points = SidePoints(values)
     cell_run.settings, cell_run.windows = {}, {}

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from ..cells import DISABLE, ENABLE
 from ..spice import Circuit, Session, SpiceError
+from .cost import CornerCost, Ledger
 
 DECKS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
                      "decks")
@@ -66,7 +67,7 @@ class Bench:
     """The cell's subcircuit with a source on every input and a load on every
     output, loaded once; points are set by altering sources and loads."""
 
-    def __init__(self, cell, corner, header, netlist, models, workdir, session=None):
+    def __init__(self, cell, corner, header, netlist, models, workdir, session=None, cost=None):
         self.cell = cell
         self.corner = corner
         self.header = header
@@ -85,7 +86,9 @@ class Bench:
                            ports=ports, sources=sources, loads=loads, forces=forces)
         with open(os.path.join(owner.workdir, f"bench.{corner.name}.sp"), "w") as handle:
             handle.write(self.deck)
-        self.session = Circuit(owner, self.deck, label)
+        self.cost = cost or CornerCost(Ledger([corner.name], strict=False), corner.name)
+        with self.cost.kind("model load"):
+            self.session = Circuit(owner, self.deck, label, cost=self.cost)
         self.runs = 0
         self.last_step = None
         # a three-state output's own capacitance, which its load index includes
@@ -170,12 +173,13 @@ class Bench:
     # static supply current
     def leakage(self, levels):
         where = self.where("leakage", " ".join(f"{p}={v}" for p, v in sorted(levels.items())))
-        for pin, level in levels.items():
-            self.set_level(pin, level)
-        current = self.run_commands("leakage.sp", where)["vvpwr#branch"]
-        self.dc_levels[tuple(sorted(levels.items()))] = {
-            name: self.session.vector(name)[0] for name in self.inner_nodes()}
-        self.session.destroy_plots()
+        with self.cost.kind("leakage"):
+            for pin, level in levels.items():
+                self.set_level(pin, level)
+            current = self.run_commands("leakage.sp", where)["vvpwr#branch"]
+            self.dc_levels[tuple(sorted(levels.items()))] = {
+                name: self.session.vector(name)[0] for name in self.inner_nodes()}
+            self.session.destroy_plots()
         return -current * self.vdd
 
     def inner_nodes(self):

@@ -1,4 +1,5 @@
 """Characterisation of one cell at one corner"""
+import contextlib
 import itertools
 import math
 import time
@@ -6,6 +7,7 @@ import time
 from ..cells import COMBINATIONAL, DISABLE, ENABLE
 from ..spice import STEP_TOO_SMALL, SpiceError
 from .bench import FLOAT_SHARE, Bench, EdgeResult
+from .cost import CornerCost
 from .grid import MAX_INSERTIONS, TIMING, Refiner, SlewRefiner, geometric, state_table
 
 BASE_POINTS = 7
@@ -102,9 +104,11 @@ class Points:
         wanted = rungs(slew, length, self.estimate(slew, load), share)
         extra = 0
         tried = {}
-        for _ in range(RUN_TRIES):
+        for attempt in range(RUN_TRIES):
             step, half = ladder(*wanted, extra)
-            edges = self.bench.edge_pair(arc, state, slew, load, half, step, leak_after)
+            rerun = self.bench.cost.kind("settle reruns") if attempt else contextlib.nullcontext()
+            with rerun:
+                edges = self.bench.edge_pair(arc, state, slew, load, half, step, leak_after)
             if edges is None:
                 extra += 2
                 if extra > 2 * WINDOW_TRIES:
@@ -223,12 +227,14 @@ def slowest(points):
 
 class CellRun:
     def __init__(self, cell, corner, header, netlist, models, workdir,
-                 log=print, session=None):
+                 log=print, session=None, ledger=None):
         self.cell = cell
         self.corner = corner
         self.header = header
         self.log = log
-        self.bench = Bench(cell, corner, header, netlist, models, workdir, session=session)
+        self.bench = Bench(cell, corner, header, netlist, models, workdir, session=session,
+                           cost=CornerCost(ledger, corner.name) if ledger else None)
+        self.cost = self.bench.cost
         self.points = Points(self.bench)
         self.budget = cell.refinement_runs
         self.leakage = {}
@@ -247,11 +253,12 @@ class CellRun:
         return {rising: self.leakage[self.levels_after(arc, state, True)],
                 not rising: self.leakage[self.levels_after(arc, state, False)]}
 
-    def simulate(self, arc, slew, load):
+    def simulate(self, arc, slew, load, kind="base grid"):
         results = []
         for state in run_states(arc):
-            edges, settings = self.points.edge_pair(arc, state, slew, load,
-                                                    self.leak_after(arc, state))
+            with self.cost.kind(kind):
+                edges, settings = self.points.edge_pair(arc, state, slew, load,
+                                                        self.leak_after(arc, state))
             point = to_point(edges)
             self.settings[(arc, state, slew, load)] = settings
             self.windows[(arc, state, slew, load)] = point
@@ -262,6 +269,10 @@ class CellRun:
         """Add to every point of a finished table the energy that each state
         draws after its windows close, and keep the larger energy of the states.
         Returns the largest tail with its share of its edge's energy."""
+        with self.cost.kind("energy tails"):
+            return self._add_tails(arc, table)
+
+    def _add_tails(self, arc, table):
         worst = {"energy": 0.0, "share_pct": 0.0, "edge": "", "slew": 0.0, "load": 0.0}
         for (slew, load), point in table.points.items():
             energies = []
@@ -295,9 +306,10 @@ class CellRun:
     def max_capacitance(self, output, slew):
         target = self.header.max_transition
         found = []
-        for arc in [a for a in self.cell.arcs if a.output == output and a.kind != DISABLE]:
-            for state in run_states(arc):
-                found.append(self._search_load(arc, state, slew, target))
+        with self.cost.kind("max_capacitance search"):
+            for arc in [a for a in self.cell.arcs if a.output == output and a.kind != DISABLE]:
+                for state in run_states(arc):
+                    found.append(self._search_load(arc, state, slew, target))
         return min(found)
 
     # a three-state output: whether it floats, and its own capacitance
@@ -307,6 +319,10 @@ class CellRun:
         edges. The output must float first: with it disabled, the force may
         draw no more than FLOAT_SHARE of the current that it draws from the
         enabled output at the opposite rail."""
+        with self.cost.kind("capacitance"):
+            return self._output_capacitance(output, slew)
+
+    def _output_capacitance(self, output, slew):
         states = [dict(zip(self.cell.inputs, levels))
                   for levels in itertools.product((0, 1), repeat=len(self.cell.inputs))]
         driven, floating = [], []
@@ -366,6 +382,10 @@ class CellRun:
 
     # pin capacitance by charge over swing
     def pin_capacitance(self, pin, slew, loads):
+        with self.cost.kind("capacitance"):
+            return self._pin_capacitance(pin, slew, loads)
+
+    def _pin_capacitance(self, pin, slew, loads):
         related = [a for a in self.cell.arcs if a.related == pin]
         arc = next((a for a in related if a.kind == COMBINATIONAL), related[0])
         load = loads[arc.output][len(loads[arc.output]) // 2]
@@ -385,9 +405,10 @@ class CellRun:
         """Rerun every point of every table that passed at half the step of its
         kept run, over the same window, and compare the two runs."""
         checks = []
-        for arc, table in tables:
-            if table.passed:
-                checks.append(self._half_step(arc, table))
+        with self.cost.kind("half-step reruns"):
+            for arc, table in tables:
+                if table.passed:
+                    checks.append(self._half_step(arc, table))
         return checks
 
     def _half_step(self, arc, table):
@@ -463,8 +484,9 @@ def characterise(runs, log=print):
     for arc in cell.arcs:
         def simulate(slew, load, arc=arc):
             point = {}
+            kind = "refinement" if refiner.counting else "base grid"
             for run in runs:
-                for key, value in run.simulate(arc, slew, load).items():
+                for key, value in run.simulate(arc, slew, load, kind).items():
                     point[f"{run.corner.name}/{key}"] = value
             return point
 
@@ -515,6 +537,7 @@ def characterise(runs, log=print):
             "refinement_runs": sum(t.refinement_runs for _, t in tables[run]),
             "refinement_budget_per_arc": run.budget,
             "states": [other.corner.name for other in runs],
+            "cost": run.cost.ledger.table(run.corner.name),
         })
 
     # the states share one worker, so each carries the time of the whole job
