@@ -366,3 +366,50 @@ Lifetime    Correct    Duty ignored (shift × 2)    Shift on the nFETs          
 ==========  =========  ==========================  ==========================  ==========================
 
 On a clean tree the check read 131.990 ps from the build's own point run against 132.029 ps from the hand deck, and shifts of 125.7405 mV against 125.7421 mV by hand. With each patch applied, both of its comparisons failed: the nFET fault put +125.74 mV on XMNA and XMNB and none on the pFETs and read 111.505 ps, the sign fault −125.74 mV and 96.649 ps, and the ignored duty +251.48 mV and 161.927 ps.
+
+Review of the cost repair
+-------------------------
+
+The cost repair adds the cost table by run kind and the budget of a corner, replaces the step and window rule, tightens the tails' longest step, and runs both states of a cell on one load of the aged netlist. One reviewer with no part in the change was given the issue and a plan of the change (with the architecture), and worked cases against it on 2026-12-20 in a copy of the project's first draft: point studies through the bench against the old step and a fine reference (a 0.2 ps step, reltol 1e-5, four times the window), a full build of the eight cells, and the doubled-step patch against the range-end tests. Every figure below comes from those runs, except where a row says that it was read. The first draft ran the delay runs at the default chgtol, took the supply charge with ``meas integ`` and had a budget of 100,000 core-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - At a 10 ps input into max_capacitance the kept step is 51.2 ps, and the internal energy was wrong while delays stayed within 0.02%: inv_1's rise 6.114 fJ against 5.514 fJ at the old step and 5.520 fJ in the reference, fall −2.439 against −1.296 and −1.299 fJ; buf_8's rise 37.32 against 39.93 and 40.47 fJ; mux2_1 S to X 5.64 against 6.38 and 6.46 fJ. The error did not fall steadily with the step.
+     - serious
+     - Two causes were found in scratch runs. ``meas integ`` missed the supply charge by 0.1% on long steps (240.33 against 240.07 fC for inv_1 at 131.9 fF, where the trapezoid of the run's own points gives 240.064 fC), so the supply and pin charges are now trapezoid integrals in Python. The default chgtol of 1e-14 C let the charge of a heavy load wander by a few parts in 10⁵, so delay and energy runs use chgtol 1e-16. With both, the kept step read inv_1 at 142.4 fF as 5.4546 and −1.2974 fJ against 5.4571 and −1.2995 fJ at the old step, buf_8 39.93 and 56.57 fJ against 39.92 and 56.57 fJ, mux2_1 6.31 against 6.32 fJ, and ebufn_1 −0.7165 against −0.7192 fJ.
+     - tests/test_driver_chain.py (test_energy_at_a_fast_input_into_max_capacitance, buf_8 and ebufn_1 within 1% of the old step) and signoff's rebuilt check against the samples.
+   * - 38
+     - The step tests were weak: with the doubled-step patch, buf_8's four range ends moved by at most 0.253% at half the step, and only ebufn_1's two smallest-load points caught it (0.656% and 1.032%). Doubling the window moved window energies that no check reads (inv_1's rise by 3.5%, ebufn_1 A to Z's rise from 3.62 to 4.47 fJ), because the first edge's charge up to the end of the second window is counted to the second edge.
+     - moderate
+     - The patch is caught, by ebufn_1, and row 37's test now reads energies at the fast end. The split of a cycle's energy between rise and fall was not changed and stands in signoff/pending (review:energy-split).
+     - signoff's faults check (doubled_step) and signoff/pending.
+   * - 39
+     - The budget could not fail: 100,000 core-seconds against 367 measured for the fresh corner, and the tests at the limit patch the budget, so they pass whatever it holds.
+     - serious
+     - The budget is 600 core-seconds, the plan's five minutes a corner on two cores, and a test requires the README to state the same figure.
+     - tests/test_cost.py (the budget at its limit and just past it in either corner, and test_readme_states_the_budget).
+   * - 40
+     - inv_1 A to Y at 10 ps and 7.0033 fF kept a 2.263 ps step after a first guess of 30.4 ps and 3.2 ps after 33.6 ps (transition 31.980 against 32.019 ps), because a coarser step reads a longer transition and each rung then calls for itself. A result can then depend on the order of runs.
+     - minor
+     - Not fixed. With chgtol 1e-16 this point keeps 2.263 ps for both guesses, but no rule makes the kept rung independent of the guess. It stands in signoff/pending (review:first-guess-rung).
+     - tests/test_first_guess.py, for this point.
+   * - 41
+     - The load is charged to the fresh state, so the aged corner reads about 12% lighter than with a load of its own. The plan also departs from the issue's words that the build loads the models once per cell and corner.
+     - minor
+     - Not changed. One load per cell job serves both states, and the user guide says that the aged state carries none (section Cost table and budget). The issue's budget and its note on the long pole are kept; the load count went down, not up.
+     - The cost table that every build prints.
+   * - 42
+     - The job test added the time outside every run kind to its sum, so time that no kind claims would still pass.
+     - minor
+     - The run kinds alone must reach 95% of the measured time.
+     - tests/test_cost.py (test_table_of_a_job_sums_to_its_measured_time).
+
+These cases held in the review: nand2_1 run fresh, aged, fresh, aged on one circuit repeated every digit, and the fresh state matched a separate load of the plain netlist within 0.0001%; the ledger's nesting, its refusal of another corner's transient and its sums per corner; windows at 1.5 ns on nand2_1 B, mux2_1 A0 and S and ebufn_1 A within 0.02% of the old window on timing and 0.2% on energy; the first draft's tail settings (reltol 1e-5 and a longest step of 1/100 of the hold) within 0.03% of edge energy at 1.5 ns, of which the change keeps only the step (section Internal energy of the user guide); and mux2_1, the longest job, at 299 s on two cores of its own.

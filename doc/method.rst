@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-Otdrift measures each cell in one worker process, at a fresh corner and its aged twin together (see NBTI ageing). The worker writes the cell's netlist of each corner to build/CORNER/CELL.sp, loads each with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process) into libngspice once, as two circuits of one session, and runs every point by altering the sources and the load capacitor between transients. The netlists that the worker simulates are the ones that ``signoff`` simulates again.
+Otdrift measures each cell in one worker process, at a fresh corner and its aged twin together (see NBTI ageing). The worker writes the cell's netlist of each corner to build/CORNER/CELL.sp, loads the aged one with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process) into libngspice once, runs the fresh state on it with every gate source at 0 V, and runs every point by altering the sources and the load capacitor between transients. The netlists that the worker simulates are the ones that ``signoff`` simulates again.
 
 Bench and decks
 ---------------
@@ -18,8 +18,8 @@ bench.sp       the circuit: models, temperature, the cell, one PWL source on
 force.sp       the force of a three-state output (see Three-state output)
 delay.sp       ``meas`` lines for the delay and the transition of one output edge
 settle.sp      the output level at the end of a half window
-power.sp       the charge that vvpwr delivers over one output edge
-pincap.sp      the charge that an input source delivers over one edge
+edges.sp       the charge tolerance of delay, energy and pin charge runs
+forced.sp      the charge tolerance of runs that switch a force
 leakage.sp     the operating point of one input state at gmin 1e-15 S
 force_op.sp    the current into the force at a DC operating point
 zcap.sp        the charge into a floating output while the force ramps it
@@ -27,7 +27,7 @@ disable.sp     the times of a disable delay and of the current's fall
 current.sp     the current through the force at one time
 =============  ================================================================
 
-Every measurement is an ngspice ``meas``. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
+Every measurement is an ngspice ``meas``, except the supply charge of an output edge and the charge into an input pin, which are trapezoid integrals of the source's current over the run's own time points. ngspice's ``meas integ`` missed it by 0.1% on steps of tens of picoseconds (240.33 against 240.07 fC for inv_1's rising output at 10 ps and 131.9 fF), and at a heavy load that is 8% of the internal energy. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
 
 Input edge
 ----------
@@ -41,7 +41,9 @@ Delays run from the input's input_threshold_pct crossing to the output's output_
 
 The output must settle within 1% of the supply from its rail before each half window ends. A half window that is too short is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-The maximum time step is a tenth of the faster of the input slew and the output transition, and the half window must hold three ramp lengths and eight output transitions, at least 200 ps. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that the nearest point already run calls for, and is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
+The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. Delay and energy runs also use chgtol 1e-16, which holds the charge of a heavy load to a small share of the few femtocoulombs that an edge draws beyond it. Runs that switch the force of a three-state output measure no energy and keep the default chgtol of 1e-14, because at 1e-16 ngspice stopped with "Timestep too small" where the force lets go (ebufn_1's enable at 53.1 ps and 2.02 fF). Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for: linear in load at each slew already run for the same arc and state, then linear in slew, or else the transition of the nearest point already run. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
+
+The step first followed the faster of the slew and the output transition, and the window held three ramp lengths. A fast input into a heavy load then ran a 0.8 ps step over nanoseconds, and a slow input into a small load held a settled output for three ramp lengths. In a scratch run on 2026-12-20, buf_8 at 10 ps and 1.14 pF took 16,129 time points at that step and 289 at a tenth of its output transition, with delays within 0.21% of a run at a quarter of the old step. Without the tighter tolerances the half-step rerun of ebufn_1's A to Z moved cell_fall by 0.81% at 10 ps and 66 fF, and with the default chgtol the internal energy of inv_1's falling output at 10 ps and 131.9 fF was −1.278 fJ at the kept step against −1.302 fJ now and −1.300 fJ in a run at a 0.1 ps step.
 
 An inner node of the cell can still be moving when the output has settled, and the second edge of the run would then start from a state that a real input never leaves behind. Before the second edge starts, every node inside the cell must lie within 1% of the supply of its level at the DC operating point of that input state, which the leakage run keeps for every state. Where a node misses, the second edge is run again on its own, in a transient that starts from that operating point, and its delay, transition and energy come from that run. The choice is kept with the point, so that its half-step rerun makes the same one. ebufn_1 A to Z and mux2_1 A0 and A1 to X need this, because the node between the stacked devices of the off stack creeps in weak inversion for nanoseconds after the first edge. For ebufn_1 A to Z at 10 ps and 2.023 fF, cell_fall is 63.62 ps from the operating point against 62.14 ps after the rising edge (tests/test_inner_settle.py, run on 2026-12-20). The design review of this release found it (doc/design_review.rst, row 26).
 
@@ -50,11 +52,11 @@ After the tables are complete, every point of every table is run again at half t
 Grid and refinement
 -------------------
 
-index_1 is the input transition and index_2 the total output net capacitance. The base grid has seven geometric slews from 10 ps to default_max_transition and seven geometric loads from 0.5 fF to the output's max_capacitance. max_capacitance is the load at which the slower output edge reaches default_max_transition with the fastest input slew, over every arc and side state that drives the output. It is found by a secant search to within 0.2%, at most ten runs.
+index_1 is the input transition and index_2 the total output net capacitance. The base grid has seven geometric slews from 10 ps to default_max_transition and seven geometric loads from 0.5 fF to the output's max_capacitance. max_capacitance is the load at which the slower output edge reaches default_max_transition with the fastest input slew, over every arc and side state that drives the output. It is found by a secant search to within 0.2%, at most ten runs. Each run of the search keeps its rungs as any point does and is then run again at a quarter of its step, whose transition the search reads, because a cell's own capacitance can turn a 0.1% error in the transition into 1% of the load. The test case of a 10 kΩ resistor into 100 fF (tests/test_measure.py) found 8.46 fF against 8.20 fF by hand when the search read the kept run at a tenth of the output transition.
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 150 for ebufn_1 (its enable table took 85). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table (a half-step run only, for three-state arcs), the eight cells of this release need at most 9,180 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds. It counts transients, not time, and a transient of buf_8 costs ten times one of inv_1, so CI's time is what bounds the build in the end (see the README for the time of the last CI run). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 150 for ebufn_1 (its enable table took 85). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table (a half-step run only, for three-state arcs), the eight cells of this release need at most 9,180 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds. It counts transients, not time, and a transient of buf_8 costs ten times one of inv_1, so the budget of each corner is kept in core-seconds instead (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -76,7 +78,7 @@ buf_8       1138.5 fF         5.253 fF and 4.650 fF        74
 
 buf_8 drives 1.14 pF within default_max_transition. The OUT pin of the kit's GPIO pad cell is 0.037 pF in its Liberty (sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib), so the pad and a long route to it stay well inside this limit. designs/io_macro.v drives pad_dout through buf_1, buf_2, buf_4 and buf_8, so the timed-path check runs through all four.
 
-tests/test_driver_chain.py runs buf_8 at its extreme points: the slowest input into max_capacitance, the fastest input into the smallest load, and the slowest input into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step moves no value by more than 0.5%. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its output waits for its input stage, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
+tests/test_driver_chain.py runs buf_8, ebufn_1's A to Z and ebufn_1's enable at each end of their slew and load range: the fastest and the slowest input, each into max_capacitance and into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step and a rerun over twice the window each move no delay or transition by more than 0.5%. At the fastest input into max_capacitance, where the kept step is over forty times the first rule's, the energies of buf_8 and of ebufn_1's A to Z must agree with a run at the first rule's step within 1%, or within 1e-4 of the load's C·V². A planted fault of signoff's faults check (tests/faults/doubled_step.patch) doubles the step, and the half-step test must then fail. In a run of the test with the fault on 2026-12-20, the enable's fall_transition moved by 0.85% at the fastest input into the smallest load and by 0.60% at the slowest. The data arcs did not catch it, because at chgtol 1e-16 the truncation error control rather than the step holds their accuracy at the ends of the range (at most 0.28% with the doubled step), while the enable runs keep the default chgtol. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its output waits for its input stage, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
 
 max_capacitance is checked against a second simulation. The test searches buf_8's max_capacitance with the build's code and then loads a deck of its own (tests/cases/max_transition.sp) with that load, a fixed 1 ps step and 40 ns between the edges. The slower edge must reach default_max_transition within 0.5% and the faster edge must stay below it. In a run of the test on the development machine on 2026-12-19, the rising edge took 1500.4 ps and the falling edge 607.6 ps at 1138.5 fF.
 
@@ -164,9 +166,32 @@ The energy of an output edge has two parts, and both are written as rise_power a
 * The window of the delay run: the charge that vvpwr delivers from a quarter window before the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load.
 * The tail: a second transient at every point of the finished table, with the two edges a hold of 1 ms apart, measures what the supply delivers after the window has closed, less the leakage. The hold doubles, at most four times, until the supply current at the end of each hold is within 1% of the leakage of the state (or 1 fA), so that the window closes only once the current has fallen to the leakage. The first edge's tail is counted from where the delay run's second window ends, because that window already holds what flows before.
 
-The tail run is long and slow, so it runs with gear integration, reltol 1e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/400 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go on with the default settings.
+The tail run is long and slow, so it runs with gear integration, reltol 1e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/100 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The longest step was 1/400 of the hold until the cost table showed the tails at a fifth of a corner's core-seconds. In a scratch run on 2026-12-20, 1/100 gave inv_1's tails at 10 ps with 21.65 and 142.4 fF to the last printed digit of 1/400 (0.0961 and 0.0625 fJ) in 28% fewer time points, while reltol 1e-5 at 1/100 missed the second by 0.005 fJ.
 
 The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value, in the CI run of commit 8f39c57. The largest tails of that build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the end of its output's exponential approach to the rail, which the window's 1% rule leaves out. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
+
+Cost table and budget
+---------------------
+
+Each cell job keeps the CPU time of its worker process, which includes libngspice, by run kind and corner. The code that runs a kind of simulation opens that kind, and time goes to the innermost kind that is open. Each transient adds itself and its count of time points to the open kind, and a transient with no kind open, or under a kind of the other state, stops the job. Time with no kind open, from the start of the process, belongs to the job as a whole.
+
+======================  ===============================================================
+Run kind                Holds
+======================  ===============================================================
+model load              parsing the bench deck with the kit's models (the aged state has none, because it runs on the fresh state's load)
+leakage                 the operating points of every input state
+capacitance             input pin charges and the charges of a three-state output
+max_capacitance search  the load search of each output
+base grid               the 7 by 7 grid and the centres of its grid cells
+refinement              every point after that, edge midpoints and inserted rows and columns
+settle reruns           a point run again because its window did not settle or its own transition called for another rung
+half-step reruns        every point of every table again at half its step
+energy tails            the tail run of every point of every combinational table
+======================  ===============================================================
+
+The job writes its table into the result of each state, and the leader measures each worker's CPU time with getrusage when it reaps the worker. At the end of a build, for each corner, the build prints the table summed over the cells, each cell's core-seconds and, for the aged corner, the ageing analysis, with the two job totals. tests/test_cost.py runs one job of inv_1 and requires its table to sum to the leader's measure within 5%, with every kind in it.
+
+A corner's core-seconds are its kinds summed over its cells, with the ageing analysis for the aged corner. Its budget is 600 core-seconds, the plan's five minutes a corner on two cores. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
 
 Failed builds
 -------------
@@ -235,7 +260,7 @@ At the default profile every pFET of this release has a duty of 0.5, except mux2
 
 **One analysis a build.** Before the cell jobs start, one spawned process loads a deck that holds a threshold loop for every distinct size and one instance of every cell with DC sources on its inputs, at the stress temperature, and runs every operating point from that one model load. It took 8 s for the eight cells of this release in the CI run of commit cb77f4c (README.md, section Results). The duty, threshold, overdrive and shift of every pFET are kept beside the aged netlist (build/aged10y_tt_025C_1v80/CELL.stress.json) and written as a short report to build/ageing/aged10y_tt_025C_1v80.md.
 
-**One grid for both states.** A build job is one cell at the fresh corner together with its aged twin. The worker loads the fresh and the aged netlist as two circuits of one libngspice session and switches between them with ``setcirc``. Every table point is run in both, and the refinement judges the centres of both states' tables together, so a row or column that either state needs is inserted in both. max_capacitance of an output is the smaller of the two states' searched values, which is the aged one, because the weaker pFET slows the rising output. A three-state output's index starts at 0.5 fF plus the larger of the two states' own capacitance of Z. Each state's table is then judged on its own values, so a cell can leave one library through a measured miss while it stays in the other. A grid that differs between the two states can't make an aged table read faster than the fresh one. tests/test_aged_pair.py runs one point of inv_1 in a fresh session and in a session that holds both circuits, and the fresh value agrees to 1e-6. ngspice parses the kit's models again for the second circuit, which took 27 s against 10 s for the first in a trial on the development machine on 2026-12-20, and a third circuit would take longer still.
+**One grid for both states.** A build job is one cell at the fresh corner together with its aged twin. The worker loads the aged netlist once and runs both states on it: the aged state with each gate source at its shift, and the fresh state with every gate source altered to 0 V. Before a command of one state, the sources are altered into place if the other state ran last. Every table point is run in both, and the refinement judges the centres of both states' tables together, so a row or column that either state needs is inserted in both. max_capacitance of an output is the smaller of the two states' searched values, which is the aged one, because the weaker pFET slows the rising output. A three-state output's index starts at 0.5 fF plus the larger of the two states' own capacitance of Z. Each state's table is then judged on its own values, so a cell can leave one library through a measured miss while it stays in the other. A grid that differs between the two states can't make an aged table read faster than the fresh one. tests/test_aged_pair.py runs one point of inv_1 in both states of one circuit, in the order fresh, aged, fresh. The fresh value must agree with a session that loads the fresh netlist alone to 1e-5, and the aged value with a session that loads the aged netlist alone to 1e-9. In a run of the test on 2026-12-20 both agreed to the last printed digit (140.5161 and 149.0042 ps). The fresh netlist written to build/tt_025C_1v80/CELL.sp, which ``signoff`` simulates, is still the plain subcircuit. The two states first ran as two circuits of one session, but ngspice parses the kit's models again for a second circuit, which took 114 of the aged corner's 1,053 core-seconds in a build on 2026-12-20 (see Cost table and budget).
 
 **The aged cell is not faster where the pFETs drive.** After both tables are built, the job fails if an aged cell_rise reads faster than the fresh one by more than the half-step limit (0.5% of the delay or of its transition, whichever is larger). The check applies to arcs whose related pin gates a pFET of the output's own pull-up network: inv_1's A, nand2_1's A and B, and ebufn_1's TE_B enable. Other aged values may be faster where physics makes them so, and three cases were seen in trial builds of the change:
 

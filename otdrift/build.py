@@ -241,11 +241,12 @@ def write_aged_netlist(cell, path, corner_name, shifts):
 
 def characterise(job):
     """Worker: one cell at a fresh corner and its aged twin, in its own process
-    and run folder, with both netlists loaded into one session so that the two
+    and run folder, with one load of the aged netlist for both, so that the two
     tables of an arc share one grid. Netlists and results stay in the run
     folders; the leader moves them into place once every job has passed."""
     cell_name, corner_name, build = job
     from .ageing import stress
+    from .ageing.netlist import source_values
     from .characterise.run import AgedFaster, CellRun, characterise as measure, rising_moves
 
     started = time.time()
@@ -273,11 +274,17 @@ def characterise(job):
                 log_file.write(stamp + "\n")
                 log_file.flush()
 
+            # one load of the aged netlist serves both states: the fresh one runs with
+            # every gate source at 0 V
+            with open(files[1][0]) as handle:
+                shifts = source_values(handle.read())
             session = Session(workdir, label=outcome["label"])
-            runs = [CellRun(cell, corner, header, paths[0], kit.model_path(), workdir, log,
-                            session=session, ledger=ledger)
-                    for corner, header, paths in zip(corners, headers, files)]
-            results = measure(runs, log)
+            fresh = CellRun(cell, corners[0], headers[0], files[1][0], kit.model_path(), workdir,
+                            log, session=session, ledger=ledger,
+                            gate_sources=dict.fromkeys(shifts, 0.0))
+            aged = CellRun(cell, corners[1], headers[1], files[1][0], kit.model_path(), workdir,
+                           log, ledger=ledger, gate_sources=shifts, share=fresh)
+            results = measure([fresh, aged], log)
         driven = {(pin, output) for output in cell.outputs
                   for pin in stress.pull_up_gates(cell, output) if pin in cell.inputs}
         faster = rising_moves(*results, driven)

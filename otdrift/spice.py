@@ -303,6 +303,7 @@ class Circuit:
         self.transients = 0
         self.finer_runs = []
         self.cost = cost
+        self.setting = None
 
     def _use(self):
         self.session.select(self.title)
@@ -349,3 +350,28 @@ class Circuit:
         if self.cost:
             self.cost.transient(session.vector_length("time"))
         return ran
+
+
+class Setting(Circuit):
+    """One loaded circuit seen with its own values of some DC sources, which
+    are altered into place whenever another setting of the circuit ran last.
+    Each setting counts its own transients."""
+
+    def __init__(self, circuit, values, label=None, cost=None):
+        self.circuit = circuit
+        self.session = circuit.session
+        self.label = label or circuit.label
+        self.workdir = circuit.workdir
+        self.title = circuit.title
+        self.values = dict(values)
+        self.transients = 0
+        self.finer_runs = []
+        self.cost = cost
+
+    def _use(self):
+        session = self.circuit._use()
+        if self.circuit.setting is not self:
+            for name, value in sorted(self.values.items()):
+                session.command(f"alter {name} = {value:.12g}")
+            self.circuit.setting = self
+        return session

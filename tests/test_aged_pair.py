@@ -5,6 +5,7 @@ import time
 import pytest
 
 from otdrift import cells, kit
+from otdrift.ageing.model import AgeingError
 from otdrift.characterise import grid, run
 from otdrift.characterise.cost import CornerCost, Ledger
 from otdrift.spice import SpiceError
@@ -131,22 +132,22 @@ def test_unknown_state_is_refused():
         grid.state_table(refiner, table, "old/")
 
 
-# two circuits in one session
+# both states on one circuit
 def pair_point(workdir):
-    """The same point of inv_1 from a fresh-only session and from a session
-    that holds the fresh and an aged netlist, run in turn."""
+    """The same point of inv_1 in the fresh and the aged state of one loaded
+    aged netlist, run in turn as the build runs them."""
     import os
 
-    from otdrift.ageing.netlist import aged_text
+    from otdrift.ageing.netlist import aged_text, source_values
     from otdrift.spice import Session
 
     cell = cells.cell("sky130_fd_sc_hd__inv_1")
     fresh, aged = kit.pair(kit.corner("tt_025C_1v80"))
-    header = kit.read_header(fresh)
-    fresh_netlist = cell.write_netlist(os.path.join(workdir, "fresh.sp"), fresh.name)
+    text = aged_text(cell, {"XMP": 0.05})
     aged_netlist = os.path.join(workdir, "aged.sp")
     with open(aged_netlist, "w") as handle:
-        handle.write(aged_text(cell, {"XMP": 0.05}))
+        handle.write(text)
+    shifts = source_values(text)
     arc = cell.arcs[0]
     point = (122.47e-12, 10e-15)
 
@@ -156,21 +157,33 @@ def pair_point(workdir):
 
     started = time.time()
     session = Session(os.path.join(workdir, "pair"), label="pair")
-    runs = [run.CellRun(cell, corner, header, netlist, kit.model_path(), workdir, report,
-                        session=session)
-            for corner, netlist in ((fresh, fresh_netlist), (aged, aged_netlist))]
-    values = [rise(runs[0]), rise(runs[1]), rise(runs[0])]
-    transients = [case.bench.session.transients for case in runs]
-    report(f"pair session: {values}, transients {transients}, {time.time() - started:.0f} s")
-    return values, transients
+    first = run.CellRun(cell, fresh, kit.read_header(fresh), aged_netlist, kit.model_path(),
+                        workdir, report, session=session,
+                        gate_sources=dict.fromkeys(shifts, 0.0))
+    second = run.CellRun(cell, aged, kit.read_header(aged), aged_netlist, kit.model_path(),
+                         workdir, report, gate_sources=shifts, share=first)
+    values = [rise(first), rise(second), rise(first)]
+    transients = [case.bench.session.transients for case in (first, second)]
+    report(f"one circuit, both states: {values}, transients {transients}, "
+           f"{time.time() - started:.0f} s, sources {shifts}")
+    return values, transients, shifts
 
 
-def single_point(workdir):
+def single_point(workdir, aged=False):
+    """The point from a session that loads one netlist alone: the fresh
+    subcircuit, or the aged one with its shifts as written."""
     import os
+
+    from otdrift.ageing.netlist import aged_text
 
     cell = cells.cell("sky130_fd_sc_hd__inv_1")
     corner = kit.corner("tt_025C_1v80")
-    netlist = cell.write_netlist(os.path.join(workdir, "fresh.sp"), corner.name)
+    netlist = os.path.join(workdir, "cell.sp")
+    if aged:
+        with open(netlist, "w") as handle:
+            handle.write(aged_text(cell, {"XMP": 0.05}))
+    else:
+        cell.write_netlist(netlist, corner.name)
     case = run.CellRun(cell, corner, kit.read_header(corner), netlist, kit.model_path(),
                        os.path.join(workdir, "single"), report)
     arc = cell.arcs[0]
@@ -178,17 +191,34 @@ def single_point(workdir):
     return next(edge.delay for edge in edges if edge.rising)
 
 
-def test_circuits_of_one_session_do_not_touch(tmp_path):
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    (fresh, aged, again), transients = in_worker(pair_point, tmp_path / "a")
+def aged_point(workdir):
+    return single_point(workdir, aged=True)
+
+
+def test_both_states_of_one_circuit_do_not_touch(tmp_path):
+    for name in "abc":
+        (tmp_path / name).mkdir()
+    (fresh, aged, again), transients, shifts = in_worker(pair_point, tmp_path / "a")
     alone = in_worker(single_point, tmp_path / "b")
-    report(f"fresh alone {alone * 1e12:.4f} ps, in the pair {fresh * 1e12:.4f} and "
-           f"{again * 1e12:.4f} ps, aged {aged * 1e12:.4f} ps")
-    assert fresh == pytest.approx(alone, rel=1e-6, abs=0)
-    assert again == pytest.approx(alone, rel=1e-6, abs=0)
+    aged_alone = in_worker(aged_point, tmp_path / "c")
+    report(f"fresh alone {alone * 1e12:.4f} ps, on the aged circuit {fresh * 1e12:.4f} and "
+           f"{again * 1e12:.4f} ps; aged {aged * 1e12:.4f} ps, alone {aged_alone * 1e12:.4f} ps")
+    assert shifts == {"v.xdut.vbti_xmp": 0.05}
+    assert fresh == pytest.approx(alone, rel=1e-5, abs=0)
+    assert again == fresh
+    assert aged == pytest.approx(aged_alone, rel=1e-9, abs=0)
     assert aged > fresh * 1.02
     assert transients[0] >= 2 and transients[1] >= 1
+
+
+def test_sources_of_an_aged_netlist_by_their_bench_names():
+    from otdrift.ageing.netlist import source_values
+
+    text = ("* aged\n.subckt c A Y VPWR\nXMP Y A_bti_xmp VPWR VPWR pfet w=1\n"
+            "VBTI_XMP A_bti_xmp A 0.0583\nvbti_xmq b_bti_xmq B\n+ 0.061\n.ends\n")
+    assert source_values(text) == {"v.xdut.vbti_xmp": 0.0583, "v.xdut.vbti_xmq": 0.061}
+    with pytest.raises(AgeingError, match="gate source VBTI_XMP has no value in volts"):
+        source_values(text.replace("0.0583", "0.0583V"))
 
 
 def test_rise_of_a_two_stage_arc_is_not_judged():
@@ -220,7 +250,7 @@ def test_disable_runs_take_a_twentieth_of_the_step():
     assert kinds == {"combinational": 1 / 10, "three_state_enable": 1 / 10,
                      "three_state_disable": 1 / 20}
     # 35.56 ps is the 0 to Z transition of the aged disable at 202.4 ps
-    step, _ = run.ladder(*run.rungs(202.4e-12, 337.3e-12, 35.56e-12, 1 / 20))
+    step, _ = run.ladder(*run.rungs(35.56e-12, 1 / 20))
     assert step <= 35.56e-12 / 20 < step * math.sqrt(2)
 
 

@@ -175,6 +175,19 @@ def test_ageing_analysis_counts_to_the_aged_corner(monkeypatch, capsys):
         capsys.readouterr().out
 
 
+def outside(outcome):
+    return outcome["job_cost"]["outside"]
+
+
+def test_readme_states_the_budget():
+    import os
+
+    readme = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                          "README.md")
+    with open(readme) as handle:
+        assert f"budget of {cost.CORNER_BUDGET:,} a corner" in handle.read()
+
+
 # one cell job, whose table must sum to the CPU time that the leader measured
 def test_table_of_a_job_sums_to_its_measured_time(tmp_path):
     (analysis,) = build.run_jobs([((INVERTER,), CORNER, str(tmp_path))], 1, build.analyse)
@@ -185,13 +198,20 @@ def test_table_of_a_job_sums_to_its_measured_time(tmp_path):
     report(f"inv_1 job: {tabled:.2f} core-seconds in its table, {measured:.2f} measured "
            "by the leader")
     assert tabled == pytest.approx(measured, rel=0.05)
-    parts = outcome["job_cost"]["outside"] + sum(cost.total(state["cost"])
-                                                 for state in outcome["states"])
-    assert parts == pytest.approx(tabled, rel=1e-9)
+    kinds = sum(cost.total(state["cost"]) for state in outcome["states"])
+    assert kinds + outside(outcome) == pytest.approx(tabled, rel=1e-9)
+
+    # the run kinds alone, without the job's own time, must hold the measured time
+    assert kinds >= 0.95 * measured
     for state in outcome["states"]:
         report(f"{state['corner']}\n{cost.table_text(state['cost'])}")
         assert list(state["cost"]) == list(KINDS)
         for kind, row in state["cost"].items():
-            assert row["core_seconds"] > 0, kind
+            if kind != "model load":
+                assert row["core_seconds"] > 0, kind
             if kind not in ("model load", "leakage"):
                 assert row["transients"] > 0 and row["time_points"] > row["transients"], kind
+
+    # one load of the aged netlist serves both states, and the fresh state makes it
+    fresh, aged = (state["cost"]["model load"]["core_seconds"] for state in outcome["states"])
+    assert fresh > 1.0 and aged == 0.0

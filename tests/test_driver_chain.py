@@ -1,4 +1,4 @@
-"""Extreme points: buf_8 at its corners, inv_1's early output, buf_8's max_capacitance"""
+"""Each end of the range: buf_8 and ebufn_1 at their corners, inv_1's early output, buf_8's max_capacitance"""
 import functools
 import os
 import string
@@ -9,17 +9,20 @@ from benches import CASES, CORNER, in_worker, near, open_run, report
 from otdrift import cells, kit
 from otdrift.characterise.grid import Table, geometric
 from otdrift.characterise.run import (BASE_POINTS, FIRST_LOAD, FIRST_SLEW, HALF_STEP_PCT, RUNG,
-                                      STEP_BASE, ladder, rungs)
+                                      STEP_BASE, first_rising, from_point, ladder, rungs,
+                                      run_states, step_differences, step_rung)
 from otdrift.spice import Session
 
 BUF_8 = cells.cell("sky130_fd_sc_hd__buf_8")
 INV_1 = cells.cell("sky130_fd_sc_hd__inv_1")
+EBUFN_1 = cells.cell("sky130_fd_sc_hd__ebufn_1")
 ARC = BUF_8.arcs[0]
 EDGE_GAP = 40e-9
 CHECK_STEP = 1e-12
 # ngspice-45 stops at the falling edge of a 122.47 ps ramp with this half window
 # and a 0.8 ps step, and at the end of a 1.5 ns ramp with any window
 STOPPING_HALF = 9.05e-9
+RELTOL = 1e-4
 
 
 def one_point(slew, load):
@@ -27,33 +30,70 @@ def one_point(slew, load):
 
 
 # workers, each in a spawned process that holds one libngspice session
+def range_ends(run, arc, max_capacitance):
+    """Each end of the slew and load range: the kept run, a rerun at half its
+    step and a rerun over twice its window, with the moves of each rerun."""
+    slowest = run.header.max_transition
+    smallest = FIRST_LOAD + run.bench.own_capacitance[arc.output]
+    points = {"slowest into max_capacitance": (slowest, max_capacitance),
+              "fastest into max_capacitance": (FIRST_SLEW, max_capacitance),
+              "fastest into the smallest load": (FIRST_SLEW, smallest),
+              "slowest into the smallest load": (slowest, smallest)}
+    (state,) = run_states(arc)[:1]
+    figures = {}
+    for name, (slew, load) in points.items():
+        run.simulate(arc, slew, load)
+        settings = run.settings[(arc, state, slew, load)]
+        point = run.windows[(arc, state, slew, load)]
+        transition = min(point["transition_rise"], point["transition_fall"])
+        called = ladder(*rungs(transition))
+        short = run.bench.edge_pair(arc, state, slew, load, settings["half"] / 4,
+                                    settings["step"], run.leak_after(arc, state))
+        kept = from_point(point, first_rising(arc))
+        finer = run.bench.edge_pair(arc, state, slew, load, settings["half"],
+                                    settings["step"] / 2, run.leak_after(arc, state),
+                                    second_from_dc=settings["second_from_dc"])
+        longer = run.bench.edge_pair(arc, state, slew, load, 2 * settings["half"],
+                                     settings["step"], run.leak_after(arc, state),
+                                     second_from_dc=settings["second_from_dc"])
+        found = {}
+        if name == "fastest into max_capacitance":
+            # the step of the first rule, the faster of slew and transition over ten
+            first_rule = STEP_BASE * RUNG ** step_rung(min(slew, transition) / 10)
+            older = run.bench.edge_pair(arc, state, slew, load, settings["half"], first_rule,
+                                        run.leak_after(arc, state),
+                                        second_from_dc=settings["second_from_dc"])
+            # an energy is the supply's charge less the load's, which the runs hold to
+            # their reltol of 1e-4, so it may also move by that share of C·V²
+            floor = RELTOL * load * run.corner.vdd ** 2
+            found["first_rule_energy_ratio"] = max(
+                abs(new.energy - old.energy) / max(0.01 * abs(old.energy), floor)
+                for new, old in zip(kept, older))
+            report(f"{run.cell.name}: {name}: energies {[e.energy for e in kept]} at the kept "
+                   f"step, {[e.energy for e in older]} at {first_rule * 1e12:.3g} ps")
+        for rerun, edges in (("half_step", finer), ("double_window", longer)):
+            moves = step_differences(kept, edges)
+            worst = max(moves, key=lambda value: (moves[value], value))
+            found[f"{rerun}_pct"], found[f"{rerun}_value"] = moves[worst], worst
+        figures[name] = {"slew": slew, "load": load, "point": point, "settings": settings,
+                         "called": {"step": called[0], "half": called[1]},
+                         "quarter_window_settled": short is not None, **found}
+        report(f"{run.cell.name}: {name}: delays {point['delay_rise'] * 1e12:.2f} and "
+               f"{point['delay_fall'] * 1e12:.2f} ps, step {settings['step'] * 1e12:.3g} ps, "
+               f"half window {settings['half'] * 1e9:.3g} ns, half-step move "
+               f"{found['half_step_pct']:.3f}% ({found['half_step_value']}), double-window "
+               f"move {found['double_window_pct']:.3f}% ({found['double_window_value']})")
+    return figures
+
+
 def extreme_points(workdir):
     run = open_run(BUF_8, workdir)
     run.measure_leakage()
     figures = {"max_capacitance": run.max_capacitance("X", FIRST_SLEW)}
     report(f"buf_8: max_capacitance {figures['max_capacitance'] * 1e15:.2f} fF")
-    slowest = run.header.max_transition
-    points = {"slowest into max_capacitance": (slowest, figures["max_capacitance"]),
-              "fastest into the smallest load": (FIRST_SLEW, FIRST_LOAD),
-              "slowest into the smallest load": (slowest, FIRST_LOAD)}
+    figures.update(range_ends(run, ARC, figures["max_capacitance"]))
     (state,) = ARC.states
-    for name, (slew, load) in points.items():
-        run.simulate(ARC, slew, load)
-        settings = run.settings[(ARC, state, slew, load)]
-        point = run.windows[(ARC, state, slew, load)]
-        _, length = run.bench.ramp(slew, True)
-        transition = min(point["transition_rise"], point["transition_fall"])
-        called = ladder(*rungs(slew, length, transition))
-        short = run.bench.edge_pair(ARC, state, slew, load, settings["half"] / 4,
-                                    settings["step"], run.leak_after(ARC, state))
-        checked = run._half_step(ARC, one_point(slew, load))
-        figures[name] = {"slew": slew, "load": load, "point": point, "settings": settings,
-                         "called": {"step": called[0], "half": called[1]},
-                         "quarter_window_settled": short is not None,
-                         "half_step_pct": checked["worst_pct"]}
-        report(f"buf_8: {name}: delays {point['delay_rise'] * 1e12:.2f} and "
-               f"{point['delay_fall'] * 1e12:.2f} ps, half window "
-               f"{settings['half'] * 1e9:.3g} ns, half-step move {checked['worst_pct']:.3f}%")
+    slowest = run.header.max_transition
 
     # points at which ngspice-45 stops with a 0.8 ps step
     step = STEP_BASE * RUNG ** 8
@@ -80,15 +120,28 @@ def early_output(workdir):
     run.simulate(arc, slew, load)
     settings = run.settings[(arc, state, slew, load)]
     point = run.windows[(arc, state, slew, load)]
-    _, length = run.bench.ramp(slew, True)
-    called = ladder(*rungs(slew, length, min(point["transition_rise"],
-                                             point["transition_fall"])))
+    called = ladder(*rungs(min(point["transition_rise"], point["transition_fall"])))
     checked = run._half_step(arc, one_point(slew, load))
     report(f"inv_1: delays {point['delay_rise'] * 1e12:.2f} and "
            f"{point['delay_fall'] * 1e12:.2f} ps, half-step move {checked['worst_pct']:.3f}%")
     return {"point": point, "settings": settings,
             "called": {"step": called[0], "half": called[1]},
             "half_step_pct": checked["worst_pct"], "values_pct": checked["values_pct"]}
+
+
+def three_state_ends(workdir):
+    """ebufn_1's A to Z, whose inner node an moves faster than a heavily loaded
+    Z, and its enable, whose runs keep the default charge tolerance, at each end
+    of their range."""
+    run = open_run(EBUFN_1, workdir)
+    run.measure_leakage()
+    output = run.output_capacitance("Z", FIRST_SLEW)
+    run.bench.own_capacitance["Z"] = output["capacitance"]
+    max_capacitance = run.max_capacitance("Z", FIRST_SLEW)
+    report(f"ebufn_1: max_capacitance {max_capacitance * 1e15:.2f} fF")
+    data, enable = (arc for arc in EBUFN_1.arcs if arc.kind != "three_state_disable")
+    return {"ebufn_1": range_ends(run, data, max_capacitance),
+            "ebufn_1 enable": range_ends(run, enable, max_capacitance)}
 
 
 def second_simulation(workdir, load):
@@ -128,6 +181,11 @@ def extremes(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def three_state(tmp_path_factory):
+    return in_worker(three_state_ends, tmp_path_factory.mktemp("ebufn_1"))
+
+
+@pytest.fixture(scope="module")
 def early(tmp_path_factory):
     return in_worker(early_output, tmp_path_factory.mktemp("inv_1"))
 
@@ -150,9 +208,9 @@ def test_faster_edge_stays_below(second):
     assert min(second.values()) < target
 
 
-# window and step at the extreme points
-POINTS = ("slowest into max_capacitance", "fastest into the smallest load",
-          "slowest into the smallest load")
+# window and step at each end of the slew and load range
+POINTS = ("slowest into max_capacitance", "fastest into max_capacitance",
+          "fastest into the smallest load", "slowest into the smallest load")
 
 
 @pytest.mark.parametrize("name", POINTS)
@@ -162,9 +220,33 @@ def test_point_runs_with_the_rungs_it_calls_for(extremes, name):
     assert figures["settings"]["half"] >= figures["called"]["half"] * (1 - 1e-9)
 
 
+def ends(extremes, three_state, cell):
+    return extremes if cell == "buf_8" else three_state[cell]
+
+
+@pytest.mark.parametrize("cell", ["buf_8", "ebufn_1", "ebufn_1 enable"])
 @pytest.mark.parametrize("name", POINTS)
-def test_half_step_rerun_holds(extremes, name):
-    assert extremes[name]["half_step_pct"] <= HALF_STEP_PCT
+def test_half_step_rerun_holds(extremes, three_state, cell, name):
+    figures = ends(extremes, three_state, cell)[name]
+    assert figures["half_step_pct"] <= HALF_STEP_PCT, \
+        f"{cell}, {name}: half-step rerun moved {figures['half_step_value']} by " \
+        f"{figures['half_step_pct']:.3f}%"
+
+
+@pytest.mark.parametrize("cell", ["buf_8", "ebufn_1", "ebufn_1 enable"])
+@pytest.mark.parametrize("name", POINTS)
+def test_double_window_rerun_holds(extremes, three_state, cell, name):
+    figures = ends(extremes, three_state, cell)[name]
+    assert figures["double_window_pct"] <= HALF_STEP_PCT, \
+        f"{cell}, {name}: double-window rerun moved {figures['double_window_value']} by " \
+        f"{figures['double_window_pct']:.3f}%"
+
+
+@pytest.mark.parametrize("cell", ["buf_8", "ebufn_1"])
+def test_energy_at_a_fast_input_into_max_capacitance(extremes, three_state, cell):
+    # the kept step is over forty times the first rule's here
+    figures = ends(extremes, three_state, cell)["fastest into max_capacitance"]
+    assert figures["first_rule_energy_ratio"] <= 1.0
 
 
 def test_quarter_window_does_not_settle_at_max_capacitance(extremes):

@@ -105,6 +105,36 @@ def test_transition_estimate_from_the_nearest_slew_and_load():
     assert points.estimate(10e-12, 90e-15) == 900e-12
 
 
+# the guess of a point's transition
+def test_line_through_the_bracketing_pair_and_beyond_either_end():
+    pairs = [(3.0, 30.0), (1.0, 10.0), (2.0, 40.0)]
+    assert run.through(pairs, 1.5) == pytest.approx(25.0)
+    assert run.through(pairs, 2.5) == pytest.approx(35.0)
+    assert run.through(pairs, 4.0) == pytest.approx(20.0)
+    assert run.through(pairs, 0.0) == pytest.approx(-20.0)
+
+
+def test_estimate_is_linear_in_load_then_slew_for_its_own_arc():
+    points = run.Points(bench=None)
+    points.rows[("arc", "state")] = {1e-10: [(1e-15, 20e-12), (3e-15, 40e-12)],
+                                     3e-10: [(1e-15, 60e-12), (3e-15, 100e-12)]}
+    points.transitions = {(1e-10, 1e-15): 1e-9}
+    assert points.estimate(2e-10, 2e-15, "arc", "state") == pytest.approx(55e-12, rel=1e-9)
+    assert points.estimate(4e-10, 4e-15, "arc", "state") == pytest.approx(155e-12, rel=1e-9)
+    # another arc, or a row with one load, falls back on the nearest point
+    assert points.estimate(2e-10, 2e-15, "other", "state") == pytest.approx(2e-9, rel=1e-9)
+    points.rows[("arc", "state")][3e-10] = [(1e-15, 60e-12)]
+    assert points.estimate(2e-10, 2e-15, "arc", "state") == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_estimate_below_zero_falls_back_on_the_nearest_point():
+    points = run.Points(bench=None)
+    points.rows[("arc", "state")] = {1e-10: [(1e-15, 20e-12), (2e-15, 10e-12)],
+                                     2e-10: [(1e-15, 20e-12), (2e-15, 10e-12)]}
+    points.transitions = {(1e-10, 1e-15): 20e-12}
+    assert points.estimate(1e-10, 5e-15, "arc", "state") == pytest.approx(100e-12, rel=1e-9)
+
+
 # step and window ladders
 def test_step_rung_is_at_or_below_its_limit():
     for limit in (0.05e-12, 0.07e-12, 1e-12, 1.5e-12, 11.85e-12):
@@ -122,13 +152,12 @@ def test_window_rung_is_at_or_above_its_need():
             assert half / run.RUNG < need
 
 
-def test_rungs_follow_the_faster_of_slew_and_transition():
-    slow_output = run.rungs(10e-12, 16.7e-12, 100e-12)
-    fast_output = run.rungs(100e-12, 167e-12, 10e-12)
-    assert slow_output[0] == fast_output[0] == run.step_rung(1e-12)
-    assert run.rungs(10e-12, 16.7e-12, 1e-9)[1] == run.window_rung(8e-9)
-    with pytest.raises(SpiceError):
-        run.rungs(10e-12, 16.7e-12, 0.0)
+def test_rungs_follow_the_output_transition_alone():
+    assert run.rungs(100e-12) == (run.step_rung(10e-12), run.window_rung(800e-12))
+    assert run.rungs(1e-9, 1 / 20) == (run.step_rung(50e-12), run.window_rung(8e-9))
+    for transition in (0.0, -1e-12):
+        with pytest.raises(SpiceError, match="no step for an output transition"):
+            run.rungs(transition)
 
 
 # worst-case transients
@@ -206,7 +235,7 @@ def test_point_settings_do_not_depend_on_history():
         points.transitions = dict(history)
         settings.append(points.edge_pair(ARC, (), 100e-12, 2e-15)[1])
     assert settings[0] == settings[1] == settings[2]
-    step, half = run.ladder(*run.rungs(100e-12, 100e-12 / 0.6, 40e-12))
+    step, half = run.ladder(*run.rungs(40e-12))
     assert settings[0] == {"half": half, "step": step, "second_from_dc": False}
 
 
@@ -225,8 +254,7 @@ def test_window_gives_up_with_the_point_named():
 
 
 def first_window(points, slew, load):
-    _, length = points.bench.ramp(slew, True)
-    return run.ladder(*run.rungs(slew, length, points.estimate(slew, load)))[1]
+    return run.ladder(*run.rungs(points.estimate(slew, load)))[1]
 
 
 def window_case(settle_share, doublings):
@@ -358,14 +386,20 @@ class CurvedLoad:
     """Stands in for Points: the output transition grows with the square
     root of the load, so that the secant search needs several tries."""
 
-    def __init__(self):
+    def __init__(self, kept_error=0.0):
         self.loads = []
+        self.scales = []
+        self.kept_error = kept_error
 
-    def edge_pair(self, arc, state, slew, load, leak_after=None):
-        self.loads.append(load)
+    def edge_pair(self, arc, state, slew, load, leak_after=None, step_scale=1.0, fixed=None):
+        if fixed is None:
+            self.loads.append(load)
+        self.scales.append(step_scale)
         transition = 1.5e-9 * (load / 300e-15) ** 0.5
+        if fixed is None:
+            transition *= 1 + self.kept_error
         return [EdgeResult(1e-10, transition, 0.0, True),
-                EdgeResult(1e-10, 0.5 * transition, 0.0, False)], {}
+                EdgeResult(1e-10, 0.5 * transition, 0.0, False)], {"step": 1e-12}
 
 
 def curved_search():
@@ -389,6 +423,14 @@ def test_search_at_its_count_of_tries(monkeypatch):
     monkeypatch.setattr(run, "MAXCAP_TRIES", tries - 1)
     with pytest.raises(SpiceError, match=f"no load within 0.2% of 1.5 ns after {tries - 1} tries"):
         curved_search()._search_load(BUF, (), 10e-12, 1.5e-9)
+
+
+def test_search_reads_the_quarter_step_run():
+    cell_run = curved_search()
+    cell_run.points = CurvedLoad(kept_error=0.01)
+    found = cell_run._search_load(BUF, (), 10e-12, 1.5e-9)
+    assert found == pytest.approx(300e-15, rel=0.004, abs=0)
+    assert set(cell_run.points.scales) == {1.0, run.SEARCH_STEP_SCALE}
 
 
 # half-step rerun of every point
@@ -460,8 +502,7 @@ def test_half_step_rerun_passes_over_a_failed_table():
 
 
 def test_half_step_rerun_halves_the_step_that_ran():
-    _, length = FakeBench(0.0, 0.0).ramp(10e-12, True)
-    nominal = run.ladder(*run.rungs(10e-12, length, 40e-12))[0]
+    nominal = run.ladder(*run.rungs(40e-12))[0]
     case = HalfStepCase(BUF, [(BUF, grid_table([(10e-12, 1e-15)]))], 0.0, (0, 0),
                         stops=(nominal,))
     kept = case.run.settings[(BUF, (), 10e-12, 1e-15)]["step"]

@@ -250,8 +250,7 @@ def ideal_cap(workdir):
     cell = case_cell("ebufn_ideal_cap")
     run = open_run(cell, workdir)
     slew = middle_slew(run.header)
-    _, length = run.bench.ramp(slew, True)
-    step, half = ladder(*rungs(slew, length, slew))
+    step, half = ladder(*rungs(slew))
     found = {}
     for a in (0, 1):
         charges = run.bench.output_charge("Z", {"A": a, "TE_B": 1}, slew, half, step)

@@ -60,3 +60,18 @@ def aged_text(cell, shifts):
         written.append(_GATE.sub(lambda match: match.group(1) + pin, line, count=1))
         written.append(f"{source} {pin} {gate} {shifts[name]:.12g}")
     return "\n".join(written) + "\n"
+
+
+def source_values(text, instance="xdut"):
+    """The gate sources of an aged subcircuit with their shifts, named as
+    ngspice names them in a bench that places the subcircuit as instance."""
+    found = {}
+    for _, line in logical_lines(text, "aged netlist"):
+        words = code_words(line) if is_code(line) else []
+        if words and words[0].upper().startswith("VBTI_"):
+            try:
+                found[f"v.{instance}.{words[0].lower()}"] = float(words[-1])
+            except ValueError:
+                raise AgeingError(f"aged netlist: gate source {words[0]} has no value in volts "
+                                  f"('{words[-1]}')") from None
+    return found

@@ -6,7 +6,7 @@ import string
 from dataclasses import dataclass
 
 from ..cells import DISABLE, ENABLE
-from ..spice import Circuit, Session, SpiceError
+from ..spice import Circuit, Session, Setting, SpiceError
 from .cost import CornerCost, Ledger
 
 DECKS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
@@ -21,7 +21,7 @@ DISABLE_SHARE = 0.1
 # tail runs: the hold after each window, its doublings, and when the current is back
 TAIL_HOLD = 1e-3
 TAIL_TRIES = 4
-TAIL_STEPS = 400
+TAIL_STEPS = 100
 TAIL_SHARE = 0.01
 TAIL_FLOOR = 1e-15
 
@@ -51,6 +51,23 @@ def back_to_leakage(current, leakage):
     return abs(current - leakage) <= TAIL_SHARE * abs(leakage) + TAIL_FLOOR
 
 
+def integral(times, values, start, stop):
+    """Trapezoid integral of a sampled waveform from start to stop, with the
+    values at the two ends interpolated linearly."""
+    first = max(1, bisect.bisect_right(times, start))
+    last = min(len(times) - 1, bisect.bisect_left(times, stop))
+
+    def at(k, when):
+        share = (when - times[k - 1]) / (times[k] - times[k - 1])
+        return values[k - 1] + share * (values[k] - values[k - 1])
+
+    total, time, value = 0.0, start, at(first, start)
+    for k in range(first, last):
+        total += (value + values[k]) / 2 * (times[k] - time)
+        time, value = times[k], values[k]
+    return total + (value + at(last, stop)) / 2 * (stop - time)
+
+
 def net(pin):
     return f"p_{pin.lower()}"
 
@@ -67,12 +84,26 @@ class Bench:
     """The cell's subcircuit with a source on every input and a load on every
     output, loaded once; points are set by altering sources and loads."""
 
-    def __init__(self, cell, corner, header, netlist, models, workdir, session=None, cost=None):
+    def __init__(self, cell, corner, header, netlist, models, workdir, session=None, cost=None,
+                 gate_sources=None, share=None):
         self.cell = cell
         self.corner = corner
         self.header = header
         self.vdd = corner.vdd
         label = f"{cell.name}/{corner.name}"
+        self.cost = cost or CornerCost(Ledger([corner.name], strict=False), corner.name)
+        if share is not None:
+            # another state of the same cell, on the circuit that the other bench loaded
+            if (share.corner.process, share.corner.temp, share.vdd) != \
+                    (corner.process, corner.temp, self.vdd):
+                raise SpiceError(f"{self.where()}: can't share the circuit of "
+                                 f"{share.corner.name}, whose process, temperature or "
+                                 "supply differs")
+            self.deck = share.deck
+            self.circuit = share.circuit
+            self.session = Setting(self.circuit, gate_sources or {}, label, cost=self.cost)
+            self._clear()
+            return
         owner = session or Session(workdir, label=label)
         supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
         ports = " ".join(supplies.get(pin, net(pin)) for pin in cell.ports)
@@ -86,13 +117,17 @@ class Bench:
                            ports=ports, sources=sources, loads=loads, forces=forces)
         with open(os.path.join(owner.workdir, f"bench.{corner.name}.sp"), "w") as handle:
             handle.write(self.deck)
-        self.cost = cost or CornerCost(Ledger([corner.name], strict=False), corner.name)
         with self.cost.kind("model load"):
-            self.session = Circuit(owner, self.deck, label, cost=self.cost)
+            self.circuit = Circuit(owner, self.deck, label, cost=self.cost)
+        self.session = Setting(self.circuit, gate_sources, label, cost=self.cost) \
+            if gate_sources else self.circuit
+        self._clear()
+
+    def _clear(self):
         self.runs = 0
         self.last_step = None
         # a three-state output's own capacitance, which its load index includes
-        self.own_capacitance = {pin: 0.0 for pin in cell.outputs}
+        self.own_capacitance = {pin: 0.0 for pin in self.cell.outputs}
         # inner node levels at the operating point of each input state
         self.dc_levels = {}
         self.last_second_from_dc = False
@@ -182,6 +217,23 @@ class Bench:
             self.session.destroy_plots()
         return -current * self.vdd
 
+    def charge(self, vector, start, stop, where):
+        """The trapezoid integral of a current of the current plot from start
+        to stop, linear between time points. ngspice's meas integ is not used
+        here, because on a step of tens of picoseconds it missed by 0.1% of the
+        supply charge (240.33 against 240.07 fC for inv_1's rising output at
+        10 ps and 131.9 fF), which is 8% of the internal energy."""
+        times = self.session.vector("time")
+        values = self.session.vector(vector)
+
+        # the run ends at its stop time less the last digits
+        slack = 1e-9 * times[-1] if times else 0.0
+        if len(times) < 2 or not times[0] <= start < stop <= times[-1] + slack:
+            raise SpiceError(f"{where}: no charge of {vector} from {start:.4g} to {stop:.4g} s "
+                             "in a run that ends at "
+                             f"{times[-1] if times else 0.0:.4g} s")
+        return integral(times, values, start, min(stop, times[-1]))
+
     def inner_nodes(self):
         """The cell's own nodes in the current plot, device nodes left out."""
         return sorted(name for name in self.session.vector_names()
@@ -243,6 +295,7 @@ class Bench:
         if arc.kind == DISABLE:
             return self.disable_pair(arc, state, slew, half, step)
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+        self.run_commands("edges.sp", where)
         high = dict(state, **{arc.related: 1})
         if tuple(sorted(high.items())) not in self.dc_levels:
             self.leakage(high)
@@ -293,8 +346,7 @@ class Bench:
             output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
             input_edge=in_edge, output_edge=edge, start=f"{start:.10e}",
             slew_from=low if rising else high, slew_to=high if rising else low)
-        charge = -self.run_commands("power.sp", where, start=f"{charge_from:.10e}",
-                                    stop=f"{charge_to:.10e}")["supply_charge"]
+        charge = -self.charge("vvpwr#branch", charge_from, charge_to, where)
         energy = charge * self.vdd
         if leak_after is not None:
             energy -= leak_after[rising] * (charge_to - charge_from)
@@ -368,15 +420,13 @@ class Bench:
     # charge into an input while it moves, and over the whole settled edge
     def pin_charge(self, pin, state, slew, output, load, half, step):
         where = self.where(f"{pin} capacitance", f"slew {slew * 1e12:.4g} ps")
+        self.run_commands("edges.sp", where)
         t_rise, t_fall, t_end, lead, length = self.pulse(pin, state, slew, output, load, half,
                                                          step, where)
         windows = (("rise", t_rise - lead, t_rise + length), ("fall", t_fall - lead, t_fall + length),
                    ("rise_whole", 0.0, t_fall - lead), ("fall_whole", t_fall - lead, t_end))
-        charges = {}
-        for name, start, stop in windows:
-            charges[name] = -self.run_commands("pincap.sp", where, source=f"v_{pin.lower()}",
-                                               start=f"{start:.10e}", stop=f"{stop:.10e}")[
-                                                   "pin_charge"]
+        charges = {name: -self.charge(f"v_{pin.lower()}#branch", start, stop, where)
+                   for name, start, stop in windows}
         self.session.destroy_plots()
         return charges
 
@@ -411,6 +461,7 @@ class Bench:
         self.set_force(arc.output, force_on(t_first, t_ready, t_second),
                        [(0.0, 0.0), (t_side + quick, 0.0), (t_ready, self.vdd),
                         (t_end + 1.0, self.vdd)])
+        self.run_commands("forced.sp", where)
         self.last_step = self.session.tran(step, t_end, where)
         self.runs += 1
         return t_first, t_second, t_end, length
@@ -534,6 +585,7 @@ class Bench:
         self.set_force(output, [(0.0, FORCE_SIEMENS), (1.0, FORCE_SIEMENS)],
                        [(0.0, 0.0)] + [(t_rise + t, v) for t, v in rise_points]
                        + [(t_fall + t, v) for t, v in fall_points] + [(t_end + 1.0, 0.0)])
+        self.run_commands("forced.sp", where)
         self.last_step = self.session.tran(step, t_end, where)
         self.runs += 1
         lead = START / 4

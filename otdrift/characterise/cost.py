@@ -6,7 +6,8 @@ KINDS = ("model load", "leakage", "capacitance", "max_capacitance search", "base
          "refinement", "settle reruns", "half-step reruns", "energy tails")
 OUTSIDE = "outside the runs"
 FIELDS = ("core_seconds", "transients", "time_points")
-CORNER_BUDGET = 100000
+# the plan's five minutes a corner on two cores
+CORNER_BUDGET = 600
 
 
 class CostError(RuntimeError):

@@ -1,4 +1,5 @@
 """Characterisation of one cell at one corner"""
+import bisect
 import contextlib
 import itertools
 import math
@@ -18,6 +19,7 @@ RUN_TRIES = 12
 HALF_STEP_PCT = 0.5
 MAXCAP_PCT = 0.2
 MAXCAP_TRIES = 10
+SEARCH_STEP_SCALE = 1 / 4
 CORNER_TRANSIENT_CEILING = 10000
 
 # steps and windows sit on ladders, so that a point's settings follow from the
@@ -26,7 +28,6 @@ STEP_BASE = 0.05e-12
 WINDOW_BASE = 200e-12
 RUNG = math.sqrt(2)
 SETTLE_TRANSITIONS = 8
-SETTLE_RAMPS = 3
 STEP_SHARE = 1 / 10
 DISABLE_STEP_SHARE = 1 / 20
 
@@ -41,14 +42,14 @@ def window_rung(need):
     return max(0, math.ceil(math.log(need / WINDOW_BASE, RUNG) - 1e-9))
 
 
-def rungs(slew, ramp_length, transition, share=STEP_SHARE):
-    """Step and window rungs that a point's slew and output transition call for:
-    a share (a tenth) of the faster of the two, and room for the ramp and 8
-    transitions."""
-    if transition <= 0 or slew <= 0:
-        raise SpiceError(f"no step for a slew of {slew} s and a transition of {transition} s")
-    return (step_rung(min(slew, transition) * share),
-            window_rung(max(SETTLE_RAMPS * ramp_length, SETTLE_TRANSITIONS * transition)))
+def rungs(transition, share=STEP_SHARE):
+    """Step and window rungs that a point's output transition calls for: a
+    share (a tenth) of it, and 8 transitions after the input ramp has ended.
+    The input ramp needs no step of its own, because its corners are
+    breakpoints of the transient, at which ngspice cuts its step."""
+    if transition <= 0:
+        raise SpiceError(f"no step for an output transition of {transition} s")
+    return step_rung(transition * share), window_rung(SETTLE_TRANSITIONS * transition)
 
 
 def step_share(arc):
@@ -69,9 +70,21 @@ class Points:
     def __init__(self, bench):
         self.bench = bench
         self.transitions = {}          # (slew, load) -> faster output transition
+        self.rows = {}                 # (arc, state) -> {slew: [(load, transition)]}
 
-    def estimate(self, slew, load):
-        """Expected output transition, from the nearest point run so far."""
+    def estimate(self, slew, load, arc=None, state=None):
+        """Expected output transition. Where the arc and state have two loads
+        at each of two slews, it is linear in load at each slew and then linear
+        in slew, between the neighbours or beyond the last two; otherwise it
+        comes from the nearest point run so far. A better guess only saves
+        reruns, because a point keeps the rungs that its own run calls for."""
+        rows = self.rows.get((arc, state), {})
+        lines = [(known, through(pairs, load)) for known, pairs in rows.items()
+                 if len(pairs) >= 2]
+        if len(lines) >= 2:
+            guess = through(lines, slew)
+            if guess > 0:
+                return guess
         if not self.transitions:
             return 10e3 * load + 10e-12
 
@@ -99,9 +112,8 @@ class Points:
                 raise SpiceError(f"{where}: output did not settle at the fixed window")
             return edges, dict(fixed)
 
-        _, length = self.bench.ramp(slew, True)
         share = step_share(arc)
-        wanted = rungs(slew, length, self.estimate(slew, load), share)
+        wanted = rungs(self.estimate(slew, load, arc, state), share)
         extra = 0
         tried = {}
         for attempt in range(RUN_TRIES):
@@ -118,10 +130,13 @@ class Points:
                 continue
             fastest = min(edge.transition for edge in edges)
             self.transitions[(slew, load)] = fastest
+            row = self.rows.setdefault((arc, state), {}).setdefault(slew, [])
+            if load not in (known for known, _ in row):
+                row.append((load, fastest))
             settings = {"half": half, "step": self.bench.last_step,
                         "second_from_dc": self.bench.last_second_from_dc}
             tried[wanted] = (edges, settings)
-            called = rungs(slew, length, fastest, share)
+            called = rungs(fastest, share)
             if called == wanted:
                 return edges, settings
             if called in tried:
@@ -130,6 +145,15 @@ class Points:
                 return tried[finer]
             wanted, extra = called, 0
         raise SpiceError(f"{where}: step and window did not settle after {RUN_TRIES} runs")
+
+
+def through(pairs, x):
+    """The line through the two (x, y) pairs that bracket x, or through the
+    last two at either end."""
+    pairs = sorted(pairs)
+    k = min(max(bisect.bisect_left([known for known, _ in pairs], x), 1), len(pairs) - 1)
+    (x0, y0), (x1, y1) = pairs[k - 1], pairs[k]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 def reaches(transition, target):
@@ -227,13 +251,14 @@ def slowest(points):
 
 class CellRun:
     def __init__(self, cell, corner, header, netlist, models, workdir,
-                 log=print, session=None, ledger=None):
+                 log=print, session=None, ledger=None, gate_sources=None, share=None):
         self.cell = cell
         self.corner = corner
         self.header = header
         self.log = log
         self.bench = Bench(cell, corner, header, netlist, models, workdir, session=session,
-                           cost=CornerCost(ledger, corner.name) if ledger else None)
+                           cost=CornerCost(ledger, corner.name) if ledger else None,
+                           gate_sources=gate_sources, share=share.bench if share else None)
         self.cost = self.bench.cost
         self.points = Points(self.bench)
         self.budget = cell.refinement_runs
@@ -339,8 +364,7 @@ class CellRun:
                              f"three_state \"{self.cell.three_state[output]}\" is true, against "
                              f"{min(abs(c) for c in driven) * 1e6:.4g} uA from the driven "
                              f"output (at most {FLOAT_SHARE:.0%} of it may flow)")
-        _, length = self.bench.ramp(slew, True)
-        step, half = ladder(*rungs(slew, length, slew))
+        step, half = ladder(*rungs(slew))
         found = {}
         for levels in states:
             if self.cell.floats(output, levels):
@@ -359,8 +383,13 @@ class CellRun:
                 "floating_current": [abs(c) for c in floating]}
 
     def _search_load(self, arc, state, slew, target):
+        # read each transition at a quarter of the kept step, because a cell's own
+        # capacitance can turn a 0.1% error in the transition into 1% of the load
         def worst(load):
-            edges, _ = self.points.edge_pair(arc, state, slew, load, self.leak_after(arc, state))
+            leak_after = self.leak_after(arc, state)
+            _, settings = self.points.edge_pair(arc, state, slew, load, leak_after)
+            edges, _ = self.points.edge_pair(arc, state, slew, load, leak_after,
+                                             step_scale=SEARCH_STEP_SCALE, fixed=settings)
             return max(edge.transition for edge in edges)
 
         last_load, last_transition = 20e-15, worst(20e-15)

@@ -2,7 +2,7 @@
 
 Otdrift characterises a small set of standard cells, built from sky130_fd_pr devices, and writes their timing as Liberty. It is meant for integrators of a small I/O macro who want its timing fresh and after years of NBTI ageing in the field. Each cell carries the name and pins of the sky130_fd_sc_hd cell of the same function, but its transistor netlist, sizing and Verilog model are Otdrift's own.
 
-Every number in the written libraries comes from Otdrift's own ngspice runs. A worker process loads the kit's models with a cell's fresh and aged netlists into libngspice, once each, and then runs every point of that cell in both by altering the input sources and the load between transients. The units, thresholds, slew derating, default_max_transition and driver waveform are read from the header of the kit's sky130_fd_sc_hd Liberty of the same corner when the build runs, and the written library states the same values.
+Every number in the written libraries comes from Otdrift's own ngspice runs. A worker process loads the kit's models with a cell's aged netlist into libngspice once, and then runs every point of that cell in both states by altering the input sources and the load between transients, with every NBTI gate source at 0 V for the fresh state. The units, thresholds, slew derating, default_max_transition and driver waveform are read from the header of the kit's sky130_fd_sc_hd Liberty of the same corner when the build runs, and the written library states the same values.
 
 A build writes the libraries only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
 
@@ -126,6 +126,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, and the build time. Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck of each state and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, its cost table in core-seconds by run kind with each cell's share, its core-seconds against the budget of 600 a corner, and the build time. A corner over its budget makes the build exit with status 1 after the libraries are written (doc/method.rst, section Cost table and budget). Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
