@@ -384,13 +384,13 @@ The cost repair adds the cost table by run kind and the budget of a corner, repl
    * - 37
      - At a 10 ps input into max_capacitance the kept step is 51.2 ps, and the internal energy was wrong while delays stayed within 0.02%: inv_1's rise 6.114 fJ against 5.514 fJ at the old step and 5.520 fJ in the reference, fall −2.439 against −1.296 and −1.299 fJ; buf_8's rise 37.32 against 39.93 and 40.47 fJ; mux2_1 S to X 5.64 against 6.38 and 6.46 fJ. The error did not fall steadily with the step.
      - serious
-     - Two causes were found in scratch runs. ``meas integ`` missed the supply charge by 0.1% on long steps (240.33 against 240.07 fC for inv_1 at 131.9 fF, where the trapezoid of the run's own points gives 240.064 fC), so the supply and pin charges are now trapezoid integrals in Python. The default chgtol of 1e-14 C let the charge of a heavy load wander by a few parts in 10⁵, so delay and energy runs use chgtol 1e-16. With both, the kept step read inv_1 at 142.4 fF as 5.4546 and −1.2974 fJ against 5.4571 and −1.2995 fJ at the old step, buf_8 39.93 and 56.57 fJ against 39.92 and 56.57 fJ, mux2_1 6.31 against 6.32 fJ, and ebufn_1 −0.7165 against −0.7192 fJ.
+     - Two causes were found in scratch runs. ``meas integ`` missed the supply charge by 0.1% on long steps (240.33 against 240.07 fC for inv_1 at 131.9 fF, where the trapezoid of the run's own points gives 240.064 fC), so the supply and pin charges are now trapezoid integrals in Python. The default chgtol of 1e-14 C let the charge of a heavy load wander by a few parts in 10⁵. With chgtol 1e-16 in the delay run, the kept step read inv_1 at 142.4 fF as 5.4546 and −1.2974 fJ against 5.4571 and −1.2995 fJ at the old step, buf_8 39.93 and 56.57 fJ against 39.92 and 56.57 fJ, mux2_1 6.31 against 6.32 fJ, and ebufn_1 −0.7165 against −0.7192 fJ. The energies now come whole from the energy run (row 38), whose gear integration at reltol 1e-6 and chgtol 1e-17 gave buf_8's and ebufn_1's at the kept step and at the old step within one part in 10⁶, so the delay runs went back to the default chgtol.
      - tests/test_driver_chain.py (test_energy_at_a_fast_input_into_max_capacitance, buf_8 and ebufn_1 within 1% of the old step) and signoff's rebuilt check against the samples.
    * - 38
      - The step tests were weak: with the doubled-step patch, buf_8's four range ends moved by at most 0.253% at half the step, and only ebufn_1's two smallest-load points caught it (0.656% and 1.032%). Doubling the window moved window energies that no check reads (inv_1's rise by 3.5%, ebufn_1 A to Z's rise from 3.62 to 4.47 fJ), because the first edge's charge up to the end of the second window is counted to the second edge.
      - moderate
-     - The patch is caught, by ebufn_1, and row 37's test now reads energies at the fast end. The split of a cycle's energy between rise and fall was not changed and stands in signoff/pending (review:energy-split).
-     - signoff's faults check (doubled_step) and signoff/pending.
+     - The patch is caught by ebufn_1's A to Z and enable at their smallest load, and row 37's test reads energies at the fast end. Each edge's energy now comes whole from the run whose edges lie a hold apart, from a quarter window before its input edge to the next one, so no charge of the first edge is counted to the second. With that, buf_8's rise_power at 10 ps and 1.05 pF rose from 29.6 fJ to 39.9 fJ aged, because the last 1% of the load's swing after the delay run's window was lost before.
+     - signoff's faults check (doubled_step), tests/test_measure.py (the 10 ns node's energy against C·V²) and tests/test_run_helpers.py.
    * - 39
      - The budget could not fail: 100,000 core-seconds against 367 measured for the fresh corner, and the tests at the limit patch the budget, so they pass whatever it holds.
      - serious

@@ -18,8 +18,6 @@ bench.sp       the circuit: models, temperature, the cell, one PWL source on
 force.sp       the force of a three-state output (see Three-state output)
 delay.sp       ``meas`` lines for the delay and the transition of one output edge
 settle.sp      the output level at the end of a half window
-edges.sp       the charge tolerance of delay, energy and pin charge runs
-forced.sp      the charge tolerance of runs that switch a force
 leakage.sp     the operating point of one input state at gmin 1e-15 S
 force_op.sp    the current into the force at a DC operating point
 zcap.sp        the charge into a floating output while the force ramps it
@@ -41,9 +39,9 @@ Delays run from the input's input_threshold_pct crossing to the output's output_
 
 The output must settle within 1% of the supply from its rail before each half window ends. A half window that is too short is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. Delay and energy runs also use chgtol 1e-16, which holds the charge of a heavy load to a small share of the few femtocoulombs that an edge draws beyond it. Runs that switch the force of a three-state output measure no energy and keep the default chgtol of 1e-14, because at 1e-16 ngspice stopped with "Timestep too small" where the force lets go (ebufn_1's enable at 53.1 ps and 2.02 fF). Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for: linear in load at each slew already run for the same arc and state, then linear in slew, or else the transition of the nearest point already run. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
+The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. The written energies come from the energy run (section Internal energy), whose own tolerances hold them, so the delay runs keep the default chgtol. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for: linear in load at each slew already run for the same arc and state, then linear in slew, or else the transition of the nearest point already run. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-The step first followed the faster of the slew and the output transition, and the window held three ramp lengths. A fast input into a heavy load then ran a 0.8 ps step over nanoseconds, and a slow input into a small load held a settled output for three ramp lengths. In a scratch run on 2026-12-20, buf_8 at 10 ps and 1.14 pF took 16,129 time points at that step and 289 at a tenth of its output transition, with delays within 0.21% of a run at a quarter of the old step. Without the tighter tolerances the half-step rerun of ebufn_1's A to Z moved cell_fall by 0.81% at 10 ps and 66 fF, and with the default chgtol the internal energy of inv_1's falling output at 10 ps and 131.9 fF was −1.278 fJ at the kept step against −1.302 fJ now and −1.300 fJ in a run at a 0.1 ps step.
+The step first followed the faster of the slew and the output transition, and the window held three ramp lengths. A fast input into a heavy load then ran a 0.8 ps step over nanoseconds, and a slow input into a small load held a settled output for three ramp lengths. In a scratch run on 2026-12-20, buf_8 at 10 ps and 1.14 pF took 16,129 time points at that step and 289 at a tenth of its output transition, with delays within 0.21% of a run at a quarter of the old step. Without the tighter tolerances the half-step rerun of ebufn_1's A to Z moved cell_fall by 0.81% at 10 ps and 66 fF.
 
 An inner node of the cell can still be moving when the output has settled, and the second edge of the run would then start from a state that a real input never leaves behind. Before the second edge starts, every node inside the cell must lie within 1% of the supply of its level at the DC operating point of that input state, which the leakage run keeps for every state. Where a node misses, the second edge is run again on its own, in a transient that starts from that operating point, and its delay, transition and energy come from that run. The choice is kept with the point, so that its half-step rerun makes the same one. ebufn_1 A to Z and mux2_1 A0 and A1 to X need this, because the node between the stacked devices of the off stack creeps in weak inversion for nanoseconds after the first edge. For ebufn_1 A to Z at 10 ps and 2.023 fF, cell_fall is 63.62 ps from the operating point against 62.14 ps after the rising edge (tests/test_inner_settle.py, run on 2026-12-20). The design review of this release found it (doc/design_review.rst, row 26).
 
@@ -78,7 +76,7 @@ buf_8       1138.5 fF         5.253 fF and 4.650 fF        74
 
 buf_8 drives 1.14 pF within default_max_transition. The OUT pin of the kit's GPIO pad cell is 0.037 pF in its Liberty (sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib), so the pad and a long route to it stay well inside this limit. designs/io_macro.v drives pad_dout through buf_1, buf_2, buf_4 and buf_8, so the timed-path check runs through all four.
 
-tests/test_driver_chain.py runs buf_8, ebufn_1's A to Z and ebufn_1's enable at each end of their slew and load range: the fastest and the slowest input, each into max_capacitance and into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step and a rerun over twice the window each move no delay or transition by more than 0.5%. At the fastest input into max_capacitance, where the kept step is over forty times the first rule's, the energies of buf_8 and of ebufn_1's A to Z must agree with a run at the first rule's step within 1%, or within 1e-4 of the load's C·V². A planted fault of signoff's faults check (tests/faults/doubled_step.patch) doubles the step, and the half-step test must then fail. In a run of the test with the fault on 2026-12-20, the enable's fall_transition moved by 0.85% at the fastest input into the smallest load and by 0.60% at the slowest. The data arcs did not catch it, because at chgtol 1e-16 the truncation error control rather than the step holds their accuracy at the ends of the range (at most 0.28% with the doubled step), while the enable runs keep the default chgtol. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its output waits for its input stage, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
+tests/test_driver_chain.py runs buf_8, ebufn_1's A to Z and ebufn_1's enable at each end of their slew and load range: the fastest and the slowest input, each into max_capacitance and into the smallest load. At each point the run keeps the step and window that its own transitions call for, and a rerun at half the step and a rerun over twice the window each move no delay or transition by more than 0.5%. At the fastest input into max_capacitance, where the kept step is over forty times the first rule's, the energies of buf_8 and of ebufn_1's A to Z must agree with an energy run at the first rule's step within 1%, or within 1e-6 of the load's C·V². A planted fault of signoff's faults check (tests/faults/doubled_step.patch) doubles the step, and the half-step test must then fail. In a run of the test with the fault on 2026-12-20, ebufn_1's fall_transition moved by 0.66% (A to Z) and 0.85% (enable) at the fastest input into the smallest load, and by 1.03% and 0.60% at the slowest. At max_capacitance a window of a quarter of the kept one does not settle. buf_8's delays stay positive at every point, because its output waits for its input stage, so inv_1 stands in for a negative delay: with a 1.5 ns input into 0.5 fF its output falls 62.9 ps before the input's midpoint.
 
 max_capacitance is checked against a second simulation. The test searches buf_8's max_capacitance with the build's code and then loads a deck of its own (tests/cases/max_transition.sp) with that load, a fixed 1 ps step and 40 ns between the edges. The slower edge must reach default_max_transition within 0.5% and the faster edge must stay below it. In a run of the test on the development machine on 2026-12-19, the rising edge took 1500.4 ps and the falling edge 607.6 ps at 1138.5 fF.
 
@@ -161,10 +159,9 @@ Leakage is the supply current times the supply at a DC operating point, for ever
 Internal energy
 ---------------
 
-The energy of an output edge has two parts, and both are written as rise_power and fall_power in the timing grid of the arc, in the library's energy unit (capacitive_load_unit times voltage_unit squared).
+The energy of an output edge is written as rise_power and fall_power in the timing grid of the arc, in the library's energy unit (capacitive_load_unit times voltage_unit squared). It comes from a second transient at every point of the finished table, whose two edges lie a hold of 1 ms apart. An edge's energy is the charge that vvpwr delivers from a quarter window before its input edge until the next input edge (or the end of the run), times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load. The hold doubles, at most four times, until the supply current at the end of each hold is within 1% of the leakage of the state (or 1 fA), so that each edge holds all that it draws and the second edge starts from a settled state. The delay run measures the same quantity over its own half window, and what the whole edge holds beyond it is logged as the edge's tail.
 
-* The window of the delay run: the charge that vvpwr delivers from a quarter window before the input edge to the end of its half window, times the supply, less the leakage of the state that the edge ends in over that time, and less the load's C·V² on the edge that charges the load.
-* The tail: a second transient at every point of the finished table, with the two edges a hold of 1 ms apart, measures what the supply delivers after the window has closed, less the leakage. The hold doubles, at most four times, until the supply current at the end of each hold is within 1% of the leakage of the state (or 1 fA), so that the window closes only once the current has fallen to the leakage. The first edge's tail is counted from where the delay run's second window ends, because that window already holds what flows before.
+The energies first added the tail run's charge after the delay run's windows to the delay run's window energies, and counted the first edge's tail from where the delay run's second window ends. The first edge's charge between the end of its own window and that point went to the second edge, or nowhere where the second edge was run again from its operating point. With the half window of eight output transitions this grew, and the design review of the cost repair found it (doc/design_review.rst, row 38).
 
 The tail run is long and slow, so it runs with gear integration, reltol 1e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/100 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The longest step was 1/400 of the hold until the cost table showed the tails at a fifth of a corner's core-seconds. In a scratch run on 2026-12-20, 1/100 gave inv_1's tails at 10 ps with 21.65 and 142.4 fF to the last printed digit of 1/400 (0.0961 and 0.0625 fJ) in 28% fewer time points, while reltol 1e-5 at 1/100 missed the second by 0.005 fJ.
 

@@ -211,7 +211,7 @@ class Session:
         vec = info.contents
         if not vec.v_realdata:
             raise SpiceError(f"{self.label}: vector '{name}' is not real")
-        return [vec.v_realdata[i] for i in range(vec.v_length)]
+        return vec.v_realdata[:vec.v_length]
 
     def vector_length(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())

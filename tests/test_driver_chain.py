@@ -22,7 +22,7 @@ CHECK_STEP = 1e-12
 # ngspice-45 stops at the falling edge of a 122.47 ps ramp with this half window
 # and a 0.8 ps step, and at the end of a 1.5 ns ramp with any window
 STOPPING_HALF = 9.05e-9
-RELTOL = 1e-4
+ENERGY_RELTOL = 1e-6
 
 
 def one_point(slew, load):
@@ -57,20 +57,21 @@ def range_ends(run, arc, max_capacitance):
                                      settings["step"], run.leak_after(arc, state),
                                      second_from_dc=settings["second_from_dc"])
         found = {}
-        if name == "fastest into max_capacitance":
+        if name == "fastest into max_capacitance" and arc.kind == "combinational":
             # the step of the first rule, the faster of slew and transition over ten
             first_rule = STEP_BASE * RUNG ** step_rung(min(slew, transition) / 10)
-            older = run.bench.edge_pair(arc, state, slew, load, settings["half"], first_rule,
-                                        run.leak_after(arc, state),
-                                        second_from_dc=settings["second_from_dc"])
-            # an energy is the supply's charge less the load's, which the runs hold to
-            # their reltol of 1e-4, so it may also move by that share of C·V²
-            floor = RELTOL * load * run.corner.vdd ** 2
+            energies = [run.bench.edge_energies(arc, state, slew, load, settings["half"], step,
+                                                run.leak_after(arc, state))
+                        for step in (settings["step"], first_rule)]
+
+            # an energy is the supply's charge less the load's, which the energy run
+            # holds to its reltol of 1e-6, so it may also move by that share of C·V²
+            floor = ENERGY_RELTOL * load * run.corner.vdd ** 2
             found["first_rule_energy_ratio"] = max(
-                abs(new.energy - old.energy) / max(0.01 * abs(old.energy), floor)
-                for new, old in zip(kept, older))
-            report(f"{run.cell.name}: {name}: energies {[e.energy for e in kept]} at the kept "
-                   f"step, {[e.energy for e in older]} at {first_rule * 1e12:.3g} ps")
+                abs(energies[0][rising] - energies[1][rising])
+                / max(0.01 * abs(energies[1][rising]), floor) for rising in (True, False))
+            report(f"{run.cell.name}: {name}: energies {energies[0]} at the kept step, "
+                   f"{energies[1]} at {first_rule * 1e12:.3g} ps")
         for rerun, edges in (("half_step", finer), ("double_window", longer)):
             moves = step_differences(kept, edges)
             worst = max(moves, key=lambda value: (moves[value], value))

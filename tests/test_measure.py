@@ -140,12 +140,12 @@ def measure_slow(workdir):
 
     # ngspice shows the settings of the last analysis, so compare after a rerun
     before = run.bench.session.command("option")
-    tails = run.bench.energy_tail(arc, state, SLOW_SLEW, SLOW_LOAD, settings["half"],
-                                  settings["step"], run.leak_after(arc, state))
-    report(f"{cell.name}: energy tails measured")
+    whole = run.bench.edge_energies(arc, state, SLOW_SLEW, SLOW_LOAD, settings["half"],
+                                    settings["step"], run.leak_after(arc, state))
+    report(f"{cell.name}: edge energies measured")
     again, _ = run.points.edge_pair(arc, state, SLOW_SLEW, SLOW_LOAD,
                                     run.leak_after(arc, state), fixed=settings)
-    figures = {"windows": {edge.rising: edge.energy for edge in edges}, "tails": tails,
+    figures = {"windows": {edge.rising: edge.energy for edge in edges}, "whole": whole,
                "options": (before, run.bench.session.command("option")),
                "rerun": (edges, again)}
 
@@ -153,8 +153,8 @@ def measure_slow(workdir):
     hold, tries = bench_module.TAIL_HOLD, bench_module.TAIL_TRIES
     bench_module.TAIL_HOLD, bench_module.TAIL_TRIES = 1e-9, 1
     try:
-        run.bench.energy_tail(arc, state, SLOW_SLEW, SLOW_LOAD, settings["half"],
-                              settings["step"], run.leak_after(arc, state))
+        run.bench.edge_energies(arc, state, SLOW_SLEW, SLOW_LOAD, settings["half"],
+                                settings["step"], run.leak_after(arc, state))
     except SpiceError as error:
         figures["tail_error"] = str(error)
     finally:
@@ -258,17 +258,18 @@ def test_energy_with_its_tail(slow_figures, rising, charged):
     # a rising output charges Y, and a falling one the slow node, whose 10 ns
     # time constant leaves most of its charge after the window closes
     hand = SLOW_NODE[charged] * VDD ** 2
-    total = slow_figures["windows"][rising] + slow_figures["tails"][rising]
-    assert total == pytest.approx(hand, rel=0.01, abs=0)
+    whole = slow_figures["whole"][rising]
+    tail = whole - slow_figures["windows"][rising]
+    assert whole == pytest.approx(hand, rel=0.01, abs=0)
     if charged == "slow":
-        assert slow_figures["tails"][rising] > 0.5 * hand
+        assert tail > 0.5 * hand
     else:
-        assert abs(slow_figures["tails"][rising]) < 0.01 * hand
+        assert abs(tail) < 0.01 * hand
 
 
 def test_tail_run_gives_up_with_the_point_named(slow_figures):
     message = slow_figures.get("tail_error", "")
-    for part in ("slow_node", "A->Y", "energy tail", "slew 100 ps", "load 5 fF",
+    for part in ("slow_node", "A->Y", "energy, slew 100 ps", "load 5 fF",
                  "did not come back to the leakage after 1 doublings", "the last 2 ns"):
         assert part in message
 

@@ -318,21 +318,21 @@ def test_max_capacitance_takes_the_least_in_both_orders():
 
 # energy tails over side states
 class TailBench:
-    def __init__(self, tails):
-        self.tails = tails
+    def __init__(self, whole):
+        self.whole = whole
 
-    def energy_tail(self, arc, state, slew, load, half, step, leak_after):
-        return self.tails[state]
+    def edge_energies(self, arc, state, slew, load, half, step, leak_after):
+        return self.whole[state]
 
 
 LOW, HIGH = (("B", 0),), (("B", 1),)
 
 
-def tail_run(states, windows, tails):
+def tail_run(states, windows, whole):
     arc = cells.Arc("A", "Y", "negative_unate", states)
     cell_run = object.__new__(run.CellRun)
     cell_run.cost = fake_cost()
-    cell_run.bench = TailBench(tails)
+    cell_run.bench = TailBench(whole)
     cell_run.settings = {(arc, state, 10e-12, 1e-15): {"half": 1e-9, "step": 1e-12}
                          for state in states}
     cell_run.windows = {(arc, state, 10e-12, 1e-15): windows[state] for state in states}
@@ -344,11 +344,11 @@ def tail_run(states, windows, tails):
 
 @pytest.mark.parametrize("states", [(LOW, HIGH), (HIGH, LOW)])
 def test_tails_keep_the_larger_energy_of_the_states(states):
-    # LOW has the larger window, HIGH the larger tail and the larger total rise
+    # LOW has the larger window, HIGH the larger tail and the larger whole rise
     windows = {LOW: {"energy_rise": 5e-15, "energy_fall": -1e-15},
                HIGH: {"energy_rise": 4e-15, "energy_fall": -2e-15}}
-    tails = {LOW: {True: 0.1e-15, False: 0.0}, HIGH: {True: 1.5e-15, False: 0.2e-15}}
-    worst, point = tail_run(states, windows, tails)
+    whole = {LOW: {True: 5.1e-15, False: -1e-15}, HIGH: {True: 5.5e-15, False: -1.8e-15}}
+    worst, point = tail_run(states, windows, whole)
     assert point["energy_rise"] == pytest.approx(5.5e-15, rel=1e-9, abs=0)
     assert point["energy_fall"] == pytest.approx(-1e-15, rel=1e-9, abs=0)
     assert worst["energy"] == pytest.approx(1.5e-15, rel=1e-9, abs=0)

@@ -51,6 +51,13 @@ def back_to_leakage(current, leakage):
     return abs(current - leakage) <= TAIL_SHARE * abs(leakage) + TAIL_FLOOR
 
 
+def value_at(times, values, when):
+    """A sampled waveform at a time, linear between time points."""
+    k = min(max(bisect.bisect_left(times, when), 1), len(times) - 1)
+    share = (when - times[k - 1]) / (times[k] - times[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
+
+
 def integral(times, values, start, stop):
     """Trapezoid integral of a sampled waveform from start to stop, with the
     values at the two ends interpolated linearly."""
@@ -295,7 +302,6 @@ class Bench:
         if arc.kind == DISABLE:
             return self.disable_pair(arc, state, slew, half, step)
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-        self.run_commands("edges.sp", where)
         high = dict(state, **{arc.related: 1})
         if tuple(sorted(high.items())) not in self.dc_levels:
             self.leakage(high)
@@ -380,36 +386,40 @@ class Bench:
         self.session.destroy_plots()
         return result
 
-    # supply energy after each energy window has closed
-    def energy_tail(self, arc, state, slew, load, half, step, leak_after):
-        """Energy that the supply delivers after each window closes, less the
-        leakage of the state, keyed by the output edge (True for rising). The
-        edges run a hold apart, which doubles until the supply current has come
-        back to the leakage before each edge and at the end. The first edge's
-        tail is taken from where the delay run's second window ends, because
-        that window already holds what flows before."""
-        where = self.where(arc.name, f"energy tail, slew {slew * 1e12:.4g} ps, "
+    # supply energy of each edge until the current is back at the leakage
+    def edge_energies(self, arc, state, slew, load, half, step, leak_after):
+        """The energy of each output edge, keyed by the output edge (True for
+        rising), from a run whose edges lie a hold apart: what the supply
+        delivers from a quarter window before the input edge until the next
+        edge, less the leakage of the state over that time, and less the
+        load's C·V² on the rising edge. The hold doubles until the supply
+        current has come back to the leakage before the second edge and at
+        the end, so each edge holds all that it draws, and the second edge
+        starts from a state that has settled."""
+        where = self.where(arc.name, f"energy, slew {slew * 1e12:.4g} ps, "
                            f"load {load * 1e15:.4g} fF")
         first_rising = arc.sense == "positive_unate"
         hold = TAIL_HOLD
         self.run_commands("tail.sp", where)
         try:
             for _ in range(TAIL_TRIES + 1):
-                t_rise, t_fall, t_end, lead, length = self.pulse(
+                t_rise, t_fall, t_end, lead, _ = self.pulse(
                     arc.related, state, slew, arc.output, load, half, step, where, hold)
-                windows = ((first_rising, t_fall - hold + length + half, t_fall - lead),
-                           (not first_rising, t_end - hold, t_end))
-                tails, quiet = {}, True
+                windows = ((first_rising, t_rise - lead, t_fall - lead),
+                           (not first_rising, t_fall - lead, t_end))
+                energies, quiet = {}, True
+                times = self.session.vector("time")
+                currents = self.session.vector("vvpwr#branch")
                 for rising, start, stop in windows:
                     leak = leak_after[rising]
-                    values = self.run_commands("tail_charge.sp", where, start=f"{start:.10e}",
-                                               stop=f"{stop:.10e}",
-                                               at=f"{stop - hold * 1e-6:.10e}")
-                    tails[rising] = -values["supply_charge"] * self.vdd - leak * (stop - start)
-                    quiet &= back_to_leakage(-values["supply_current"], leak / self.vdd)
+                    charge = -integral(times, currents, start, min(stop, times[-1]))
+                    energies[rising] = charge * self.vdd - leak * (stop - start) \
+                        - (load * self.vdd ** 2 if rising else 0.0)
+                    current = -value_at(times, currents, stop - hold * 1e-6)
+                    quiet &= back_to_leakage(current, leak / self.vdd)
                 self.session.destroy_plots()
                 if quiet:
-                    return tails
+                    return energies
                 hold *= 2
         finally:
             self.run_commands("tail_end.sp", where)
@@ -420,7 +430,6 @@ class Bench:
     # charge into an input while it moves, and over the whole settled edge
     def pin_charge(self, pin, state, slew, output, load, half, step):
         where = self.where(f"{pin} capacitance", f"slew {slew * 1e12:.4g} ps")
-        self.run_commands("edges.sp", where)
         t_rise, t_fall, t_end, lead, length = self.pulse(pin, state, slew, output, load, half,
                                                          step, where)
         windows = (("rise", t_rise - lead, t_rise + length), ("fall", t_fall - lead, t_fall + length),
@@ -461,7 +470,6 @@ class Bench:
         self.set_force(arc.output, force_on(t_first, t_ready, t_second),
                        [(0.0, 0.0), (t_side + quick, 0.0), (t_ready, self.vdd),
                         (t_end + 1.0, self.vdd)])
-        self.run_commands("forced.sp", where)
         self.last_step = self.session.tran(step, t_end, where)
         self.runs += 1
         return t_first, t_second, t_end, length
@@ -585,7 +593,6 @@ class Bench:
         self.set_force(output, [(0.0, FORCE_SIEMENS), (1.0, FORCE_SIEMENS)],
                        [(0.0, 0.0)] + [(t_rise + t, v) for t, v in rise_points]
                        + [(t_fall + t, v) for t, v in fall_points] + [(t_end + 1.0, 0.0)])
-        self.run_commands("forced.sp", where)
         self.last_step = self.session.tran(step, t_end, where)
         self.runs += 1
         lead = START / 4

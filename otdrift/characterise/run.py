@@ -291,9 +291,10 @@ class CellRun:
         return slowest(results)
 
     def add_tails(self, arc, table):
-        """Add to every point of a finished table the energy that each state
-        draws after its windows close, and keep the larger energy of the states.
-        Returns the largest tail with its share of its edge's energy."""
+        """Give every point of a finished table the energy of each edge from a
+        run whose edges lie a hold apart, and keep the larger energy of the
+        states. The tail is what that energy holds beyond the delay run's
+        window. Returns the largest tail with its share of its edge's energy."""
         with self.cost.kind("energy tails"):
             return self._add_tails(arc, table)
 
@@ -303,13 +304,13 @@ class CellRun:
             energies = []
             for state in arc.states:
                 settings = self.settings[(arc, state, slew, load)]
-                tails = self.bench.energy_tail(arc, state, slew, load, settings["half"],
-                                               settings["step"], self.leak_after(arc, state))
+                whole = self.bench.edge_energies(arc, state, slew, load, settings["half"],
+                                                 settings["step"], self.leak_after(arc, state))
                 energy = dict(self.windows[(arc, state, slew, load)])
-                for rising, tail in tails.items():
+                for rising, value in whole.items():
                     key = "energy_rise" if rising else "energy_fall"
-                    energy[key] += tail
-                    share = 100 * abs(tail) / max(abs(energy[key]), 1e-30)
+                    tail, energy[key] = value - energy[key], value
+                    share = 100 * abs(tail) / max(abs(value), 1e-30)
                     if abs(tail) > abs(worst["energy"]):
                         worst = {"energy": tail, "share_pct": share, "edge": key[7:],
                                  "slew": slew, "load": load}
