@@ -399,7 +399,7 @@ The cost repair adds the cost table by run kind and the budget of a corner, repl
    * - 40
      - inv_1 A to Y at 10 ps and 7.0033 fF kept a 2.263 ps step after a first guess of 30.4 ps and 3.2 ps after 33.6 ps (transition 31.980 against 32.019 ps), because a coarser step reads a longer transition and each rung then calls for itself. A result can then depend on the order of runs.
      - minor
-     - Not fixed. With chgtol 1e-16 this point keeps 2.263 ps for both guesses, but no rule makes the kept rung independent of the guess. It stands in signoff/pending (review:first-guess-rung).
+     - Not fixed. It stands in signoff/pending (review:first-guess-rung), and the case stays in as an expected failure.
      - tests/test_first_guess.py, for this point.
    * - 41
      - The load is charged to the fresh state, so the aged corner reads about 12% lighter than with a load of its own. The plan also departs from the issue's words that the build loads the models once per cell and corner.

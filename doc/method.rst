@@ -163,7 +163,7 @@ The energy of an output edge is written as rise_power and fall_power in the timi
 
 The energies first added the tail run's charge after the delay run's windows to the delay run's window energies, and counted the first edge's tail from where the delay run's second window ends. The first edge's charge between the end of its own window and that point went to the second edge, or nowhere where the second edge was run again from its operating point. With the half window of eight output transitions this grew, and the design review of the cost repair found it (doc/design_review.rst, row 38).
 
-The tail run is long and slow, so it runs with gear integration, reltol 1e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/100 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The longest step was 1/400 of the hold until the cost table showed the tails at a fifth of a corner's core-seconds. In a scratch run on 2026-12-20, 1/100 gave inv_1's tails at 10 ps with 21.65 and 142.4 fF to the last printed digit of 1/400 (0.0961 and 0.0625 fJ) in 28% fewer time points, while reltol 1e-5 at 1/100 missed the second by 0.005 fJ.
+The energy run is long and slow, so it runs with gear integration, reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/50 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The run first took reltol 1e-6 and a longest step of 1/400 of the hold, until the cost table showed it at a third of a corner's core-seconds. In scratch runs on 2026-12-20 the present settings took 30% fewer time points and gave the whole edge energies within 0.1% of reltol 1e-6 at 1/100 of the hold: inv_1 A to Y at 10 ps and 142.4 fF 5.4707 against 5.4765 fJ rising and −1.2996 against −1.2995 fJ falling, at 10 ps and 21.65 fF 5.4172 against 5.4180 fJ, nand2_1 B to Y at 122.5 ps and 8.41 fF 7.8048 against 7.8077 fJ, and mux2_1 S to X (A0&!A1) at 53.13 ps and 0.5 fF 8.0703 against 8.0715 fJ falling. At inv_1's 466 ps and 5 fF the older settings read 4.8877 fJ where three other settings gave 4.8640 to 4.8649 fJ.
 
 The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value, in the CI run of commit 8f39c57. The largest tails of that build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the end of its output's exponential approach to the rail, which the window's 1% rule leaves out. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
 
@@ -183,7 +183,7 @@ base grid               the 7 by 7 grid and the centres of its grid cells
 refinement              every point after that, edge midpoints and inserted rows and columns
 settle reruns           a point run again because its window did not settle or its own transition called for another rung
 half-step reruns        every point of every table again at half its step
-energy tails            the tail run of every point of every combinational table
+energy tails            the energy run of every point of every combinational table
 ======================  ===============================================================
 
 The job writes its table into the result of each state, and the leader measures each worker's CPU time with getrusage when it reaps the worker. At the end of a build, for each corner, the build prints the table summed over the cells, each cell's core-seconds and, for the aged corner, the ageing analysis, with the two job totals. tests/test_cost.py runs one job of inv_1 and requires its table to sum to the leader's measure within 5%, with every kind in it.

@@ -277,13 +277,13 @@ def characterise(job):
             # one load of the aged netlist serves both states: the fresh one runs with
             # every gate source at 0 V
             with open(files[1][0]) as handle:
-                shifts = source_values(handle.read())
+                sources = source_values(handle.read())
             session = Session(workdir, label=outcome["label"])
             fresh = CellRun(cell, corners[0], headers[0], files[1][0], kit.model_path(), workdir,
                             log, session=session, ledger=ledger,
-                            gate_sources=dict.fromkeys(shifts, 0.0))
+                            gate_sources=dict.fromkeys(sources, 0.0))
             aged = CellRun(cell, corners[1], headers[1], files[1][0], kit.model_path(), workdir,
-                           log, ledger=ledger, gate_sources=shifts, share=fresh)
+                           log, ledger=ledger, gate_sources=sources, share=fresh)
             results = measure([fresh, aged], log)
         driven = {(pin, output) for output in cell.outputs
                   for pin in stress.pull_up_gates(cell, output) if pin in cell.inputs}

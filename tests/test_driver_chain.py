@@ -22,7 +22,7 @@ CHECK_STEP = 1e-12
 # ngspice-45 stops at the falling edge of a 122.47 ps ramp with this half window
 # and a 0.8 ps step, and at the end of a 1.5 ns ramp with any window
 STOPPING_HALF = 9.05e-9
-ENERGY_RELTOL = 1e-6
+ENERGY_RELTOL = 3e-6
 
 
 def one_point(slew, load):
@@ -65,7 +65,7 @@ def range_ends(run, arc, max_capacitance):
                         for step in (settings["step"], first_rule)]
 
             # an energy is the supply's charge less the load's, which the energy run
-            # holds to its reltol of 1e-6, so it may also move by that share of C·V²
+            # holds to its reltol of 3e-6, so it may also move by that share of C·V²
             floor = ENERGY_RELTOL * load * run.corner.vdd ** 2
             found["first_rule_energy_ratio"] = max(
                 abs(energies[0][rising] - energies[1][rising])

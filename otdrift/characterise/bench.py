@@ -21,7 +21,7 @@ DISABLE_SHARE = 0.1
 # tail runs: the hold after each window, its doublings, and when the current is back
 TAIL_HOLD = 1e-3
 TAIL_TRIES = 4
-TAIL_STEPS = 100
+TAIL_STEPS = 50
 TAIL_SHARE = 0.01
 TAIL_FLOOR = 1e-15
 
