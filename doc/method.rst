@@ -190,6 +190,27 @@ The job writes its table into the result of each state, and the leader measures 
 
 A corner's core-seconds are its kinds summed over its cells, with the ageing analysis for the aged corner. Its budget is 600 core-seconds, the plan's five minutes a corner on two cores. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
 
+The step, window, load and energy rules of this release halved the cost of a corner. Builds of commit 3ea8611 (the cost table alone, on the rules before) and of commit e3d06df (the rules of this release) ran side by side on 2026-12-20 on the development machine, started together with four workers each on four cores of their own (``taskset -c 0-3`` and ``4-7``):
+
+======================  ==============  ==============  ==============  ==============
+Run kind                tt_025C_1v80    tt_025C_1v80    aged10y         aged10y
+                        before          after           before          after
+======================  ==============  ==============  ==============  ==============
+model load              35.8            33.5            90.1            0.0
+leakage                 0.0             0.0             0.0             0.0
+capacitance             0.3             0.3             0.4             0.3
+max_capacitance search  27.0            4.3             27.8            3.8
+base grid               143.0           46.1            151.8           46.3
+refinement              113.0           49.2            119.1           48.6
+settle reruns           103.9           25.7            108.0           25.0
+half-step reruns        237.2           95.0            301.4           99.1
+energy tails            171.9           105.6           180.1           103.6
+ageing analysis                                         4.4             4.2
+total                   832.1           359.7           983.0           330.9
+======================  ==============  ==============  ==============  ==============
+
+The fresh corner took 0.43 of its core-seconds before and the aged one 0.34, and the time points a transient fell from 2,187 to 749. The longest job, mux2_1 at both states, took 807 s of wall time before and 299 s after, and the builds took 812 s and 304 s. The second build ended first, so the first one ran its last jobs on a quieter machine, which can only have made its figures smaller.
+
 Failed builds
 -------------
 

@@ -533,3 +533,34 @@ def test_worst_case_of_three_state_arcs():
     disable = 2 * run.BASE_POINTS - 1 + ceiling + run.BASE_POINTS + grid.MAX_INSERTIONS
     assert ceiling > grid.MAX_INSERTIONS
     assert run.worst_case_transients(ebufn) == data + enable + disable
+
+
+# sampled waveforms: values between points and trapezoid integrals
+TIMES = [0.0, 1.0, 3.0, 4.0]
+VALUES = [2.0, 4.0, 0.0, -1.0]
+
+
+@pytest.mark.parametrize("when, value", [(0.5, 3.0), (2.5, 1.0), (3.75, -0.75), (3.0, 0.0),
+                                         (0.0, 2.0), (4.0, -1.0)])
+def test_value_between_points_and_in_the_last_interval(when, value):
+    assert bench.value_at(TIMES, VALUES, when) == pytest.approx(value, rel=1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("start, stop, charge", [
+    (0.0, 4.0, 3.0 + 4.0 - 0.5),
+    (0.5, 2.0, (3.0 + 4.0) / 2 * 0.5 + (4.0 + 2.0) / 2),
+    (3.25, 4.0, (-0.25 - 1.0) / 2 * 0.75),
+    (1.0, 3.0, 4.0),
+    (1.2, 1.7, (3.6 + 2.6) / 2 * 0.5)])
+def test_trapezoid_integral_off_and_on_the_points(start, stop, charge):
+    assert bench.integral(TIMES, VALUES, start, stop) == pytest.approx(charge, rel=1e-12)
+
+
+def test_integral_of_a_run_that_does_not_cover_the_window_is_refused():
+    fake = object.__new__(bench.Bench)
+    fake.session = type("Plot", (), {"vector": lambda self, name: {"time": TIMES,
+                                                                   "i": VALUES}[name]})()
+    assert fake.charge("i", 0.0, 4.0 * (1 + 1e-10), "here") == pytest.approx(6.5)
+    for start, stop in ((-1.0, 2.0), (1.0, 4.1), (2.0, 2.0)):
+        with pytest.raises(SpiceError, match="here: no charge of i"):
+            fake.charge("i", start, stop, "here")

@@ -63,16 +63,11 @@ def integral(times, values, start, stop):
     values at the two ends interpolated linearly."""
     first = max(1, bisect.bisect_right(times, start))
     last = min(len(times) - 1, bisect.bisect_left(times, stop))
-
-    def at(k, when):
-        share = (when - times[k - 1]) / (times[k] - times[k - 1])
-        return values[k - 1] + share * (values[k] - values[k - 1])
-
-    total, time, value = 0.0, start, at(first, start)
+    total, time, value = 0.0, start, value_at(times, values, start)
     for k in range(first, last):
         total += (value + values[k]) / 2 * (times[k] - time)
         time, value = times[k], values[k]
-    return total + (value + at(last, stop)) / 2 * (stop - time)
+    return total + (value + value_at(times, values, stop)) / 2 * (stop - time)
 
 
 def net(pin):

@@ -64,20 +64,20 @@ python3 -m otdrift map --corner tt_025C_1v80 --corner aged10y_tt_025C_1v80   # Y
 
 ## Results
 
-The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit cb77f4c, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners, after its model loads. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
+The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit a9c543f, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners, after its model load. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
 
 | Cell | Kit median | Worst arcs error, fresh | Worst arcs error, aged | Build time | Transients, fresh and aged | Half-step move, fresh and aged |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.8% | 1.50% (4.09 ps) | 1.08% (0.99 ps) | 90 s | 1176, 1178 | 0.385%, 0.385% |
-| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.58% (4.77 ps) | 77 s | 317, 317 | 0.336%, 0.383% |
-| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.06% (0.91 ps) | 110 s | 319, 315 | 0.366%, 0.326% |
-| sky130_fd_sc_hd__buf_4 | 14.2% | 0.77% (1.00 ps) | 1.44% (0.49 ps) | 231 s | 369, 371 | 0.339%, 0.354% |
-| sky130_fd_sc_hd__buf_8 | 13.9% | 1.08% (0.55 ps) | 1.50% (1.94 ps) | 548 s | 372, 371 | 0.384%, 0.390% |
-| sky130_fd_sc_hd__nand2_1 | 6.4% | 0.65% (1.98 ps) | 2.59% (0.71 ps) | 275 s | 2033, 2036 | 0.396%, 0.421% |
-| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 332 s | 758, 768 | 0.406%, 0.402% |
-| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.61% (1.62 ps) | 1330 s | 2589, 2564 | 0.422%, 0.461% |
+| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 27 s | 1011, 1009 | 0.346%, 0.347% |
+| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 16 s | 292, 288 | 0.337%, 0.383% |
+| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 21 s | 309, 311 | 0.374%, 0.330% |
+| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.44% (0.49 ps) | 49 s | 363, 362 | 0.329%, 0.358% |
+| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.53% (1.99 ps) | 87 s | 362, 361 | 0.356%, 0.393% |
+| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 85 s | 1849, 1847 | 0.410%, 0.392% |
+| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 80 s | 710, 726 | 0.421%, 0.404% |
+| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 296 s | 2751, 2714 | 0.424%, 0.462% |
 
-The arcs limit is 5% or 2 ps, whichever is larger, so buf_2's aged 5.06% (0.91 ps) and buf_1's aged 4.77 ps (0.58%) pass. ebufn_1's worst arcs errors come from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of both samples within 1.7% of its hand deck in a run on the development machine on 2026-12-20 (fresh cell_fall at 202.4 ps and 5.04 fF between grid points, 163.3 against 166.0 ps; aged 174.4 against 177.1 ps). The largest half-step move is aged mux2_1's A1 to X rise_transition at 282.3 ps and 1.27 fF.
+The arcs limit is 5% or 2 ps, whichever is larger, so buf_2's aged 5.07% (0.91 ps) and buf_1's aged 5.44 ps (0.66%) pass. ebufn_1's worst arcs errors come from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of both samples within 1.7% of its hand deck in a run on the development machine on 2026-12-20 (fresh cell_fall at 202.4 ps and 5.04 fF between grid points, 163.26 against 165.99 ps; aged 174.38 against 177.13 ps). The largest half-step move is aged mux2_1's at 0.462%.
 
 This is the delay of every arc aged against fresh at its named point, the base grid's fourth slew (122.5 ps) and third load, from the libraries of the same run (`python3 -m otdrift summary`):
 
@@ -85,18 +85,18 @@ This is the delay of every arc aged against fresh at its named point, the base g
 | --- | --- | --- | --- | --- | --- | --- |
 | inv_1 | A to Y | 3.21 fF | 88.36, 95.00 ps | 1.075 | 47.28, 47.23 ps | 0.999 |
 | buf_1 | A to X | 2.97 fF | 91.49, 95.28 ps | 1.041 | 113.87, 120.25 ps | 1.056 |
-| buf_2 | A to X | 4.04 fF | 106.08, 108.96 ps | 1.027 | 143.33, 151.32 ps | 1.056 |
+| buf_2 | A to X | 4.04 fF | 106.08, 108.96 ps | 1.027 | 143.32, 151.32 ps | 1.056 |
 | buf_4 | A to X | 5.09 fF | 99.57, 102.00 ps | 1.024 | 138.26, 146.13 ps | 1.057 |
 | buf_8 | A to X | 6.41 fF | 95.10, 97.24 ps | 1.023 | 134.49, 142.25 ps | 1.058 |
-| nand2_1 | A to Y | 3.20 fF | 90.74, 97.39 ps | 1.073 | 62.80, 62.76 ps | 0.999 |
+| nand2_1 | A to Y | 3.20 fF | 90.74, 97.39 ps | 1.073 | 62.80, 62.75 ps | 0.999 |
 | nand2_1 | B to Y | 3.20 fF | 100.31, 106.96 ps | 1.066 | 63.11, 63.12 ps | 1.000 |
 | ebufn_1 | A to Z | 6.47 fF | 168.89, 181.90 ps | 1.077 | 143.91, 150.88 ps | 1.048 |
-| ebufn_1 | TE_B to Z, three_state_enable | 6.47 fF | 148.50, 162.81 ps | 1.096 | 108.77, 115.83 ps | 1.065 |
+| ebufn_1 | TE_B to Z, three_state_enable | 6.47 fF | 148.50, 162.81 ps | 1.096 | 108.79, 115.85 ps | 1.065 |
 | ebufn_1 | TE_B to Z, three_state_disable | none | 32.74, 32.53 ps | 0.994 | −4.73, −7.15 ps | none (not positive) |
 | mux2_1 | A0 to X when !S | 3.21 fF | 124.57, 128.75 ps | 1.034 | 238.34, 251.46 ps | 1.055 |
 | mux2_1 | A1 to X when S | 3.21 fF | 124.59, 128.80 ps | 1.034 | 238.38, 251.51 ps | 1.055 |
 | mux2_1 | S to X when !A0&A1 | 3.21 fF | 121.45, 125.19 ps | 1.031 | 248.16, 264.11 ps | 1.064 |
-| mux2_1 | S to X when A0&!A1 | 3.21 fF | 184.02, 193.98 ps | 1.054 | 243.08, 255.56 ps | 1.051 |
+| mux2_1 | S to X when A0&!A1 | 3.21 fF | 184.02, 193.98 ps | 1.054 | 243.07, 255.56 ps | 1.051 |
 
 The single-stage cells slow down most on the edge that their pFETs drive (inv_1 and nand2_1 by 7% on cell_rise), while their fall is unchanged. The buffers and the mux slow down on both edges, the buffers more on the fall, whose first stage is pulled up by a pFET. The disable delays get slightly shorter, because a weaker pFET lets go of Z sooner.
 
@@ -113,9 +113,11 @@ The run's ageing analysis (build/ageing/aged10y_tt_025C_1v80.md) gave these figu
 
 XMP0 and XMP1 sit below the select pFETs. When S picks the other input, the node above each carries xb's level, so each is stressed in only three of the four input states in which its gate is low.
 
-The kit median of the fresh corner was 10.21%, against signoff's limit of 25% for plain netlists. Each corner took about 7,930 transients, against the ceiling of 10,000 (the catalogue's worst case is 9,180 before reruns), and 1,634 refinement runs, against the catalogue's ceiling of 2,490. The ageing analysis of all eight cells took 8 s. The build took 1,946 s of wall time, and the whole `.ci/run` 2,723 s (tests 499 s, build 1,956 s with installation, paths and mapping at both corners 159 s, signoff 109 s, of which the three fault trials took 83 s side by side). mux2_1 alone took 1,330 s, and buf_8 started last and ended the build. Since that run the build starts the costliest cells first, by their sites times the run states of their arcs, so buf_8 starts third. The CI run of commit 664f67b, set up the same way, built the same two libraries byte for byte in 1,544 s of wall time, and the whole `.ci/run` took 2,290 s (tests 556 s, build 1,557 s, paths and mapping 96 s, signoff 81 s). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all three planted faults.
+The kit median of the fresh corner was 10.21%, against signoff's limit of 25% for plain netlists. The fresh corner took 7,647 transients and the aged one 7,618, against the ceiling of 10,000 (the catalogue's worst case is 9,180 before reruns), and each took 1,612 refinement runs, against the catalogue's ceiling of 2,490. The build's cost table gave 364 core-seconds for the fresh corner and 334 for the aged one, with its ageing analysis, against the budget of 600 a corner. Of the fresh corner's, 33.7 went to model loads, 49.2 to the base grids, 51.6 to refinement, 26.9 to settle reruns, 93.4 to half-step reruns and 104.1 to energy runs. The longest job, mux2_1 at both states, took 300 s, and the build 361 s of wall time. The whole `.ci/run` took 839 s (tests 293 s, build 367 s with installation, paths and mapping at both corners 63 s, signoff 116 s, of which the four fault trials took 100 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all four planted faults.
 
-The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad, at both corners. The worst path error was −3.06% fresh (dout to pad_dout_n, falling input, 30 ps: 191.4 ps in OpenSTA against 197.4 ps in ngspice) and −2.89% aged (dout to pad_dout, rising input, 30 ps: 326.7 against 336.4 ps), against the limit of 10%. Ageing slowed dout to pad_shared, rising input at 30 ps, from 452.2 to 490.7 ps in OpenSTA (452.2 to 491.2 ps in ngspice), by 8.5%. Yosys mapped designs/map_logic.v onto each library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
+A side-by-side build of this release's rules and of the rules before them, on the development machine on 2026-12-20, took 359.7 against 832.1 core-seconds for the fresh corner and 330.9 against 983.0 for the aged one (doc/method.rst, section Cost table and budget). The CI run of commit 181a34b, before these rules, had taken 2,578 s.
+
+The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad, at both corners. The worst path error was −3.06% fresh (dout to pad_dout_n, falling input, 30 ps: 191.4 ps in OpenSTA against 197.4 ps in ngspice) and −2.90% aged (the same path: 198.5 against 204.4 ps), against the limit of 10%. Ageing slowed dout to pad_shared, rising input at 30 ps, from 452.1 to 490.6 ps in OpenSTA (452.2 to 491.2 ps in ngspice), by 8.5%. Yosys mapped designs/map_logic.v onto each library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
 ## Developer notes
 
