@@ -225,22 +225,14 @@ def ends(extremes, three_state, cell):
     return extremes if cell == "buf_8" else three_state[cell]
 
 
+@pytest.mark.parametrize("rerun", ["half_step", "double_window"])
 @pytest.mark.parametrize("cell", ["buf_8", "ebufn_1", "ebufn_1 enable"])
 @pytest.mark.parametrize("name", POINTS)
-def test_half_step_rerun_holds(extremes, three_state, cell, name):
+def test_rerun_holds(extremes, three_state, cell, name, rerun):
     figures = ends(extremes, three_state, cell)[name]
-    assert figures["half_step_pct"] <= HALF_STEP_PCT, \
-        f"{cell}, {name}: half-step rerun moved {figures['half_step_value']} by " \
-        f"{figures['half_step_pct']:.3f}%"
-
-
-@pytest.mark.parametrize("cell", ["buf_8", "ebufn_1", "ebufn_1 enable"])
-@pytest.mark.parametrize("name", POINTS)
-def test_double_window_rerun_holds(extremes, three_state, cell, name):
-    figures = ends(extremes, three_state, cell)[name]
-    assert figures["double_window_pct"] <= HALF_STEP_PCT, \
-        f"{cell}, {name}: double-window rerun moved {figures['double_window_value']} by " \
-        f"{figures['double_window_pct']:.3f}%"
+    assert figures[f"{rerun}_pct"] <= HALF_STEP_PCT, \
+        f"{cell}, {name}: {rerun.replace('_', '-')} rerun moved {figures[f'{rerun}_value']} " \
+        f"by {figures[f'{rerun}_pct']:.3f}%"
 
 
 @pytest.mark.parametrize("cell", ["buf_8", "ebufn_1"])

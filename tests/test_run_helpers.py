@@ -114,11 +114,16 @@ def test_line_through_the_bracketing_pair_and_beyond_either_end():
     assert run.through(pairs, 0.0) == pytest.approx(-20.0)
 
 
-def test_estimate_is_linear_in_load_then_slew_for_its_own_arc():
+def points_with(rows, nearest):
     points = run.Points(bench=None)
-    points.rows[("arc", "state")] = {1e-10: [(1e-15, 20e-12), (3e-15, 40e-12)],
-                                     3e-10: [(1e-15, 60e-12), (3e-15, 100e-12)]}
-    points.transitions = {(1e-10, 1e-15): 1e-9}
+    points.rows[("arc", "state")] = rows
+    points.transitions = {(1e-10, 1e-15): nearest}
+    return points
+
+
+def test_estimate_is_linear_in_load_then_slew_for_its_own_arc():
+    points = points_with({1e-10: [(1e-15, 20e-12), (3e-15, 40e-12)],
+                          3e-10: [(1e-15, 60e-12), (3e-15, 100e-12)]}, 1e-9)
     assert points.estimate(2e-10, 2e-15, "arc", "state") == pytest.approx(55e-12, rel=1e-9)
     assert points.estimate(4e-10, 4e-15, "arc", "state") == pytest.approx(155e-12, rel=1e-9)
     # another arc, or a row with one load, falls back on the nearest point
@@ -128,10 +133,8 @@ def test_estimate_is_linear_in_load_then_slew_for_its_own_arc():
 
 
 def test_estimate_below_zero_falls_back_on_the_nearest_point():
-    points = run.Points(bench=None)
-    points.rows[("arc", "state")] = {1e-10: [(1e-15, 20e-12), (2e-15, 10e-12)],
-                                     2e-10: [(1e-15, 20e-12), (2e-15, 10e-12)]}
-    points.transitions = {(1e-10, 1e-15): 20e-12}
+    points = points_with({1e-10: [(1e-15, 20e-12), (2e-15, 10e-12)],
+                          2e-10: [(1e-15, 20e-12), (2e-15, 10e-12)]}, 20e-12)
     assert points.estimate(1e-10, 5e-15, "arc", "state") == pytest.approx(100e-12, rel=1e-9)
 
 
