@@ -109,7 +109,8 @@ def test_corner_table_sums_the_cells():
     assert f"| total | {3.5 * len(KINDS):,.1f} | 100.0% | {4 * len(KINDS):,} |" in text
 
 
-@pytest.mark.parametrize("damage", ["no cost", "no kind", "negative", "text", "flag", "none"])
+@pytest.mark.parametrize("damage", ["no cost", "no kind", "negative", "text", "flag", "none",
+                                    "nan"])
 def test_missing_or_garbled_cost_is_refused(damage):
     result = {"cell": "a", "corner": CORNER, "cost": cell_cost(1.0)}
     if damage == "no cost":
@@ -120,6 +121,8 @@ def test_missing_or_garbled_cost_is_refused(damage):
         result["cost"]["base grid"]["core_seconds"] = -1.0
     elif damage == "text":
         result["cost"]["base grid"]["time_points"] = "many"
+    elif damage == "nan":
+        result["cost"]["refinement"]["core_seconds"] = math.nan
     elif damage == "flag":
         result["cost"]["base grid"]["transients"] = True
     else:

@@ -1,10 +1,10 @@
 """Core-seconds of a cell job by run kind"""
 import contextlib
+import math
 import time
 
 KINDS = ("model load", "leakage", "capacitance", "max_capacitance search", "base grid",
          "refinement", "settle reruns", "half-step reruns", "energy tails")
-OUTSIDE = "outside the runs"
 FIELDS = ("core_seconds", "transients", "time_points")
 # the plan's five minutes a corner on two cores
 CORNER_BUDGET = 600
@@ -102,7 +102,8 @@ def corner_table(results):
         for kind in KINDS:
             for field in FIELDS:
                 value = cost[kind].get(field) if isinstance(cost[kind], dict) else None
-                if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
+                if not isinstance(value, (int, float)) or isinstance(value, bool) or \
+                        not 0 <= value < math.inf:
                     raise CostError(f"{result.get('cell')} at {result.get('corner')}: "
                                     f"{kind} has no {field}")
                 table[kind][field] += value
