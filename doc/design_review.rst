@@ -74,7 +74,7 @@ First review of the plan
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan, before the parts they concern were built. Each held for the plan. The rule that answers each is written in doc/method.rst, section Rules for parts not built yet, and each case stands in signoff/pending until its part is built and a test covers it.
+These cases were found by reading the plan, before the parts they concern were built. Each held for the plan. The rule that answers each is written in doc/method.rst, in the section of its part or, while the part is not built, in Rules for parts not built yet, where it stands in signoff/pending until its part is built and a test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ These cases were found by reading the plan, before the parts they concern were b
    * - 1
      - Setup and pulse width found by bisection on the stored level alone end next to the metastable point, where D to Q is far slower than its table, and STA would pass such a D.
      - A trial passes only if the level is stored and the D to Q or GATE to Q delay is within 10% of its value at ample margin.
-     - Not built: ``review:setup-metastable``.
+     - otdrift.characterise.run.CellRun.search, and tests/test_latch.py, whose setup of D rising at 10 ps is 145.605 ps with the rule and 141.846 ps on the stored level alone, where D to Q takes 291.82 against 216.09 ps.
    * - 2
      - Fresh and aged grids refined apart can make the aged table read 0.4% faster than the fresh one at a grid-cell centre.
      - Fresh and aged tables of an arc share one max_capacitance and every inserted row and column.
@@ -413,3 +413,52 @@ The cost repair adds the cost table by run kind and the budget of a corner, repl
      - tests/test_cost.py (test_table_of_a_job_sums_to_its_measured_time).
 
 These cases held in the review: nand2_1 run fresh, aged, fresh, aged on one circuit repeated every digit, and the fresh state matched a separate load of the plain netlist within 0.0001%; the ledger's nesting, its refusal of another corner's transient and its sums per corner; windows at 1.5 ns on nand2_1 B, mux2_1 A0 and S and ebufn_1 A within 0.02% of the old window on timing and 0.2% on energy; the first draft's tail settings (reltol 1e-5 and a longest step of 1/100 of the hold) within 0.03% of edge energy at 1.5 ns, of which the change keeps only the step (section Internal energy of the user guide); and mux2_1, the longest job, at 299 s on two cores of its own.
+
+Review of the latch
+-------------------
+
+The latch adds dlxtp_1 with its opening-edge runs, its held-level leakage and stress states, and its setup, hold and pulse-width searches. One reviewer with no part in the change was given the issue, the plan and a copy of the first draft, and worked cases against it on 2026-12-20: the 42 searches of a build re-tried with later reads, 26 of them bisected again at a quarter and a sixteenth of the trial step, hold bisected on the end level alone, the latch's stress duties by hand, a latch-only build and a full build on two cores. Every figure below comes from those runs. The first draft wrote each held level by a whole sequence in one transient (GATE closes, D moves and GATE opens, twice) and took a trial step of 0.4 of Q's transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The corner budget broke: a full build on two cores took 642 core-seconds at tt_025C_1v80 and 620 at the aged corner, against 600, and the latch job alone 207 fresh (energy runs 74.6, constraint searches 41.5, half-step reruns 36.4).
+     - serious
+     - Each opening edge runs on its own from an operating point that a force on the storage node picks, with one D edge before it in place of four set-up edges, and a trial's longest step is 0.8 of Q's transition (doc/method.rst, section Transparent latch).
+     - The cost table and budget of every build, which exits 1 over 600 core-seconds, and the CI run in README.md, section Results.
+   * - 44
+     - min_pulse_width was written for GATE pulses that never reach a logic level: 188.8 ps at a GATE slew of 1500 ps peaks at 0.968 V (54% of the supply), and the aged table read shorter than the fresh one there (166.9 against 188.8 ps).
+     - serious
+     - A pulse that does not come within 10% of the supply of the high rail fails without a run, so the width is at least 0.8 of GATE's ramp length.
+     - tests/test_latch_units.py (test_a_pulse_short_of_the_rail_fails_without_a_run, just below and just above the limit at 10 and 1500 ps).
+   * - 45
+     - The catalogue's worst case left out the latch's held-level leakage runs and its input-energy runs, 32 transients a corner, which put it at 10,010 against the ceiling of 10,000.
+     - moderate
+     - Both are counted, and ebufn_1's refinement ceiling went from 100 to 95 (its tables took 64 at tt and 85 in a trial), so the worst case is 9,980.
+     - tests/test_run_helpers.py (the catalogue under the ceiling) and tests/test_latch_units.py (test_the_latch_worst_case_counts_its_other_runs).
+   * - 46
+     - Hold's glitch rule reads the largest sampled point of Q: at 10 ps on both pins the written hold of D rising (−140.820 ps) peaks at 176.5 mV at the trial step, and at 193.1 and 198.9 mV at a half and a quarter of it, against 180 mV. Of 26 searches re-bisected at finer steps, four written values lay one bisection step on the failing side (0.11 to 0.30 ps).
+     - minor
+     - Not changed. The user guide states the bound that the half-step check gives, not the resolution alone.
+     - The half-step check of every search, and doc/method.rst, section Transparent latch.
+   * - 47
+     - The half-step check's margin (the resolution or 0.5% of Q's delay) is 1.079 ps at 10 ps, 9.5 resolutions, while the user guide gave the resolution as the accuracy of the written value.
+     - minor
+     - The user guide gives both figures and the review's result.
+     - doc/method.rst, section Transparent latch.
+   * - 48
+     - The committed samples held no dlxtp_1, so signoff's rebuilt check failed.
+     - minor
+     - The samples are written anew with the latch.
+     - signoff's rebuilt check.
+
+These cases held in the review: all 42 written values and their last failing values kept their outcomes with the read 1 ns and 5 ns later, except the hold of row 46; setup moved at a quarter or a sixteenth of the step at one of 18 points, by 0.297 ps to the safe side; the tables are not transposed between GATE's and D's slews; hold read on the end level alone moved by 0 to 2.5 ps, always to the safe side of the glitch rule; every search found its boundary inside its bracket at both corners; the duties of all nine pFETs matched a hand calculation; and the six ``when`` strings cover the six states. The reviewer did not check signoff's items, other loads or corners, OpenSTA's reading of the latch group, the input energies against a second method or the Verilog model in simulation. signoff's liberty, logic and arcs checks read the last three in the CI run.
+
+While the review ran, the opening edge was first moved from the write sequence to the operating point with D already at the new level. That read cell_rise 2 to 3% under signoff's own runs (251.1 against 255.9 ps at 23.05 ps and 8.12 fF), because the fast D edge of a write leaves the node between the input nFETs below ground, so the run now moves D by a 10 ps edge a half window before GATE opens (doc/method.rst, section Transparent latch).

@@ -135,6 +135,46 @@ Multiplexer
 
 mux2_1 is an AND-OR-invert of A0 with the inverse of S and A1 with S, followed by an output inverter (0.42 µm devices in the first two stages, 0.65 µm and 1.0 µm at the output). Every arc of mux2_1 carries a ``when`` of the side pins that its states hold fixed: A0 to X when !S, A1 to X when S, and S to X as a positive_unate arc when !A0&A1 and a negative_unate arc when A0&!A1. A0 and A1 each switch X in two states of the other data input, and their tables hold the slower value of the two at each point.
 
+Transparent latch
+-----------------
+
+dlxtp_1 follows the kit's latch. GATE drives an inverter (gn) and a second one (g), and D drives an inverter (dn). A clocked inverter of dn drives the storage node m while GATE is high. m drives mb, and mb drives both Q and a second clocked inverter back onto m, which holds the level while GATE is low. Q sits at m's level. The netlist uses the kit's widths, except that the three 0.36 µm special_nfet_01v8 devices of the kit's netlist are nfet_01v8 devices of 0.42 µm, because the combined models hold no special_nfet_01v8 and reject nfet_01v8 at 0.36 µm ("could not find a valid modelname").
+
+=====================  ==========================================================
+Table                  Definition
+=====================  ==========================================================
+D to Q                 combinational, positive_unate, with GATE high
+GATE to Q              rising_edge, non_unate: Q's rise with D high after the
+                       latch held a low level, and its fall with D low after it
+                       held a high level
+setup_falling of D     GATE's falling threshold crossing less D's, the least at
+                       which the latch still takes the new level
+hold_falling of D      D's threshold crossing less GATE's falling one, the least
+                       at which the latch still keeps the old level
+min_pulse_width        the least GATE high pulse, from its rising to its falling
+of GATE                threshold crossing, that writes D into the latch
+=====================  ==========================================================
+
+**Opening edge.** Q's rise (D high) and fall (D low) after GATE opens take one transient each. The latch starts closed and holding the old level, with D at that level. A closed latch has two operating points, so a force in the bench (decks/force.sp, an ideal source through 1000 S) holds the storage node m at the old level while ngspice finds the operating point, and lets go between 12.5 and 25 ps. D then moves to the new level by a 10 ps edge at 50 ps, and GATE opens a half window later with the point's slew. When GATE opens, Q and every inner node that drives a gate (dn, g, gn, m and mb) must lie within 1% of the supply of their levels at the end of the held state's leakage run, or the window doubles. The nodes inside the series stacks (ni, pi, nf and pf) drive no gate, and with both of their devices off they sit wherever leakage and the last edge left them, so they are not compared. The force draws no current once it has let go, and the netlist that signoff simulates has none. The energy of each opening edge comes from the same run with a hold after the edge, as for a combinational arc (Internal energy).
+
+The D edge shortly before GATE opens is the slow case. The fast D edge couples the node between the input nFETs below ground (−0.39 V when GATE opened, in a scratch run), and nothing drives it back before GATE opens. Starting from the operating point with D already at the new level read cell_rise 5.1 to 5.3 ps faster at five table points (186.56 against 191.87 ps at 10 ps and 0.5 fF) and 2 to 3% under signoff's own runs, which write the level with 50 ps edges. With the D edge, four of signoff's points from the same build agreed within 0.4% (256.54 against 255.90 ps at 23.05 ps and 8.12 fF), in scratch runs on 2026-12-20. A first build that wrote the level by a whole sequence in one transient (GATE closes, D moves, GATE opens) cost four more edges a point.
+
+**Setup, hold and pulse width.** Each constraint is searched by bisection at a point of a 3 by 3 grid of GATE's slew (index_1, related_pin_transition) and D's slew (index_2, constrained_pin_transition), both the first, middle and last slews of the base grid (10, 122.5 and 1500 ps), with Q loaded by the first load index (0.5 fF). rise_constraint is the table of D rising and fall_constraint that of D falling. Each trial is one transient from the open latch holding the old level, and is read one half window after its last input edge has ended. The half window is that of Q's transition at the point in the D to Q table.
+
+* A setup trial passes when Q ends within 10% of the supply from the new level and the D to Q delay (D's threshold to Q's) lies within 10% of its value at the bracket's high end, where D has settled long before GATE falls.
+* A hold trial passes when Q never leaves 10% of the supply from the old level, up to and at the read.
+* A pulse-width trial starts with the latch closed on the old level and D at the new one, which D reaches by a 10 ps edge a half window before the pulse. GATE then rises and falls at the point's slew, and where the two edges overlap the pulse is cut where they meet. It passes when GATE comes within 10% of the supply of its high rail, Q ends within 10% of the new level, and the GATE to Q delay lies within 10% of its value at the bracket's high end. A pulse that stops short of the rail fails without a run, because it is no logic pulse even where the latch takes it, so the written width is at least 0.8 of GATE's ramp length (2.0 ns at 1500 ps). Both levels of D are searched, and the wider pulse is written, so the table is one-dimensional in GATE's slew.
+
+The delay rule keeps the written value away from the metastable point, where the level is still stored but Q arrives far later than its table says. At 10 ps on both pins, setup of D rising is 145.605 ps with the rule and 141.846 ps on the stored level alone, where D to Q takes 291.82 ps against 216.09 ps at an ample margin (tests/test_latch.py, run on the development machine on 2026-12-20).
+
+The setup and hold bracket runs from the sum of both ramp lengths and a half window before the boundary to as far after it, and the pulse-width bracket from zero to GATE's ramp length, the GATE to Q delay and two half windows. Both ends run first. A low end that passes or a high end that fails stops the build with an error that names the search, because the boundary lies outside the bracket. Twelve bisection steps follow, and the last passing value is written, so the written value lies at most the bracket over 4096 above the boundary that the trials find at their own step: 0.11 ps at 10 ps slews and 2.54 ps where both slews are 1500 ps. The step itself can move that boundary further, by as much as the half-step check below allows.
+
+A trial's longest step is 0.8 of Q's transition, eight times the step of the tables, since it only judges a level and a delay against 10%. In scratch runs on 2026-12-20, the tables' step and 0.4 of the transition gave the same values at four searches, and 0.8 moved the 42 searches at tt by at most two bisection steps (0.23 ps at 10 ps slews) and one step (1.42 ps) at the largest, at 60% of the time of 0.4. After each search, trials a margin beyond its last passing and last failing value are run again at half the step and must keep their outcomes, or the build fails. The margin is the resolution or 0.5% of Q's delay at the point, whichever is larger, as the half-step check of the tables allows 0.5%, so 1.08 ps for setup at 10 ps slews against a resolution of 0.11 ps. A design review of the first build re-bisected 26 searches at a quarter and a sixteenth of the trial step, and four written values lay one bisection step on the failing side of the finer boundary (0.11 to 0.30 ps), within that margin. Hold is the most sensitive, because its glitch rule reads the largest sampled point of Q.
+
+The second method is a linear sweep of the offset in steps of half the resolution around the written value (tests/test_latch.py). In its run on the development machine on 2026-12-20, the sweep's boundary equalled the written setup of D rising (145.605 ps) and hold of D falling (−31.104 ps) at 10 ps slews, with a resolution of 0.114 ps, and lay 0.074 ps below the written pulse width of D high (122.196 ps), within its resolution of 0.149 ps.
+
+**Input energy.** D and GATE each carry an internal_power table of their own, in the slew alone: the energy of each edge of the pin while Q stays where it is, the larger of the two held levels. D toggles while the latch is closed, and GATE closes and opens with D at the held level. Each edge is held until the supply current is back at the leakage, as in Internal energy. The output's rise_power and fall_power hold the whole event, as for the other cells, so a tool that adds the pin's table to an event that also switches Q counts the pin's own part of that event twice.
+
 Pin capacitance
 ---------------
 
@@ -155,6 +195,8 @@ Leakage
 -------
 
 Leakage is the supply current times the supply at a DC operating point, for every input state, each written with its ``when``. The operating point runs at gmin 1e-15 S because the default gmin adds picowatts that are larger than the off-state leakage of a small cell. cell_leakage_power is the mean over the states.
+
+A closed latch has two operating points, so each level that dlxtp_1 holds with GATE low is set up by a transient instead: GATE falls with D at the held level, D then moves to its level in the state, and the run holds until the supply current changes by less than 1% over the last half of the hold (1 ms, doubling at most four times), with the settings of the energy runs. The state is written with Q in its ``when`` (D&!GATE&Q), so dlxtp_1 has six states. The node levels at the end of the run stand in for the state's operating point in the settle checks of the opening edge. The second method (tests/test_latch.py) is an operating point of a second deck whose nodesets are those levels. In its run on the development machine on 2026-12-20 the two agreed within 0.3% in all four held states (8.3570 against 8.3784 pW for D&!GATE&Q, the largest difference).
 
 Internal energy
 ---------------
@@ -274,6 +316,8 @@ W (L 0.15)    Vth0 at 125 °C  Vth0 at 25 °C
 
 **Stress duty.** A pFET is under stress while its gate is low and its source or drain is within 10% of the supply from VPWR. A pass pFET that carries a 0, or the lower pFET of an off stack, sees no field across its channel. The levels come from one operating point for every input vector of every cell, with VPWR and VPB at the stress supply and at the stress temperature. The duty of a pFET is the summed probability of the vectors in which it is stressed, with the inputs independent. A gate node is low within 10% of the supply from ground and high within 10% from the supply, and a gate between the two is refused with the cell, device, node and vector named, because a static cell's gates sit at a rail. tests/test_stress.py checks the duty of every pFET of nand2_1 and buf_1 by hand, at 0.5 and with unequal probabilities in both orders, and the series stack of a NOR2 case cell (tests/cases/nor2_case.sp), whose lower pFET is stressed only when both inputs are low.
 
+With GATE low, dlxtp_1 has an operating point at each held level, and each counts with the probability of D high (or low), since the latch holds the last level of D. In the stress deck a source holds the storage node m at the level through 1 Ω for those operating points, and is disconnected (1e15 Ω) otherwise. It may carry at most 1% of the current that it draws against the open latch driving the other level, or the analysis stops, so that it only picks one of the two operating points. The pass pFET of the input clocked inverter (XMPIG) is then stressed only with GATE and D high, and that of the keeper (XMPFG) only with GATE low and a high level held, so each has a duty of 0.25 under the default profile, and every other pFET of the latch 0.5. tests/test_stress.py checks all nine by hand at 0.5 and at unequal probabilities of D and GATE in both orders.
+
 At the default profile every pFET of this release has a duty of 0.5, except mux2_1's stacked data pFETs XMP0 and XMP1, which have 0.375. When S selects the other input, the node between XMP0 and XMP0S carries xb's level, so XMP0 is stressed only while xb is high. ebufn_1's data pFET XMPD counts the disabled state with A high as stress, because the floating Z sits at 1.75 V through leakage at the operating point. On a shared bus, Z is set by another driver instead, and XMPD's duty could be as low as 0.25. The rule takes the operating point as it is, which is the pessimistic choice (signoff/pending, review:floating-output-duty).
 
 **One analysis a build.** Before the cell jobs start, one spawned process loads a deck that holds a threshold loop for every distinct size and one instance of every cell with DC sources on its inputs, at the stress temperature, and runs every operating point from that one model load. It took 8 s for the eight cells of this release in the CI run of commit cb77f4c (README.md, section Results). The duty, threshold, overdrive and shift of every pFET are kept beside the aged netlist (build/aged10y_tt_025C_1v80/CELL.stress.json) and written as a short report to build/ageing/aged10y_tt_025C_1v80.md.
@@ -293,5 +337,4 @@ Rules for parts not built yet
 
 These rules come from a second review of the plan. They hold for the parts named when those are built, and each stands in signoff/pending until then.
 
-* A setup or pulse-width trial of the latch passes only if the level is stored and the D to Q or GATE to Q delay lies within 10% of its value at an ample margin, so that the written constraint is not at the edge of metastability.
 * The delay spread includes nFET mismatch: A_VT is measured for the nFET as well, and each nFET gets a zero-mean gate source with its time-zero sigma, while its mean ageing shift stays zero.

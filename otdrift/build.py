@@ -122,12 +122,15 @@ def job_order(cell_names):
     """The costliest cells first, so that no large cell starts last and ends
     the build alone. A point costs one transient for each run state of an arc,
     and a transient's cost grows with the cell's devices, for which its sites
-    stand in (buf_8's transient cost twelve of inv_1's in CI)."""
+    stand in (buf_8's transient cost twelve of inv_1's in CI). A latch's
+    constraint table costs about as much as an arc (dlxtp_1's three took 38
+    core-seconds at tt, its two arcs' base grids 34)."""
     from .characterise.run import run_states
 
     def cost(name):
         cell = catalogue.cell(name)
-        return cell.sites * sum(len(run_states(arc)) for arc in cell.arcs)
+        return cell.sites * (sum(len(run_states(arc)) for arc in cell.arcs)
+                             + len(cell.constraints))
 
     return sorted(cell_names, key=lambda name: (-cost(name), name))
 

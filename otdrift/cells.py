@@ -15,6 +15,10 @@ class CellError(ValueError):
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+RISING_EDGE = "rising_edge"
+SETUP = "setup_falling"
+HOLD = "hold_falling"
+PULSE = "min_pulse_width"
 
 
 @dataclass(frozen=True)
@@ -34,9 +38,33 @@ class Arc:
 
     @property
     def three_state(self):
-        """An enable or disable arc: its states are the side states of the
-        output's rising and of its falling edge, run in one transient."""
         return self.kind in (ENABLE, DISABLE)
+
+    @property
+    def paired(self):
+        """An arc whose states are those of the output's rising and of its
+        falling edge, run in one transient: an enable, a disable, or a latch's
+        opening edge, before which the other level is stored."""
+        return self.kind in (ENABLE, DISABLE, RISING_EDGE)
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A level-sensitive store: the output follows data while enable is
+    high and holds its last level while enable is low. node is the netlist's
+    storage node, which sits at the output's level."""
+    data: str
+    enable: str
+    output: str
+    node: str
+    state: str = "IQ"
+
+
+@dataclass(frozen=True)
+class Constraint:
+    constrained: str
+    related: str
+    kind: str                  # setup_falling, hold_falling or min_pulse_width
 
 
 @dataclass
@@ -53,6 +81,8 @@ class Cell:
     essential: bool = False            # a library without it is of no use to Yosys
     three_state: dict = field(default_factory=dict)    # output -> Liberty three_state
     conditional: bool = False          # every arc gets a when from its side states
+    latch: Latch = None
+    constraints: list = field(default_factory=list)
 
     def __post_init__(self):
         for pin in self.inputs + tuple(self.functions):
@@ -72,12 +102,28 @@ class Cell:
             if all(floats):
                 raise CellError(f"{self.name}: three_state \"{condition}\" of {output} is always "
                                 "true, so the output is never driven")
+        if self.latch:
+            _check_latch(self)
         if not self.arcs:
-            self.arcs = derive_arcs(self)
+            self.arcs = latch_arcs(self) if self.latch else derive_arcs(self)
+        if self.latch and not self.constraints:
+            self.constraints = latch_constraints(self)
 
     @property
     def outputs(self):
         return tuple(self.functions)
+
+    def stored_states(self):
+        """Input states in which a latch holds its level, each with the two
+        levels that it can hold: [(levels, stored)]; none for other cells."""
+        if not self.latch:
+            return []
+        found = []
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            state = dict(zip(self.inputs, levels))
+            if not state[self.latch.enable]:
+                found += [(state, stored) for stored in (0, 1)]
+        return found
 
     def evaluate(self, output, levels):
         return evaluate(self.functions[output], levels)
@@ -320,6 +366,34 @@ def derive_arcs(cell):
     return arcs
 
 
+def _check_latch(cell):
+    latch = cell.latch
+    for pin in (latch.data, latch.enable):
+        if pin not in cell.inputs:
+            raise CellError(f"{cell.name}: the latch's pin {pin} is not an input")
+    if cell.functions.get(latch.output) != latch.state:
+        raise CellError(f"{cell.name}: the function of {latch.output} must be "
+                        f"\"{latch.state}\", the latch's state")
+    if len(cell.inputs) != 2 or len(cell.outputs) != 1:
+        raise CellError(f"{cell.name}: a latch takes data and enable alone and one output")
+
+
+def latch_arcs(cell):
+    """D to Q while the latch is open, and Q after the opening edge of GATE,
+    whose rise stores D low before the edge and D high after it."""
+    latch = cell.latch
+    return [Arc(latch.data, latch.output, "positive_unate", (((latch.enable, 1),),)),
+            Arc(latch.enable, latch.output, "non_unate",
+                (((latch.data, 1),), ((latch.data, 0),)), kind=RISING_EDGE)]
+
+
+def latch_constraints(cell):
+    latch = cell.latch
+    return [Constraint(latch.data, latch.enable, SETUP),
+            Constraint(latch.data, latch.enable, HOLD),
+            Constraint(latch.enable, latch.enable, PULSE)]
+
+
 def _arc(cell, related, output, sense, states):
     """An arc, with a when of the side pins that its states hold fixed where
     the cell asks for conditions."""
@@ -360,7 +434,11 @@ def _cell(name, ports, inputs, functions, sites, **options):
 # Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
 # at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74,
 # mux2_1 46 and ebufn_1's enable table 85), so the ceilings differ. mux2_1's points
-# cost six side states, so its ceiling sits closer to its need.
+# cost six side states, so its ceiling sits closer to its need. dlxtp_1's two tables
+# passed on the base grid at both corners, and its constraint searches, held
+# levels and input energies take 704 transients a corner, so its ceiling and
+# ebufn_1's are held low enough for the catalogue's worst case to stay under the
+# corner ceiling.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True),
@@ -375,9 +453,11 @@ CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__buf_8", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 12,
           refinement_runs=100),
     _cell("sky130_fd_sc_hd__ebufn_1", "A TE_B VGND VNB VPB VPWR Z".split(), ["A", "TE_B"],
-          {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=150),
+          {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=95),
     _cell("sky130_fd_sc_hd__mux2_1", "A0 A1 S VGND VNB VPB VPWR X".split(), ["A0", "A1", "S"],
           {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=60),
+    _cell("sky130_fd_sc_hd__dlxtp_1", "D GATE VGND VNB VPB VPWR Q".split(), ["D", "GATE"],
+          {"Q": "IQ"}, 12, latch=Latch("D", "GATE", "Q", "m"), refinement_runs=10),
 )}
 
 

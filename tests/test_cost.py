@@ -210,6 +210,10 @@ def test_table_of_a_job_sums_to_its_measured_time(tmp_path):
         report(f"{state['corner']}\n{cost.table_text(state['cost'])}")
         assert list(state["cost"]) == list(KINDS)
         for kind, row in state["cost"].items():
+            # inv_1 is no latch, so it has no constraint runs
+            if kind == "constraints":
+                assert row == {"core_seconds": 0, "transients": 0, "time_points": 0}
+                continue
             if kind != "model load":
                 assert row["core_seconds"] > 0, kind
             if kind not in ("model load", "leakage"):

@@ -35,12 +35,37 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
                   "slew": SLEWS[0], "load": LOADS[1]} for pin in cell.inputs}
     leakage = [{"when": run.when_text(tuple(zip(cell.inputs, levels))), "value": (1 + k) * 1e-9}
                for k, levels in enumerate(itertools.product((0, 1), repeat=len(cell.inputs)))]
-    return {"cell": name, "corner": CORNER.name,
+    constraints, pin_power = [], {}
+    if cell.latch:
+        constraints = latch_constraints(lambda kind, edge, row, column: 50e-12)
+        pin_power = {pin: {"slews": SLEWS, "rise_power": [1e-15] * len(SLEWS),
+                           "fall_power": [2e-15] * len(SLEWS)} for pin in cell.inputs}
+    return {"cell": name, "corner": CORNER.name, "constraints": constraints,
+            "pin_power": pin_power,
             "max_capacitance": {output: 150e-15 for output in cell.outputs},
             "pins": pins, "leakage": leakage, "arcs": arcs, "half_step": None,
             "outputs": {output: {"capacitance": 1.2e-15} for output in cell.three_state},
             "transients": 40, "refinement_runs": 17 * len(arcs),
             "refinement_budget_per_arc": 600, "seconds": 1.0}
+
+
+CONSTRAINT_SLEWS = [10e-12, 120e-12, 1500e-12]
+
+
+def latch_constraints(value):
+    """Setup, hold and pulse-width records whose entries come from
+    value(kind, edge, row, column), rows by GATE's slew and columns by D's."""
+    found = []
+    for kind in (cells.SETUP, cells.HOLD):
+        found.append({"kind": kind, "constrained": "D", "related": "GATE",
+                      "related_slews": CONSTRAINT_SLEWS, "constrained_slews": CONSTRAINT_SLEWS,
+                      **{f"{edge}_constraint": [[value(kind, edge, row, column)
+                                                 for column in range(3)] for row in range(3)]
+                         for edge in ("rise", "fall")}})
+    found.append({"kind": cells.PULSE, "constrained": "GATE", "related": "GATE",
+                  "related_slews": CONSTRAINT_SLEWS,
+                  "rise_constraint": [value(cells.PULSE, "rise", row, 0) for row in range(3)]})
+    return found
 
 
 def store(build, data):
@@ -283,3 +308,101 @@ def test_leakage_states_and_mean(tmp_path):
 
     # the mean, not the middle of the range or the median
     assert float(attributes(cell)["cell_leakage_power"]) == pytest.approx(3.0)
+
+
+# a latch's constraints, by pin and table
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+KIND_CODES = {cells.SETUP: 1, cells.HOLD: 2, cells.PULSE: 3}
+
+
+def constraint_code(kind, edge, row, column):
+    return (100 * KIND_CODES[kind] + 10 * (row + 1) + column + 1) * (1 if edge == "rise" else -1)
+
+
+def timing_groups(body):
+    return re.findall(r"timing \(\) \{(.*?\n {6}\})", body, re.S)
+
+
+def pin_body(cell, pin):
+    start = cell.index(f"pin ({pin}) {{")
+    end = cell.find("\n    pin (", start + 1)
+    return cell[start:] if end < 0 else cell[start:end]
+
+
+@pytest.fixture
+def latch_cell(tmp_path):
+    data = result(LATCH)
+    data["constraints"] = latch_constraints(lambda *key: constraint_code(*key) * 1e-12)
+    return write_one(tmp_path, data)
+
+
+def test_latch_group_and_clock(latch_cell):
+    print(latch_cell[:400])
+    assert re.search(r'latch \(IQ, IQ_N\) \{\s*enable : "GATE";\s*data_in : "D";\s*\}',
+                     latch_cell)
+    assert "clock : true;" in pin_body(latch_cell, "GATE")
+    assert "clock" not in pin_body(latch_cell, "D")
+    q = attributes(pin_body(latch_cell, "Q"))
+    assert q["function"] == "IQ"
+
+
+@pytest.mark.parametrize("kind", [cells.SETUP, cells.HOLD])
+def test_setup_and_hold_read_back_by_slew(latch_cell, kind):
+    (group,) = [g for g in timing_groups(pin_body(latch_cell, "D"))
+                if f"timing_type : {kind};" in g]
+    assert 'related_pin : "GATE";' in group
+    for edge in ("rise", "fall"):
+        index_1, index_2, rows = read_table(group, f"{edge}_constraint")
+        print(f"{kind} {edge}: {rows}")
+
+        # GATE's slew down the rows, D's across the columns, in ns
+        assert index_1 == pytest.approx([0.01, 0.12, 1.5])
+        assert index_2 == pytest.approx([0.01, 0.12, 1.5])
+        for row in range(3):
+            for column in range(3):
+                assert rows[row][column] == pytest.approx(
+                    constraint_code(kind, edge, row, column) * 1e-3), (row, column)
+
+
+def test_pulse_width_on_the_enable(latch_cell):
+    (group,) = timing_groups(pin_body(latch_cell, "GATE"))
+    assert "timing_type : min_pulse_width;" in group
+    found = re.search(r"rise_constraint \((\w+)\) \{(.*?)\}", group, re.S)
+    values = re.search(r'values \( \\\s*"([^"]*)"', found.group(2)).group(1)
+    print(f"min_pulse_width: {values}")
+    assert [float(v) for v in values.split(",")] == pytest.approx([0.311, 0.321, 0.331])
+    assert "fall_constraint" not in group
+
+
+def test_opening_edge_arc(latch_cell):
+    groups = timing_groups(pin_body(latch_cell, "Q"))
+    kinds = {attributes(g)["related_pin"]: (attributes(g)["timing_type"],
+                                            attributes(g)["timing_sense"]) for g in groups}
+    print(kinds)
+    assert kinds == {"D": ("combinational", "positive_unate"),
+                     "GATE": ("rising_edge", "non_unate")}
+    assert len(re.findall(r"internal_power \(\)", pin_body(latch_cell, "Q"))) == 2
+
+
+@pytest.mark.parametrize("pin", ["D", "GATE"])
+def test_input_energy_of_the_latch(latch_cell, pin):
+    body = pin_body(latch_cell, pin)
+    power = re.search(r"internal_power \(\) \{(.*?\n {6}\})", body, re.S).group(1)
+    rise = re.search(r'rise_power \(\w+\) \{.*?values \( \\\s*"([^"]*)"', power, re.S)
+    fall = re.search(r'fall_power \(\w+\) \{.*?values \( \\\s*"([^"]*)"', power, re.S)
+    assert [float(v) for v in rise.group(1).split(",")] == pytest.approx([0.001, 0.001])
+    assert [float(v) for v in fall.group(1).split(",")] == pytest.approx([0.002, 0.002])
+
+
+def test_a_latch_without_its_constraints_is_refused(tmp_path):
+    data = result(LATCH)
+    data["constraints"] = [c for c in data["constraints"] if c["kind"] != cells.HOLD]
+    with pytest.raises(liberty.LibertyError, match="no hold_falling of pin D"):
+        write_one(tmp_path, data)
+
+
+def test_a_latch_without_its_input_energy_is_refused(tmp_path):
+    data = result(LATCH)
+    del data["pin_power"]["GATE"]
+    with pytest.raises(liberty.LibertyError, match="no internal energy of pin GATE"):
+        write_one(tmp_path, data)

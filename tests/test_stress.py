@@ -21,7 +21,7 @@ BUF1 = "sky130_fd_sc_hd__buf_1"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 SUPPLY = 1.8
 
-# hand counts: the eight cells hold W 1.0, 0.64, 0.79 and 0.42 um, every L 0.15 um
+# hand counts: the nine cells hold W 1.0, 0.64, 0.79 and 0.42 um, every L 0.15 um
 SIZES = 4
 
 # The second method is a different definition of the threshold, so the two only
@@ -61,7 +61,7 @@ def measure_hot(workdir):
     started = time.time()
     levels = stress.measure(list(cells.CATALOGUE.values()) + [nor2()], model, profile,
                             kit.model_path(), "tt", workdir, log=log)
-    report(f"measure of 8 cells and nor2_case at 125 C: {time.time() - started:.1f} s")
+    report(f"measure of 9 cells and nor2_case at 125 C: {time.time() - started:.1f} s")
     return levels, lines
 
 
@@ -245,7 +245,7 @@ def test_profile_away_from_calibration_fails():
 # thresholds
 def test_sizes_share_one_loop(hot):
     levels, lines = hot
-    assert any(f"9 cells and {SIZES} pFET sizes loaded at 125 C" in line for line in lines)
+    assert any(f"10 cells and {SIZES} pFET sizes loaded at 125 C" in line for line in lines)
     wide = {levels.vth0[cell][device.name]
             for cell, devices in levels.devices.items() for device in devices
             if (device.w_um, device.l_um) == (1.0, 0.15)}
@@ -311,6 +311,41 @@ def test_duty_by_cell_pin_entry(hot):
     pins = {f"{NAND2}/A": 0.3, "A": 0.9}
     assert duties(levels, NAND2, pins) == {"XMPA": exact(0.7), "XMPB": exact(0.5)}
     assert duties(levels, BUF1, pins) == {"XMP0": exact(0.1), "XMP1": exact(0.9)}
+
+
+# the latch: D high with probability d, GATE with g, and Q stored high as often as D
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+
+
+def latch_duties(d, g):
+    return {"XMPG": 1 - g, "XMPGB": g, "XMPD": 1 - d, "XMPI": d,
+            # the input pass pFET carries D high only while open
+            "XMPIG": g * d,
+            "XMPM": 1 - d, "XMPF": d,
+            # the keeper's pass pFET carries Q high only while closed
+            "XMPFG": (1 - g) * d,
+            "XMPQ": d}
+
+
+@pytest.mark.parametrize("d, g", [(0.5, 0.5), (0.8, 0.3), (0.3, 0.8)])
+def test_latch_duty_by_hand(hot, d, g):
+    levels, _ = hot
+    assert duties(levels, LATCH, {"D": d, "GATE": g}) == \
+        {name: exact(value) for name, value in latch_duties(d, g).items()}
+
+
+def test_latch_holds_both_levels_while_closed(hot):
+    levels, _ = hot
+    found = {(state["D"], state["GATE"], state.get("Q")): volts
+             for state, volts in levels.points[LATCH]}
+    report("dlxtp_1 states: " + ", ".join(f"D={d} GATE={g} Q={q}: m {volts['m']:.3f} V"
+                                          for (d, g, q), volts in sorted(found.items(),
+                                                                         key=str)))
+    assert set(found) == {(0, 1, None), (1, 1, None), (0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1)}
+    for (d, gate, q), volts in found.items():
+        stored = d if gate else q
+        assert abs(volts["m"] - stored * SUPPLY) < 0.01 * SUPPLY
+        assert abs(volts["Q"] - stored * SUPPLY) < 0.01 * SUPPLY
 
 
 def test_series_stack_passes_a_low_middle(hot):

@@ -18,6 +18,13 @@ SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 # A node within this share of the supply from a rail sits at that rail.
 RAIL_SHARE = 0.1
 
+# A latch's storage node is held by a source through this resistance while the
+# latch is closed, since a closed latch has two operating points; the source
+# may carry no more than FORCE_SHARE of what it draws against the open latch.
+FORCE_OHMS = 1.0
+FORCE_OFF_OHMS = 1e15
+FORCE_SHARE = 0.01
+
 # The threshold loop must land its current within this share of the target.
 TARGET_SHARE = 1e-3
 LOOP_GAIN = 1e12
@@ -67,6 +74,7 @@ class Levels:
     devices: dict = field(default_factory=dict)      # cell -> [Device]
     vth0: dict = field(default_factory=dict)         # cell -> {device: volts}
     points: dict = field(default_factory=dict)       # cell -> [({pin: 0 or 1}, {node: volts})]
+    stores: dict = field(default_factory=dict)       # cell -> (output, data pin) of a latch
 
 
 def _plain(value):
@@ -209,6 +217,10 @@ def _deck(cells, texts, sizes, profile, models_path, process, model):
         lines += [text.rstrip("\n"), f"xc{index} {ports} {cell.name}"]
         lines += [f"vc{index}_{pin.lower()} {_input_net(index, pin)} 0 dc 0"
                   for pin in cell.inputs]
+        if cell.latch:
+            lines += [f"vs{index} s{index} 0 dc 0",
+                      f"rs{index} s{index} xc{index}.{cell.latch.node.lower()} "
+                      f"{FORCE_OFF_OHMS:g}"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -267,22 +279,69 @@ def measure(cells, model, profile, models_path, process, workdir, log=print):
             nodes = sorted({node for device in levels.devices[cell.name]
                             for node in (device.drain, device.gate, device.source)})
             levels.points[cell.name] = []
+            stored = cell.stored_states()
             for vector in itertools.product((0, 1), repeat=len(cell.inputs)):
                 state = dict(zip(cell.inputs, vector))
-                for pin, level in state.items():
-                    session.command(f"alter vc{index}_{pin.lower()} dc = {level * supply:.10g}")
-                session.op(f"{cell.name} at {_vector_text(state)}")
-                volts = {}
-                for node in nodes:
-                    name = _node_vector(index, cell, node)
-                    volts[node] = 0.0 if name is None else session.vector(name)[0]
+                if any(state == held for held, _ in stored):
+                    continue
+                levels.points[cell.name].append(
+                    (state, _levels(session, index, cell, nodes, state, supply)))
+            if stored:
+                levels.stores[cell.name] = (cell.latch.output, cell.latch.data)
+                fights = _fights(session, index, cell, supply)
+            for held, level in stored:
+                state = {**held, cell.latch.output: level}
+                volts = _levels(session, index, cell, nodes, held, supply, level)
+                current = session.vector(f"i(vs{index})")[0]
+                if abs(current) > FORCE_SHARE * fights[level]:
+                    raise SpiceError(
+                        f"{cell.name} at {_vector_text(state)}: the source that holds "
+                        f"{cell.latch.node} carries {current * 1e9:.4g} nA, more than "
+                        f"{FORCE_SHARE:.0%} of the {fights[level] * 1e9:.4g} nA that it draws "
+                        "against the open latch, so the closed latch does not hold that level")
                 levels.points[cell.name].append((state, volts))
                 session.destroy_plots()
-            log(f"stress: {cell.name} levels at {2 ** len(cell.inputs)} input vectors")
+            if stored:
+                session.command(f"alter rs{index} {FORCE_OFF_OHMS:g}")
+            log(f"stress: {cell.name} levels at {len(levels.points[cell.name])} input vectors "
+                "and stored levels")
     finally:
         session.close()
     log(f"stress: done in {time.time() - started:.1f} s")
     return levels
+
+
+def _levels(session, index, cell, nodes, state, supply, stored=None):
+    """Node levels at one input vector, with a latch's storage node held at
+    stored where that is given and left free otherwise."""
+    for pin, level in state.items():
+        session.command(f"alter vc{index}_{pin.lower()} dc = {level * supply:.10g}")
+    if cell.latch:
+        held = stored is not None
+        session.command(f"alter vs{index} dc = {(stored or 0) * supply:.10g}")
+        session.command(f"alter rs{index} {FORCE_OHMS if held else FORCE_OFF_OHMS:g}")
+    where = f"{cell.name} at {_vector_text(state)}" + \
+        (f" holding {cell.latch.output}={stored}" if stored is not None else "")
+    session.op(where)
+    volts = {}
+    for node in nodes:
+        name = _node_vector(index, cell, node)
+        volts[node] = 0.0 if name is None else session.vector(name)[0]
+    if stored is None:
+        session.destroy_plots()
+    return volts
+
+
+def _fights(session, index, cell, supply):
+    """The current that the storage node's source draws at each level while
+    the open latch drives the other level."""
+    found = {}
+    for level in (0, 1):
+        state = {cell.latch.data: 1 - level, cell.latch.enable: 1}
+        _levels(session, index, cell, [], state, supply, level)
+        found[level] = abs(session.vector(f"i(vs{index})")[0])
+        session.destroy_plots()
+    return found
 
 
 def _count(number, noun):
@@ -332,8 +391,10 @@ def stresses(levels, model, profile):
                            or _rail(volts[device.drain], supply) == 1)
                 if gate == 0 and channel:
                     chance = 1.0
+                    output, data = levels.stores.get(cell, (None, None))
                     for pin, level in state.items():
-                        high = profile.probability(cell, pin)
+                        # a latch holds D's level, so it is high as often as D
+                        high = profile.probability(cell, data if pin == output else pin)
                         chance *= high if level else 1 - high
                     duty += chance
             vth0 = levels.vth0[cell][device.name]

@@ -5,7 +5,7 @@ import re
 import string
 from dataclasses import dataclass
 
-from ..cells import DISABLE, ENABLE
+from ..cells import DISABLE, ENABLE, RISING_EDGE
 from ..spice import Circuit, Session, Setting, SpiceError
 from .cost import CornerCost, Ledger
 
@@ -74,6 +74,10 @@ def net(pin):
     return f"p_{pin.lower()}"
 
 
+# the force on a latch's storage node, named as a pin
+STORE = "store"
+
+
 @dataclass
 class EdgeResult:
     delay: float
@@ -111,8 +115,9 @@ class Bench:
         ports = " ".join(supplies.get(pin, net(pin)) for pin in cell.ports)
         sources = "\n".join(f"v_{pin.lower()} {net(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs)
         loads = "\n".join(f"c_{pin.lower()} {net(pin)} 0 1f" for pin in cell.outputs)
-        forces = "\n".join(render("force.sp", pin=pin.lower(), net=net(pin))
-                           for pin in cell.three_state)
+        forces = "\n".join(render("force.sp", pin=pin.lower(),
+                                   net=f"xdut.{cell.latch.node.lower()}" if pin == STORE
+                                   else net(pin)) for pin in self.forced())
         self.deck = render("bench.sp", cell=cell.name, corner=corner.name, models=models,
                            process=corner.process, temp=f"{corner.temp:g}",
                            netlist=os.path.abspath(netlist), vdd=f"{self.vdd:g}",
@@ -171,8 +176,13 @@ class Bench:
                              + " ".join(f"{t:.10e} {g:.6g}" for t, g in conductance) + " ]")
         self.set_pwl(f"r_{pin}", level)
 
+    def forced(self):
+        """Pins with a force: every three-state output, and a latch's storage
+        node, which its opening-edge runs hold at the operating point."""
+        return list(self.cell.three_state) + ([STORE] if self.cell.latch else [])
+
     def release_forces(self):
-        for pin in self.cell.three_state:
+        for pin in self.forced():
             self.set_force(pin, [(0.0, 0.0), (1.0, 0.0)], [(0.0, 0.0), (1.0, 0.0)])
 
     def ramp(self, slew, rising):
@@ -294,6 +304,9 @@ class Bench:
         self.last_second_from_dc = False
         if arc.kind == ENABLE:
             return self.enable_pair(arc, state, slew, load, half, step)
+        if arc.kind == RISING_EDGE:
+            from .latch import gate_pair
+            return gate_pair(self, arc, state, slew, load, half, step, leak_after)
         if arc.kind == DISABLE:
             return self.disable_pair(arc, state, slew, half, step)
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
@@ -391,25 +404,42 @@ class Bench:
         current has come back to the leakage before the second edge and at
         the end, so each edge holds all that it draws, and the second edge
         starts from a state that has settled."""
+        if arc.kind == RISING_EDGE:
+            from .latch import gate_energies
+            return gate_energies(self, arc, state, slew, load, half, step, leak_after)
         where = self.where(arc.name, f"energy, slew {slew * 1e12:.4g} ps, "
                            f"load {load * 1e15:.4g} fF")
         first_rising = arc.sense == "positive_unate"
+
+        def run(hold):
+            t_rise, t_fall, t_end, lead, _ = self.pulse(
+                arc.related, state, slew, arc.output, load, half, step, where, hold)
+            return [(rising, start, stop, leak_after[rising], load if rising else 0.0)
+                    for rising, start, stop in ((first_rising, t_rise - lead, t_fall - lead),
+                                                (not first_rising, t_fall - lead, t_end))]
+
+        return self.held_energies(where, run)
+
+    def held_energies(self, where, run):
+        """Energies from a run whose edges are each held until the supply
+        current is back at the leakage. run(hold) runs the transient and gives
+        its windows as (key, start, stop, leakage power, load charged); each
+        window's energy is the supply's charge over it times the supply, less
+        the leakage over it and the load's C·V². The hold doubles, at most
+        TAIL_TRIES times, until the current at the end of every window is
+        within TAIL_SHARE of its leakage."""
         hold = TAIL_HOLD
         self.run_commands("tail.sp", where)
         try:
             for _ in range(TAIL_TRIES + 1):
-                t_rise, t_fall, t_end, lead, _ = self.pulse(
-                    arc.related, state, slew, arc.output, load, half, step, where, hold)
-                windows = ((first_rising, t_rise - lead, t_fall - lead),
-                           (not first_rising, t_fall - lead, t_end))
+                windows = run(hold)
                 energies, quiet = {}, True
                 times = self.session.vector("time")
                 currents = self.session.vector("vvpwr#branch")
-                for rising, start, stop in windows:
-                    leak = leak_after[rising]
+                for key, start, stop, leak, charged in windows:
                     charge = -integral(times, currents, start, min(stop, times[-1]))
-                    energies[rising] = charge * self.vdd - leak * (stop - start) \
-                        - (load * self.vdd ** 2 if rising else 0.0)
+                    energies[key] = charge * self.vdd - leak * (stop - start) \
+                        - charged * self.vdd ** 2
                     current = -value_at(times, currents, stop - hold * 1e-6)
                     quiet &= back_to_leakage(current, leak / self.vdd)
                 self.session.destroy_plots()

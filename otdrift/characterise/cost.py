@@ -4,7 +4,7 @@ import math
 import time
 
 KINDS = ("model load", "leakage", "capacitance", "max_capacitance search", "base grid",
-         "refinement", "settle reruns", "half-step reruns", "energy tails")
+         "refinement", "settle reruns", "half-step reruns", "energy tails", "constraints")
 FIELDS = ("core_seconds", "transients", "time_points")
 # the plan's five minutes a corner on two cores
 CORNER_BUDGET = 600

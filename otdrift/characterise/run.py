@@ -5,10 +5,11 @@ import itertools
 import math
 import time
 
-from ..cells import COMBINATIONAL, DISABLE, ENABLE
+from ..cells import COMBINATIONAL, DISABLE, ENABLE, HOLD, PULSE, RISING_EDGE
 from ..spice import STEP_TOO_SMALL, SpiceError
 from .bench import FLOAT_SHARE, Bench, EdgeResult
 from .cost import CornerCost
+from . import latch
 from .grid import MAX_INSERTIONS, TIMING, Refiner, SlewRefiner, geometric, state_table
 
 BASE_POINTS = 7
@@ -21,6 +22,8 @@ MAXCAP_PCT = 0.2
 MAXCAP_TRIES = 10
 SEARCH_STEP_SCALE = 1 / 4
 CORNER_TRANSIENT_CEILING = 10000
+# the related and constrained slews of a constraint table: first, middle and last
+CONSTRAINT_SLEWS = (0, BASE_POINTS // 2, BASE_POINTS - 1)
 
 # steps and windows sit on ladders, so that a point's settings follow from the
 # point alone and never from the order in which points were run
@@ -176,20 +179,37 @@ def worst_case_transients(cell):
         grid = min(largest, BASE_POINTS * loads + cell.refinement_runs)
         per_point = 1 if arc.three_state else 2
         total += len(run_states(arc)) * (base + cell.refinement_runs + per_point * grid)
+    return total + constraint_transients(cell)
+
+
+def constraint_transients(cell):
+    """Each bisection's two bracket ends, its steps and its half-step check,
+    and a latch's other runs: the leakage of each held level and the energy
+    of each input edge at every base slew and held level."""
+    from .latch import BISECTION_STEPS
+
+    per_search = BISECTION_STEPS + 4
+    total = 0
+    for constraint in cell.constraints:
+        points = len(CONSTRAINT_SLEWS) if constraint.kind == PULSE else len(CONSTRAINT_SLEWS) ** 2
+        total += 2 * points * per_search
+    if cell.latch:
+        total += len(cell.stored_states()) + len(cell.inputs) * BASE_POINTS * 2
     return total
 
 
 def run_states(arc):
     """The states of an arc that each take one transient: every side state of
-    a combinational arc, and both states of a three-state arc together."""
-    return (arc.states,) if arc.three_state else arc.states
+    a combinational arc, and both states of a three-state arc or a latch's
+    opening edge together."""
+    return (arc.states,) if arc.paired else arc.states
 
 
 def first_rising(arc):
     """Whether the output edge that a run of the arc measures first is Liberty's
     rise. A disable run measures the high output first, which is Liberty's fall
     (1 to Z)."""
-    if arc.kind == ENABLE:
+    if arc.kind in (ENABLE, RISING_EDGE):
         return True
     if arc.kind == DISABLE:
         return False
@@ -274,6 +294,10 @@ class CellRun:
         output edge (True for rising). Three-state runs measure no energy."""
         if arc.three_state:
             return None
+        if arc.kind == RISING_EDGE:
+            rise_state, fall_state = arc.states
+            return {True: self.leakage[self.levels_after(arc, rise_state, True)],
+                    False: self.leakage[self.levels_after(arc, fall_state, True)]}
         rising = first_rising(arc)
         return {rising: self.leakage[self.levels_after(arc, state, True)],
                 not rising: self.leakage[self.levels_after(arc, state, False)]}
@@ -302,7 +326,7 @@ class CellRun:
         worst = {"energy": 0.0, "share_pct": 0.0, "edge": "", "slew": 0.0, "load": 0.0}
         for (slew, load), point in table.points.items():
             energies = []
-            for state in arc.states:
+            for state in run_states(arc):
                 settings = self.settings[(arc, state, slew, load)]
                 whole = self.bench.edge_energies(arc, state, slew, load, settings["half"],
                                                  settings["step"], self.leak_after(arc, state))
@@ -320,11 +344,17 @@ class CellRun:
             point["energy_fall"] = slowest_energy["energy_fall"]
         return worst
 
-    # leakage of every input state
+    # leakage of every input state, and of each level that a closed latch holds
     def measure_leakage(self):
+        stored = self.cell.stored_states()
         for levels in itertools.product((0, 1), repeat=len(self.cell.inputs)):
             state = tuple(sorted(zip(self.cell.inputs, levels)))
+            if any(dict(state) == held for held, _ in stored):
+                continue
             self.leakage[state] = self.bench.leakage(dict(state))
+        for levels, level in stored:
+            key = latch.stored_key(self.cell.latch, levels, level)
+            self.leakage[key] = latch.stored_leakage(self.bench, levels, level)
         return [{"when": when_text(state), "value": value}
                 for state, value in sorted(self.leakage.items())]
 
@@ -424,12 +454,139 @@ class CellRun:
         if settings is None:
             _, settings = self.points.edge_pair(arc, run_state, slew, load)
         half, step = settings["half"], settings["step"]
-        charges = self.bench.pin_charge(pin, arc.states[0], slew, arc.output, load, half, step)
+        if self.cell.latch and pin == self.cell.latch.enable:
+            charges = latch.enable_charge(self.bench, slew, load, half, step)
+        else:
+            charges = self.bench.pin_charge(pin, arc.states[0], slew, arc.output, load, half,
+                                            step)
         return {"rise_capacitance": charges["rise"] / self.corner.vdd,
                 "fall_capacitance": -charges["fall"] / self.corner.vdd,
                 "rise_whole_edge": charges["rise_whole"] / self.corner.vdd,
                 "fall_whole_edge": -charges["fall_whole"] / self.corner.vdd,
                 "slew": slew, "load": load}
+
+    # energy of a latch's input edges with Q quiet
+    def pin_energies(self, slews):
+        found = {}
+        with self.cost.kind("energy tails"):
+            for pin in (self.cell.latch.data, self.cell.latch.enable):
+                table = {"slews": list(slews), "rise_power": [], "fall_power": []}
+                for slew in slews:
+                    step, _ = ladder(*rungs(slew))
+                    energies = [latch.quiet_energies(self.bench, pin, slew, stored, self.leakage,
+                                                     step) for stored in (0, 1)]
+                    table["rise_power"].append(max(energy[True] for energy in energies))
+                    table["fall_power"].append(max(energy[False] for energy in energies))
+                found[pin] = table
+        return found
+
+    # setup, hold and pulse width of a latch
+    def constraint_tables(self, records, slews, load):
+        with self.cost.kind("constraints"):
+            return [self._constraint(constraint, records, slews, load)
+                    for constraint in self.cell.constraints]
+
+    def _constraint(self, constraint, records, slews, load):
+        found = {"kind": constraint.kind, "constrained": constraint.constrained,
+                 "related": constraint.related, "related_slews": list(slews), "load": load}
+        if constraint.kind == PULSE:
+            found["rise_constraint"], found["levels"], searches = [], [], []
+            for slew in slews:
+                widths = {}
+                for level in (1, 0):
+                    search = self._search(constraint, bool(level), slew, latch.WRITE_SLEW, records,
+                                          load)
+                    widths[level] = (search["value"], search["resolution"])
+                    searches.append(search)
+                level, width, _ = latch.worst_level(widths)
+                found["rise_constraint"].append(width)
+                found["levels"].append(level)
+        else:
+            found["constrained_slews"] = list(slews)
+            searches = []
+            for rising, group in ((True, "rise_constraint"), (False, "fall_constraint")):
+                rows = []
+                for related in slews:
+                    row = []
+                    for constrained in slews:
+                        search = self._search(constraint, rising, related, constrained, records,
+                                              load)
+                        row.append(search["value"])
+                        searches.append(search)
+                    rows.append(row)
+                found[group] = rows
+        found["resolution"] = max(search["resolution"] for search in searches)
+        found["searches"] = searches
+        self.log(f"{self.bench.where(constraint.kind)}: {len(searches)} searches, resolution "
+                 f"at most {found['resolution'] * 1e12:.3f} ps, each boundary kept at half "
+                 "the step")
+        return found
+
+    def _search(self, constraint, rising, related, constrained, records, load):
+        if constraint.kind == PULSE:
+            record = next(r for r in records if r["kind"] == RISING_EDGE)
+            at = (related, load)
+        else:
+            record = next(r for r in records if r["related"] == constraint.constrained)
+            at = (constrained, load)
+        i, j = record["slews"].index(at[0]), record["loads"].index(at[1])
+        transition = max(record["rise_transition"][i][j], record["fall_transition"][i][j])
+        delay = max(record["cell_rise"][i][j], record["cell_fall"][i][j])
+        return self.search(constraint, rising, related, constrained, load, transition, delay)
+
+    def search(self, constraint, rising, related, constrained, load, transition, delay,
+               judged=True):
+        """One bisection with its bracket, its ample trial and a half-step rerun
+        of its last passing and failing values. transition and delay are Q's
+        at the constrained slew (setup, hold) or the related slew (pulse width)
+        and the load: they set the window, the step and the pulse's bracket.
+        judged False leaves out the delay rule, for the tests that show it."""
+        bench = self.bench
+        kind = constraint.kind
+        _, half = ladder(*rungs(transition))
+        step, _ = ladder(*rungs(transition, latch.TRIAL_STEP_SHARE))
+        lengths = latch.ramp_length(bench, related) + latch.ramp_length(bench, constrained)
+        if kind == PULSE:
+            low, high = 0.0, latch.ramp_length(bench, related) + delay + 2 * half
+        else:
+            low, high = -lengths - half, lengths + half
+
+        outcomes = {}
+
+        def outcome(value, scale=1.0):
+            if (value, scale) not in outcomes:
+                outcomes[(value, scale)] = latch.trial(bench, kind, rising, related, constrained,
+                                                       value, load, half, step * scale,
+                                                       longest=step * scale)
+            return outcomes[(value, scale)]
+
+        stored, ample = outcome(high)
+        where = bench.where(f"{kind} of {constraint.constrained} "
+                            f"{'rising' if rising else 'falling'}",
+                            f"{constraint.related} slew {related * 1e12:.4g} ps, "
+                            f"{constraint.constrained} slew {constrained * 1e12:.4g} ps")
+        if kind != HOLD and (not stored or ample is None):
+            raise latch.BracketError(f"{where}: the trial fails at the bracket's high end, "
+                                     f"{high * 1e12:.5g} ps, so the boundary lies above it")
+
+        def judge(result):
+            stored, delay = result
+            if kind == HOLD or not judged:
+                return stored
+            return stored and delay is not None and delay <= (1 + latch.DELAY_SHARE) * ample
+
+        value, failing = latch.bisect(lambda v: judge(outcome(v)), low, high, where=where)
+
+        # at half the step, a trial a margin past either end must keep its outcome
+        margin = max(value - failing, HALF_STEP_PCT / 100 * delay)
+        flipped = not judge(outcome(value + margin, 0.5)) or judge(outcome(failing - margin, 0.5))
+        if flipped:
+            raise SpiceError(f"{where}: half-step rerun moved the boundary at "
+                             f"{value * 1e12:.4g} ps by more than {margin * 1e12:.3g} ps")
+        return {"rising": rising, "related_slew": related, "constrained_slew": constrained,
+                "value": value, "failing": failing, "resolution": value - failing,
+                "low": low, "high": high, "ample_delay": ample, "step": step, "half": half,
+                "margin": margin}
 
     def half_step_check(self, tables):
         """Rerun every point of every table that passed at half the step of its
@@ -484,7 +641,8 @@ def characterise(runs, log=print):
     slews = geometric(FIRST_SLEW, header.max_transition, BASE_POINTS)
     leakage = {}
     for run in runs:
-        log(f"{run.bench.where()}: leakage of {2 ** len(cell.inputs)} states")
+        log(f"{run.bench.where()}: leakage of "
+            f"{2 ** len(cell.inputs) + len(cell.stored_states()) // 2} states")
         leakage[run] = run.measure_leakage()
 
     middle = slews[len(slews) // 2]
@@ -537,7 +695,7 @@ def characterise(runs, log=print):
                 f"{table.refinement_runs} refinement runs, worst centre miss ratio "
                 f"{table.worst:.2f}" + ("" if table.passed else " MISSED"))
             tail = None
-            if arc.kind == COMBINATIONAL:
+            if arc.kind in (COMBINATIONAL, RISING_EDGE):
                 # the tails go into the table's points, so the record is taken after them
                 tail = run.add_tails(arc, table)
                 log(f"{run.bench.where()}: {arc.name} largest energy tail "
@@ -551,6 +709,12 @@ def characterise(runs, log=print):
 
     results = []
     for run in runs:
+        constraints, pin_power = [], {}
+        if cell.latch:
+            chosen = [slews[k] for k in CONSTRAINT_SLEWS]
+            constraints = run.constraint_tables(records[run], chosen,
+                                                loads[cell.latch.output][0])
+            pin_power = run.pin_energies(slews)
         pins = {pin: run.pin_capacitance(pin, middle, loads) for pin in cell.inputs}
         half_step = run.half_step_check(tables[run])
         session = run.bench.session
@@ -560,7 +724,7 @@ def characterise(runs, log=print):
             "cell": cell.name, "corner": run.corner.name,
             "max_capacitance": dict(max_caps), "max_capacitance_searched": searched[run],
             "pins": pins, "outputs": outputs[run], "leakage": leakage[run],
-            "arcs": records[run],
+            "arcs": records[run], "constraints": constraints, "pin_power": pin_power,
             "half_step": half_step, "transients": session.transients,
             "finer_step_runs": list(session.finer_runs),
             "ngspice": session.version(),

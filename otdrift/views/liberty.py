@@ -38,11 +38,13 @@ class Writer:
         self.templates = {}
         self.lines = []
 
-    def template(self, rows, columns, power=False):
-        """A table template; columns None makes a table in the slew alone."""
-        name = f"{'energy' if power else 'delay'}_{rows}" + \
-            (f"x{columns}" if columns is not None else "")
-        self.templates[name] = (rows, columns, power)
+    def template(self, rows, columns, power=False, kind=None):
+        """A table template; columns None makes a table in the slew alone. kind
+        is delay, energy, constraint (related and constrained slews) or pulse
+        (related slew)."""
+        kind = kind or ("energy" if power else "delay")
+        name = f"{kind}_{rows}" + (f"x{columns}" if columns is not None else "")
+        self.templates[name] = (rows, columns, kind)
         return name
 
     def table(self, indent, group, template, index_1, index_2, values, scale):
@@ -58,6 +60,49 @@ class Writer:
         out.append(", \\\n".join(rows) + " \\")
         out.append(f"{pad}  );")
         out.append(f"{pad}}}")
+        return out
+
+    def pin_power(self, cell, pin, result):
+        """A latch input's energy with the output quiet, in its slew alone."""
+        try:
+            table = result["pin_power"][pin]
+        except (KeyError, TypeError):
+            raise LibertyError(f"{cell.name}: the result has no internal energy of pin "
+                               f"{pin}") from None
+        template = self.template(len(table["slews"]), None, kind="energy")
+        index = [slew / self.header.time_scale for slew in table["slews"]]
+        out = ["      internal_power () {"]
+        for group in ("rise_power", "fall_power"):
+            out += self.table(8, group, template, index, None,
+                              [[value] for value in table[group]], self.header.energy_scale)
+        return out + ["      }"]
+
+    def constraints(self, cell, pin, result):
+        """Setup and hold on the constrained pin, and pulse width on the enable."""
+        out = []
+        time_unit = self.header.time_scale
+        found = [c for c in result.get("constraints", []) if c["constrained"] == pin]
+        wanted = {c.kind for c in cell.constraints if c.constrained == pin}
+        missing = wanted - {c["kind"] for c in found}
+        if missing:
+            raise LibertyError(f"{cell.name}: the result has no {', '.join(sorted(missing))} "
+                               f"of pin {pin}")
+        for constraint in found:
+            related = [slew / time_unit for slew in constraint["related_slews"]]
+            out += ["      timing () {", f"        related_pin : \"{constraint['related']}\";",
+                    f"        timing_type : {constraint['kind']};"]
+            if constraint["kind"] == catalogue.PULSE:
+                template = self.template(len(related), None, kind="pulse")
+                out += self.table(8, "rise_constraint", template, related, None,
+                                  [[value] for value in constraint["rise_constraint"]],
+                                  time_unit)
+            else:
+                constrained = [slew / time_unit for slew in constraint["constrained_slews"]]
+                template = self.template(len(related), len(constrained), kind="constraint")
+                for group in ("rise_constraint", "fall_constraint"):
+                    out += self.table(8, group, template, related, constrained,
+                                      constraint[group], time_unit)
+            out.append("      }")
         return out
 
     def cell(self, cell, result):
@@ -78,18 +123,27 @@ class Writer:
         for pin, kind in PG_PINS:
             out += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};",
                     f"      voltage_name : {pin};", "    }"]
+        if cell.latch:
+            out += [f"    latch ({cell.latch.state}, {cell.latch.state}_N) {{",
+                    f"      enable : \"{cell.latch.enable}\";",
+                    f"      data_in : \"{cell.latch.data}\";", "    }"]
         for pin in cell.inputs:
             caps = result["pins"][pin]
             rise, fall = caps["rise_capacitance"] / cap_unit, caps["fall_capacitance"] / cap_unit
             if rise <= 0 or fall <= 0:
                 raise LibertyError(f"{cell.name}: pin {pin} has a capacitance of zero or less")
-            out += [f"    pin ({pin}) {{", "      direction : input;",
-                    f"      capacitance : {number(max(rise, fall))};",
+            out += [f"    pin ({pin}) {{", "      direction : input;"]
+            if cell.latch and pin == cell.latch.enable:
+                out.append("      clock : true;")
+            out += [f"      capacitance : {number(max(rise, fall))};",
                     f"      rise_capacitance : {number(rise)};",
                     f"      fall_capacitance : {number(fall)};",
                     f"      max_transition : {h.attributes['default_max_transition']};",
-                    "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
-                    "    }"]
+                    "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+            if cell.latch:
+                out += self.pin_power(cell, pin, result)
+                out += self.constraints(cell, pin, result)
+            out.append("    }")
         for output in cell.outputs:
             out += [f"    pin ({output}) {{", "      direction : output;",
                     f"      function : \"{cell.functions[output]}\";"]
@@ -111,7 +165,7 @@ class Writer:
                 kind = arc.get("kind", catalogue.COMBINATIONAL)
                 index_1 = [slew / time_unit for slew in arc["slews"]]
                 if kind == catalogue.DISABLE:
-                    template = self.template(len(arc["slews"]), None)
+                    template = self.template(len(arc["slews"]), None, kind="delay")
                     index_2, groups = None, ("cell_rise", "cell_fall")
                 else:
                     template = self.template(len(arc["slews"]), len(arc["loads"]))
@@ -132,7 +186,7 @@ class Writer:
                         out += [f"        {group} (scalar) {{", "          values (\"0\");",
                                 "        }"]
                 out.append("      }")
-                if kind != catalogue.COMBINATIONAL:
+                if kind not in (catalogue.COMBINATIONAL, catalogue.RISING_EDGE):
                     continue
                 power = self.template(len(arc["slews"]), len(arc["loads"]), power=True)
                 out += ["      internal_power () {", f"        related_pin : \"{arc['related']}\";"]
@@ -164,14 +218,18 @@ class Writer:
                 f"  default_operating_conditions : {oc['name']};"]
         for pin in ("VPWR", "VGND", "VPB", "VNB"):
             out.append(f"  voltage_map ({pin}, {number(h.voltage_map[pin])});")
-        for name, (rows, columns, power) in sorted(self.templates.items()):
-            group = "power_lut_template" if power else "lu_table_template"
-            out += [f"  {group} ({name}) {{", "    variable_1 : input_transition_time;"
-                    if power else "    variable_1 : input_net_transition;"]
+        variables = {"delay": ("input_net_transition", "total_output_net_capacitance"),
+                     "energy": ("input_transition_time", "total_output_net_capacitance"),
+                     "constraint": ("related_pin_transition", "constrained_pin_transition"),
+                     "pulse": ("related_pin_transition", None)}
+        for name, (rows, columns, kind) in sorted(self.templates.items()):
+            group = "power_lut_template" if kind == "energy" else "lu_table_template"
+            first, second = variables[kind]
+            out += [f"  {group} ({name}) {{", f"    variable_1 : {first};"]
             if columns is None:
                 out.append(f"    index_1 (\"{numbers(range(1, rows + 1))}\");")
             else:
-                out += ["    variable_2 : total_output_net_capacitance;",
+                out += [f"    variable_2 : {second};",
                         f"    index_1 (\"{numbers(range(1, rows + 1))}\");",
                         f"    index_2 (\"{numbers(range(1, columns + 1))}\");"]
             out.append("  }")

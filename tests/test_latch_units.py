@@ -1,0 +1,149 @@
+"""Latch search and waveform helpers"""
+import math
+
+import pytest
+
+from otdrift import cells, kit
+from otdrift.characterise import grid as grid_module
+from otdrift.characterise import latch
+from otdrift.characterise import run as run_module
+from otdrift.characterise.bench import Bench
+from otdrift.spice import SpiceError
+
+
+class Counted:
+    """A pass rule with its boundary at edge, which counts its trials."""
+
+    def __init__(self, edge):
+        self.edge = edge
+        self.calls = []
+
+    def __call__(self, value):
+        self.calls.append(value)
+        return value >= self.edge
+
+
+def test_bisection_takes_exactly_its_steps():
+    rule = Counted(0.3e-9)
+    passing, failing = latch.bisect(rule, 0.0, 1e-9)
+    assert len(rule.calls) == 2 + latch.BISECTION_STEPS
+    assert passing - failing == pytest.approx(1e-9 / 2 ** latch.BISECTION_STEPS, rel=1e-9)
+    assert failing < 0.3e-9 <= passing
+
+
+def test_a_boundary_finer_than_the_steps_ends_within_one_step():
+    # the boundary sits a quarter of a step past a grid value, so a thirteenth
+    # step would move the answer and the twelfth may not
+    width = 1e-9 / 2 ** latch.BISECTION_STEPS
+    edge = 0.5e-9 + width / 4
+    passing, failing = latch.bisect(Counted(edge), 0.0, 1e-9)
+    assert failing < edge <= passing
+    assert passing - edge < width
+    assert passing == pytest.approx(0.5e-9 + width, rel=1e-12)
+
+
+def test_a_boundary_below_the_bracket_fails():
+    with pytest.raises(latch.BracketError, match="passes at the bracket's low end"):
+        latch.bisect(Counted(-1e-9), 0.0, 1e-9, where="setup")
+
+
+def test_a_boundary_above_the_bracket_fails():
+    with pytest.raises(latch.BracketError, match="fails at the bracket's high end"):
+        latch.bisect(Counted(2e-9), 0.0, 1e-9, where="setup")
+
+
+@pytest.mark.parametrize("low, high", [(1e-9, 0.0), (0.0, 0.0), (math.nan, 1e-9),
+                                       (0.0, math.nan)])
+def test_an_empty_or_garbled_bracket_fails(low, high):
+    with pytest.raises(latch.BracketError, match="is empty"):
+        latch.bisect(Counted(0.5e-9), low, high)
+
+
+@pytest.mark.parametrize("found, level", [({1: (200e-12, 1e-12), 0: (150e-12, 1e-12)}, 1),
+                                          ({1: (150e-12, 1e-12), 0: (200e-12, 2e-12)}, 0)])
+def test_the_pulse_width_is_the_wider_of_the_levels(found, level):
+    assert latch.worst_level(found) == (level, *found[level])
+
+
+def test_no_pulse_width_to_pick_fails():
+    with pytest.raises(SpiceError, match="no pulse width"):
+        latch.worst_level({})
+
+
+def test_crossing_of_a_straight_ramp():
+    assert latch.crossing([(0.0, 0.0), (10e-12, 1.0)], 0.5) == pytest.approx(5e-12)
+    assert latch.crossing([(0.0, 0.0), (4e-12, 0.2), (10e-12, 1.0)], 0.6) == \
+        pytest.approx(7e-12)
+    with pytest.raises(SpiceError, match="never reaches"):
+        latch.crossing([(0.0, 0.0), (10e-12, 0.4)], 0.5)
+
+
+def test_an_overlapping_pulse_is_cut_where_its_edges_meet():
+    rise = [(0.0, 0.0), (10.0, 1.8)]
+    fall = [(4.0, 1.8), (14.0, 0.0)]
+    pulse = latch.envelope(rise, fall)
+    assert pulse[0] == (0.0, 0.0)
+    assert pulse[-1] == (14.0, 0.0)
+    peak = max(pulse, key=lambda point: point[1])
+    assert peak[0] == pytest.approx(7.0)
+    assert peak[1] == pytest.approx(1.26)
+
+
+def test_a_pulse_that_does_not_overlap_keeps_both_edges():
+    rise = [(0.0, 0.0), (10.0, 1.8)]
+    fall = [(20.0, 1.8), (30.0, 0.0)]
+    assert latch.envelope(rise, fall) == [(0.0, 0.0), (10.0, 1.8), (20.0, 1.8), (30.0, 0.0)]
+
+
+def test_the_latch_pins_its_catalogue_entry():
+    cell = cells.cell("sky130_fd_sc_hd__dlxtp_1")
+    assert [(arc.related, arc.kind) for arc in cell.arcs] == \
+        [("D", cells.COMBINATIONAL), ("GATE", cells.RISING_EDGE)]
+    assert {c.kind for c in cell.constraints} == {cells.SETUP, cells.HOLD, cells.PULSE}
+    assert len(cell.stored_states()) == 4
+    assert latch.gate_nodes(cell) == {"xdut.dn", "xdut.g", "xdut.gn", "xdut.m", "xdut.mb"}
+
+
+def test_a_latch_whose_output_is_not_its_state_is_refused():
+    with pytest.raises(cells.CellError, match="must be \"IQ\""):
+        cells.Cell("bad_latch", ("D", "GATE") + cells.SUPPLIES + ("Q",), ("D", "GATE"),
+                   {"Q": "D"}, 1, latch=cells.Latch("D", "GATE", "Q", "m"))
+
+
+# a pulse that never comes within a tenth of the supply of the high rail
+class StubBench:
+    """Enough of a bench to build a trial's waveforms, and no simulator, so a
+    trial that would run a transient stops on set_pwl."""
+
+    def __init__(self):
+        self.cell = cells.cell("sky130_fd_sc_hd__dlxtp_1")
+        self.vdd = 1.8
+        self.header = kit.read_header(kit.corner("tt_025C_1v80"))
+
+    ramp = Bench.ramp
+
+    def where(self, *parts):
+        return "stub"
+
+
+@pytest.mark.parametrize("slew", [10e-12, 1.5e-9])
+def test_a_pulse_short_of_the_rail_fails_without_a_run(slew):
+    bench = StubBench()
+    length = latch.ramp_length(bench, slew)
+
+    # a straight ramp peaks at (length + width) / (2 length), so 0.9 of the supply at 0.8 length
+    floor = 0.8 * length
+    assert latch.trial(bench, cells.PULSE, True, slew, 10e-12, floor * 0.999, 0.5e-15,
+                       200e-12, 1e-12) == (False, None)
+    with pytest.raises(AttributeError, match="set_pwl"):
+        latch.trial(bench, cells.PULSE, True, slew, 10e-12, floor * 1.001, 0.5e-15, 200e-12,
+                    1e-12)
+
+
+def test_the_latch_worst_case_counts_its_other_runs():
+    cell = cells.cell("sky130_fd_sc_hd__dlxtp_1")
+    base = 7 * 7 + 6 * 6
+    grid = min((7 + grid_module.MAX_INSERTIONS) ** 2, 7 * 7 + cell.refinement_runs)
+    arcs = 2 * (base + cell.refinement_runs + 2 * grid)
+    searches = (2 * 9 + 2 * 9 + 2 * 3) * (latch.BISECTION_STEPS + 4)
+    assert run_module.worst_case_transients(cell) == arcs + searches + 4 + 2 * 7 * 2
