@@ -6,7 +6,7 @@ Every number in the written libraries comes from Otdrift's own ngspice runs. A w
 
 A build writes the libraries only when every job has passed. A bad netlist, a simulator error, a libngspice that can't be loaded, SIGINT or SIGTERM stop the build with a message and leave the last library and every saved result as they were. A cell leaves a written library only through a measured accuracy miss, which the build names with its error.
 
-The first release builds these cells at the fresh corner tt_025C_1v80 and at its aged twin aged10y_tt_025C_1v80, which is the same corner after ten years of NBTI under the default mission profile (10 years of stress at 125 °C and 1.8 V, every input high half the time). buf_1 to buf_8 form the output driver chain of the macro, ebufn_1 drives a shared pad under an active-low enable, and mux2_1 chooses between two data sources.
+The first release builds these cells at the fresh corner tt_025C_1v80 and at its aged twin aged10y_tt_025C_1v80, which is the same corner after ten years of NBTI under the default mission profile (10 years of stress at 125 °C and 1.8 V, every input high half the time). buf_1 to buf_8 form the output driver chain of the macro, ebufn_1 drives a shared pad under an active-low enable, mux2_1 chooses between two data sources, and dlxtp_1 holds a level while its enable is low.
 
 | Cell | Function | Arcs |
 | --- | --- | --- |
@@ -16,8 +16,11 @@ The first release builds these cells at the fresh corner tt_025C_1v80 and at its
 | sky130_fd_sc_hd__buf_2, buf_4, buf_8 | X = A | A to X, positive unate |
 | sky130_fd_sc_hd__ebufn_1 | Z = A while TE_B is low, else high impedance | A to Z, positive unate; TE_B to Z three_state_enable and three_state_disable; Z capacitance with the driver off |
 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | A0 to X when !S, A1 to X when S, S to X when !A0&A1 and when A0&!A1 |
+| sky130_fd_sc_hd__dlxtp_1 | Q follows D while GATE is high and holds while GATE is low | D to Q, positive unate; GATE to Q, rising_edge; setup_falling and hold_falling of D against GATE; min_pulse_width of GATE high |
 
-The other cells and corners of the plan and the other views are listed in signoff/pending until they are built.
+The latch's setup is the least time from D's edge to GATE's falling edge at which the latch takes the new level with its D to Q delay within 10% of its value at an ample margin, its hold the least time from GATE's falling edge to D's edge at which Q keeps the old level without a glitch of 10%, and its pulse width the least GATE high pulse that writes D with its GATE to Q delay within 10%. Each is found by bisection in twelve steps on a 3 by 3 grid of GATE's and D's slews (doc/method.rst, section Transparent latch).
+
+The other corners of the plan and the other views are listed in signoff/pending until they are built.
 
 ## Ageing
 
@@ -25,7 +28,7 @@ Each pFET of an aged netlist has a DC source in series with its gate, so that th
 
 ⟨ΔVth⟩ = k(d) · 30 mV · (t / 10 years)^(1/6) · (Vov / 0.7 V)^3, with Vov = V_stress − |Vth0|, and zero at or below zero overdrive.
 
-Vth0 of each pFET size comes from the kit's model at the stress temperature by a constant-current operating point (|ID| = 100 nA · W/L at |VDS| = 50 mV). The duty d of each pFET is the probability that its gate is low while its source or drain is near VPWR, from one operating point for every input vector. The build runs this analysis for every cell in one model load before the cell jobs start, and writes the duty and shift of every pFET to build/ageing/aged10y_tt_025C_1v80.md. A profile is a small TOML file (profiles/default.toml). A profile at a stress temperature other than 125 °C is refused, because the model has no cited activation energy.
+Vth0 of each pFET size comes from the kit's model at the stress temperature by a constant-current operating point (|ID| = 100 nA · W/L at |VDS| = 50 mV). The duty d of each pFET is the probability that its gate is low while its source or drain is near VPWR, from one operating point for every input vector and, where the latch is closed, for each level that it holds, which is high as often as D. The build runs this analysis for every cell in one model load before the cell jobs start, and writes the duty and shift of every pFET to build/ageing/aged10y_tt_025C_1v80.md. A profile is a small TOML file (profiles/default.toml). A profile at a stress temperature other than 125 °C is refused, because the model has no cited activation energy.
 
 The fresh and aged tables of an arc share their index values, so that a difference of grid can't make the aged table read faster. The aged rise of a cell whose input drives the output's pull-up pFETs directly (inv_1, nand2_1 and ebufn_1's enable) must not be faster than the fresh one by more than the half-step limit of 0.5%, or the build fails. Other aged values may be faster where physics makes them so. A weaker pFET speeds up an inverter's fall, and in a buffer it speeds up the first stage of the rise.
 
