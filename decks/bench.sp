@@ -1,5 +1,5 @@
 * otdrift bench: ${cell} at ${corner}
-.lib "${models}" ${process}
+${models}
 .temp ${temp}
 * the longest step follows the output edge, so the truncation error check must
 * resolve an inner node that a fast input moves faster than that

@@ -1,5 +1,5 @@
 * otdrift path deck: ${design} at ${corner}
-.lib "${models}" ${process}
+${models}
 .temp ${temp}
 ${includes}
 vvpwr vpwr 0 ${vdd}

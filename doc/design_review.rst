@@ -87,7 +87,7 @@ These cases were found by reading the plan, before the parts they concern were b
    * - 1
      - Setup and pulse width found by bisection on the stored level alone end next to the metastable point, where D to Q is far slower than its table, and STA would pass such a D.
      - A trial passes only if the level is stored and the D to Q or GATE to Q delay is within 10% of its value at ample margin.
-     - otdrift.characterise.run.CellRun.search, and tests/test_latch.py, whose setup of D rising at 10 ps is 145.605 ps with the rule and 141.846 ps on the stored level alone, where D to Q takes 291.82 against 216.09 ps.
+     - otdrift.characterise.run.CellRun.search, and tests/test_latch.py, whose setup of D rising at 10 ps is 145.679 ps with the rule and 141.764 ps on the stored level alone, where D to Q takes 297.82 against 215.76 ps.
    * - 2
      - Fresh and aged grids refined apart can make the aged table read 0.4% faster than the fresh one at a grid-cell centre.
      - Fresh and aged tables of an arc share one max_capacitance and every inserted row and column.

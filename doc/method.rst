@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-Otdrift measures each cell in one worker process, at a fresh corner and its aged twin together (see NBTI ageing). The worker writes the cell's netlist of each corner to build/CORNER/CELL.sp, loads the aged one with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process) into libngspice once, runs the fresh state on it with every gate source at 0 V, and runs every point by altering the sources and the load capacitor between transients. The netlists that the worker simulates are the ones that ``signoff`` simulates again.
+Otdrift measures each cell in one worker process, at a fresh corner and its aged twin together (see NBTI ageing). The worker writes the cell's netlist of each corner to build/CORNER/CELL.sp, loads the aged one with the kit's models (libs.tech/combined/sky130.lib.spice, the section of the corner's process without its legacy discrete models) into libngspice once, runs the fresh state on it with every gate source at 0 V, and runs every point by altering the sources and the load capacitor between transients. The netlists that the worker simulates are the ones that ``signoff`` simulates again.
 
 Bench and decks
 ---------------
@@ -39,7 +39,7 @@ Delays run from the input's input_threshold_pct crossing to the output's output_
 
 The output must settle within 1% of the supply from its rail before each half window ends. A half window that is too short is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. The written energies come from the energy run (section Internal energy), whose own tolerances hold them, so the delay runs keep the default chgtol. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for: linear in load at each slew already run for the same arc and state, then linear in slew, or else the transition of the nearest point already run. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
+The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. The written energies come from the energy run (section Internal energy), whose own tolerances hold them, so the delay runs keep the default chgtol. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for, from the points already run for the same arc and state: the transition at the same load and the nearest other slew, scaled by the ratio of the two slews' transitions at the nearest load that both have run; else linear in load at each slew, then linear in slew; or else the transition of the nearest point already run. On mux2_1's A0 to X base grid the scaled guess cut the reruns from 43 to 26 of 98 points, in a scratch run on 2026-12-20. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
 The step first followed the faster of the slew and the output transition, and the window held three ramp lengths. A fast input into a heavy load then ran a 0.8 ps step over nanoseconds, and a slow input into a small load held a settled output for three ramp lengths. In a scratch run on 2026-12-20, buf_8 at 10 ps and 1.14 pF took 16,129 time points at that step and 289 at a tenth of its output transition, with delays within 0.21% of a run at a quarter of the old step. Without the tighter tolerances the half-step rerun of ebufn_1's A to Z moved cell_fall by 0.81% at 10 ps and 66 fF.
 
@@ -155,9 +155,9 @@ min_pulse_width        the least GATE high pulse, from its rising to its falling
 of GATE                threshold crossing, that writes D into the latch
 =====================  ==========================================================
 
-**Opening edge.** Q's rise (D high) and fall (D low) after GATE opens take one transient each. The latch starts closed and holding the old level, with D at that level. A closed latch has two operating points, so a force in the bench (decks/force.sp, an ideal source through 1000 S) holds the storage node m at the old level while ngspice finds the operating point, and lets go between 12.5 and 25 ps. D then moves to the new level by a 10 ps edge at 50 ps, and GATE opens a half window later with the point's slew. When GATE opens, Q and every inner node that drives a gate (dn, g, gn, m and mb) must lie within 1% of the supply of their levels at the end of the held state's leakage run, or the window doubles. The nodes inside the series stacks (ni, pi, nf and pf) drive no gate, and with both of their devices off they sit wherever leakage and the last edge left them, so they are not compared. The force draws no current once it has let go, and the netlist that signoff simulates has none. The energy of each opening edge comes from the same run with a hold after the edge, as for a combinational arc (Internal energy).
+**Opening edge.** Q's rise (D high) and fall (D low) after GATE opens take one transient each. The latch starts closed and holding the old level, with D at that level. A closed latch has two operating points, so a force in the bench (decks/force.sp, an ideal source through 1000 S) holds the storage node m at the old level while ngspice finds the operating point, and lets go between 12.5 and 25 ps. D then moves to the new level by a 10 ps edge at 50 ps, and GATE opens 200 ps later with the point's slew. When GATE opens, Q and every inner node that drives a gate (dn, g, gn, m and mb) must lie within 1% of the supply of their levels at the end of the held state's leakage run, and Q must settle within the half window after the edge, or the window doubles. The nodes inside the series stacks (ni, pi, nf and pf) drive no gate, and with both of their devices off they sit wherever leakage and the last edge left them, so they are not compared. The force draws no current once it has let go, and the netlist that signoff simulates has none. The energy of each opening edge comes from the same run with a hold after the edge, as for a combinational arc (Internal energy).
 
-The D edge shortly before GATE opens is the slow case. The fast D edge couples the node between the input nFETs below ground (−0.39 V when GATE opened, in a scratch run), and nothing drives it back before GATE opens. Starting from the operating point with D already at the new level read cell_rise 5.1 to 5.3 ps faster at five table points (186.56 against 191.87 ps at 10 ps and 0.5 fF) and 2 to 3% under signoff's own runs, which write the level with 50 ps edges. With the D edge, four of signoff's points from the same build agreed within 0.4% (256.54 against 255.90 ps at 23.05 ps and 8.12 fF), in scratch runs on 2026-12-20. A first build that wrote the level by a whole sequence in one transient (GATE closes, D moves, GATE opens) cost four more edges a point.
+The D edge shortly before GATE opens is the slow case. The fast D edge couples the node between the input nFETs below ground (−0.39 V when GATE opened, in a scratch run), and nothing drives it back before GATE opens. Starting from the operating point with D already at the new level read cell_rise 5.1 to 5.3 ps faster at five table points (186.56 against 191.87 ps at 10 ps and 0.5 fF) and 2 to 3% under signoff's own runs, which write the level with 50 ps edges. With the D edge a half window before GATE opened, four of signoff's points from the same build agreed within 0.4% (256.54 against 255.90 ps at 23.05 ps and 8.12 fF), in scratch runs on 2026-12-20. A first build that wrote the level by a whole sequence in one transient (GATE closes, D moves, GATE opens) cost four more edges a point.
 
 **Setup, hold and pulse width.** Each constraint is searched by bisection at a point of a 3 by 3 grid of GATE's slew (index_1, related_pin_transition) and D's slew (index_2, constrained_pin_transition), both the first, middle and last slews of the base grid (10, 122.5 and 1500 ps), with Q loaded by the first load index (0.5 fF). rise_constraint is the table of D rising and fall_constraint that of D falling. Each trial is one transient from the open latch holding the old level, and is read one half window after its last input edge has ended. The half window is that of Q's transition at the point in the D to Q table.
 
@@ -165,13 +165,13 @@ The D edge shortly before GATE opens is the slow case. The fast D edge couples t
 * A hold trial passes when Q never leaves 10% of the supply from the old level, up to and at the read.
 * A pulse-width trial starts with the latch closed on the old level and D at the new one, which D reaches by a 10 ps edge a half window before the pulse. GATE then rises and falls at the point's slew, and where the two edges overlap the pulse is cut where they meet. It passes when GATE comes within 10% of the supply of its high rail, Q ends within 10% of the new level, and the GATE to Q delay lies within 10% of its value at the bracket's high end. A pulse that stops short of the rail fails without a run, because it is no logic pulse even where the latch takes it, so the written width is at least 0.8 of GATE's ramp length (2.0 ns at 1500 ps). Both levels of D are searched, and the wider pulse is written, so the table is one-dimensional in GATE's slew.
 
-The delay rule keeps the written value away from the metastable point, where the level is still stored but Q arrives far later than its table says. At 10 ps on both pins, setup of D rising is 145.605 ps with the rule and 141.846 ps on the stored level alone, where D to Q takes 291.82 ps against 216.09 ps at an ample margin (tests/test_latch.py, run on the development machine on 2026-12-20).
+The delay rule keeps the written value away from the metastable point, where the level is still stored but Q arrives far later than its table says. At 10 ps on both pins, setup of D rising is 145.679 ps with the rule and 141.764 ps on the stored level alone, where D to Q takes 297.82 ps against 215.76 ps at an ample margin (tests/test_latch.py, run on the development machine on 2026-12-20).
 
-The setup and hold bracket runs from the sum of both ramp lengths and a half window before the boundary to as far after it, and the pulse-width bracket from zero to GATE's ramp length, the GATE to Q delay and two half windows. Both ends run first. A low end that passes or a high end that fails stops the build with an error that names the search, because the boundary lies outside the bracket. Twelve bisection steps follow, and the last passing value is written, so the written value lies at most the bracket over 4096 above the boundary that the trials find at their own step: 0.11 ps at 10 ps slews and 2.54 ps where both slews are 1500 ps. The step itself can move that boundary further, by as much as the half-step check below allows.
+The setup and hold bracket runs from the longer of the two ramp lengths and a half window before the boundary to as far after it, and the pulse-width bracket from zero to GATE's ramp length, the GATE to Q delay and two half windows. Both ends run first. A low end that passes or a high end that fails stops the build with an error that names the search, because the boundary lies outside the bracket. Twelve bisection steps follow, and the last passing value is written, so the written value lies at most the bracket over 4096 above the boundary that the trials find at their own step: 0.11 ps at 10 ps slews and 1.32 ps where a slew is 1500 ps. The step itself can move that boundary further, by as much as the half-step check below allows.
 
 A trial's longest step is 0.8 of Q's transition, eight times the step of the tables, since it only judges a level and a delay against 10%. In scratch runs on 2026-12-20, the tables' step and 0.4 of the transition gave the same values at four searches, and 0.8 moved the 42 searches at tt by at most two bisection steps (0.23 ps at 10 ps slews) and one step (1.42 ps) at the largest, at 60% of the time of 0.4. After each search, trials a margin beyond its last passing and last failing value are run again at half the step and must keep their outcomes, or the build fails. The margin is the resolution or 0.5% of Q's delay at the point, whichever is larger, as the half-step check of the tables allows 0.5%, so 1.08 ps for setup at 10 ps slews against a resolution of 0.11 ps. A design review of the first build re-bisected 26 searches at a quarter and a sixteenth of the trial step, and four written values lay one bisection step on the failing side of the finer boundary (0.11 to 0.30 ps), within that margin. Hold is the most sensitive, because its glitch rule reads the largest sampled point of Q.
 
-The second method is a linear sweep of the offset in steps of half the resolution around the written value (tests/test_latch.py). In its run on the development machine on 2026-12-20, the sweep's boundary equalled the written setup of D rising (145.605 ps) and hold of D falling (−31.104 ps) at 10 ps slews, with a resolution of 0.114 ps, and lay 0.074 ps below the written pulse width of D high (122.196 ps), within its resolution of 0.149 ps.
+The second method is a linear sweep of the offset in steps of half the resolution around the written value (tests/test_latch.py). In its run on the development machine on 2026-12-20, the sweep's boundary equalled the written hold of D falling (−31.104 ps) and pulse width of D high (122.076 ps) at 10 ps slews, and lay 0.053 ps below the written setup of D rising (145.679 ps), within its resolution of 0.106 ps.
 
 **Input energy.** D and GATE each carry an internal_power table of their own, in the slew alone: the energy of each edge of the pin while Q stays where it is, the larger of the two held levels. D toggles while the latch is closed, and GATE closes and opens with D at the held level. Each edge is held until the supply current is back at the leakage, as in Internal energy. The output's rise_power and fall_power hold the whole event, as for the other cells, so a tool that adds the pin's table to an event that also switches Q counts the pin's own part of that event twice.
 
@@ -205,7 +205,7 @@ The energy of an output edge is written as rise_power and fall_power in the timi
 
 The energies first added the tail run's charge after the delay run's windows to the delay run's window energies, and counted the first edge's tail from where the delay run's second window ends. The first edge's charge between the end of its own window and that point went to the second edge, or nowhere where the second edge was run again from its operating point. With the half window of eight output transitions this grew, and the design review of the cost repair found it (doc/design_review.rst, row 38).
 
-The energy run is long and slow, so it runs with gear integration, reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/50 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The run first took reltol 1e-6 and a longest step of 1/400 of the hold, until the cost table showed it at a third of a corner's core-seconds. In scratch runs on 2026-12-20 the present settings took 30% fewer time points and gave the whole edge energies within 0.1% of reltol 1e-6 at 1/100 of the hold: inv_1 A to Y at 10 ps and 142.4 fF 5.4707 against 5.4765 fJ rising and −1.2996 against −1.2995 fJ falling, at 10 ps and 21.65 fF 5.4172 against 5.4180 fJ, nand2_1 B to Y at 122.5 ps and 8.41 fF 7.8048 against 7.8077 fJ, and mux2_1 S to X (A0&!A1) at 53.13 ps and 0.5 fF 8.0703 against 8.0715 fJ falling. At inv_1's 466 ps and 5 fF the older settings read 4.8877 fJ where three other settings gave 4.8640 to 4.8649 fJ.
+The energy run is long and slow, so it runs with gear integration, reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/50 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The run first took reltol 1e-6 and a longest step of 1/400 of the hold, until the cost table showed it at a third of a corner's core-seconds. In scratch runs on 2026-12-20 the present settings took 30% fewer time points and gave the whole edge energies within 0.1% of reltol 1e-6 at 1/100 of the hold: inv_1 A to Y at 10 ps and 142.4 fF 5.4707 against 5.4765 fJ rising and −1.2996 against −1.2995 fJ falling, at 10 ps and 21.65 fF 5.4172 against 5.4180 fJ, nand2_1 B to Y at 122.5 ps and 8.41 fF 7.8048 against 7.8077 fJ, and mux2_1 S to X (A0&!A1) at 53.13 ps and 0.5 fF 8.0703 against 8.0715 fJ falling. At inv_1's 466 ps and 5 fF the older settings read 4.8877 fJ where three other settings gave 4.8640 to 4.8649 fJ. A later scratch run on 2026-12-20 compared reltol 3e-6 with reltol 1e-6 at the same longest step of 1/50 of the hold at 16 points of five cells, the range ends among them. Thirteen agreed within 0.1% on both edges, and the other three differed by 0.52% on nand2_1 B to Y's rise at 1500 ps and 142 fF (8.0811 against 8.1231 fJ), 0.19% on mux2_1 S to X's rise at 1500 ps and 0.5 fF (12.6271 against 12.6037 fJ) and 0.15% on buf_8's fall at 122.5 ps and 6.41 fF (47.9064 against 47.9784 fJ), so the 0.1% holds at the five points above and not at every point (signoff/pending, review:tail-accuracy).
 
 The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value, in the CI run of commit 8f39c57. The largest tails of that build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the end of its output's exponential approach to the rail, which the window's 1% rule leaves out. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
 
@@ -225,12 +225,15 @@ base grid               the 7 by 7 grid and the centres of its grid cells
 refinement              every point after that, edge midpoints and inserted rows and columns
 settle reruns           a point run again because its window did not settle or its own transition called for another rung
 half-step reruns        every point of every table again at half its step
-energy tails            the energy run of every point of every combinational table
+energy tails            the energy run of every point of every combinational table and of a latch's opening edge, and a latch's input energies
+constraints             a latch's setup, hold and pulse-width searches
 ======================  ===============================================================
 
 The job writes its table into the result of each state, and the leader measures each worker's CPU time with getrusage when it reaps the worker. At the end of a build, for each corner, the build prints the table summed over the cells, each cell's core-seconds and, for the aged corner, the ageing analysis, with the two job totals. tests/test_cost.py runs one job of inv_1 and requires its table to sum to the leader's measure within 5%, with every kind in it.
 
-A corner's core-seconds are its kinds summed over its cells, with the ageing analysis for the aged corner. Its budget is 600 core-seconds, the plan's five minutes a corner on two cores. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
+A corner's core-seconds are its kinds summed over its cells, with the ageing analysis for the aged corner. Its budget is 600 core-seconds, the plan's five minutes a corner on two cores.
+
+The bench loads the kit's section of the corner's process without its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells, and the rescap tables), which no cell uses. A load of dlxtp_1 with the whole section took 6.85 s of ngspice's CPU time and 0.20 s without the legacy files, and the model loads of the nine cells had come to 49 of the fresh corner's 611 core-seconds in a build on 2026-12-20. tests/test_model_section.py runs dlxtp_1's D to Q with the whole section and without it, and requires the same delays to 1e-9. The stress analysis and the timed paths load the same lines. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
 
 The step, window, load and energy rules of this release halved the cost of a corner. Builds of commit 3ea8611 (the cost table alone, on the rules before) and of commit e3d06df (the rules of this release) ran side by side on 2026-12-20 on the development machine, started together with four workers each on four cores of their own (``taskset -c 0-3`` and ``4-7``):
 

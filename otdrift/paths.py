@@ -256,7 +256,8 @@ class PathBench:
         sources = "\n".join(f"v_{pin} {net_name(pin)} 0 pwl(0 0 1 0)" for pin in design.inputs)
         instances = "\n".join(instance_line(i, cells[i.cell]) for i in design.instances)
         loads = "\n".join(f"c_{pin} {net_name(pin)} 0 {load:.6e}" for pin in design.outputs)
-        self.deck = render("path.sp", design=design.name, corner=corner.name, models=models,
+        self.deck = render("path.sp", design=design.name, corner=corner.name,
+                           models=kit.model_section(models, corner.process),
                            process=corner.process, temp=f"{corner.temp:g}", includes=includes,
                            vdd=f"{self.vdd:g}", sources=sources, instances=instances,
                            loads=loads)

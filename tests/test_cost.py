@@ -219,6 +219,8 @@ def test_table_of_a_job_sums_to_its_measured_time(tmp_path):
             if kind not in ("model load", "leakage"):
                 assert row["transients"] > 0 and row["time_points"] > row["transients"], kind
 
-    # one load of the aged netlist serves both states, and the fresh state makes it
+    # one load of the aged netlist serves both states, and the fresh state makes it;
+    # without the kit's legacy models the load takes about 0.1 s
     fresh, aged = (state["cost"]["model load"]["core_seconds"] for state in outcome["states"])
-    assert fresh > 1.0 and aged == 0.0
+    report(f"model load: {fresh:.3f} core-seconds fresh, {aged:.3f} aged")
+    assert fresh > 0.02 and aged == 0.0

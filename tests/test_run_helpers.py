@@ -132,6 +132,20 @@ def test_estimate_is_linear_in_load_then_slew_for_its_own_arc():
     assert points.estimate(2e-10, 2e-15, "arc", "state") == pytest.approx(2e-9, rel=1e-9)
 
 
+def test_estimate_scales_the_nearest_slew_by_a_shared_load():
+    points = points_with({1e-10: [(1e-15, 20e-12), (3e-15, 40e-12), (9e-15, 90e-12)],
+                          3e-10: [(1e-15, 60e-12), (2e-15, 75e-12)]}, 1e-9)
+    # at 3e-10 and 3e-15, 1e-10's 40 ps times 60 / 20 at the one shared load
+    assert points.estimate(3e-10, 3e-15, "arc", "state") == pytest.approx(120e-12, rel=1e-9)
+
+    # the nearest other slew wins over a farther one with a nearer shared load
+    rows = points.rows[("arc", "state")]
+    rows[1e-10].append((2.9e-15, 35e-12))
+    rows[1e-9] = [(9e-15, 300e-12), (2.9e-15, 200e-12)]
+    rows[2e-9] = [(9e-15, 600e-12), (3e-15, 400e-12)]
+    assert points.estimate(1e-9, 3e-15, "arc", "state") == pytest.approx(200e-12, rel=1e-9)
+
+
 def test_estimate_below_zero_falls_back_on_the_nearest_point():
     points = points_with({1e-10: [(1e-15, 20e-12), (2e-15, 10e-12)],
                           2e-10: [(1e-15, 20e-12), (2e-15, 10e-12)]}, 20e-12)

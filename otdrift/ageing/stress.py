@@ -6,6 +6,7 @@ import re
 import time
 from dataclasses import dataclass, field
 
+from .. import kit
 from ..spice import Session, SpiceError
 from .model import AgeingError, mean_shift
 
@@ -199,7 +200,7 @@ def _node_vector(index, cell, node):
 def _deck(cells, texts, sizes, profile, models_path, process, model):
     lines = [f"* otdrift stress: {len(cells)} cells and {len(sizes)} pFET sizes at "
              f"{profile.stress_temperature_c:g} C",
-             f".lib \"{models_path}\" {process}",
+             kit.model_section(models_path, process),
              f".temp {profile.stress_temperature_c:.10g}",
              f"vvpwr vpwr 0 {profile.stress_supply_v:.10g}"]
 
@@ -303,8 +304,9 @@ def measure(cells, model, profile, models_path, process, workdir, log=print):
                 session.destroy_plots()
             if stored:
                 session.command(f"alter rs{index} {FORCE_OFF_OHMS:g}")
-            log(f"stress: {cell.name} levels at {len(levels.points[cell.name])} input vectors "
-                "and stored levels")
+            vectors = len(levels.points[cell.name]) - len(stored)
+            log(f"stress: {cell.name} levels at {vectors} input vectors"
+                + (f" and {len(stored)} held levels" if stored else ""))
     finally:
         session.close()
     log(f"stress: done in {time.time() - started:.1f} s")

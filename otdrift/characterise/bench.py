@@ -5,6 +5,7 @@ import re
 import string
 from dataclasses import dataclass
 
+from .. import kit
 from ..cells import DISABLE, ENABLE, RISING_EDGE
 from ..spice import Circuit, Session, Setting, SpiceError
 from .cost import CornerCost, Ledger
@@ -118,7 +119,8 @@ class Bench:
         forces = "\n".join(render("force.sp", pin=pin.lower(),
                                    net=f"xdut.{cell.latch.node.lower()}" if pin == STORE
                                    else net(pin)) for pin in self.forced())
-        self.deck = render("bench.sp", cell=cell.name, corner=corner.name, models=models,
+        self.deck = render("bench.sp", cell=cell.name, corner=corner.name,
+                           models=kit.model_section(models, corner.process),
                            process=corner.process, temp=f"{corner.temp:g}",
                            netlist=os.path.abspath(netlist), vdd=f"{self.vdd:g}",
                            ports=ports, sources=sources, loads=loads, forces=forces)

@@ -160,8 +160,8 @@ def opening_run(bench, rising, slew, load, half, step, where, hold=0.0):
     old level with D at it, from the operating point that a force on the
     storage node picks, since a closed latch has two. The force lets go
     between a quarter and a half of START. D then moves to the new level by a
-    WRITE_SLEW edge at START, and GATE opens a half window after it, at the
-    point's slew. Returns the opening time and the end of the run."""
+    WRITE_SLEW edge at START, and GATE opens WRITE_GAP after it, at the point's
+    slew. Returns the opening time and the end of the run."""
     latch = bench.cell.latch
     old = int(not rising)
     bench.set_level(latch.enable, 0)
@@ -171,7 +171,7 @@ def opening_run(bench, rising, slew, load, half, step, where, hold=0.0):
                             (START / 2, 0.0), (1.0, 0.0)],
                     [(0.0, old * bench.vdd), (1.0, old * bench.vdd)])
     gate, data = Wave(bench, 0), Wave(bench, old)
-    t_open = data.edge(START, WRITE_SLEW) + half
+    t_open = data.edge(START, WRITE_SLEW) + WRITE_GAP
     t_end = gate.edge(t_open, slew) + half + hold
     gate.apply(latch.enable)
     data.apply(latch.data)

@@ -76,12 +76,17 @@ class Points:
         self.rows = {}                 # (arc, state) -> {slew: [(load, transition)]}
 
     def estimate(self, slew, load, arc=None, state=None):
-        """Expected output transition. Where the arc and state have two loads
-        at each of two slews, it is linear in load at each slew and then linear
-        in slew, between the neighbours or beyond the last two; otherwise it
-        comes from the nearest point run so far. A better guess only saves
-        reruns, because a point keeps the rungs that its own run calls for."""
+        """Expected output transition. From the arc and state's own points: the
+        same load at another slew, scaled by the two slews' ratio at a load
+        that both have run; else, where there are two loads at each of two
+        slews, linear in load at each slew and then linear in slew, between the
+        neighbours or beyond the last two; otherwise the nearest point run so
+        far. A better guess only saves reruns, because a point keeps the rungs
+        that its own run calls for."""
         rows = self.rows.get((arc, state), {})
+        scaled = self._scaled(rows, slew, load)
+        if scaled:
+            return scaled
         lines = [(known, through(pairs, load)) for known, pairs in rows.items()
                  if len(pairs) >= 2]
         if len(lines) >= 2:
@@ -101,6 +106,24 @@ class Points:
         nearest = min(sorted(self.transitions), key=distance)
         scale = load / nearest[1] if nearest[1] > 0 else 1.0
         return self.transitions[nearest] * max(1.0, scale)
+
+    @staticmethod
+    def _scaled(rows, slew, load):
+        """The transition at this load and the nearest other slew that has run
+        it, scaled by the ratio of the two slews at the nearest load that both
+        have run, or None where no such pair of rows exists."""
+        here = dict(rows.get(slew, []))
+        best = None
+        for other, pairs in rows.items():
+            known = dict(pairs)
+            if other == slew or load not in known:
+                continue
+            for shared in set(here) & set(known):
+                key = (abs(math.log(other / slew)), abs(math.log(shared / load)) if load > 0
+                       and shared > 0 else 0.0)
+                if best is None or key < best[0]:
+                    best = (key, known[load] * here[shared] / known[shared])
+        return best[1] if best else None
 
     def edge_pair(self, arc, state, slew, load, leak_after=None, step_scale=1.0, fixed=None):
         """Both output edges at one point. The run is kept once the step and the
@@ -545,11 +568,11 @@ class CellRun:
         kind = constraint.kind
         _, half = ladder(*rungs(transition))
         step, _ = ladder(*rungs(transition, latch.TRIAL_STEP_SHARE))
-        lengths = latch.ramp_length(bench, related) + latch.ramp_length(bench, constrained)
+        longer = max(latch.ramp_length(bench, related), latch.ramp_length(bench, constrained))
         if kind == PULSE:
             low, high = 0.0, latch.ramp_length(bench, related) + delay + 2 * half
         else:
-            low, high = -lengths - half, lengths + half
+            low, high = -longer - half, longer + half
 
         outcomes = {}
 

@@ -45,7 +45,7 @@ make test     # installs the package with pytest and runs the tests
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is not part of this repository. It reads both written libraries with OpenSTA and Yosys, checks the logic of every cell, simulates delays and slews on and off the grid against the very netlists that Otdrift characterised at each corner (build/CORNER/CELL.sp), and compares the fresh tables with the kit's own. The aged corner states its unlike_kit reason, because the kit ships no aged tables. signoff also plants the three faults of tests/faults in copies of the project (the shift on the nFETs, the sign of the shift reversed, the duty ignored), each of which tests/test_ageing_faults.py must then catch on a value.
+`signoff` is a tool the project needs. It is not part of this repository. It reads both written libraries with OpenSTA and Yosys, checks the logic of every cell, simulates delays and slews on and off the grid against the very netlists that Otdrift characterised at each corner (build/CORNER/CELL.sp), and compares the fresh tables with the kit's own. The aged corner states its unlike_kit reason, because the kit ships no aged tables. signoff also plants the four faults of tests/faults in copies of the project: the shift on the nFETs, the sign of the shift reversed and the duty ignored, each of which tests/test_ageing_faults.py must then catch on a value, and a doubled time step, which the range-end tests of tests/test_driver_chain.py must catch.
 
 ```
 signoff run signoff/otdrift.toml
