@@ -431,7 +431,7 @@ The latch adds dlxtp_1 with its opening-edge runs, its held-level leakage and st
    * - 43
      - The corner budget broke: a full build on two cores took 642 core-seconds at tt_025C_1v80 and 620 at the aged corner, against 600, and the latch job alone 207 fresh (energy runs 74.6, constraint searches 41.5, half-step reruns 36.4).
      - serious
-     - Each opening edge runs on its own from an operating point that a force on the storage node picks, with one D edge before it in place of four set-up edges, and a trial's longest step is 0.8 of Q's transition (doc/method.rst, section Transparent latch).
+     - Each opening edge runs on its own from an operating point that a force on the storage node picks, with one D edge before it in place of four set-up edges, and a trial's longest step is 0.8 of Q's transition (doc/method.rst, section Transparent latch). Two changes for every cell followed: the bench loads the kit's model section without its legacy discrete models, which had taken 49 core-seconds of model loads in the fresh corner, and a point's first guess scales the nearest slew's transition, which cut the settle reruns from 1,035 to 655 transients a corner. The CI run of commit 7fc912f took 577 and 580 core-seconds, the latch 176 and 175.
      - The cost table and budget of every build, which exits 1 over 600 core-seconds, and the CI run in README.md, section Results.
    * - 44
      - min_pulse_width was written for GATE pulses that never reach a logic level: 188.8 ps at a GATE slew of 1500 ps peaks at 0.968 V (54% of the supply), and the aged table read shorter than the fresh one there (166.9 against 188.8 ps).

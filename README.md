@@ -67,20 +67,33 @@ python3 -m otdrift map --corner tt_025C_1v80 --corner aged10y_tt_025C_1v80   # Y
 
 ## Results
 
-The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit a9c543f, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners, after its model load. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
+The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit 7fc912f, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
 
 | Cell | Kit median | Worst arcs error, fresh | Worst arcs error, aged | Build time | Transients, fresh and aged | Half-step move, fresh and aged |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 27 s | 1011, 1009 | 0.346%, 0.347% |
-| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 16 s | 292, 288 | 0.337%, 0.383% |
-| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 21 s | 309, 311 | 0.374%, 0.330% |
-| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.44% (0.49 ps) | 49 s | 363, 362 | 0.329%, 0.358% |
-| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.53% (1.99 ps) | 87 s | 362, 361 | 0.356%, 0.393% |
-| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 85 s | 1849, 1847 | 0.410%, 0.392% |
-| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 80 s | 710, 726 | 0.421%, 0.404% |
-| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 296 s | 2751, 2714 | 0.424%, 0.462% |
+| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 33 s | 1004, 1001 | 0.346%, 0.347% |
+| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 18 s | 294, 291 | 0.337%, 0.383% |
+| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 26 s | 293, 296 | 0.374%, 0.330% |
+| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.44% (0.49 ps) | 52 s | 344, 342 | 0.329%, 0.358% |
+| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.53% (1.99 ps) | 120 s | 347, 344 | 0.356%, 0.393% |
+| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 83 s | 1838, 1840 | 0.410%, 0.392% |
+| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 107 s | 715, 728 | 0.417%, 0.404% |
+| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 367 s | 2426, 2446 | 0.424%, 0.462% |
+| sky130_fd_sc_hd__dlxtp_1 | 19.6% | 0.78% (0.10 ps) | 1.20% (3.37 ps) | 351 s | 1452, 1469 | 0.238%, 0.376% |
 
-The arcs limit is 5% or 2 ps, whichever is larger, so buf_2's aged 5.07% (0.91 ps) and buf_1's aged 5.44 ps (0.66%) pass. ebufn_1's worst arcs errors come from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of both samples within 1.7% of its hand deck in a run on the development machine on 2026-12-20 (fresh cell_fall at 202.4 ps and 5.04 fF between grid points, 163.26 against 165.99 ps; aged 174.38 against 177.13 ps). The largest half-step move is aged mux2_1's at 0.462%.
+The arcs limit is 5% or 2 ps, whichever is larger, so buf_2's aged 5.07% (0.91 ps), buf_1's aged 5.44 ps (0.66%) and dlxtp_1's aged 3.37 ps (1.20%) pass. ebufn_1's worst arcs errors come from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of both samples within 1.7% of its hand deck in a run on the development machine on 2026-12-20 (fresh cell_fall at 202.4 ps and 5.04 fF between grid points, 163.26 against 165.99 ps; aged 174.38 against 177.13 ps). The largest half-step move is aged mux2_1's at 0.462%. dlxtp_1's kit median of 19.6% is the largest. 82% of its 431 entries in signoff's reference csv read faster than the kit's (D to Q cell_rise at 10 ps and 3.42 fF 238.5 against 310.4 ps), as its netlist carries no layout parasitics and 0.42 µm nFETs where the kit's has 0.36 µm special nFETs. The corner's median over every cell is 10.74%, against signoff's limit of 25% for plain netlists.
+
+signoff simulated dlxtp_1's setup, hold and pulse width at one grid point each, checked that the latch works at the table's value and is disturbed short of it, and passed every item at both corners:
+
+| Constraint | GATE slew, D slew | Table, fresh | Works at, disturbed at | Table, aged | Works at, disturbed at |
+| --- | --- | --- | --- | --- | --- |
+| setup_falling, D rising | 10 ps, 122.5 ps | 170.9 ps | 179.4 ps, 119.6 ps | 177.2 ps | 186.1 ps, 124.0 ps |
+| setup_falling, D falling | 122.5 ps, 10 ps (fresh); 10 ps, 122.5 ps (aged) | −10.26 ps | −3.787 ps, −31.84 ps | 89.39 ps | 96.15 ps, 62.57 ps |
+| hold_falling, D rising | 10 ps, 122.5 ps | −166.3 ps | −158.0 ps, −216.2 ps | −171.7 ps | −163.1 ps, −223.2 ps |
+| hold_falling, D falling | 10 ps, 122.5 ps | −79.33 ps | −72.85 ps, −103.1 ps | −83.27 ps | −76.51 ps, −108.3 ps |
+| min_pulse_width, GATE high | 10 ps | 122.1 ps | 128.5 ps, 85.45 ps | 126.3 ps | 133.0 ps, 88.38 ps |
+
+Its held-level leakage (5.884 pW with D low and a high level held, 12.51 pW with D high and a low level held) matched signoff's operating points from the same states to the last digit, its pin capacitances came within 0.5% and its input energies within 8% of signoff's own runs (D 6.743 against 6.254 fJ and GATE 13.65 against 13.33 fJ, rise plus fall at 10 ps).
 
 This is the delay of every arc aged against fresh at its named point, the base grid's fourth slew (122.5 ps) and third load, from the libraries of the same run (`python3 -m otdrift summary`):
 
@@ -100,27 +113,27 @@ This is the delay of every arc aged against fresh at its named point, the base g
 | mux2_1 | A1 to X when S | 3.21 fF | 124.59, 128.80 ps | 1.034 | 238.38, 251.51 ps | 1.055 |
 | mux2_1 | S to X when !A0&A1 | 3.21 fF | 121.45, 125.19 ps | 1.031 | 248.16, 264.11 ps | 1.064 |
 | mux2_1 | S to X when A0&!A1 | 3.21 fF | 184.02, 193.98 ps | 1.054 | 243.07, 255.56 ps | 1.051 |
+| dlxtp_1 | D to Q | 3.21 fF | 264.09, 275.44 ps | 1.043 | 205.85, 216.32 ps | 1.051 |
+| dlxtp_1 | GATE to Q, rising_edge | 3.21 fF | 245.32, 254.13 ps | 1.036 | 199.18, 206.05 ps | 1.035 |
 
-The single-stage cells slow down most on the edge that their pFETs drive (inv_1 and nand2_1 by 7% on cell_rise), while their fall is unchanged. The buffers and the mux slow down on both edges, the buffers more on the fall, whose first stage is pulled up by a pFET. The disable delays get slightly shorter, because a weaker pFET lets go of Z sooner.
+The single-stage cells slow down most on the edge that their pFETs drive (inv_1 and nand2_1 by 7% on cell_rise), while their fall is unchanged. The buffers, the mux and the latch slow down on both edges, the buffers more on the fall, whose first stage is pulled up by a pFET. The disable delays get slightly shorter, because a weaker pFET lets go of Z sooner.
 
-The run's ageing analysis (build/ageing/aged10y_tt_025C_1v80.md) gave these figures for mux2_1, the one cell whose pFETs see different duties. Every pFET of the other cells has a duty of 0.5 and a shift of 58.36 mV (W 1.0 µm), 60.34 mV (W 0.79 µm) or 61.84 mV (W 0.64 µm).
+The run's ageing analysis (build/ageing/aged10y_tt_025C_1v80.md) gave these figures for the pFETs of mux2_1 and dlxtp_1 whose duty is not 0.5. Every other pFET has a duty of 0.5 and a shift of 58.36 mV (W 1.0 µm), 60.34 mV (W 0.79 µm), 61.84 mV (W 0.64 µm) or 58.61 mV (W 0.42 µm).
 
-| Device | W | Gate | Vth0 at 125 °C | Duty | Overdrive | Shift |
-| --- | --- | --- | --- | --- | --- | --- |
-| XMPS | 0.42 µm | S | −0.69746 V | 0.5 | 1.10254 V | 58.61 mV |
-| XMP0S | 0.42 µm | S | −0.69746 V | 0.5 | 1.10254 V | 58.61 mV |
-| XMP0 | 0.42 µm | A0 | −0.69746 V | 0.375 | 1.10254 V | 43.96 mV |
-| XMP1S | 0.42 µm | sb | −0.69746 V | 0.5 | 1.10254 V | 58.61 mV |
-| XMP1 | 0.42 µm | A1 | −0.69746 V | 0.375 | 1.10254 V | 43.96 mV |
-| XMPX | 1.0 µm | xb | −0.69901 V | 0.5 | 1.10099 V | 58.36 mV |
+| Cell | Device | W | Gate | Vth0 at 125 °C | Duty | Overdrive | Shift |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| mux2_1 | XMP0 | 0.42 µm | A0 | −0.69746 V | 0.375 | 1.10254 V | 43.96 mV |
+| mux2_1 | XMP1 | 0.42 µm | A1 | −0.69746 V | 0.375 | 1.10254 V | 43.96 mV |
+| dlxtp_1 | XMPIG | 0.42 µm | gn | −0.69746 V | 0.25 | 1.10254 V | 29.31 mV |
+| dlxtp_1 | XMPFG | 0.42 µm | g | −0.69746 V | 0.25 | 1.10254 V | 29.31 mV |
 
-XMP0 and XMP1 sit below the select pFETs. When S picks the other input, the node above each carries xb's level, so each is stressed in only three of the four input states in which its gate is low.
+XMP0 and XMP1 sit below the select pFETs of mux2_1. When S picks the other input, the node above each carries xb's level, so each is stressed in only three of the four input states in which its gate is low. dlxtp_1's XMPIG passes D into the latch and is stressed only while GATE and D are high, and its XMPFG passes the held level back and is stressed only while GATE is low and a high level is held.
 
-The kit median of the fresh corner was 10.21%, against signoff's limit of 25% for plain netlists. The fresh corner took 7,647 transients and the aged one 7,618, against the ceiling of 10,000 (the catalogue's worst case is 9,180 before reruns), and each took 1,612 refinement runs, against the catalogue's ceiling of 2,490. The build's cost table gave 364 core-seconds for the fresh corner and 334 for the aged one, with its ageing analysis, against the budget of 600 a corner. Of the fresh corner's, 33.7 went to model loads, 49.2 to the base grids, 51.6 to refinement, 26.9 to settle reruns, 93.4 to half-step reruns and 104.1 to energy runs. The longest job, mux2_1 at both states, took 300 s, and the build 361 s of wall time. The whole `.ci/run` took 839 s (tests 293 s, build 367 s with installation, paths and mapping at both corners 63 s, signoff 116 s, of which the four fault trials took 100 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all four planted faults.
+The fresh corner took 8,713 transients and the aged one 8,757, against the ceiling of 10,000 (the catalogue's worst case is 9,980 before reruns), and each took 1,612 refinement runs, against the catalogue's ceiling of 2,345. The build's cost table gave 577 core-seconds for the fresh corner and 580 for the aged one, with its ageing analysis, against the budget of 600 a corner. Of the fresh corner's, 1.0 went to model loads, 91.7 to the base grids, 66.0 to refinement, 30.9 to settle reruns, 156.6 to half-step reruns, 192.6 to energy runs and 29.3 to dlxtp_1's constraint searches, and dlxtp_1 took 175.7 of it. The longest job, mux2_1 at both states, took 367 s, and the build 589 s of wall time. The whole `.ci/run` took 951 s (tests 209 s, build 596 s with installation, paths and mapping at both corners 64 s, signoff 82 s, of which the four fault trials took 61 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all four planted faults.
 
-A side-by-side build of this release's rules and of the rules before them, on the development machine on 2026-12-20, took 359.7 against 832.1 core-seconds for the fresh corner and 330.9 against 983.0 for the aged one (doc/method.rst, section Cost table and budget). The CI run of commit 181a34b, before these rules, had taken 2,578 s.
+The development machine's speed moved by up to 25% over the day of this release: the same inv_1 job of tests/test_cost.py took 18.5 core-seconds for its fresh state in one run and 23.2 in another, and a build of commit 7fc912f's code an hour before the CI run gave the fresh corner 544 core-seconds against the run's 577. A corner's margin to its budget is therefore small (doc/method.rst, section Cost table and budget).
 
-The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad, at both corners. The worst path error was −3.06% fresh (dout to pad_dout_n, falling input, 30 ps: 191.4 ps in OpenSTA against 197.4 ps in ngspice) and −2.90% aged (the same path: 198.5 against 204.4 ps), against the limit of 10%. Ageing slowed dout to pad_shared, rising input at 30 ps, from 452.1 to 490.6 ps in OpenSTA (452.2 to 491.2 ps in ngspice), by 8.5%. Yosys mapped designs/map_logic.v onto each library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
+The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad, at both corners. The worst path error was −3.06% fresh (dout to pad_dout_n, falling input, 30 ps) and −2.90% aged (the same path), against the limit of 10%. Yosys mapped designs/map_logic.v onto each library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
 ## Developer notes
 
