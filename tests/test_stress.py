@@ -390,3 +390,21 @@ def test_report_text(hot):
     assert f"## {NAND2}" in lines
     row = next(line for line in lines if line.startswith("| XMPA | 1 | 0.15 | A |"))
     assert row.split("|")[5:9] == [" -0.69901 ", " 0.5 ", " 1.10099 ", " 58.36 "]
+
+
+# the source that picks a closed latch's operating point
+def analyse_wrong_node(workdir):
+    model, profile = model_and_profile()
+    right = cells.cell(LATCH)
+    wrong = cells.Cell(right.name, right.ports, right.inputs, dict(right.functions), right.sites,
+                       netlist=right.netlist, latch=cells.Latch("D", "GATE", "Q", "dn"))
+    return stress.measure([wrong], model, profile, kit.model_path(), "tt", workdir, log=report)
+
+
+def test_a_source_on_a_driven_node_fails(tmp_path):
+    # dn is D's own inverter output, so holding it against D draws a driven current
+    with pytest.raises(SpiceError) as caught:
+        in_worker(analyse_wrong_node, tmp_path)
+    report(f"dlxtp_1 with dn as its storage node: {caught.value}")
+    assert re.search(r"the source that holds dn carries .* so the closed latch does not hold "
+                     "that level", str(caught.value))

@@ -77,10 +77,10 @@ class Wave:
         self.bench.set_pwl(pin, self.points)
 
 
-def half_time(bench, slew, rising, threshold=None):
+def half_time(bench, slew, rising):
     """Time from the start of an input edge to its threshold crossing."""
     edge = "rise" if rising else "fall"
-    share = bench.header.pct(threshold or f"input_threshold_pct_{edge}")
+    share = bench.header.pct(f"input_threshold_pct_{edge}")
     points = bench.header.ramp(slew)
     return crossing(points, share if rising else 1.0 - share)
 
@@ -257,9 +257,9 @@ def trial(bench, kind, rising, related_slew, constrained_slew, value, load, half
     """One setup, hold or pulse-width trial of D rising (rising True) or
     falling. Returns (stored, delay): whether Q ends within STORE_SHARE of the
     level that the trial must leave (and, for hold, never leaves it), and the
-    D to Q (setup) or GATE to Q (pulse width) delay, None where Q never
-    crossed. The level is read one half window after the last input edge has
-    ended."""
+    D to Q (setup) or GATE to Q (pulse width) delay, None where Q did not
+    reach the new level; a crossing that can't be measured there raises.
+    The level is read one half window after the last input edge has ended."""
     latch = bench.cell.latch
     where = bench.where(f"{kind} of {latch.data} {'rising' if rising else 'falling'}",
                         f"{latch.enable} slew {related_slew * 1e12:.4g} ps, {latch.data} slew "
@@ -313,10 +313,11 @@ def trial(bench, kind, rising, related_slew, constrained_slew, value, load, half
     stored = abs(level - wanted * bench.vdd) <= STORE_SHARE * bench.vdd
     if kind == HOLD:
         # a held Q must not glitch on its way either
-        stored &= max(abs(value - wanted * bench.vdd) for value in output) \
+        stored &= max(abs(sample - wanted * bench.vdd) for sample in output) \
             <= STORE_SHARE * bench.vdd
     delay = None
     if kind != HOLD and stored:
+        # Q has reached the new level, so its crossing must measure
         edge = "rise" if rising else "fall"
         in_edge = "rise" if measured == latch.enable or rising else "fall"
         try:
@@ -326,8 +327,9 @@ def trial(bench, kind, rising, related_slew, constrained_slew, value, load, half
                 f"{in_edge}=1 td={start:.10e} targ v({net(latch.output)}) "
                 f"val={bench.header.pct(f'output_threshold_pct_{edge}') * bench.vdd} "
                 f"{edge}=1 td={start:.10e}", where)
-        except SpiceError:
-            delay = None
+        finally:
+            bench.session.destroy_plots()
+        return stored, delay
     bench.session.destroy_plots()
     return stored, delay
 

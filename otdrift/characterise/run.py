@@ -209,9 +209,7 @@ def constraint_transients(cell):
     """Each bisection's two bracket ends, its steps and its half-step check,
     and a latch's other runs: the leakage of each held level and the energy
     of each input edge at every base slew and held level."""
-    from .latch import BISECTION_STEPS
-
-    per_search = BISECTION_STEPS + 4
+    per_search = latch.BISECTION_STEPS + 4
     total = 0
     for constraint in cell.constraints:
         points = len(CONSTRAINT_SLEWS) if constraint.kind == PULSE else len(CONSTRAINT_SLEWS) ** 2
