@@ -235,7 +235,7 @@ A corner's core-seconds are its kinds summed over its cells, with the ageing ana
 
 The bench loads the kit's section of the corner's process without its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells, and the rescap tables), which no cell uses. A load of dlxtp_1 with the whole section took 6.85 s of ngspice's CPU time and 0.20 s without the legacy files, and the model loads of the nine cells had come to 49 of the fresh corner's 611 core-seconds in a build on 2026-12-20. tests/test_model_section.py runs dlxtp_1's D to Q with the whole section and without it, and requires the same delays to 1e-9. The stress analysis and the timed paths load the same lines.
 
-With dlxtp_1, the nine cells took 577 core-seconds at tt_025C_1v80 and 580 at the aged corner in the CI run of commit 7fc912f (README.md, section Results), of which dlxtp_1 took 176 and 175. The development machine's speed moved by up to 25% over that day, and a build of the same code an hour earlier gave 544 core-seconds for the fresh corner, so the margin to the budget is small and a slow machine can fail a build on it. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
+With dlxtp_1, the nine cells took 577 core-seconds at tt_025C_1v80 and 580 at the aged corner in the CI run of commit 7fc912f (README.md, section Results), of which dlxtp_1 took 176 and 175. The development machine's speed moved by up to 25% over that day, and a build of the same code an hour earlier gave 544 core-seconds for the fresh corner, so the margin to the budget is small and a slow machine can fail a build on it. The CI run of commit 1e9bcde did: with the same transients and time points as the run of 1313a3c (8,713 and 6,728,248 in the fresh corner), its corners took 639 and 640 core-seconds against 582 and 578. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
 
 The step, window, load and energy rules of this release halved the cost of a corner. Builds of commit 3ea8611 (the cost table alone, on the rules before) and of commit e3d06df (the rules of this release) ran side by side on 2026-12-20 on the development machine, started together with four workers each on four cores of their own (``taskset -c 0-3`` and ``4-7``):
 
