@@ -462,3 +462,47 @@ The latch adds dlxtp_1 with its opening-edge runs, its held-level leakage and st
 These cases held in the review: all 42 written values and their last failing values kept their outcomes with the read 1 ns and 5 ns later, except the hold of row 46; setup moved at a quarter or a sixteenth of the step at one of 18 points, by 0.297 ps to the safe side; the tables are not transposed between GATE's and D's slews; hold read on the end level alone moved by 0 to 2.5 ps, always to the safe side of the glitch rule; every search found its boundary inside its bracket at both corners; the duties of all nine pFETs matched a hand calculation; and the six ``when`` strings cover the six states. The reviewer did not check signoff's items, other loads or corners, OpenSTA's reading of the latch group, the input energies against a second method or the Verilog model in simulation. signoff's liberty, logic and arcs checks read the last three in the CI run.
 
 While the review ran, the opening edge was first moved from the write sequence to the operating point with D already at the new level. That read cell_rise 2 to 3% under signoff's own runs (251.1 against 255.9 ps at 23.05 ps and 8.12 fF), because the fast D edge of a write leaves the node between the input nFETs below ground, so the run now moves D by a 10 ps edge a half window before GATE opens (doc/method.rst, section Transparent latch).
+
+Review of the second cost repair
+--------------------------------
+
+The second cost repair makes each stage of buf_2, buf_4 and buf_8 one device of m fingers, runs the energy runs under trapezoidal integration with a settle check on the mean current of the last time step, keeps the latch's held leakage under gear, and takes the aged state's first guess from the fresh state's point. One reviewer with no part in the change was given the requirements (the budget, the gates that must not move and the energy definition), the plan and a copy of the changed tree, and worked cases against it on 2026-12-20: plain decks of the kit's hvt pFET as eight devices and as one device with m=8 (operating-point currents and the AC capacitance of every terminal, with and without junction areas), buf_8's old and new netlists in one deck, 30 energy windows of inv_1, nand2_1 and dlxtp_1 at holds of 1, 2 and 4 ms under both integrations and under each at reltol 1e-7, and inv_1's rung-boundary point in an aged twin at shifts of 0.02 and 0.05 V. The reviewer did not run a full build, signoff or ebufn_1's and mux2_1's energies. Every figure below comes from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - On the long steps of a hold, trapezoidal integration leaves each point's current alternating by 0.1 to 16 nA about the step's mean. The integral over any stretch that ends inside such a step is then off by up to hundreds of femtojoules (+363 and −298 fJ over two halves of the GATE input energy's hold, where gear gave 0.005 fJ), and the totals are right only because each window ends 12.5 ps before a time point at the next input edge or at the end of the run.
+     - minor
+     - The user guide states the rule, and a test holds it.
+     - tests/test_held_energy.py (test_window_ends_lie_just_before_a_time_point).
+   * - 50
+     - The latch's input energies grow with the hold under either integration, by 3% to 8% from 1 ms to 4 ms: D at 10 ps with Q high read 1.3628, 1.4249 and 1.4708 fJ, and GATE at 1500 ps with Q low 5.3423, 5.4066 and 5.5237 fJ. The settled current sits 0.31% above the held leakage there, and the 1% settle share allows a residual worth 6% of the energy over 1 ms. The change neither causes nor shows this.
+     - moderate
+     - Not changed. The case stands in signoff/pending as review:held-energy-hold.
+     - tests/test_held_energy.py (test_latch_quiet_energy_does_not_move_with_the_hold, an expected failure).
+   * - 51
+     - The aged first guess ties an aged point on a rung boundary to the rung that the fresh point kept: with a 0.05 V shift on inv_1 at 10 ps and 7.0033 fF, the aged fall_transition read 31.979 or 32.014 ps (0.11%) with the fresh point's two rungs.
+     - minor
+     - Not changed. The case joins review:first-guess-rung in signoff/pending.
+     - tests/test_first_guess.py (the fresh case, an expected failure).
+   * - 52
+     - m scales every current and charge of the kit's pFET exactly (1.072663 mA on, and all nine capacitance terms with junction areas given), but the kit's mismatch term divides by the subcircuit's mult, which stays 1, and an instance takes one random draw for all its fingers. A spread deck would give buf_8's output stage √8 times too much spread, with its fingers fully correlated.
+     - moderate
+     - The spread is not built yet. signoff/pending holds review:spread-fingers, so that the spread decks give each finger its own draw.
+     - signoff/pending.
+   * - 53
+     - The stress report printed one row for the eight fingers of buf_8's output stage without their count, and the job order still costed buf_8 by its twelve sites, third of the cells, at a fifth of its former cost.
+     - minor
+     - The report has a column of fingers, and the job order counts the device lines that ngspice evaluates.
+     - tests/test_stress.py (test_report_text) and tests/test_build.py (test_costliest_cells_start_first).
+
+These cases held in the review: m=8 against eight devices agreed in the on-current, the off leakage to the seventh digit and every capacitance term; buf_8's old and new netlists gave the same printed digits of delay, slew, supply charge and static current; the step-mean check passed every window of the 30 and failed none that the point check had passed under gear; the other combinational windows moved by 0.01% or less between holds of 1 and 4 ms; and with a shift of 0.02 V the aged point kept its rung whatever the guess.
+
+Two cuts came after the review and were not reviewed. The first transient of a point whose second edge runs from its operating point ends one step after the second input edge starts, with the last point of the same arc and state guessing the choice; tests/test_inner_settle.py requires mux2_1's and inv_1's edges to be equal under either guess at two points. The aged first guess scales the fresh point's transition by the two states' ratio at the nearest point both have run, because the fresh transition alone raised dlxtp_1's aged settle reruns from 128 to 168 in a side-by-side build; tests/test_run_helpers.py holds the rule.

@@ -23,6 +23,9 @@ force_op.sp    the current into the force at a DC operating point
 zcap.sp        the charge into a floating output while the force ramps it
 disable.sp     the times of a disable delay and of the current's fall
 current.sp     the current through the force at one time
+tail.sp        the options of an energy run (see Internal energy)
+stored.sp      the options of a latch's held leakage run
+tail_end.sp    the delay runs' options, set again after either
 =============  ================================================================
 
 Every measurement is an ngspice ``meas``, except the supply charge of an output edge and the charge into an input pin, which are trapezoid integrals of the source's current over the run's own time points. ngspice's ``meas integ`` missed it by 0.1% on steps of tens of picoseconds (240.33 against 240.07 fC for inv_1's rising output at 10 ps and 131.9 fF), and at a heavy load that is 8% of the internal energy. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
@@ -39,11 +42,11 @@ Delays run from the input's input_threshold_pct crossing to the output's output_
 
 The output must settle within 1% of the supply from its rail before each half window ends. A half window that is too short is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
-The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. The written energies come from the energy run (section Internal energy), whose own tolerances hold them, so the delay runs keep the default chgtol. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for, from the points already run for the same arc and state: the transition at the same load and the nearest other slew, scaled by the ratio of the two slews' transitions at the nearest load that both have run; else linear in load at each slew, then linear in slew; or else the transition of the nearest point already run. On mux2_1's A0 to X base grid the scaled guess cut the reruns from 43 to 26 of 98 points, in a scratch run on 2026-12-20. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
+The longest time step is a tenth of the faster of the point's two output transitions, and the half window, which starts where the input ramp ends, must hold eight of them, at least 200 ps. The input ramp needs no step of its own, because its corners are breakpoints of the transient, at which ngspice cuts its step. Every run uses reltol 1e-4 and trtol 1, so that ngspice's truncation error control resolves an inner node that a fast input moves faster than the output, such as node an of ebufn_1 behind a heavily loaded Z. The written energies come from the energy run (section Internal energy), whose own tolerances hold them, so the delay runs keep the default chgtol. Both sit on ladders with a ratio of √2 between rungs, starting at 0.05 ps for the step and 200 ps for the window: the step is the largest rung at or below its rule, and the window the smallest rung at or above it. A point is first run at the rungs that a guess of its transition calls for, from the points already run for the same arc and state: the transition at the same load and the nearest other slew, scaled by the ratio of the two slews' transitions at the nearest load that both have run; else linear in load at each slew, then linear in slew; or else the transition of the nearest point already run. On mux2_1's A0 to X base grid the scaled guess cut the reruns from 43 to 26 of 98 points, in a scratch run on 2026-12-20. The aged state's first guess at a point is the fresh state's transition at the same point, which the fresh state has always run first. It is run again until the rungs that its own transitions call for are the ones it ran with. A point's settings therefore follow from the point alone, so the order in which points and arcs run can't move a value. Where a transition sits on a rung boundary and the two rungs call for each other, the run with the finer step is kept. A window that does not settle is doubled, at most six times, and then the point fails with its cell, arc and point named.
 
 The step first followed the faster of the slew and the output transition, and the window held three ramp lengths. A fast input into a heavy load then ran a 0.8 ps step over nanoseconds, and a slow input into a small load held a settled output for three ramp lengths. In a scratch run on 2026-12-20, buf_8 at 10 ps and 1.14 pF took 16,129 time points at that step and 289 at a tenth of its output transition, with delays within 0.21% of a run at a quarter of the old step. Without the tighter tolerances the half-step rerun of ebufn_1's A to Z moved cell_fall by 0.81% at 10 ps and 66 fF.
 
-An inner node of the cell can still be moving when the output has settled, and the second edge of the run would then start from a state that a real input never leaves behind. Before the second edge starts, every node inside the cell must lie within 1% of the supply of its level at the DC operating point of that input state, which the leakage run keeps for every state. Where a node misses, the second edge is run again on its own, in a transient that starts from that operating point, and its delay, transition and energy come from that run. The choice is kept with the point, so that its half-step rerun makes the same one. ebufn_1 A to Z and mux2_1 A0 and A1 to X need this, because the node between the stacked devices of the off stack creeps in weak inversion for nanoseconds after the first edge. For ebufn_1 A to Z at 10 ps and 2.023 fF, cell_fall is 63.62 ps from the operating point against 62.14 ps after the rising edge (tests/test_inner_settle.py, run on 2026-12-20). The design review of this release found it (doc/design_review.rst, row 26).
+An inner node of the cell can still be moving when the output has settled, and the second edge of the run would then start from a state that a real input never leaves behind. Before the second edge starts, every node inside the cell must lie within 1% of the supply of its level at the DC operating point of that input state, which the leakage run keeps for every state. Where a node misses, the second edge is run again on its own, in a transient that starts from that operating point, and its delay, transition and energy come from that run. The choice is kept with the point, so that its half-step rerun makes the same one. Where the second edge runs on its own, the first transient ends one step after the second input edge starts, because ngspice's time points up to there are those of the whole run, and ending on the input's corner itself stopped some runs with a step too small. The last point of the same arc and state guesses the choice, and a wrong guess runs the whole transient again, so the guess saves time and moves no value (tests/test_inner_settle.py). The output must then settle within the second half window only where the second edge is measured in the run. ebufn_1 A to Z and mux2_1 A0 and A1 to X need this, because the node between the stacked devices of the off stack creeps in weak inversion for nanoseconds after the first edge. For ebufn_1 A to Z at 10 ps and 2.023 fF, cell_fall is 63.62 ps from the operating point against 62.14 ps after the rising edge (tests/test_inner_settle.py, run on 2026-12-20). The design review of this release found it (doc/design_review.rst, row 26).
 
 After the tables are complete, every point of every table is run again at half the step of its kept run, over the same window, and compared with the kept run. A delay may move by at most 0.5% of its own value or of its edge's transition, whichever is larger, and a transition by at most 0.5% of its value. A larger move stops the build of the cell. The build logs the largest move of each arc with its point. The plan reran only the point with the fastest output edge and the point with the largest step. A design review of the driver chain reran every grid point and found the largest moves elsewhere, on transitions at middle slews and small loads, about twice the moves at the chosen points (doc/design_review.rst, row 24). The edge's transition is the base for delays because a delay near zero (a fast input into a small load, or a slow input whose output switches early) would make any move look large.
 
@@ -61,7 +64,7 @@ The plan's first ceilings were four insertions an axis and 400 runs a corner. A 
 Driver chain
 ------------
 
-buf_1, buf_2, buf_4 and buf_8 are each two inverters. The output stage of buf_N is N unit fingers (an nFET of 0.65 µm and an hvt pFET of 1.0 µm, both 0.15 µm long, as in inv_1). The input stage of buf_2, buf_4 and buf_8 is one, two or four fingers of buf_1's input stage (0.42 µm and 0.64 µm), so each input stage drives about 3.1 times its own width. buf_1 keeps a smaller output stage of 0.52 µm and 0.79 µm. The fingers are separate devices. Each cell takes the area of the hd cell of the same name (3, 4, 6 and 12 sites), so that a design mapped onto these cells keeps the hd footprint.
+buf_1, buf_2, buf_4 and buf_8 are each two inverters. The output stage of buf_N is N unit fingers (an nFET of 0.65 µm and an hvt pFET of 1.0 µm, both 0.15 µm long, as in inv_1). The input stage of buf_2, buf_4 and buf_8 is one, two or four fingers of buf_1's input stage (0.42 µm and 0.64 µm), so each input stage drives about 3.1 times its own width. buf_1 keeps a smaller output stage of 0.52 µm and 0.79 µm. Each stage is one device per type with the finger count as ngspice's multiplier m, which scales every current and charge of the device, so ngspice evaluates the model once a stage instead of once a finger. In a scratch run on 2026-12-20, buf_8 with its 24 separate fingers and with four devices of m=4 and m=8 gave the same delays and transitions to seven digits and energies within 2e-5 at three points, and the four devices took a fifth of the CPU time. The stress analysis takes the threshold of one finger (NBTI ageing). Each cell takes the area of the hd cell of the same name (3, 4, 6 and 12 sites), so that a design mapped onto these cells keeps the hd footprint.
 
 The CI run of commit e9f6e82 (README.md, section Results) gave these figures. The tables of the three larger buffers grew to 9 by 7 or 9 by 8.
 
@@ -205,7 +208,9 @@ The energy of an output edge is written as rise_power and fall_power in the timi
 
 The energies first added the tail run's charge after the delay run's windows to the delay run's window energies, and counted the first edge's tail from where the delay run's second window ends. The first edge's charge between the end of its own window and that point went to the second edge, or nowhere where the second edge was run again from its operating point. With the half window of eight output transitions this grew, and the design review of the cost repair found it (doc/design_review.rst, row 38).
 
-The energy run is long and slow, so it runs with gear integration, reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, with a longest step of 1/50 of the hold, and at the operating point's gmin of 1e-15 S so that its steady current is the leakage that the operating point measured. With the default trapezoidal integration and gmin the current rang or settled picoamps away from the leakage, which over a hold of 1 ms is worth more than the tail. The delay runs then go back to their own settings. The run first took reltol 1e-6 and a longest step of 1/400 of the hold, until the cost table showed it at a third of a corner's core-seconds. In scratch runs on 2026-12-20 the present settings took 30% fewer time points and gave the whole edge energies within 0.1% of reltol 1e-6 at 1/100 of the hold: inv_1 A to Y at 10 ps and 142.4 fF 5.4707 against 5.4765 fJ rising and −1.2996 against −1.2995 fJ falling, at 10 ps and 21.65 fF 5.4172 against 5.4180 fJ, nand2_1 B to Y at 122.5 ps and 8.41 fF 7.8048 against 7.8077 fJ, and mux2_1 S to X (A0&!A1) at 53.13 ps and 0.5 fF 8.0703 against 8.0715 fJ falling. At inv_1's 466 ps and 5 fF the older settings read 4.8877 fJ where three other settings gave 4.8640 to 4.8649 fJ. A later scratch run on 2026-12-20 compared reltol 3e-6 with reltol 1e-6 at the same longest step of 1/50 of the hold at 16 points of five cells, the range ends among them. Thirteen agreed within 0.1% on both edges, and the other three differed by 0.52% on nand2_1 B to Y's rise at 1500 ps and 142 fF (8.0811 against 8.1231 fJ), 0.19% on mux2_1 S to X's rise at 1500 ps and 0.5 fF (12.6271 against 12.6037 fJ) and 0.15% on buf_8's fall at 122.5 ps and 6.41 fF (47.9064 against 47.9784 fJ), so the 0.1% holds at the five points above and not at every point (signoff/pending, review:tail-accuracy).
+The energy run uses trapezoidal integration with reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, a longest step of 1/50 of the hold, and the operating point's gmin of 1e-15 S, so that its steady current is the leakage that the operating point measured (decks/tail.sp). Under trapezoidal integration the trapezoid rule over the run's own time points gives every capacitance exactly the charge that its end voltages call for, so the load's charge, which can be a hundred times the internal energy, adds no error of its own. Under gear integration it does not, and the energies of a rising edge into a heavy load came out low by up to 0.3%. On long steps each point's current alternates about the step's mean by up to tens of nanoamps, so two rules apply. The check that the current is back at the leakage reads the mean over the last whole time step of each window (``step_mean`` in bench.py), and every window ends within its lead (a quarter of START) before a time point, where ngspice cut its step at the next input edge or ended the run. tests/test_held_energy.py holds the second rule on inv_1. A latch's held leakage run has no charge to integrate, and it keeps gear integration (decks/stored.sp). The delay runs then go back to their own settings.
+
+The energy run first took gear integration at reltol 1e-6 and a longest step of 1/400 of the hold, then gear at reltol 3e-6 and 1/50, until the cost table showed it at a third of a corner's core-seconds. A scratch run on 2026-12-20 compared gear at reltol 3e-6 and the present settings with trapezoidal and gear runs at reltol 1e-7, through the bench's energy runs, at 146 edge energies of inv_1, nand2_1, mux2_1, buf_1, buf_8 and dlxtp_1 (the range ends of every arc, a middle point and the latch's input energies). At the 119 edges where the two references agreed within 0.05%, gear at 3e-6 missed by a median of 0.030% and at most 0.699%, and the present settings by a median of 0.018% and at most 0.706%. At the other 27, where the references differed by up to 2.5%, the medians were 0.162% and 0.091% and the largest misses 2.15% and 1.54%. The present settings took 17% less CPU time on these runs. nand2_1 B to Y's rise at 1500 ps and 131 fF was 8.0987 fJ under gear at 3e-6 and 8.1562 fJ now, against 8.1595 and 8.1508 fJ from the two references, and buf_8's rise at 1500 ps and 1054 fF 41.054 fJ and 41.188 fJ, against 41.187 and 41.176 fJ. The 0.1% holds at most points and not at every point (signoff/pending, review:tail-accuracy). The latch's input energies also grow with the hold under either integration, by 4.6% from 1 ms to 2 ms for D at 10 ps with Q high, because a current within 1% of the leakage still carries 6% of that energy over 1 ms (signoff/pending, review:held-energy-hold).
 
 The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value, in the CI run of commit 8f39c57. The largest tails of that build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the end of its output's exponential approach to the rail, which the window's 1% rule leaves out. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
 
@@ -235,7 +240,28 @@ A corner's core-seconds are its kinds summed over its cells, with the ageing ana
 
 The bench loads the kit's section of the corner's process without its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells, and the rescap tables), which no cell uses. A load of dlxtp_1 with the whole section took 6.85 s of ngspice's CPU time and 0.20 s without the legacy files, and the model loads of the nine cells had come to 49 of the fresh corner's 611 core-seconds in a build on 2026-12-20. tests/test_model_section.py runs dlxtp_1's D to Q with the whole section and without it, and requires the same delays to 1e-9. The stress analysis and the timed paths load the same lines.
 
-With dlxtp_1, the nine cells took 577 core-seconds at tt_025C_1v80 and 580 at the aged corner in the CI run of commit 7fc912f (README.md, section Results), of which dlxtp_1 took 176 and 175. The development machine's speed moved by up to 25% over that day, and a build of the same code an hour earlier gave 544 core-seconds for the fresh corner, so the margin to the budget is small and a slow machine can fail a build on it. The CI run of commit 1e9bcde did: with the same transients and time points as the run of 1313a3c (8,713 and 6,728,248 in the fresh corner), its corners took 639 and 640 core-seconds against 582 and 578. A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
+A corner over its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner. The job's time outside every kind is printed beside the corners and counted in neither.
+
+The same workload does not take the same time on every run. With dlxtp_1, the nine cells took 577 core-seconds at tt_025C_1v80 and 580 at the aged corner in the CI run of commit 7fc912f, and 639 and 640 in the CI run of commit 1e9bcde, whose fresh corner ran the same 8,713 transients and 6,728,248 time points. The CI run of the landing of commit 34d6e32 took 684 core-seconds at the aged corner and failed on the budget. A second repair therefore cut real work: each stage of buf_2, buf_4 and buf_8 is one device of m fingers (Driver chain), the energy runs take trapezoidal integration (Internal energy), a point whose second edge runs from its operating point ends its first transient where the second edge starts (Delay, transition, window and step), and the aged state's first guess is the fresh state's transition at the same point, scaled by the two states' ratio at the nearest point that both have run. Builds of commit 34d6e32 and of this release ran side by side on 2026-12-20 on the development machine, started together with two workers each on two cores of their own (``taskset -c 0,1`` and ``2,3``):
+
+======================  ==============  ==============  ==============  ==============
+Run kind                tt_025C_1v80    tt_025C_1v80    aged10y         aged10y
+                        before          after           before          after
+======================  ==============  ==============  ==============  ==============
+model load              1.1             0.9             0.0             0.0
+leakage                 1.3             1.0             1.2             0.7
+capacitance             0.4             0.3             0.5             0.5
+max_capacitance search  7.6             6.1             7.1             5.8
+base grid               90.1            68.4            87.0            67.0
+refinement              59.7            42.3            59.5            42.6
+settle reruns           28.9            20.9            31.3            11.5
+half-step reruns        137.1           111.0           126.8           103.4
+energy tails            191.2           137.7           203.9           138.8
+constraints             30.1            37.9            26.3            26.8
+total                   547.4           426.7           543.6           397.1
+======================  ==============  ==============  ==============  ==============
+
+The ratios are 0.78 and 0.73. The constraints run the same trials before and after, so their 30.1 against 37.9 core-seconds shows how far two builds on this machine can differ for the same work. Two earlier pairs of side-by-side builds that day, on the code before the last two of the four changes, gave 584 and 603 against 474 and 468 core-seconds, and 670 and 675 against 521 and 501. On a machine as slow as the landing run of commit 34d6e32, the fresh corner would take about 0.78 of 684, or 534 core-seconds, which is 11% under the budget (signoff/pending, review:corner-budget-margin). The samples of this release moved no delay or transition by more than 0.21% and no constraint against the samples of commit 34d6e32. Their rise_power and fall_power moved by a median of 0.03%. More than 1% moved at one entry of dlxtp_1 (GATE's rise_power at 650.7 ps, 4.361 against 4.315 fJ) and at 44 fresh and 50 aged entries of ebufn_1's A to Z rise_power, whose values are at most 0.96 fJ there, against a C·V² of up to 214 fJ, and moved by at most 0.019 fJ.
 
 The step, window, load and energy rules of this release halved the cost of a corner. Builds of commit 3ea8611 (the cost table alone, on the rules before) and of commit e3d06df (the rules of this release) ran side by side on 2026-12-20 on the development machine, started together with four workers each on four cores of their own (``taskset -c 0-3`` and ``4-7``):
 
@@ -308,7 +334,7 @@ and zero at or below zero overdrive. models/bti.toml holds every parameter with 
 
 **Mission profile.** profiles/default.toml gives 10 years of stress at 125 °C and 1.8 V, with every input high with probability 0.5. A profile may give a probability per pin, keyed CELL/PIN or PIN. A profile at another stress temperature is refused, because the model has no cited activation energy. A probability outside 0 to 1, a negative lifetime, a stress supply that is not positive and a garbled file are refused with the file and key named.
 
-**Threshold.** Vth0 of every distinct pFET size (model, W and L) is found at the profile's stress temperature from the kit's model by a constant-current operating point: source and bulk at 0 V, the drain at −50 mV, and a high-gain controlled source that sets the gate so that |ID| is 100 nA · W/L. The loop's current must reach its target within 0.1%. A pFET with nf, m or mult other than 1 is refused, because the rule takes W/L of one device. tests/test_stress.py compares the rule with a second method, the linear extrapolation of an ID–VG sweep at |VDS| = 50 mV from its point of largest gm (less VDS/2). For W 1.0 µm and L 0.15 µm at 125 °C the constant-current Vth0 is −0.69901 V and the extrapolated |Vth| 0.67864 V, 20 mV apart against a limit of 100 mV. The same test holds every |Vth0| at 125 °C below its value at 25 °C. These are the thresholds of the four sizes of this release (the test's run on the development machine on 2026-12-20):
+**Threshold.** Vth0 of every distinct pFET size (model, W and L) is found at the profile's stress temperature from the kit's model by a constant-current operating point: source and bulk at 0 V, the drain at −50 mV, and a high-gain controlled source that sets the gate so that |ID| is 100 nA · W/L. The loop's current must reach its target within 0.1%. The rule takes W/L of one device. A pFET with m fingers in parallel shares the threshold of one finger, so the threshold deck places it without m, while a pFET with nf or mult other than 1 is refused, and so is an m that is not a whole number from 1. tests/test_stress.py compares the rule with a second method, the linear extrapolation of an ID–VG sweep at |VDS| = 50 mV from its point of largest gm (less VDS/2). For W 1.0 µm and L 0.15 µm at 125 °C the constant-current Vth0 is −0.69901 V and the extrapolated |Vth| 0.67864 V, 20 mV apart against a limit of 100 mV. The same test holds every |Vth0| at 125 °C below its value at 25 °C. These are the thresholds of the four sizes of this release (the test's run on the development machine on 2026-12-20):
 
 ============  ==============  ==============
 W (L 0.15)    Vth0 at 125 °C  Vth0 at 25 °C

@@ -121,16 +121,19 @@ def corner_costs(results):
 def job_order(cell_names):
     """The costliest cells first, so that no large cell starts last and ends
     the build alone. A point costs one transient for each run state of an arc,
-    and a transient's cost grows with the cell's devices, for which its sites
-    stand in (buf_8's transient cost twelve of inv_1's in CI). A latch's
+    and a transient's cost grows with the device lines that ngspice evaluates
+    at each time point, where a device of m fingers counts once (buf_8 ran
+    five times slower as 24 separate fingers than as four devices). A latch's
     constraint table costs about as much as an arc (dlxtp_1's three took 38
     core-seconds at tt, its two arcs' base grids 34)."""
     from .characterise.run import run_states
 
     def cost(name):
         cell = catalogue.cell(name)
-        return cell.sites * (sum(len(run_states(arc)) for arc in cell.arcs)
-                             + len(cell.constraints))
+        devices = sum(1 for line in cell.netlist_text().splitlines()
+                      if line[:1].lower() in ("x", "m"))
+        return devices * (sum(len(run_states(arc)) for arc in cell.arcs)
+                          + len(cell.constraints))
 
     return sorted(cell_names, key=lambda name: (-cost(name), name))
 

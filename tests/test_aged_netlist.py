@@ -71,6 +71,16 @@ def test_every_pfet_gets_one_source(name):
     assert len(re.findall(r"^VBTI_", text, re.M)) == len(devices)
 
 
+def test_parallel_devices_keep_their_count():
+    cell = cells.cell("sky130_fd_sc_hd__buf_8")
+    text = netlist.aged_text(cell, {"XMP0": 0.03, "XMP1": SHIFT})
+    report(text)
+    lines = text.splitlines()
+    at = lines.index("XMP1 X an_bti_xmp1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=8")
+    assert lines[at + 1] == "VBTI_XMP1 an_bti_xmp1 an 0.05"
+    assert "XMP0 an A_bti_xmp0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 m=4" in lines
+
+
 def test_zero_shift_passes():
     text = netlist.aged_text(cells.cell(NAND2), {"XMPA": 0.0, "XMPB": 0.0})
     assert reference.gate_sources(text, "aged.sp") == [("XMPA", "+", 0.0), ("XMPB", "+", 0.0)]

@@ -270,6 +270,7 @@ class StandInRun:
         self.bench = SimpleNamespace(where=lambda *_: name, session=session,
                                      own_capacitance={"Z": 0.0})
         self.cost = CornerCost(Ledger([name]), name)
+        self.points = SimpleNamespace(first=None)
 
     def measure_leakage(self):
         return []

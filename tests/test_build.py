@@ -120,8 +120,8 @@ def test_costliest_cells_start_first():
         order = [name.removeprefix("sky130_fd_sc_hd__") for name in build.job_order(given)]
         report_order = ", ".join(order)
         print(f"job order: {report_order}", flush=True)
-        assert order[:3] == ["mux2_1", "ebufn_1", "buf_8"]
-        assert order.index("buf_8") < order.index("nand2_1") < order.index("inv_1")
+        assert order[:3] == ["mux2_1", "ebufn_1", "nand2_1"]
+        assert order.index("nand2_1") < order.index("buf_8") < order.index("inv_1")
 
 
 @pytest.mark.parametrize("job", ["characterise", "analyse"])

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from benches import CORNER, in_worker, open_run, report
+from benches import CORNER, in_worker, in_worker_with, open_run, report
 from otdrift import cells, kit
 from otdrift.characterise.bench import Bench
 from otdrift.spice import SpiceError
@@ -110,3 +110,45 @@ def test_index_below_own_capacitance_is_refused(index, refused):
     else:
         bench.set_loads("Z", index)
         assert len(bench.session.commands) == 1
+
+
+# a run that ends where the second edge starts gives the first edge of the whole run
+MUX2 = cells.cell("sky130_fd_sc_hd__mux2_1")
+INV_1 = cells.cell("sky130_fd_sc_hd__inv_1")
+GUESS_POINTS = ((10e-12, 0.5e-15), (1.5e-9, 50e-15))
+
+
+def guessed_pairs(name, workdir):
+    """Each point's edges and choice with the second edge guessed to run on
+    its own and guessed not to, at the point's own kept step and window."""
+    cell = cells.cell(name)
+    run = open_run(cell, workdir)
+    run.measure_leakage()
+    arc = cell.arcs[0]
+    state = arc.states[0]
+    found = []
+    for slew, load in GUESS_POINTS:
+        run.simulate(arc, slew, load)
+        settings = run.settings[(arc, state, slew, load)]
+        pairs = {}
+        for guess in (False, True):
+            runs = run.bench.runs
+            edges = run.bench.edge_pair(arc, state, slew, load, settings["half"],
+                                        settings["step"], run.leak_after(arc, state),
+                                        expect_dc=guess)
+            pairs[guess] = ([(e.delay, e.transition, e.energy, e.rising) for e in edges],
+                            run.bench.last_second_from_dc, run.bench.runs - runs)
+            report(f"{cell.name} at {slew * 1e12:g} ps and {load * 1e15:g} fF, guess {guess}: "
+                   f"second edge on its own {pairs[guess][1]}, {pairs[guess][2]} transients")
+        found.append(pairs)
+    return found
+
+
+@pytest.mark.parametrize("cell, alone", [(MUX2, True), (INV_1, False)])
+def test_a_guess_of_the_second_edge_moves_no_value(tmp_path, cell, alone):
+    for pairs in in_worker_with(guessed_pairs, cell.name, str(tmp_path)):
+        assert pairs[True][:2] == pairs[False][:2]
+        assert pairs[True][1] is alone
+        # a right guess runs the first half alone, and a wrong one runs it again whole
+        assert pairs[True][2] == 2
+        assert pairs[False][2] == (2 if alone else 1)

@@ -152,6 +152,26 @@ def test_estimate_below_zero_falls_back_on_the_nearest_point():
     assert points.estimate(1e-10, 5e-15, "arc", "state") == pytest.approx(100e-12, rel=1e-9)
 
 
+def test_estimate_takes_the_same_point_of_the_first_state():
+    first = points_with({1e-10: [(1e-15, 21e-12), (3e-15, 43e-12), (9e-15, 90e-12)],
+                         3e-10: [(3e-15, 80e-12)]}, 1e-9)
+    points = points_with({}, 1e-9)
+    points.first = first
+    # no point shared yet: the first state's transition as it is
+    assert points.estimate(1e-10, 3e-15, "arc", "state") == 43e-12
+
+    # else scaled by the ratio at the nearest shared point, whichever side it lies
+    points.rows[("arc", "state")] = {1e-10: [(1e-15, 23.1e-12)], 3e-10: [(3e-15, 96e-12)]}
+    assert points.estimate(1e-10, 3e-15, "arc", "state") == pytest.approx(43e-12 * 1.1,
+                                                                         rel=1e-9)
+    assert points.estimate(1e-10, 9e-15, "arc", "state") == pytest.approx(90e-12 * 1.2,
+                                                                         rel=1e-9)
+
+    # a point, arc or state that the first state has not run falls back on the own rules
+    assert points.estimate(3e-10, 1e-15, "arc", "state") == pytest.approx(1e-9, rel=1e-9)
+    assert points.estimate(1e-10, 3e-15, "other", "state") == pytest.approx(3e-9, rel=1e-9)
+
+
 # step and window ladders
 def test_step_rung_is_at_or_below_its_limit():
     for limit in (0.05e-12, 0.07e-12, 1e-12, 1.5e-12, 11.85e-12):
@@ -232,7 +252,7 @@ class FakeBench:
         return [], slew / 0.6
 
     def edge_pair(self, arc, state, slew, load, half, step, leak_after=None,
-                  second_from_dc=None):
+                  second_from_dc=None, expect_dc=False):
         self.calls.append((half, step))
         self.last_step = step / run.RUNG if step in self.stops else step
         if half < self.settle_time:
@@ -383,6 +403,39 @@ def test_to_point_in_either_edge_order():
 
 
 # tail runs
+def test_step_mean_reads_through_alternation():
+    """Trapezoidal integration after long steps: each point alternates about
+    the leakage by a nanoamp while every step's mean is the leakage."""
+    leakage = 1.5e-12
+    times = [0.0, 1e-9, 2e-5, 4e-5, 6e-5, 8e-5]
+    currents = [1e-6, 3e-9] + [leakage + (-1) ** k * 1e-9 for k in range(4)]
+    assert bench.step_mean(times, currents, 8e-5) == pytest.approx(leakage, rel=1e-9, abs=0)
+    assert bench.back_to_leakage(bench.step_mean(times, currents, 8e-5), leakage)
+    assert not bench.back_to_leakage(currents[-1], leakage)
+    # a stop inside a step reads the last whole step before it
+    assert bench.step_mean(times, currents, 7e-5) == pytest.approx(leakage, rel=1e-9, abs=0)
+    assert bench.step_mean(times, currents, 1.5e-5) == pytest.approx((1e-6 + 3e-9) / 2)
+
+
+def test_step_mean_of_a_current_still_falling_is_no_leakage():
+    leakage = 1.5e-12
+    times = [0.0, 1e-5, 2e-5, 3e-5]
+    currents = [leakage * 1.2, leakage * 1.1, leakage * 1.05, leakage * 1.03]
+    assert bench.step_mean(times, currents, 3e-5) == pytest.approx(leakage * 1.04, rel=1e-9)
+    assert not bench.back_to_leakage(bench.step_mean(times, currents, 3e-5), leakage)
+
+
+@pytest.mark.parametrize("times, values, stop", [
+    ([0.0, 1e-9], [1.0, 2.0], 0.5e-9),     # no whole step by the stop
+    ([1e-9, 2e-9], [1.0, 2.0], 0.0),       # stop before the run
+    ([0.0], [1.0], 1e-9),                  # one point
+    ([0.0, 1e-9, 2e-9], [1.0, 2.0], 2e-9),  # a value short
+])
+def test_step_mean_without_a_step_fails(times, values, stop):
+    with pytest.raises(SpiceError, match="no time step ends by"):
+        bench.step_mean(times, values, stop)
+
+
 @pytest.mark.parametrize("leakage", [2e-12, -2e-12, 0.0])
 def test_back_to_leakage_around_its_limit(leakage):
     limit = 0.01 * abs(leakage) + 1e-15

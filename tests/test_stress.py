@@ -143,7 +143,7 @@ def test_single_device_keys_at_one_pass(tmp_path, key):
     assert stress.pfets(cell)[0].parameters[key] == "1"
 
 
-@pytest.mark.parametrize("key", ["nf", "m", "mult"])
+@pytest.mark.parametrize("key", ["nf", "mult"])
 def test_single_device_keys_above_one_fail(tmp_path, key):
     cell = variant(tmp_path, "w=1.0 l=0.15\nXMPB", f"w=1.0 l=0.15 {key}=2\nXMPB")
     with pytest.raises(bti.AgeingError) as caught:
@@ -151,6 +151,39 @@ def test_single_device_keys_above_one_fail(tmp_path, key):
     report(f"{key}=2: {caught.value}")
     assert cell.netlist in str(caught.value)
     assert f"XMPA has {key}=2" in str(caught.value)
+
+
+def test_parallel_devices_share_the_size_of_one(tmp_path):
+    cell = variant(tmp_path, "w=1.0 l=0.15\nXMPB", "w=1.0 l=0.15 m=8\nXMPB")
+    parallel, single = stress.pfets(cell)
+    assert parallel.parameters["m"] == "8"
+    assert parallel.size == single.size
+    assert parallel.single == {"w": "1.0", "l": "0.15"}
+    assert (parallel.fingers, single.fingers) == (8, 1)
+
+
+@pytest.mark.parametrize("count", ["two", "0", "1.5", "-2", "nan", "inf"])
+def test_garbled_parallel_count_fails(tmp_path, count):
+    cell = variant(tmp_path, "w=1.0 l=0.15\nXMPB", f"w=1.0 l=0.15 m={count}\nXMPB")
+    with pytest.raises(bti.AgeingError) as caught:
+        stress.pfets(cell)
+    report(f"m={count}: {caught.value}")
+    assert f"XMPA has m={count}; m counts devices in parallel" in str(caught.value)
+
+
+def test_threshold_deck_places_one_device(tmp_path):
+    """A size whose first user has m=8 sets the threshold of one device, else
+    the loop's target current, which is that of one device, would flow at a
+    lower |VG|."""
+    cell = variant(tmp_path, "w=1.0 l=0.15\nXMPB", "w=1.0 l=0.15 m=8\nXMPB")
+    model, profile = model_and_profile()
+    device = stress.pfets(cell)[0]
+    deck = stress._deck([cell], [cell.netlist_text()], [(device, 1e-7)], profile,
+                        kit.model_path(), "tt", model)
+    lines = [line for line in deck.splitlines() if line.startswith("xt1 ")]
+    report(lines[0])
+    assert lines == [f"xt1 t1_d t1_g 0 0 {PFET} w=1.0 l=0.15"]
+    assert "XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 m=8" in deck
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -389,7 +422,10 @@ def test_report_text(hot):
     assert "probability 0.5" in text
     assert f"## {NAND2}" in lines
     row = next(line for line in lines if line.startswith("| XMPA | 1 | 0.15 | A |"))
-    assert row.split("|")[5:9] == [" -0.69901 ", " 0.5 ", " 1.10099 ", " 58.36 "]
+    assert row.split("|")[5:10] == [" -0.69901 ", " 0.5 ", " 1.10099 ", " 58.36 ", " 1 "]
+    buf_8 = lines[lines.index("## sky130_fd_sc_hd__buf_8"):]
+    row = next(line for line in buf_8 if line.startswith("| XMP1 | 1 | 0.15 | an |"))
+    assert row.split("|")[9] == " 8 "
 
 
 # the source that picks a closed latch's operating point

@@ -13,6 +13,9 @@ from .model import AgeingError, mean_shift
 MOSFET_MODEL = re.compile(r"sky130_fd_pr__[np]fet", re.I)
 PFET_MODEL = re.compile(r"sky130_fd_pr__pfet", re.I)
 SINGLE_DEVICE = ("nf", "m", "mult")
+# m is a count of equal devices in parallel, each with the threshold of one;
+# nf and mult reshape or rescale the device, which the threshold rule can't take
+PARALLEL = "m"
 GROUND = ("0", "gnd")
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
@@ -51,6 +54,19 @@ class Device:
                                 if key.lower() not in SINGLE_DEVICE))
         return (self.model.lower(), geometry)
 
+    @property
+    def fingers(self):
+        """How many equal devices the line places in parallel."""
+        return next((int(float(value)) for key, value in self.parameters.items()
+                     if key.lower() == PARALLEL), 1)
+
+    @property
+    def single(self):
+        """The parameters of one of its parallel devices, which the threshold
+        deck places."""
+        return {key: value for key, value in self.parameters.items()
+                if key.lower() != PARALLEL}
+
 
 @dataclass
 class DeviceStress:
@@ -64,6 +80,7 @@ class DeviceStress:
     duty: float
     overdrive_v: float
     shift_v: float
+    fingers: int = 1
 
 
 @dataclass
@@ -165,11 +182,17 @@ def pfets(cell):
             raise AgeingError(f"{where}: {name} has {len(nodes)} nodes; a MOSFET has drain, "
                               "gate, source and body")
 
-        # the threshold rule takes W/L of one device
+        # the threshold rule takes W/L of one device; m places equal ones in parallel
         for key, value in parameters.items():
-            if key.lower() in SINGLE_DEVICE and _plain(value) != 1.0:
+            if key.lower() == PARALLEL:
+                count = _plain(value)
+                if not isinstance(count, float) or not math.isfinite(count) or count < 1 \
+                        or count != int(count):
+                    raise AgeingError(f"{where}: {name} has {key}={value}; m counts devices "
+                                      "in parallel, a whole number from 1")
+            elif key.lower() in SINGLE_DEVICE and _plain(value) != 1.0:
                 raise AgeingError(f"{where}: {name} has {key}={value}; the threshold rule "
-                                  "takes W/L of a single device, so nf, m and mult must be 1")
+                                  "takes W/L of a single device, so nf and mult must be 1")
 
         found.append(Device(name, *nodes, model, parameters,
                             _size(where, name, parameters, "w"),
@@ -206,7 +229,7 @@ def _deck(cells, texts, sizes, profile, models_path, process, model):
 
     # add one threshold loop per size
     for index, (device, target) in enumerate(sizes, 1):
-        geometry = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+        geometry = " ".join(f"{key}={value}" for key, value in device.single.items())
         lines += [f"* threshold of {device.model} {geometry}",
                   f"vt{index}_d t{index}_d 0 {-model.threshold_vds_v:.10g}",
                   f"et{index} t{index}_g 0 vol='{LOOP_GAIN:g}*(i(vt{index}_d) - {target:.10e})'",
@@ -402,7 +425,8 @@ def stresses(levels, model, profile):
             vth0 = levels.vth0[cell][device.name]
             results[cell].append(DeviceStress(
                 cell, device.name, device.model, device.w_um, device.l_um, device.gate,
-                vth0, duty, supply - abs(vth0), mean_shift(model, profile, vth0, duty)))
+                vth0, duty, supply - abs(vth0), mean_shift(model, profile, vth0, duty),
+                device.fingers))
     return results
 
 
@@ -424,12 +448,12 @@ def report_text(results, model, profile):
         lines += ["", f"## {cell}", "",
                   f"| Device | W (um) | L (um) | Gate | Vth0 at "
                   f"{profile.stress_temperature_c:g} C (V) | Duty | Overdrive (V) | "
-                  "Shift (mV) |",
-                  "| --- | ---: | ---: | --- | ---: | ---: | ---: | ---: |"]
+                  "Shift (mV) | Fingers |",
+                  "| --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: |"]
         for row in rows:
             lines.append(f"| {row.device} | {row.w_um:g} | {row.l_um:g} | {row.gate} | "
                          f"{row.vth0_v:.5f} | {row.duty:.4g} | {row.overdrive_v:.5f} | "
-                         f"{row.shift_v * 1e3:.2f} |")
+                         f"{row.shift_v * 1e3:.2f} | {row.fingers} |")
     return "\n".join(lines) + "\n"
 
 

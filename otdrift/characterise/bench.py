@@ -59,6 +59,18 @@ def value_at(times, values, when):
     return values[k - 1] + share * (values[k] - values[k - 1])
 
 
+def step_mean(times, values, stop):
+    """The mean of a sampled current over the last time step that ends at or
+    before stop, which is the charge over that step by the trapezoid rule
+    divided by its length. Under trapezoidal integration a point's current
+    after a long step alternates about that mean, while the charge over the
+    step is what the capacitances took."""
+    last = bisect.bisect_right(times, stop) - 1
+    if last < 1 or len(values) != len(times):
+        raise SpiceError(f"no time step ends by {stop:.4g} s in a run of {len(times)} points")
+    return (values[last] + values[last - 1]) / 2
+
+
 def integral(times, values, start, stop):
     """Trapezoid integral of a sampled waveform from start to stop, with the
     values at the two ends interpolated linearly."""
@@ -272,10 +284,13 @@ class Bench:
         return found
 
     # one transient with a rising then a falling edge on one input
-    def pulse(self, pin, state, slew, output, load, half, step, where, hold=0.0):
+    def pulse(self, pin, state, slew, output, load, half, step, where, hold=0.0,
+              first_only=False):
         """Run the transient; return the edge times, how far before each edge its
         charge window opens, and the ramp length. A hold, for the tail runs,
-        puts that much more time after each half window."""
+        puts that much more time after each half window. first_only ends the
+        run one step after the second edge starts; ngspice's points up to there
+        are the same as in the whole run."""
         for other, level in state:
             self.set_level(other, level)
         rise_points, length = self.ramp(slew, True)
@@ -288,7 +303,10 @@ class Bench:
         self.set_pwl(pin, wave)
         self.set_loads(output, load)
         self.release_forces()
-        self.last_step = self.session.tran(step, t_end, where,
+        # ngspice can stop with a step too small where a run ends on an input
+        # corner, so a first half ends one step into the second edge
+        stop = t_fall + step if first_only else t_end
+        self.last_step = self.session.tran(step, stop, where,
                                            longest=hold / TAIL_STEPS if hold else None)
         self.runs += 1
 
@@ -297,12 +315,15 @@ class Bench:
         return t_rise, t_fall, t_end, min(START, half) / 4, length
 
     def edge_pair(self, arc, state, slew, load, half, step, leak_after=None,
-                  second_from_dc=None):
+                  second_from_dc=None, expect_dc=False):
         """Both output edges of one transient. The second edge is run again on its
         own from the operating point of its starting state where an inner node
         has not settled within 1% of the supply when it starts, or where
         second_from_dc says so; second_from_dc None lets the run decide, and the
-        choice is kept in last_second_from_dc."""
+        choice is kept in last_second_from_dc. Where the second edge will run
+        on its own, or expect_dc guesses so, the transient ends where the second
+        edge starts; a wrong guess runs the whole transient, so a guess moves
+        no value."""
         self.last_second_from_dc = False
         if arc.kind == ENABLE:
             return self.enable_pair(arc, state, slew, load, half, step)
@@ -315,17 +336,13 @@ class Bench:
         high = dict(state, **{arc.related: 1})
         if tuple(sorted(high.items())) not in self.dc_levels:
             self.leakage(high)
+        first_only = second_from_dc or (second_from_dc is None and expect_dc)
         t_rise, t_fall, t_end, lead, _ = self.pulse(arc.related, state, slew, arc.output, load,
-                                                    half, step, where)
+                                                    half, step, where, first_only=first_only)
 
-        # both halves must settle before anything is measured
+        # the first half must settle before anything is measured
         first_rising = arc.sense == "positive_unate"
-        levels = []
-        for at, rising in ((t_fall, first_rising), (t_end, not first_rising)):
-            value = self.run_commands("settle.sp", where, output=net(arc.output),
-                                      at=f"{at - 1e-13:.10e}")["level"]
-            levels.append(settled(value, self.vdd if rising else 0.0, self.vdd))
-        if not all(levels):
+        if not self._settled_at(arc.output, t_fall, first_rising, where):
             self.session.destroy_plots()
             return None
 
@@ -333,6 +350,16 @@ class Bench:
         if second_from_dc is None:
             second_from_dc = bool(self.unsettled_nodes(high, t_fall - 1e-13))
         self.last_second_from_dc = second_from_dc
+        if first_only and not second_from_dc:
+            self.session.destroy_plots()
+            t_rise, t_fall, t_end, lead, _ = self.pulse(arc.related, state, slew, arc.output,
+                                                        load, half, step, where)
+
+        # the second half too, where it is measured in this run
+        if not second_from_dc and not self._settled_at(arc.output, t_end, not first_rising,
+                                                       where):
+            self.session.destroy_plots()
+            return None
 
         windows = ((t_rise, t_rise - lead, t_fall - lead, True),
                    (t_fall, t_fall - lead, t_end, False))
@@ -347,6 +374,13 @@ class Bench:
                 return None
             results.append(second)
         return results
+
+    def _settled_at(self, output, at, rising, where):
+        """Whether the output lies within 1% of the supply from its rail just
+        before at."""
+        value = self.run_commands("settle.sp", where, output=net(output),
+                                  at=f"{at - 1e-13:.10e}")["level"]
+        return settled(value, self.vdd if rising else 0.0, self.vdd)
 
     def _edge(self, arc, first_rising, input_rising, start, charge_from, charge_to, load,
               leak_after, where):
@@ -428,8 +462,8 @@ class Bench:
         its windows as (key, start, stop, leakage power, load charged); each
         window's energy is the supply's charge over it times the supply, less
         the leakage over it and the load's C·V². The hold doubles, at most
-        TAIL_TRIES times, until the current at the end of every window is
-        within TAIL_SHARE of its leakage."""
+        TAIL_TRIES times, until the current over the last time step of every
+        window is within TAIL_SHARE of its leakage."""
         hold = TAIL_HOLD
         self.run_commands("tail.sp", where)
         try:
@@ -442,7 +476,7 @@ class Bench:
                     charge = -integral(times, currents, start, min(stop, times[-1]))
                     energies[key] = charge * self.vdd - leak * (stop - start) \
                         - charged * self.vdd ** 2
-                    current = -value_at(times, currents, stop - hold * 1e-6)
+                    current = -step_mean(times, currents, min(stop, times[-1]))
                     quiet &= back_to_leakage(current, leak / self.vdd)
                 self.session.destroy_plots()
                 if quiet:

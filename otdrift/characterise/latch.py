@@ -104,7 +104,7 @@ def stored_leakage(bench, levels, stored):
                         + f" holding {latch.output}={stored}")
     hold = TAIL_HOLD
     with bench.cost.kind("leakage"):
-        bench.run_commands("tail.sp", where)
+        bench.run_commands("stored.sp", where)
         try:
             for _ in range(TAIL_TRIES + 1):
                 gate, data = Wave(bench, 1), Wave(bench, stored)

@@ -74,6 +74,9 @@ class Points:
         self.bench = bench
         self.transitions = {}          # (slew, load) -> faster output transition
         self.rows = {}                 # (arc, state) -> {slew: [(load, transition)]}
+        # the points of the state that runs each point of the same grid first
+        self.first = None
+        self.second_from_dc = {}       # (arc, state) -> the last point's choice
 
     def estimate(self, slew, load, arc=None, state=None):
         """Expected output transition. From the arc and state's own points: the
@@ -81,9 +84,16 @@ class Points:
         that both have run; else, where there are two loads at each of two
         slews, linear in load at each slew and then linear in slew, between the
         neighbours or beyond the last two; otherwise the nearest point run so
-        far. A better guess only saves reruns, because a point keeps the rungs
-        that its own run calls for."""
+        far. Ahead of all these comes the same point of the state that runs
+        first (the fresh state for the aged one), scaled by the two states'
+        ratio at the nearest point that both have run. A better guess only
+        saves reruns, because a point keeps the rungs that its own run calls
+        for."""
         rows = self.rows.get((arc, state), {})
+        if self.first is not None:
+            guess = self._from_first(self.first.rows.get((arc, state), {}), rows, slew, load)
+            if guess:
+                return guess
         scaled = self._scaled(rows, slew, load)
         if scaled:
             return scaled
@@ -106,6 +116,28 @@ class Points:
         nearest = min(sorted(self.transitions), key=distance)
         scale = load / nearest[1] if nearest[1] > 0 else 1.0
         return self.transitions[nearest] * max(1.0, scale)
+
+    @staticmethod
+    def _from_first(first, rows, slew, load):
+        """The first state's transition at this point, times the ratio of the
+        two states' transitions at the nearest point that both have run (in
+        log slew and log load), or alone where they share none; None where the
+        first state has not run the point."""
+        known = dict(first.get(slew, []))
+        if load not in known:
+            return None
+        floor = 1e-18
+        best = None
+        for other, pairs in rows.items():
+            theirs = dict(first.get(other, []))
+            for shared, own in pairs:
+                if shared in theirs:
+                    key = (math.hypot(math.log(other / slew),
+                                      math.log(max(shared, floor) / max(load, floor))),
+                           other, shared)
+                    if best is None or key < best[0]:
+                        best = (key, own / theirs[shared])
+        return known[load] * (best[1] if best else 1.0)
 
     @staticmethod
     def _scaled(rows, slew, load):
@@ -146,7 +178,9 @@ class Points:
             step, half = ladder(*wanted, extra)
             rerun = self.bench.cost.kind("settle reruns") if attempt else contextlib.nullcontext()
             with rerun:
-                edges = self.bench.edge_pair(arc, state, slew, load, half, step, leak_after)
+                edges = self.bench.edge_pair(
+                    arc, state, slew, load, half, step, leak_after,
+                    expect_dc=self.second_from_dc.get((arc, state), False))
             if edges is None:
                 extra += 2
                 if extra > 2 * WINDOW_TRIES:
@@ -161,6 +195,7 @@ class Points:
                 row.append((load, fastest))
             settings = {"half": half, "step": self.bench.last_step,
                         "second_from_dc": self.bench.last_second_from_dc}
+            self.second_from_dc[(arc, state)] = settings["second_from_dc"]
             tried[wanted] = (edges, settings)
             called = rungs(fastest, share)
             if called == wanted:
@@ -658,6 +693,8 @@ def characterise(runs, log=print):
     for each run, in the order given."""
     started = time.time()
     first = runs[0]
+    for run in runs[1:]:
+        run.points.first = first.points
     cell, header = first.cell, first.header
     slews = geometric(FIRST_SLEW, header.max_transition, BASE_POINTS)
     leakage = {}
