@@ -419,9 +419,7 @@ class Bench:
         self.last_step = self.session.tran(step, t_end, where)
         self.runs += 1
         first_rising = arc.sense == "positive_unate"
-        value = self.run_commands("settle.sp", where, output=net(arc.output),
-                                  at=f"{t_end - 1e-13:.10e}")["level"]
-        if not settled(value, 0.0 if first_rising else self.vdd, self.vdd):
+        if not self._settled_at(arc.output, t_end, not first_rising, where):
             self.session.destroy_plots()
             return None
         lead = min(START, half) / 4
