@@ -321,9 +321,9 @@ class Bench:
         has not settled within 1% of the supply when it starts, or where
         second_from_dc says so; second_from_dc None lets the run decide, and the
         choice is kept in last_second_from_dc. Where the second edge will run
-        on its own, or expect_dc guesses so, the transient ends where the second
-        edge starts; a wrong guess runs the whole transient, so a guess moves
-        no value."""
+        on its own, or expect_dc guesses so, the transient ends one step after
+        the second edge starts; a wrong guess runs the whole transient, so a
+        guess moves no value."""
         self.last_second_from_dc = False
         if arc.kind == ENABLE:
             return self.enable_pair(arc, state, slew, load, half, step)
