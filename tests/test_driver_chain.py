@@ -9,8 +9,9 @@ from benches import CASES, CORNER, in_worker, near, open_run, report
 from otdrift import cells, kit
 from otdrift.characterise.grid import Table, geometric
 from otdrift.characterise.run import (BASE_POINTS, FIRST_LOAD, FIRST_SLEW, HALF_STEP_PCT, RUNG,
-                                      STEP_BASE, first_rising, from_point, ladder, rungs,
-                                      run_states, step_differences, step_rung)
+                                      STEP_BASE, edge_energies, edge_pair, first_rising,
+                                      from_point, ladder, rungs, run_states, step_differences,
+                                      step_rung)
 from otdrift.spice import Session
 
 BUF_8 = cells.cell("sky130_fd_sc_hd__buf_8")
@@ -47,21 +48,21 @@ def range_ends(run, arc, max_capacitance):
         point = run.windows[(arc, state, slew, load)]
         transition = min(point["transition_rise"], point["transition_fall"])
         called = ladder(*rungs(transition))
-        short = run.bench.edge_pair(arc, state, slew, load, settings["half"] / 4,
-                                    settings["step"], run.leak_after(arc, state))
+        short = edge_pair(run.bench, arc, state, slew, load, settings["half"] / 4,
+                          settings["step"], run.leak_after(arc, state))
         kept = from_point(point, first_rising(arc))
-        finer = run.bench.edge_pair(arc, state, slew, load, settings["half"],
-                                    settings["step"] / 2, run.leak_after(arc, state),
-                                    second_from_dc=settings["second_from_dc"])
-        longer = run.bench.edge_pair(arc, state, slew, load, 2 * settings["half"],
-                                     settings["step"], run.leak_after(arc, state),
-                                     second_from_dc=settings["second_from_dc"])
+        finer = edge_pair(run.bench, arc, state, slew, load, settings["half"],
+                          settings["step"] / 2, run.leak_after(arc, state),
+                          second_from_dc=settings["second_from_dc"])
+        longer = edge_pair(run.bench, arc, state, slew, load, 2 * settings["half"],
+                           settings["step"], run.leak_after(arc, state),
+                           second_from_dc=settings["second_from_dc"])
         found = {}
         if name == "fastest into max_capacitance" and arc.kind == "combinational":
             # the step of the first rule, the faster of slew and transition over ten
             first_rule = STEP_BASE * RUNG ** step_rung(min(slew, transition) / 10)
-            energies = [run.bench.edge_energies(arc, state, slew, load, settings["half"], step,
-                                                run.leak_after(arc, state))
+            energies = [edge_energies(run.bench, arc, state, slew, load, settings["half"], step,
+                                      run.leak_after(arc, state))
                         for step in (settings["step"], first_rule)]
 
             # an energy is the supply's charge less the load's, which the energy run

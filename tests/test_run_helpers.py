@@ -524,8 +524,10 @@ class HalfStepCase:
                 self.run.windows[(arc, (), slew, load)] = run.to_point(edges)
         kept = self.run.bench.edge_pair
 
-        def moved(arc_, state, slew, load, half, step, leak_after=None, second_from_dc=None):
-            edges = kept(arc_, state, slew, load, half, step, leak_after, second_from_dc)
+        def moved(arc_, state, slew, load, half, step, leak_after=None, second_from_dc=None,
+                  expect_dc=False):
+            edges = kept(arc_, state, slew, load, half, step, leak_after, second_from_dc,
+                         expect_dc)
             share = (moves or {at: move}).get((slew, load), 0.0)
             edges[0].delay += share * edges[0].transition
             return edges

@@ -12,6 +12,7 @@ import pytest
 from benches import CASES, CORNER, near, open_run, report
 from otdrift import cells, kit
 from otdrift.cells import DISABLE, CellError
+from otdrift.characterise import three_state
 from otdrift.characterise.bench import FORCE_SIEMENS
 from otdrift.characterise.grid import geometric
 from otdrift.characterise.run import BASE_POINTS, FIRST_SLEW, floats, ladder, rungs
@@ -253,7 +254,8 @@ def ideal_cap(workdir):
     step, half = ladder(*rungs(slew))
     found = {}
     for a in (0, 1):
-        charges = run.bench.output_charge("Z", {"A": a, "TE_B": 1}, slew, half, step)
+        charges = three_state.output_charge(run.bench, "Z", {"A": a, "TE_B": 1}, slew, half,
+                                            step)
         # the same signs as CellRun.output_capacitance: the force drives charge
         # into Z while it rises, out of the sense source's positive node
         found[f"A={a}"] = {"rise": -charges["rise"] / VDD, "fall": charges["fall"] / VDD}
@@ -362,7 +364,7 @@ def test_disable_delay_against_gate_thresholds(bench_disable_figures, hand_disab
            f"(TE_B must pass {VDD - hand['vth_p']:.4f} V), Vth of XMNT {hand['vth_n']:.4f} V")
     values = disable_values(bench_disable_figures, hand)
     for edge, (bench, gate, _) in values.items():
-        report(f"disable {edge} at {DISABLE_SLEW * 1e12:.4g} ps: Bench.disable_pair "
+        report(f"disable {edge} at {DISABLE_SLEW * 1e12:.4g} ps: disable_pair "
                f"{bench * 1e12:.3f} ps, gate crossing {gate * 1e12:.3f} ps")
 
     # 0 to Z (cell_rise) is the te inverter's delay plus XMNT turning off, about
@@ -406,7 +408,7 @@ def test_disable_delay_against_ideal_source(bench_disable_figures, hand_disable_
         assert abs(hand[f"left_{name}"]) <= ONE_PERCENT * abs(enabled), \
             f"the hand deck's {name} copy has not floated by the end of its run"
     for edge, (bench, _, ideal) in disable_values(bench_disable_figures, hand).items():
-        report(f"disable {edge}: Bench.disable_pair {bench * 1e12:.3f} ps, ideal source "
+        report(f"disable {edge}: disable_pair {bench * 1e12:.3f} ps, ideal source "
                f"{ideal * 1e12:.3f} ps")
         assert abs(bench - ideal) <= 0.5e-12, edge
 
@@ -437,7 +439,7 @@ def test_disable_delay_against_quasi_static(quasi_static_figures):
     quasi, one, zero = quasi_static_values(figures)
     report(f"A=1, Z held at 0 V: {figures['enabled'] * 1e6:.3f} uA at TE_B=0, a tenth at "
            f"V10 = {figures['level']:.5f} V against a threshold of {figures['threshold']:.4f} V")
-    report(f"disable 1 to Z at {figures['slew'] * 1e12:.5g} ps: Bench.disable_pair "
+    report(f"disable 1 to Z at {figures['slew'] * 1e12:.5g} ps: disable_pair "
            f"{one * 1e12:.3f} ps, quasi-static {quasi * 1e12:.3f} ps, ratio {one / quasi:.4f} "
            f"(0 to Z {zero * 1e12:.3f} ps)")
 

@@ -6,7 +6,6 @@ import string
 from dataclasses import dataclass
 
 from .. import kit
-from ..cells import DISABLE, ENABLE, RISING_EDGE
 from ..spice import Circuit, Session, Setting, SpiceError
 from .cost import CornerCost, Ledger
 
@@ -325,13 +324,6 @@ class Bench:
         the second edge starts; a wrong guess runs the whole transient, so a
         guess moves no value."""
         self.last_second_from_dc = False
-        if arc.kind == ENABLE:
-            return self.enable_pair(arc, state, slew, load, half, step)
-        if arc.kind == RISING_EDGE:
-            from .latch import gate_pair
-            return gate_pair(self, arc, state, slew, load, half, step, leak_after)
-        if arc.kind == DISABLE:
-            return self.disable_pair(arc, state, slew, half, step)
         where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
         high = dict(state, **{arc.related: 1})
         if tuple(sorted(high.items())) not in self.dc_levels:
@@ -438,9 +430,6 @@ class Bench:
         current has come back to the leakage before the second edge and at
         the end, so each edge holds all that it draws, and the second edge
         starts from a state that has settled."""
-        if arc.kind == RISING_EDGE:
-            from .latch import gate_energies
-            return gate_energies(self, arc, state, slew, load, half, step, leak_after)
         where = self.where(arc.name, f"energy, slew {slew * 1e12:.4g} ps, "
                            f"load {load * 1e15:.4g} fF")
         first_rising = arc.sense == "positive_unate"
@@ -495,173 +484,5 @@ class Bench:
                    ("rise_whole", 0.0, t_fall - lead), ("fall_whole", t_fall - lead, t_end))
         charges = {name: -self.charge(f"v_{pin.lower()}#branch", start, stop, where)
                    for name, start, stop in windows}
-        self.session.destroy_plots()
-        return charges
-
-    # three-state outputs
-    def _three_state_run(self, arc, states, slew, half, step, where, force_on):
-        """One transient with two edges of the related pin that each leave the
-        output driven, in the output's rising state first. Between them the
-        related pin moves back, the side pins move to the second state, and the
-        force's level moves from the low to the high rail. force_on gives the
-        force's conductance from the two edge times and the time at which the
-        second level is in place. Returns the edge times, the end and the ramp
-        length."""
-        to_level = 1 if arc.sense == "positive_unate" else 0
-        rise_state, fall_state = (dict(state) for state in states)
-        edge, length = self.ramp(slew, bool(to_level))
-        back, _ = self.ramp(slew, not to_level)
-        quick = min(length, slew)
-
-        t_first = START
-        t_back = t_first + length + half
-        t_side = t_back + length
-        t_ready = t_side + 2 * quick
-        t_second = t_ready + half
-        t_end = t_second + length + half
-        wave = [(0.0, self.vdd * (1 - to_level))] + [(t_first + t, v) for t, v in edge] + \
-            [(t_back + t, v) for t, v in back] + [(t_second + t, v) for t, v in edge]
-        self.set_pwl(arc.related, wave)
-        for pin in set(rise_state) | set(fall_state):
-            first, second = (self.vdd * levels.get(pin, 0) for levels in (rise_state, fall_state))
-            self.set_pwl(pin, [(0.0, first), (t_side, first), (t_side + quick, second),
-                               (t_end + 1.0, second)])
-        self.set_force(arc.output, force_on(t_first, t_ready, t_second),
-                       [(0.0, 0.0), (t_side + quick, 0.0), (t_ready, self.vdd),
-                        (t_end + 1.0, self.vdd)])
-        self.last_step = self.session.tran(step, t_end, where)
-        self.runs += 1
-        return t_first, t_second, t_end, length
-
-    def enable_pair(self, arc, states, slew, load, half, step):
-        """Output rise then fall, each enabled from the opposite rail, at which a
-        force holds the output until a quarter of START before the edge."""
-        where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-        self.set_loads(arc.output, load)
-        lead = START / 4
-
-        def force_on(t_first, t_ready, t_second):
-            return [(0.0, FORCE_SIEMENS), (t_first - 2 * lead, FORCE_SIEMENS),
-                    (t_first - lead, 0.0), (t_ready, 0.0), (t_ready + lead, FORCE_SIEMENS),
-                    (t_second - 2 * lead, FORCE_SIEMENS), (t_second - lead, 0.0),
-                    (t_second + 1.0, 0.0)]
-
-        t_first, t_second, t_end, length = self._three_state_run(
-            arc, states, slew, half, step, where, force_on)
-        output = net(arc.output)
-        ends = ((t_first + length + half, True), (t_end, False))
-        for at, rising in ends:
-            value = self.run_commands("settle.sp", where, output=output,
-                                      at=f"{at - 1e-13:.10e}")["level"]
-            if not settled(value, self.vdd if rising else 0.0, self.vdd):
-                self.session.destroy_plots()
-                return None
-        in_edge = "fall" if arc.sense == "negative_unate" else "rise"
-        results = []
-        for start, rising in ((t_first, True), (t_second, False)):
-            edge = "rise" if rising else "fall"
-            low = self.header.pct(f"slew_lower_threshold_pct_{edge}") * self.vdd
-            high = self.header.pct(f"slew_upper_threshold_pct_{edge}") * self.vdd
-            values = self.run_commands(
-                "delay.sp", where, input=net(arc.related), output=output,
-                input_threshold=self.header.pct(f"input_threshold_pct_{in_edge}") * self.vdd,
-                output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
-                input_edge=in_edge, output_edge=edge, start=f"{start:.10e}",
-                slew_from=low if rising else high, slew_to=high if rising else low)
-            results.append(EdgeResult(values["delay"], values["transition"] / self.header.derate,
-                                      0.0, rising))
-        self.session.destroy_plots()
-        return results
-
-    def disable_pair(self, arc, states, slew, half, step):
-        """Disable of the high output, then of the low one, each with the output
-        held at the opposite rail by the force. The delay runs from the input
-        threshold until the current through the force falls to a tenth of its
-        enabled value for the last time in the window, and the transition from
-        the last time that it falls to nine tenths. The current can cross a
-        tenth more than once, because the gate nodes couple into the output
-        stack until the input ramp ends, and the first crossing then jumps
-        with the slew. The first edge is Liberty's fall (1 to Z), the second
-        its rise (0 to Z)."""
-        where = self.where(arc.name, f"slew {slew * 1e12:.4g} ps")
-        self.clear_loads()
-
-        def force_on(t_first, t_ready, t_second):
-            return [(0.0, FORCE_SIEMENS), (t_second + 1.0, FORCE_SIEMENS)]
-
-        t_first, t_second, t_end, length = self._three_state_run(
-            arc, states, slew, half, step, where, force_on)
-        pin = arc.output.lower()
-        in_edge = "fall" if arc.sense == "negative_unate" else "rise"
-        results = []
-        for start, stop, rising in ((t_first, t_first + length + half, False),
-                                    (t_second, t_end, True)):
-            enabled = self.run_commands("current.sp", where, pin=pin,
-                                        at=f"{start:.10e}")["current"]
-            left = self.run_commands("current.sp", where, pin=pin,
-                                     at=f"{stop - 1e-13:.10e}")["current"]
-            # the high output pushes current into the force at the low rail
-            if (enabled > 0) == rising or enabled == 0:
-                raise SpiceError(f"{where}: {enabled:.4g} A through the force before the "
-                                 f"{'second' if rising else 'first'} disable, where the cell "
-                                 f"should drive {arc.output} {'low' if rising else 'high'} "
-                                 "against it")
-            if abs(left) > FLOAT_SHARE * abs(enabled):
-                self.session.destroy_plots()
-                return None
-            current_edge = "fall" if enabled > 0 else "rise"
-            values = self.run_commands(
-                "disable.sp", where, input=net(arc.related), pin=pin,
-                input_threshold=self.header.pct(f"input_threshold_pct_{in_edge}") * self.vdd,
-                input_edge=in_edge, current_edge=current_edge, start=f"{start:.10e}",
-                stop=f"{stop:.10e}", tenth=f"{DISABLE_SHARE * enabled:.6e}",
-                nine_tenths=f"{(1 - DISABLE_SHARE) * enabled:.6e}")
-            values["delay"] = values["tenth_time"] - values["input_time"]
-            values["transition"] = values["tenth_time"] - values["nine_tenths_time"]
-            results.append(EdgeResult(values["delay"], values["transition"], 0.0, rising))
-        self.session.destroy_plots()
-        return results
-
-    def force_current(self, output, levels, forced):
-        """DC current into the force with the inputs at levels and the output
-        held at forced (0 or 1)."""
-        where = self.where(f"{output} force", " ".join(f"{p}={v}" for p, v in sorted(levels.items()))
-                           + f", {output} held at {forced}")
-        for pin, level in levels.items():
-            self.set_level(pin, level)
-        level = self.vdd if forced else 0.0
-        self.set_force(output, [(0.0, FORCE_SIEMENS), (1.0, FORCE_SIEMENS)],
-                       [(0.0, level), (1.0, level)])
-        value = self.run_commands("force_op.sp", where, pin=output.lower())[
-            f"i(v_sense_{output.lower()})"]
-        self.session.destroy_plots()
-        return value
-
-    def output_charge(self, output, levels, slew, half, step):
-        """Charge into a floating output while the force ramps it up and down,
-        and over each whole settled edge, keyed by edge."""
-        where = self.where(f"{output} capacitance", f"slew {slew * 1e12:.4g} ps")
-        for pin, level in levels.items():
-            self.set_level(pin, level)
-        self.clear_loads()
-        rise_points, length = self.ramp(slew, True)
-        fall_points, _ = self.ramp(slew, False)
-        t_rise = START
-        t_fall = t_rise + length + half
-        t_end = t_fall + length + half
-        self.set_force(output, [(0.0, FORCE_SIEMENS), (1.0, FORCE_SIEMENS)],
-                       [(0.0, 0.0)] + [(t_rise + t, v) for t, v in rise_points]
-                       + [(t_fall + t, v) for t, v in fall_points] + [(t_end + 1.0, 0.0)])
-        self.last_step = self.session.tran(step, t_end, where)
-        self.runs += 1
-        lead = START / 4
-        charges = {}
-        for name, start, stop in (("rise", t_rise - lead, t_rise + length),
-                                  ("fall", t_fall - lead, t_fall + length),
-                                  ("rise_whole", 0.0, t_fall - lead),
-                                  ("fall_whole", t_fall - lead, t_end)):
-            charges[name] = self.run_commands("zcap.sp", where, pin=output.lower(),
-                                              start=f"{start:.10e}", stop=f"{stop:.10e}")[
-                                                  "pin_charge"]
         self.session.destroy_plots()
         return charges

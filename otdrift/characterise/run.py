@@ -9,7 +9,7 @@ from ..cells import COMBINATIONAL, DISABLE, ENABLE, HOLD, PULSE, RISING_EDGE
 from ..spice import STEP_TOO_SMALL, SpiceError
 from .bench import FLOAT_SHARE, Bench, EdgeResult
 from .cost import CornerCost
-from . import latch
+from . import latch, three_state
 from .grid import MAX_INSERTIONS, TIMING, Refiner, SlewRefiner, geometric, state_table
 
 BASE_POINTS = 7
@@ -65,6 +65,33 @@ def step_share(arc):
 
 def ladder(step, window, extra=0):
     return STEP_BASE * RUNG ** step, WINDOW_BASE * RUNG ** (window + extra)
+
+
+def edge_pair(bench, arc, state, slew, load, half, step, leak_after=None,
+              second_from_dc=None, expect_dc=False):
+    """Both output edges of one run of an arc, by the runs of its kind; the
+    options of a combinational arc are those of Bench.edge_pair."""
+    if arc.kind == COMBINATIONAL:
+        return bench.edge_pair(arc, state, slew, load, half, step, leak_after,
+                               second_from_dc=second_from_dc, expect_dc=expect_dc)
+    bench.last_second_from_dc = False
+    if arc.kind == ENABLE:
+        return three_state.enable_pair(bench, arc, state, slew, load, half, step)
+    if arc.kind == DISABLE:
+        return three_state.disable_pair(bench, arc, state, slew, half, step)
+    if arc.kind == RISING_EDGE:
+        return latch.gate_pair(bench, arc, state, slew, load, half, step, leak_after)
+    raise SpiceError(f"{bench.where(arc.name)}: no runs for an arc of kind {arc.kind}")
+
+
+def edge_energies(bench, arc, state, slew, load, half, step, leak_after):
+    """The energy of each output edge of an arc from a run held until the
+    supply current is back at the leakage, keyed by the output edge."""
+    if arc.kind == COMBINATIONAL:
+        return bench.edge_energies(arc, state, slew, load, half, step, leak_after)
+    if arc.kind == RISING_EDGE:
+        return latch.gate_energies(bench, arc, state, slew, load, half, step, leak_after)
+    raise SpiceError(f"{bench.where(arc.name)}: no energy runs for an arc of kind {arc.kind}")
 
 
 class Points:
@@ -163,9 +190,9 @@ class Points:
         window that does not settle is doubled."""
         where = self.bench.where(arc.name, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
         if fixed:
-            edges = self.bench.edge_pair(arc, state, slew, load, fixed["half"],
-                                         fixed["step"] * step_scale, leak_after,
-                                         second_from_dc=fixed.get("second_from_dc", False))
+            edges = edge_pair(self.bench, arc, state, slew, load, fixed["half"],
+                              fixed["step"] * step_scale, leak_after,
+                              second_from_dc=fixed.get("second_from_dc", False))
             if edges is None:
                 raise SpiceError(f"{where}: output did not settle at the fixed window")
             return edges, dict(fixed)
@@ -178,8 +205,8 @@ class Points:
             step, half = ladder(*wanted, extra)
             rerun = self.bench.cost.kind("settle reruns") if attempt else contextlib.nullcontext()
             with rerun:
-                edges = self.bench.edge_pair(
-                    arc, state, slew, load, half, step, leak_after,
+                edges = edge_pair(
+                    self.bench, arc, state, slew, load, half, step, leak_after,
                     expect_dc=self.second_from_dc.get((arc, state), False))
             if edges is None:
                 extra += 2
@@ -384,8 +411,8 @@ class CellRun:
             energies = []
             for state in run_states(arc):
                 settings = self.settings[(arc, state, slew, load)]
-                whole = self.bench.edge_energies(arc, state, slew, load, settings["half"],
-                                                 settings["step"], self.leak_after(arc, state))
+                whole = edge_energies(self.bench, arc, state, slew, load, settings["half"],
+                                      settings["step"], self.leak_after(arc, state))
                 energy = dict(self.windows[(arc, state, slew, load)])
                 for rising, value in whole.items():
                     key = "energy_rise" if rising else "energy_fall"
@@ -440,10 +467,11 @@ class CellRun:
         driven, floating = [], []
         for levels in states:
             if self.cell.floats(output, levels):
-                floating += [self.bench.force_current(output, levels, forced) for forced in (0, 1)]
+                floating += [three_state.force_current(self.bench, output, levels, forced)
+                             for forced in (0, 1)]
             else:
                 opposite = 1 - self.cell.evaluate(output, levels)
-                driven.append(self.bench.force_current(output, levels, opposite))
+                driven.append(three_state.force_current(self.bench, output, levels, opposite))
         if not floats(driven, floating):
             worst = max(abs(current) for current in floating)
             raise SpiceError(f"{self.bench.where(output)}: {output} is not a three-state output: "
@@ -455,7 +483,7 @@ class CellRun:
         found = {}
         for levels in states:
             if self.cell.floats(output, levels):
-                charges = self.bench.output_charge(output, levels, slew, half, step)
+                charges = three_state.output_charge(self.bench, output, levels, slew, half, step)
                 found[when_text(tuple(sorted(levels.items())))] = {
                     "rise": -charges["rise"] / self.corner.vdd,
                     "fall": charges["fall"] / self.corner.vdd,
