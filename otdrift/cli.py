@@ -103,25 +103,31 @@ def cmd_build(args):
 
 def print_costs(results, seconds):
     """The cost table of each corner, each cell's core-seconds, and the
-    verdict of each corner against its budget. Returns 1 when a corner
-    is over."""
+    verdict of each corner's transients and accepted time points against
+    their budgets. Returns 1 when a corner is over either."""
     from .characterise import cost
+    from .characterise.run import CORNER_TRANSIENT_CEILING
 
     costs, jobs = builder.corner_costs(results)
     over = []
     for name, entry in costs.items():
         print(f"\n{name}: cost by run kind over {len(entry['cells'])} cells, in core-seconds "
-              "of the workers' CPU time\n")
+              "of the workers' CPU time, transients and ngspice's accepted time points\n")
         print(cost.table_text(entry["table"]))
         cells = ", ".join(f"{cell} {value:,.0f}" for cell, value in
                           sorted(entry["cells"].items(), key=lambda item: -item[1]))
-        print(f"\nby cell: {cells}")
+        print(f"\nby cell, core-seconds: {cells}")
         if entry["analysis"]:
             print(f"ageing analysis: {entry['analysis']:,.1f} core-seconds")
-        verdict = cost.budget_verdict(entry["core_seconds"], cost.CORNER_BUDGET)
-        print(f"{name}: {entry['core_seconds']:,.0f} core-seconds against the budget of "
-              f"{cost.CORNER_BUDGET:,} a corner: {verdict}")
-        if verdict != "within":
+        transients = sum(row["transients"] for row in entry["table"].values())
+        points = sum(row["time_points"] for row in entry["table"].values())
+        verdicts = [cost.budget_verdict(transients, CORNER_TRANSIENT_CEILING),
+                    cost.budget_verdict(points, cost.CORNER_TIME_POINTS)]
+        print(f"{name}: {transients:,} transients against the ceiling of "
+              f"{CORNER_TRANSIENT_CEILING:,} a corner: {verdicts[0]}; {points:,} time points "
+              f"against the budget of {cost.CORNER_TIME_POINTS:,} a corner: {verdicts[1]}; "
+              f"{entry['core_seconds']:,.0f} core-seconds, a figure that no budget judges")
+        if "over" in verdicts:
             over.append(name)
     if jobs["longest"]:
         print(f"\ncell jobs: {jobs['ledger']:,.0f} core-seconds in their cost tables, "
@@ -130,8 +136,9 @@ def print_costs(results, seconds):
               f"{jobs['longest'][0]}, took {jobs['longest'][1]:,.0f} s")
     print(f"build time {seconds:.0f} s")
     if over:
-        print(f"otdrift build: {', '.join(over)} went over the budget of "
-              f"{cost.CORNER_BUDGET:,} core-seconds a corner; the libraries were written",
+        print(f"otdrift build: {', '.join(over)} went over the ceiling of "
+              f"{CORNER_TRANSIENT_CEILING:,} transients or the budget of "
+              f"{cost.CORNER_TIME_POINTS:,} time points a corner; the libraries were written",
               file=sys.stderr)
         return 1
     return 0

@@ -251,6 +251,21 @@ class Session:
         self.transients += 1
         return step
 
+    def accepted_points(self, where):
+        """ngspice's count of the accepted time points of the current circuit's
+        transients so far; a count that is missing or not a whole number
+        stops the job."""
+        out = self.command_quiet("rusage accept")
+        for line in out:
+            found = re.match(r"\s*Accepted timepoints\s*=\s*(\S+)\s*$", line)
+            if found:
+                try:
+                    return int(found.group(1))
+                except ValueError:
+                    break
+        raise SpiceError(f"{where}: ngspice gave no count of accepted time points: "
+                         + " | ".join(line.strip() for line in out if line.strip())[-200:])
+
     def version(self):
         """ngspice's own version line, such as 'ngspice-45'."""
         for line in self.command_quiet("version"):
@@ -334,21 +349,20 @@ class Circuit:
         return self._use().version()
 
     def tran(self, step, stop, where, longest=None):
+        """Session.tran on this circuit. The cost counts each transient, a
+        stopped one too, with the time points that ngspice accepted in it,
+        which its counter gives per circuit."""
         session = self._use()
+        before = session.accepted_points(where) if self.cost else None
         transients, finer = session.transients, len(session.finer_runs)
-        ran = None
         try:
             ran = session.tran(step, stop, where, longest)
         finally:
             self.transients += session.transients - transients
             self.finer_runs += session.finer_runs[finer:]
-            if self.cost:
-                # a run that ngspice stopped left no plot to count
-                stopped = session.transients - transients - (ran is not None)
-                for _ in range(stopped):
-                    self.cost.transient(0)
         if self.cost:
-            self.cost.transient(session.vector_length("time"))
+            self.cost.transient(session.accepted_points(where) - before,
+                                session.transients - transients)
         return ran
 
 

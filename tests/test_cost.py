@@ -1,13 +1,21 @@
-"""The cost table by run kind and the core-seconds budget of a corner"""
+"""The cost table by run kind and the budget of a corner in transients and time points"""
+import json
 import math
+import os
+import subprocess
+import sys
 
 import pytest
 
 from otdrift import build, cli
 from otdrift.characterise import cost
 from otdrift.characterise.cost import KINDS, CostError, Ledger
+from otdrift.characterise.run import CORNER_TRANSIENT_CEILING
+from otdrift.spice import Circuit, Session, SpiceError
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
+BUFFER = "sky130_fd_sc_hd__buf_1"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = "tt_025C_1v80"
 AGED = "aged10y_tt_025C_1v80"
 
@@ -51,9 +59,19 @@ def test_transients_and_time_points_go_to_the_open_kind():
     with ledger.kind(AGED, "half-step reruns"):
         ledger.transient(AGED, 400)
         ledger.transient(AGED, 0)
+        ledger.transient(AGED, 37, runs=3)
     row = ledger.table(AGED)["half-step reruns"]
-    assert (row["transients"], row["time_points"]) == (2, 400)
+    assert (row["transients"], row["time_points"]) == (5, 437)
     assert ledger.table(CORNER)["half-step reruns"]["transients"] == 0
+
+
+@pytest.mark.parametrize("points, runs", [(-1, 1), (10.5, 1), ("many", 1), (None, 1),
+                                          (True, 1), (10, 0.5), (10, -1)])
+def test_garbled_counts_of_a_transient_are_refused(points, runs):
+    ledger = Ledger([CORNER], clock=Clock())
+    with ledger.kind(CORNER, "base grid"):
+        with pytest.raises(CostError, match=f"a transient at {CORNER} counted"):
+            ledger.transient(CORNER, points, runs)
 
 
 def test_transient_of_the_other_corner_is_refused():
@@ -110,7 +128,7 @@ def test_corner_table_sums_the_cells():
 
 
 @pytest.mark.parametrize("damage", ["no cost", "no kind", "negative", "text", "flag", "none",
-                                    "nan"])
+                                    "nan", "fraction"])
 def test_missing_or_garbled_cost_is_refused(damage):
     result = {"cell": "a", "corner": CORNER, "cost": cell_cost(1.0)}
     if damage == "no cost":
@@ -125,57 +143,160 @@ def test_missing_or_garbled_cost_is_refused(damage):
         result["cost"]["refinement"]["core_seconds"] = math.nan
     elif damage == "flag":
         result["cost"]["base grid"]["transients"] = True
+    elif damage == "fraction":
+        result["cost"]["base grid"]["time_points"] = 100.5
     else:
         result["cost"]["base grid"] = None
     with pytest.raises(CostError, match="a at tt_025C_1v80"):
         cost.corner_table([result])
 
 
-# the budget of a corner
-def test_budget_at_its_limit_and_just_past_it():
-    assert cost.budget_verdict(cost.CORNER_BUDGET, cost.CORNER_BUDGET) == "within"
-    assert cost.budget_verdict(cost.CORNER_BUDGET + 0.1, cost.CORNER_BUDGET) == "over"
-    assert cost.budget_verdict(0.0, cost.CORNER_BUDGET) == "within"
+# the budget of a corner, by count
+def test_budget_at_its_limit_and_one_unit_past_it():
+    budget = cost.CORNER_TIME_POINTS
+    assert cost.budget_verdict(budget, budget) == "within"
+    assert cost.budget_verdict(budget + 1, budget) == "over"
+    assert cost.budget_verdict(0, budget) == "within"
+    assert cost.budget_verdict(CORNER_TRANSIENT_CEILING + 1, CORNER_TRANSIENT_CEILING) == "over"
 
 
-@pytest.mark.parametrize("seconds", [None, "600", -1.0, math.nan, math.inf, True])
-def test_budget_refuses_what_is_not_seconds(seconds):
-    with pytest.raises(CostError, match="is not a count of seconds"):
-        cost.budget_verdict(seconds, cost.CORNER_BUDGET)
+@pytest.mark.parametrize("count", [None, "600", -1, 600.0, math.nan, math.inf, True])
+def test_budget_refuses_what_is_not_a_count(count):
+    with pytest.raises(CostError, match="is not a whole count"):
+        cost.budget_verdict(count, cost.CORNER_TIME_POINTS)
+    with pytest.raises(CostError, match="is not a whole count"):
+        cost.budget_verdict(10, count)
+
+
+def counted(seconds, transients, points):
+    """A cost table whose rows sum to these figures, the remainders in the base grid."""
+    table = {kind: {"core_seconds": seconds / len(KINDS), "transients": transients // len(KINDS),
+                    "time_points": points // len(KINDS)} for kind in KINDS}
+    table["base grid"]["transients"] += transients % len(KINDS)
+    table["base grid"]["time_points"] += points % len(KINDS)
+    return table
 
 
 def staged_outcome(cell, fresh, aged, measured=None):
-    states = [{"corner": CORNER, "cost": cell_cost(fresh / len(KINDS))},
-              {"corner": AGED, "cost": cell_cost(aged / len(KINDS))}]
+    """A passed job of both states; fresh and aged are (core-seconds,
+    transients, time points)."""
+    states = [{"corner": CORNER, "cost": counted(*fresh)},
+              {"corner": AGED, "cost": counted(*aged)}]
     return {"label": f"{cell} at {CORNER}", "cell": cell, "ok": True, "seconds": 10.0,
-            "states": states, "job_cost": {"outside": 1.0, "core_seconds": fresh + aged + 1.0},
-            "measured_core_seconds": measured or fresh + aged + 1.0}
+            "states": states,
+            "job_cost": {"outside": 1.0, "core_seconds": fresh[0] + aged[0] + 1.0},
+            "measured_core_seconds": measured or fresh[0] + aged[0] + 1.0}
 
 
 @pytest.mark.parametrize("over", [CORNER, AGED])
-def test_build_fails_a_corner_just_past_its_budget(over, monkeypatch, capsys):
+def test_build_fails_a_corner_one_time_point_past_its_budget(over, monkeypatch, capsys):
     limit = 1000
-    monkeypatch.setattr(cost, "CORNER_BUDGET", limit)
-    seconds = {CORNER: limit / 2, AGED: limit / 2}
-    seconds[over] += 0.5
-    results = [staged_outcome("a", limit / 2, limit / 2), staged_outcome("b", *seconds.values())]
+    monkeypatch.setattr(cost, "CORNER_TIME_POINTS", limit)
+    points = {CORNER: limit // 2, AGED: limit // 2}
+    points[over] += 1
+    results = [staged_outcome("a", (1.0, 10, limit // 2), (1.0, 10, limit // 2)),
+               staged_outcome("b", (1.0, 10, points[CORNER]), (1.0, 10, points[AGED]))]
     assert cli.print_costs(results, 1.0) == 1
     out, err = capsys.readouterr()
-    assert f"{over}: 1,000 core-seconds against the budget of 1,000 a corner: over" in out
-    assert f"{over} went over the budget" in err
-    seconds[over] -= 0.5
-    results[1] = staged_outcome("b", *seconds.values())
+    assert f"{over}: 20 transients against the ceiling of {CORNER_TRANSIENT_CEILING:,} a " \
+        f"corner: within; 1,001 time points against the budget of 1,000 a corner: over" in out
+    assert f"{over} went over the ceiling" in err
+    points[over] -= 1
+    results[1] = staged_outcome("b", (1.0, 10, points[CORNER]), (1.0, 10, points[AGED]))
+    assert cli.print_costs(results, 1.0) == 0
+    assert "1,000 time points against the budget of 1,000 a corner: within" in \
+        capsys.readouterr().out
+
+
+@pytest.mark.parametrize("over", [CORNER, AGED])
+def test_build_fails_a_corner_one_transient_past_its_ceiling(over, capsys):
+    half = CORNER_TRANSIENT_CEILING // 2
+    transients = {CORNER: half, AGED: half}
+    transients[over] += 1
+    results = [staged_outcome("a", (1.0, half, 100), (1.0, half, 100)),
+               staged_outcome("b", (1.0, transients[CORNER], 100),
+                              (1.0, transients[AGED], 100))]
+    assert cli.print_costs(results, 1.0) == 1
+    out = capsys.readouterr().out
+    assert f"{over}: {CORNER_TRANSIENT_CEILING + 1:,} transients against the ceiling of " \
+        f"{CORNER_TRANSIENT_CEILING:,} a corner: over" in out
+    transients[over] -= 1
+    results[1] = staged_outcome("b", (1.0, transients[CORNER], 100),
+                                (1.0, transients[AGED], 100))
     assert cli.print_costs(results, 1.0) == 0
 
 
-def test_ageing_analysis_counts_to_the_aged_corner(monkeypatch, capsys):
-    monkeypatch.setattr(cost, "CORNER_BUDGET", 100)
-    results = [staged_outcome("a", 50.0, 95.0),
+def test_core_seconds_never_fail_a_build(capsys):
+    results = [staged_outcome("a", (1e9, 10, 100), (1e9, 10, 100), measured=5e9)]
+    assert cli.print_costs(results, 1e9) == 0
+    assert "1,000,000,000 core-seconds, a figure that no budget judges" in capsys.readouterr().out
+
+
+def test_ageing_analysis_counts_its_seconds_to_the_aged_corner(capsys):
+    results = [staged_outcome("a", (50.0, 10, 100), (95.0, 10, 100)),
                {"label": "ageing", "ok": True, "seconds": 1.0, "analysis_of": AGED,
-                "measured_core_seconds": 5.5}]
-    assert cli.print_costs(results, 1.0) == 1
-    assert f"{AGED}: 100 core-seconds against the budget of 100 a corner: over" in \
-        capsys.readouterr().out
+                "measured_core_seconds": 6.0}]
+    assert cli.print_costs(results, 1.0) == 0
+    out = capsys.readouterr().out
+    assert f"{AGED}: 10 transients" in out and "a corner: within; 101 core-seconds" in out
+    assert "ageing analysis: 6.0 core-seconds" in out
+
+
+# ngspice's counter of accepted time points
+WHERE = "sky130_fd_sc_hd__inv_1 at tt_025C_1v80, A->Y, slew 10 ps, load 1 fF"
+
+
+class CountingSession(Session):
+    """A session without libngspice, whose counter answers with the given
+    lines, one reply a call."""
+
+    def __init__(self, replies):
+        self.label = "stand-in"
+        self.transients = 0
+        self.finer_runs = []
+        self.replies = iter(replies)
+
+    def select(self, title):
+        pass
+
+    def command_quiet(self, text):
+        assert text == "rusage accept"
+        return next(self.replies)
+
+    def tran(self, step, stop, where, longest=None):
+        self.transients += 1
+        return step
+
+
+def counted_circuit(replies):
+    ledger = Ledger([CORNER], clock=Clock())
+    circuit = object.__new__(Circuit)
+    circuit.session, circuit.title, circuit.label = CountingSession(replies), "stand-in", "x"
+    circuit.transients, circuit.finer_runs, circuit.setting = 0, [], None
+    circuit.cost = cost.CornerCost(ledger, CORNER)
+    return circuit, ledger
+
+
+def test_transient_takes_its_time_points_from_the_counter():
+    circuit, ledger = counted_circuit([["Accepted timepoints = 1200"],
+                                       ["  Accepted timepoints = 1537  "]])
+    with ledger.kind(CORNER, "base grid"):
+        assert circuit.tran(1e-12, 1e-9, WHERE) == 1e-12
+    row = ledger.table(CORNER)["base grid"]
+    assert (row["transients"], row["time_points"]) == (1, 337)
+
+
+@pytest.mark.parametrize("reply", [[], ["Transient timepoints = 1537"],
+                                   ["Accepted timepoints = many"],
+                                   ["Accepted timepoints = 1.5e3"],
+                                   ["Accepted timepoints ="]])
+@pytest.mark.parametrize("when", ["before", "after"])
+def test_missing_or_garbled_counter_stops_the_job(reply, when):
+    good = ["Accepted timepoints = 1200"]
+    circuit, ledger = counted_circuit([reply, good] if when == "before" else [good, reply])
+    with ledger.kind(CORNER, "base grid"):
+        with pytest.raises(SpiceError, match=f"^{WHERE}: ngspice gave no count of accepted"):
+            circuit.tran(1e-12, 1e-9, WHERE)
 
 
 def outside(outcome):
@@ -183,12 +304,9 @@ def outside(outcome):
 
 
 def test_readme_states_the_budget():
-    import os
-
-    readme = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                          "README.md")
-    with open(readme) as handle:
-        assert f"budget of {cost.CORNER_BUDGET:,} a corner" in handle.read()
+    with open(os.path.join(ROOT, "README.md")) as handle:
+        text = handle.read()
+    assert f"budget of {cost.CORNER_TIME_POINTS:,} accepted time points a corner" in text
 
 
 # one cell job, whose table must sum to the CPU time that the leader measured
@@ -224,3 +342,26 @@ def test_table_of_a_job_sums_to_its_measured_time(tmp_path):
     fresh, aged = (state["cost"]["model load"]["core_seconds"] for state in outcome["states"])
     report(f"model load: {fresh:.3f} core-seconds fresh, {aged:.3f} aged")
     assert fresh > 0.02 and aged == 0.0
+
+
+# the same work whatever the number of workers
+def test_count_of_two_small_cells_is_the_same_on_one_and_two_workers(tmp_path):
+    found = {}
+    for jobs in (1, 2):
+        folder = tmp_path / f"jobs{jobs}"
+        report(f"building {INVERTER} and {BUFFER} on {jobs} worker(s) into {folder}")
+        done = subprocess.run([sys.executable, "-m", "otdrift", "build", "--cell", INVERTER,
+                               "--cell", BUFFER, "--jobs", str(jobs), "--build", str(folder)],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        found[jobs] = {}
+        for cell in (INVERTER, BUFFER):
+            for corner in (CORNER, AGED):
+                with open(build.result_path(str(folder), corner, cell)) as handle:
+                    table = json.load(handle)["cost"]
+                found[jobs][(cell, corner)] = {kind: (row["transients"], row["time_points"])
+                                               for kind, row in table.items()}
+                points = sum(points for _, points in found[jobs][(cell, corner)].values())
+                report(f"{jobs} worker(s): {cell} at {corner}, {points:,} time points")
+                assert points > 0
+    assert found[1] == found[2]

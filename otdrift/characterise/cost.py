@@ -1,4 +1,4 @@
-"""Core-seconds of a cell job by run kind"""
+"""Cost of a cell job by run kind"""
 import contextlib
 import math
 import time
@@ -6,8 +6,9 @@ import time
 KINDS = ("model load", "leakage", "capacitance", "max_capacitance search", "base grid",
          "refinement", "settle reruns", "half-step reruns", "energy tails", "constraints")
 FIELDS = ("core_seconds", "transients", "time_points")
-# the plan's five minutes a corner on two cores
-CORNER_BUDGET = 600
+# accepted time points a corner, from measured need with a margin (doc/method.rst, Cost table
+# and budget); core-seconds are printed beside them and never judged
+CORNER_TIME_POINTS = 7_000_000
 
 
 class CostError(RuntimeError):
@@ -52,19 +53,24 @@ class Ledger:
             self._charge()
             self.open.pop()
 
-    def transient(self, corner, points):
-        """Count one transient of the corner's circuit, with its time points,
-        in the open kind, which must be the same corner's."""
+    def transient(self, corner, points, runs=1):
+        """Count transients of the corner's circuit (one, or a run with the
+        runs that ngspice stopped before it), with the time points that
+        ngspice accepted in them, in the open kind, which must be the same
+        corner's."""
+        for name, value in (("time points", points), ("transients", runs)):
+            if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                raise CostError(f"a transient at {corner} counted {value!r} {name}")
         if not self.open:
             if self.strict:
                 raise CostError(f"a transient at {corner} ran outside every run kind")
-            self.outside_transients += 1
+            self.outside_transients += runs
             return
         if self.open[-1][0] != corner:
             raise CostError(f"a transient at {corner} ran while {self.open[-1][1]} at "
                             f"{self.open[-1][0]} was open")
         row = self.rows[self.open[-1]]
-        row["transients"] += 1
+        row["transients"] += runs
         row["time_points"] += points
 
     def table(self, corner):
@@ -87,8 +93,8 @@ class CornerCost:
     def kind(self, name):
         return self.ledger.kind(self.corner, name)
 
-    def transient(self, points):
-        self.ledger.transient(self.corner, points)
+    def transient(self, points, runs=1):
+        self.ledger.transient(self.corner, points, runs)
 
 
 def corner_table(results):
@@ -102,7 +108,8 @@ def corner_table(results):
         for kind in KINDS:
             for field in FIELDS:
                 value = cost[kind].get(field) if isinstance(cost[kind], dict) else None
-                if not isinstance(value, (int, float)) or isinstance(value, bool) or \
+                kinds = float if field == "core_seconds" else int
+                if not isinstance(value, (int, kinds)) or isinstance(value, bool) or \
                         not 0 <= value < math.inf:
                     raise CostError(f"{result.get('cell')} at {result.get('corner')}: "
                                     f"{kind} has no {field}")
@@ -134,10 +141,11 @@ def table_text(table, title="run kind"):
     return "\n".join(lines)
 
 
-def budget_verdict(seconds, budget):
-    """'within' when a corner's core-seconds reach at most its budget, else 'over'."""
-    for name, value in (("core-seconds", seconds), ("budget", budget)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or \
-                not 0 <= value < float("inf"):
-            raise CostError(f"a corner's {name} of {value!r} is not a count of seconds")
-    return "within" if seconds <= budget else "over"
+def budget_verdict(count, budget):
+    """'within' when a corner's count of simulator work reaches at most its
+    budget, else 'over'. Both must be whole numbers, because the budget
+    counts work and never time."""
+    for name, value in (("count", count), ("budget", budget)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise CostError(f"a corner's {name} of {value!r} is not a whole count")
+    return "within" if count <= budget else "over"
