@@ -10,4 +10,13 @@ ${sources}
 xdut ${ports} ${cell}
 ${loads}
 ${forces}
+* supply charge: c_charge takes a copy of the supply current, so ngspice
+* integrates it by the same rule as every charge of the cell, including the
+* backward Euler step that follows each input corner. The 1 V bias keeps the
+* capacitor's own charge so large that its truncation check never cuts a step,
+* and the copy starts after the operating point.
+b_charge 0 supply_charge i=i(vvpwr)*(time > 0 ? 1 : 0)
+c_charge supply_charge 0 ${charge_farads}
+r_charge supply_charge charge_bias 1e12
+v_charge_bias charge_bias 0 1
 .end

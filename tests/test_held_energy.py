@@ -1,7 +1,7 @@
 """Held energy runs: window ends, and the hold's length"""
 import pytest
 
-from benches import in_worker, open_run, report
+from benches import CORNER, case_cell, in_worker, open_run, report
 from otdrift import cells
 from otdrift.characterise import bench as bench_module
 from otdrift.characterise import latch
@@ -12,6 +12,13 @@ DLXTP_1 = cells.cell("sky130_fd_sc_hd__dlxtp_1")
 SLOW = 1.5e-9
 LOAD = 142.4e-15
 HOLD_SHARE = 0.01
+HOLDS = (1e-3, 2e-3)
+
+# supply_coupled values
+COUPLING = 5e-15
+COUPLED_SLEW = 10e-12
+COUPLED_HALF = 200e-12
+COUPLED_STEP = 1e-12
 
 
 def recorded(bench):
@@ -50,21 +57,41 @@ def latch_holds(workdir):
     run.measure_leakage()
     step, _ = ladder(*rungs(10e-12))
     found = {}
-    for hold in (1e-3, 2e-3):
-        bench_module.TAIL_HOLD = hold
-        energies = latch.quiet_energies(run.bench, DLXTP_1.latch.data, 10e-12, 1,
-                                        run.leakage, step)
-        report(f"dlxtp_1 D at 10 ps holding Q=1, hold {hold * 1e3:g} ms: "
-               + ", ".join(f"{'rise' if key else 'fall'} {value * 1e15:.4f} fJ"
-                           for key, value in energies.items()))
-        found[hold] = energies
+    for stored in (1, 0):
+        for hold in HOLDS:
+            bench_module.TAIL_HOLD = hold
+            energies = latch.quiet_energies(run.bench, DLXTP_1.latch.data, 10e-12, stored,
+                                            run.leakage, step)
+            report(f"dlxtp_1 D at 10 ps holding Q={stored}, hold {hold * 1e3:g} ms: "
+                   + ", ".join(f"{'rise' if key else 'fall'} {value * 1e15:.4f} fJ"
+                               for key, value in energies.items()))
+            found[(stored, hold)] = energies
     return found
 
 
+def coupled_energies(workdir):
+    cell = case_cell("supply_coupled", {"Y": "(A)"})
+    run = open_run(cell, workdir)
+    run.measure_leakage()
+    arc = cell.arcs[0]
+    state = arc.states[0]
+    energies = run.bench.edge_energies(arc, state, COUPLED_SLEW, 0.0, COUPLED_HALF,
+                                       COUPLED_STEP, run.leak_after(arc, state))
+    report(f"supply_coupled at 10 ps after a hold of {bench_module.TAIL_HOLD * 1e3:g} ms: "
+           + ", ".join(f"{'rise' if key else 'fall'} {value * 1e15:.4f} fJ"
+                       for key, value in energies.items()))
+    return energies
+
+
+@pytest.fixture(scope="module")
+def latch_energies(tmp_path_factory):
+    return in_worker(latch_holds, tmp_path_factory.mktemp("latch_holds"))
+
+
 def test_window_ends_lie_just_before_a_time_point(tmp_path):
-    """Under trapezoidal integration a point's current alternates about its
-    step's mean after a long step, so a window may end inside a step only
-    where the next point follows within the window's lead."""
+    """Every window ends within its lead before a time point, where ngspice
+    cut its step at the next input edge or ended the run, so the step mean
+    that judges the current at its end is that of its own last step."""
     runs = in_worker(inv_windows, tmp_path)
     assert runs
     lead = bench_module.START / 4
@@ -77,10 +104,21 @@ def test_window_ends_lie_just_before_a_time_point(tmp_path):
                 assert following - end <= lead * (1 + 1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="review:held-energy-hold: the latch's quiet energies "
-                   "grow with the hold, under gear and trapezoidal integration alike")
-def test_latch_quiet_energy_does_not_move_with_the_hold(tmp_path):
-    found = in_worker(latch_holds, tmp_path)
+@pytest.mark.parametrize("stored", [1, 0])
+def test_latch_quiet_energy_does_not_move_with_the_hold(latch_energies, stored):
     for rising in (True, False):
-        short, longer = found[1e-3][rising], found[2e-3][rising]
+        short, longer = (latch_energies[(stored, hold)][rising] for hold in HOLDS)
+        report(f"Q={stored}, {'rise' if rising else 'fall'}: {short * 1e15:.4f} and "
+               f"{longer * 1e15:.4f} fJ")
         assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
+
+
+def test_supply_charge_of_the_edge_after_a_hold(tmp_path):
+    """5 fF from A to VPWR moves C·V² through the supply on each edge. The
+    falling edge follows a hold of 1 ms, after which ngspice's first step past
+    the input corner, taken by backward Euler, is long enough that the
+    trapezoid rule over the supply current read 2.5% low."""
+    energies = in_worker(coupled_energies, tmp_path)
+    hand = COUPLING * CORNER.vdd ** 2
+    assert energies[True] == pytest.approx(-hand, rel=1e-3, abs=0)
+    assert energies[False] == pytest.approx(hand, rel=1e-3, abs=0)

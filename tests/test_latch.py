@@ -135,4 +135,4 @@ def test_stored_leakage_against_a_nodeset(tmp_path):
         report(f"{when}: {transient * 1e12:.4f} pW by the transient, {operating * 1e12:.4f} pW "
                f"at the operating point, Q {q:.4f} V")
         assert abs(q - stored * CORNER.vdd) < 0.01 * CORNER.vdd
-        assert transient == near(operating, 0.02)
+        assert transient == near(operating, 0.001)

@@ -147,3 +147,19 @@ def test_the_latch_worst_case_counts_its_other_runs():
     arcs = 2 * (base + cell.refinement_runs + 2 * grid)
     searches = (2 * 9 + 2 * 9 + 2 * 3) * (latch.BISECTION_STEPS + 4)
     assert run_module.worst_case_transients(cell) == arcs + searches + 4 + 2 * 7 * 2
+
+
+# steadiness of a held level
+@pytest.mark.parametrize("share, moved", [(0.0099, []), (0.0101, ["xdut.ni"]),
+                                          (-0.0101, ["xdut.ni"]), (math.nan, ["xdut.ni"])])
+def test_a_node_that_leaves_its_level_is_named(share, moved):
+    first = {"xdut.m": 1.8, "xdut.ni": 0.0256}
+    last = {"xdut.m": 1.8 - 1e-9, "xdut.ni": 0.0256 + share * 1.8}
+    assert latch.drifted(first, last, 1.8) == moved
+
+
+@pytest.mark.parametrize("first, last", [({}, {}), ({"xdut.m": 1.8}, {}),
+                                         ({"xdut.m": 1.8}, {"xdut.mb": 0.0})])
+def test_node_levels_that_do_not_match_fail(first, last):
+    with pytest.raises(SpiceError, match="no matching node levels"):
+        latch.drifted(first, last, 1.8)

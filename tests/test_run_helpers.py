@@ -636,3 +636,53 @@ def test_integral_of_a_run_that_does_not_cover_the_window_is_refused():
     for start, stop in ((-1.0, 2.0), (1.0, 4.1), (2.0, 2.0)):
         with pytest.raises(SpiceError, match="here: no charge of i"):
             fake.charge("i", start, stop, "here")
+
+
+# supply charge from the bench's integrator
+class Plot:
+    """The vectors of one finished run, and ngspice's refusal of any other."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise SpiceError(f"no vector '{name}'")
+        return self.vectors[name]
+
+
+def charged_bench(levels):
+    fake = object.__new__(bench.Bench)
+    fake.session = Plot({"time": TIMES, bench.CHARGE_NODE: levels})
+    return fake
+
+
+def test_supply_charge_is_the_integrator_s_fall():
+    # the integrator falls by the delivered charge over its capacitance
+    levels = [1.0, 1.0 - 2e-9, 1.0 - 6e-9, 1.0 - 7e-9]
+    fake = charged_bench(levels)
+    assert fake.supply_charge(0.0, 4.0, "here") == pytest.approx(7e-9 * bench.CHARGE_FARADS,
+                                                                 rel=1e-6)
+    assert fake.supply_charge(0.5, 2.0, "here") == pytest.approx(3e-9 * bench.CHARGE_FARADS,
+                                                                 rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 4.0 * (1 + 2e-9)), (-1e-9, 2.0), (2.0, 2.0)])
+def test_supply_charge_of_a_window_past_the_run_is_refused(start, stop):
+    fake = charged_bench([1.0, 0.9, 0.8, 0.7])
+    assert fake.supply_charge(0.0, 4.0 * (1 + 1e-10), "here") == \
+        pytest.approx(0.3 * bench.CHARGE_FARADS, rel=1e-9)
+    with pytest.raises(SpiceError, match="here: no charge of vvpwr"):
+        fake.supply_charge(start, stop, "here")
+
+
+def test_supply_charge_without_its_integrator_fails():
+    fake = object.__new__(bench.Bench)
+    fake.session = Plot({"time": TIMES})
+    with pytest.raises(SpiceError, match="no vector 'supply_charge'"):
+        fake.supply_charge(0.0, 4.0, "here")
+
+
+def test_supply_charge_of_a_garbled_run_fails():
+    with pytest.raises(SpiceError, match="here: the supply charge has 3 points in a run of 4"):
+        charged_bench([1.0, 0.9, 0.8]).supply_charge(0.0, 4.0, "here")

@@ -13,6 +13,10 @@ DECKS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abs
                      "decks")
 START = 50e-12
 
+# the integrator of the supply's charge in bench.sp
+CHARGE_NODE = "supply_charge"
+CHARGE_FARADS = 1e-6
+
 # the force on a three-state output: an ideal source when on, nothing when off
 FORCE_SIEMENS = 1e3
 FLOAT_SHARE = 0.01
@@ -134,7 +138,8 @@ class Bench:
                            models=kit.model_section(models, corner.process),
                            process=corner.process, temp=f"{corner.temp:g}",
                            netlist=os.path.abspath(netlist), vdd=f"{self.vdd:g}",
-                           ports=ports, sources=sources, loads=loads, forces=forces)
+                           ports=ports, sources=sources, loads=loads, forces=forces,
+                           charge_farads=f"{CHARGE_FARADS:g}")
         with open(os.path.join(owner.workdir, f"bench.{corner.name}.sp"), "w") as handle:
             handle.write(self.deck)
         with self.cost.kind("model load"):
@@ -242,22 +247,40 @@ class Bench:
             self.session.destroy_plots()
         return -current * self.vdd
 
+    def covering(self, name, start, stop, where):
+        """The time points of the current plot, which must run from start to stop."""
+        times = self.session.vector("time")
+
+        # the run ends at its stop time less the last digits
+        slack = 1e-9 * times[-1] if times else 0.0
+        if len(times) < 2 or not times[0] <= start < stop <= times[-1] + slack:
+            raise SpiceError(f"{where}: no charge of {name} from {start:.4g} to {stop:.4g} s "
+                             "in a run that ends at "
+                             f"{times[-1] if times else 0.0:.4g} s")
+        return times
+
     def charge(self, vector, start, stop, where):
         """The trapezoid integral of a current of the current plot from start
         to stop, linear between time points. ngspice's meas integ is not used
         here, because on a step of tens of picoseconds it missed by 0.1% of the
         supply charge (240.33 against 240.07 fC for inv_1's rising output at
         10 ps and 131.9 fF), which is 8% of the internal energy."""
-        times = self.session.vector("time")
-        values = self.session.vector(vector)
+        times = self.covering(vector, start, stop, where)
+        return integral(times, self.session.vector(vector), start, min(stop, times[-1]))
 
-        # the run ends at its stop time less the last digits
-        slack = 1e-9 * times[-1] if times else 0.0
-        if len(times) < 2 or not times[0] <= start < stop <= times[-1] + slack:
-            raise SpiceError(f"{where}: no charge of {vector} from {start:.4g} to {stop:.4g} s "
-                             "in a run that ends at "
-                             f"{times[-1] if times else 0.0:.4g} s")
-        return integral(times, values, start, min(stop, times[-1]))
+    def supply_charge(self, start, stop, where):
+        """The charge that vvpwr delivers from start to stop, from the bench's
+        integrator, linear between time points. The trapezoid rule over the
+        supply current misses part of the first step after each input corner,
+        which ngspice takes by backward Euler, and after a hold of 1 ms it read
+        the edge of a 5 fF capacitor from the input to VPWR 2.5% low."""
+        times = self.covering("vvpwr", start, stop, where)
+        levels = self.session.vector(CHARGE_NODE)
+        if len(levels) != len(times):
+            raise SpiceError(f"{where}: the supply charge has {len(levels)} points in a run "
+                             f"of {len(times)}")
+        stop = min(stop, times[-1])
+        return -(value_at(times, levels, stop) - value_at(times, levels, start)) * CHARGE_FARADS
 
     def inner_nodes(self):
         """The cell's own nodes in the current plot, device nodes left out."""
@@ -388,8 +411,7 @@ class Bench:
             output_threshold=self.header.pct(f"output_threshold_pct_{edge}") * self.vdd,
             input_edge=in_edge, output_edge=edge, start=f"{start:.10e}",
             slew_from=low if rising else high, slew_to=high if rising else low)
-        charge = -self.charge("vvpwr#branch", charge_from, charge_to, where)
-        energy = charge * self.vdd
+        energy = self.supply_charge(charge_from, charge_to, where) * self.vdd
         if leak_after is not None:
             energy -= leak_after[rising] * (charge_to - charge_from)
         if rising:
@@ -460,7 +482,7 @@ class Bench:
                 times = self.session.vector("time")
                 currents = self.session.vector("vvpwr#branch")
                 for key, start, stop, leak, charged in windows:
-                    charge = -integral(times, currents, start, min(stop, times[-1]))
+                    charge = self.supply_charge(start, stop, where)
                     energies[key] = charge * self.vdd - leak * (stop - start) \
                         - charged * self.vdd ** 2
                     current = -step_mean(times, currents, min(stop, times[-1]))

@@ -16,7 +16,7 @@ BISECTION_STEPS = 12
 # tables' step gave the same values as 0.4 at four searches. A half-step rerun
 # of trials past each search's ends must keep their outcomes.
 TRIAL_STEP_SHARE = 0.8
-# the edges that write a stored level before a leakage run
+# the D edge ahead of GATE in an opening run or a pulse trial, and the gap after it
 WRITE_SLEW = 10e-12
 WRITE_GAP = 200e-12
 
@@ -93,12 +93,34 @@ def stored_key(latch, levels, stored):
     return tuple(sorted({**levels, latch.output: stored}.items()))
 
 
+def pick_level(bench, level):
+    """Force the storage node to level while ngspice finds the operating
+    point, since a closed latch has two, and let go between a quarter and a
+    half of START."""
+    bench.set_force(STORE, [(0.0, FORCE_SIEMENS), (START / 4, FORCE_SIEMENS),
+                            (START / 2, 0.0), (1.0, 0.0)],
+                    [(0.0, level * bench.vdd), (1.0, level * bench.vdd)])
+
+
+def drifted(first, last, vdd):
+    """Nodes whose last level lies more than 1% of the supply from the first,
+    from two {name: level} of the same nodes."""
+    if not first or set(first) != set(last):
+        raise SpiceError(f"no matching node levels to compare: {sorted(first)} and "
+                         f"{sorted(last)}")
+    return sorted(name for name, level in first.items() if not settled(last[name], level, vdd))
+
+
 # leakage of a stored level
 def stored_leakage(bench, levels, stored):
-    """Supply power with the latch closed and holding stored: GATE falls with
-    D at the stored level, D then moves to its level in the state, and the
-    hold doubles until the supply current has stopped moving. The inner
-    node levels at the end stand in for an operating point of the state."""
+    """Supply power with the latch closed and holding stored, from a run that
+    starts at the state's operating point, with the level picked by a force
+    on the storage node, and whose hold doubles until the supply current has
+    stopped moving. The levels at the end stand in for an operating point of
+    the state. A node inside a series stack with both devices off can take
+    tens of milliseconds to reach its level while the supply current moves
+    by less than 1%, so every inner node must also end within 1% of the
+    supply of its level at the operating point."""
     latch = bench.cell.latch
     where = bench.where("leakage", " ".join(f"{p}={v}" for p, v in sorted(levels.items()))
                         + f" holding {latch.output}={stored}")
@@ -107,28 +129,38 @@ def stored_leakage(bench, levels, stored):
         bench.run_commands("stored.sp", where)
         try:
             for _ in range(TAIL_TRIES + 1):
-                gate, data = Wave(bench, 1), Wave(bench, stored)
-                ready = gate.edge(START, WRITE_SLEW) + WRITE_GAP
-                if levels[latch.data] != stored:
-                    ready = data.edge(ready, WRITE_SLEW) + WRITE_GAP
-                gate.apply(latch.enable)
-                data.apply(latch.data)
+                for pin, level in levels.items():
+                    bench.set_level(pin, level)
                 bench.clear_loads()
                 bench.release_forces()
-                stop = ready + hold
-                bench.session.tran(WRITE_SLEW / 10, stop, where, longest=hold / TAIL_STEPS)
+                pick_level(bench, stored)
+                try:
+                    bench.session.tran(START / 50, START + hold, where,
+                                       longest=hold / TAIL_STEPS)
+                finally:
+                    bench.release_forces()
                 times = bench.session.vector("time")
                 currents = bench.session.vector("vvpwr#branch")
                 output = value_at(times, bench.session.vector(net(latch.output)), times[-1])
                 if not settled(output, stored * bench.vdd, bench.vdd):
                     bench.session.destroy_plots()
                     raise SpiceError(f"{where}: {latch.output} ends at {output:.4g} V, so the "
-                                     "latch did not hold the level written into it")
+                                     "latch did not hold the level picked for it")
+
+                # check that the operating point is the held level's steady state
+                nodes = {name: bench.session.vector(name) for name in bench.inner_nodes()}
+                moved = drifted({name: values[0] for name, values in nodes.items()},
+                                {name: values[-1] for name, values in nodes.items()}, bench.vdd)
+                if moved:
+                    bench.session.destroy_plots()
+                    raise SpiceError(f"{where}: {', '.join(moved)} moved more than 1% of the "
+                                     "supply from the operating point over the hold")
+
                 last = -currents[-1]
                 earlier = -value_at(times, currents, times[-1] - hold / 2)
                 if abs(last - earlier) <= TAIL_SHARE * abs(last) + 1e-15:
                     bench.dc_levels[stored_key(latch, levels, stored)] = {
-                        name: bench.session.vector(name)[-1] for name in bench.inner_nodes()}
+                        name: values[-1] for name, values in nodes.items()}
                     bench.session.destroy_plots()
                     return last * bench.vdd
                 bench.session.destroy_plots()
@@ -167,9 +199,7 @@ def opening_run(bench, rising, slew, load, half, step, where, hold=0.0):
     bench.set_level(latch.enable, 0)
     bench.set_loads(latch.output, load)
     bench.release_forces()
-    bench.set_force(STORE, [(0.0, FORCE_SIEMENS), (START / 4, FORCE_SIEMENS),
-                            (START / 2, 0.0), (1.0, 0.0)],
-                    [(0.0, old * bench.vdd), (1.0, old * bench.vdd)])
+    pick_level(bench, old)
     gate, data = Wave(bench, 0), Wave(bench, old)
     t_open = data.edge(START, WRITE_SLEW) + WRITE_GAP
     t_end = gate.edge(t_open, slew) + half + hold
@@ -226,7 +256,7 @@ def _opening_edge(bench, arc, start, stop, lead, rising, load, leak_after, where
         * bench.vdd,
         slew_to=bench.header.pct(f"slew_{'upper' if rising else 'lower'}_threshold_pct_{edge}")
         * bench.vdd)
-    energy = -bench.charge("vvpwr#branch", start - lead, stop, where) * bench.vdd
+    energy = bench.supply_charge(start - lead, stop, where) * bench.vdd
     if leak_after is not None:
         energy -= leak_after[rising] * (stop - start + lead)
     if rising:
@@ -394,29 +424,28 @@ def enable_charge(bench, slew, load, half, step):
 # energy of an input edge that leaves Q where it is
 def quiet_energies(bench, pin, slew, stored, leakage, step):
     """Supply energy of each edge of pin, keyed by the pin's edge (True for
-    rising), with Q holding stored throughout: D toggles while the latch is
-    closed, and GATE closes and opens again with D at the stored level. Each
-    edge runs until the next less a quarter of START, is held until the
-    supply current is back at the leakage of the state that it ends in, and
-    carries that leakage over its window."""
+    rising), with Q holding stored throughout. D toggles from the operating
+    point of the closed latch, whose level a force on the storage node picks,
+    and GATE closes and opens again from the operating point with GATE high
+    and D at the stored level. Each edge runs until the next less a quarter
+    of START, is held until the supply current is back at the leakage of the
+    state that it ends in, and carries that leakage over its window."""
     latch = bench.cell.latch
     where = bench.where(f"{pin} internal energy", f"slew {slew * 1e12:.4g} ps, "
                         f"holding {latch.output}={stored}")
     lead = START / 4
 
     def run(hold):
-        gate, data = Wave(bench, 1), Wave(bench, stored)
+        gate, data = Wave(bench, int(pin != latch.data)), Wave(bench, stored)
+        moving = data if pin == latch.data else gate
+        first = START
+        second = moving.edge(first, slew) + hold
+        end = moving.edge(second, slew) + hold
         if pin == latch.data:
-            first = gate.edge(START, WRITE_SLEW) + WRITE_GAP
-            second = data.edge(first, slew) + hold
-            end = data.edge(second, slew) + hold
             after = [{latch.data: 1 - stored, latch.enable: 0},
                      {latch.data: stored, latch.enable: 0}]
             rising = [not stored, bool(stored)]
         else:
-            first = START
-            second = gate.edge(first, slew) + hold
-            end = gate.edge(second, slew) + hold
             after = [{latch.data: stored, latch.enable: 0},
                      {latch.data: stored, latch.enable: 1}]
             rising = [False, True]
@@ -424,7 +453,12 @@ def quiet_energies(bench, pin, slew, stored, leakage, step):
         data.apply(latch.data)
         bench.set_loads(latch.output, bench.own_capacitance[latch.output])
         bench.release_forces()
-        bench.session.tran(step, end, where, longest=hold / TAIL_STEPS)
+        if pin == latch.data:
+            pick_level(bench, stored)
+        try:
+            bench.session.tran(step, end, where, longest=hold / TAIL_STEPS)
+        finally:
+            bench.release_forces()
         bench.runs += 1
         output = bench.session.vector(net(latch.output))
         if max(abs(value - stored * bench.vdd) for value in output) > STORE_SHARE * bench.vdd:
