@@ -13,8 +13,9 @@ Template       Contents
 =============  ================================================================
 bench.sp       the circuit: models, temperature, the cell, one PWL source on
                every input, one capacitor on every output, a force on every
-               three-state output, and the supply vvpwr that feeds VPWR and
-               VPB (VGND and VNB are ground)
+               three-state output, the supply vvpwr that feeds VPWR and VPB
+               (VGND and VNB are ground), and an integrator of the supply's
+               charge (see Internal energy)
 force.sp       the force of a three-state output (see Three-state output)
 delay.sp       ``meas`` lines for the delay and the transition of one output edge
 settle.sp      the output level at the end of a half window
@@ -28,7 +29,7 @@ stored.sp      the options of a latch's held leakage run
 tail_end.sp    the delay runs' options, set again after either
 =============  ================================================================
 
-Every measurement is an ngspice ``meas``, except the supply charge of an output edge and the charge into an input pin, which are trapezoid integrals of the source's current over the run's own time points. ngspice's ``meas integ`` missed it by 0.1% on steps of tens of picoseconds (240.33 against 240.07 fC for inv_1's rising output at 10 ps and 131.9 fF), and at a heavy load that is 8% of the internal energy. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
+Every measurement is an ngspice ``meas``, except two charges. The supply charge of an edge is read from the integrator in bench.sp (see Internal energy), and the charge into an input pin is a trapezoid integral of the source's current over the run's own time points. ngspice's ``meas integ`` missed the supply charge by 0.1% on steps of tens of picoseconds (240.33 against 240.07 fC for inv_1's rising output at 10 ps and 131.9 fF), and at a heavy load that is 8% of the internal energy. A measurement that fails raises an error that names the cell, the corner, the arc and the point, and no point falls back to a default or a neighbour. Each plot is destroyed once it has been measured, so a worker's memory stays flat.
 
 Input edge
 ----------
@@ -176,7 +177,7 @@ A trial's longest step is 0.8 of Q's transition, eight times the step of the tab
 
 The second method is a linear sweep of the offset in steps of half the resolution around the written value (tests/test_latch.py). In its run on the development machine on 2026-12-20, the sweep's boundary equalled the written hold of D falling (−31.104 ps) and pulse width of D high (122.076 ps) at 10 ps slews, and lay 0.053 ps below the written setup of D rising (145.679 ps), within its resolution of 0.106 ps.
 
-**Input energy.** D and GATE each carry an internal_power table of their own, in the slew alone: the energy of each edge of the pin while Q stays where it is, the larger of the two held levels. D toggles while the latch is closed, and GATE closes and opens with D at the held level. Each edge is held until the supply current is back at the leakage, as in Internal energy. The output's rise_power and fall_power hold the whole event, as for the other cells, so a tool that adds the pin's table to an event that also switches Q counts the pin's own part of that event twice.
+**Input energy.** D and GATE each carry an internal_power table of their own, in the slew alone: the energy of each edge of the pin while Q stays where it is, the larger of the two held levels. D toggles from the operating point of the closed latch, whose level the force on m picks as for the opening edge, and GATE closes and opens from the operating point with GATE high and D at the held level. Each edge is held until the supply current is back at the leakage, as in Internal energy. The output's rise_power and fall_power hold the whole event, as for the other cells, so a tool that adds the pin's table to an event that also switches Q counts the pin's own part of that event twice.
 
 Pin capacitance
 ---------------
@@ -199,7 +200,9 @@ Leakage
 
 Leakage is the supply current times the supply at a DC operating point, for every input state, each written with its ``when``. The operating point runs at gmin 1e-15 S because the default gmin adds picowatts that are larger than the off-state leakage of a small cell. cell_leakage_power is the mean over the states.
 
-A closed latch has two operating points, so each level that dlxtp_1 holds with GATE low is set up by a transient instead: GATE falls with D at the held level, D then moves to its level in the state, and the run holds until the supply current changes by less than 1% over the last half of the hold (1 ms, doubling at most four times), with the settings of the energy runs. The state is written with Q in its ``when`` (D&!GATE&Q), so dlxtp_1 has six states. The node levels at the end of the run stand in for the state's operating point in the settle checks of the opening edge. The second method (tests/test_latch.py) is an operating point of a second deck whose nodesets are those levels. In its run on the development machine on 2026-12-20 the two agreed within 0.3% in all four held states (8.3570 against 8.3784 pW for D&!GATE&Q, the largest difference).
+A closed latch has two operating points, so each level that dlxtp_1 holds with GATE low is measured by a transient that starts at the state's operating point, whose level the force on m picks as for the opening edge. The run holds with the settings of decks/stored.sp until the supply current changes by less than 1% over the last half of the hold (1 ms, doubling at most four times). Every inner node must end within 1% of the supply of its level at the operating point, or the build stops with the nodes named. The state is written with Q in its ``when`` (D&!GATE&Q), so dlxtp_1 has six states. The node levels at the end of the run stand in for the state's operating point in the settle checks of the opening edge.
+
+The run starts from the operating point because a node inside a series stack with both of its devices off can take tens of milliseconds to reach its level, while the supply current moves by less than 1% on the way. The first leakage runs set the level up by a transient instead, in which GATE fell with D at the held level and D then moved to its level in the state. In D&!GATE&Q that left ni, between the input nFETs, at 0.789 V after 1 ms and still falling by about 0.09 V a millisecond, where the operating point holds it at 0.026 V, and the leakage read 8.3570 against 8.3786 pW. In !D&!GATE&!Q, pi sat at 0.751 against 1.797 V, and the leakage read 9.9768 against 9.9799 pW (scratch runs on the development machine on 2026-12-20). The second method (tests/test_latch.py) is an operating point of a second deck whose nodesets are the levels at the end of the run, and the two must agree within 0.1%. In its run on the development machine on 2026-12-20 they agreed within 0.003% in all four held states (12.5077 against 12.5081 pW for D&!GATE&!Q, the largest difference).
 
 Internal energy
 ---------------
@@ -208,9 +211,47 @@ The energy of an output edge is written as rise_power and fall_power in the timi
 
 The energies first added the tail run's charge after the delay run's windows to the delay run's window energies, and counted the first edge's tail from where the delay run's second window ends. The first edge's charge between the end of its own window and that point went to the second edge, or nowhere where the second edge was run again from its operating point. With the half window of eight output transitions this grew, and the design review of the cost repair found it (doc/design_review.rst, row 38).
 
-The energy run uses trapezoidal integration with reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, a longest step of 1/50 of the hold, and the operating point's gmin of 1e-15 S, so that its steady current is the leakage that the operating point measured (decks/tail.sp). Under trapezoidal integration the trapezoid rule over the run's own time points gives every capacitance exactly the charge that its end voltages call for, so the load's charge, which can be a hundred times the internal energy, adds no error of its own. Under gear integration it does not, and the energies of a rising edge into a heavy load came out low by up to 0.3%. On long steps each point's current alternates about the step's mean by up to tens of nanoamps, so two rules apply. The check that the current is back at the leakage reads the mean over the last whole time step of each window (``step_mean`` in bench.py), and every window ends within its lead (a quarter of START) before a time point, where ngspice cut its step at the next input edge or ended the run. tests/test_held_energy.py holds the second rule on inv_1. A latch's held leakage run has no charge to integrate, and it keeps gear integration (decks/stored.sp). The delay runs then go back to their own settings.
+The energy run uses trapezoidal integration with reltol 3e-6, trtol 1, chgtol 1e-17 and abstol 1e-14, a longest step of 1/50 of the hold, and the operating point's gmin of 1e-15 S, so that its steady current is the leakage that the operating point measured (decks/tail.sp). The supply's charge is read from an integrator in the bench, a 1 µF capacitor (c_charge in decks/bench.sp) that takes a copy of vvpwr's current, so ngspice integrates that current by the same rule as every charge of the cell, step by step. Under trapezoidal integration that rule gives every capacitance exactly the charge that its end voltages call for, so the load's charge, which can be a hundred times the internal energy, adds no error of its own. Under gear integration it does not, and the energies of a rising edge into a heavy load came out low by up to 0.3%. The capacitor is biased at 1 V through 1 TΩ, so that its own charge is too large for its truncation check to cut a step, and the copy starts after the operating point. On long steps each point's current alternates about the step's mean by up to tens of nanoamps, so the check that the current is back at the leakage reads the mean over the last whole time step of each window (``step_mean`` in bench.py). Every window ends within its lead (a quarter of START) before a time point, where ngspice cut its step at the next input edge or ended the run, and tests/test_held_energy.py holds this on inv_1. A latch's held leakage run has no charge to integrate, and it keeps gear integration (decks/stored.sp). The delay runs then go back to their own settings.
 
-The energy run first took gear integration at reltol 1e-6 and a longest step of 1/400 of the hold, then gear at reltol 3e-6 and 1/50, until the cost table showed it at a third of a corner's core-seconds. A scratch run on 2026-12-20 compared gear at reltol 3e-6 and the present settings with trapezoidal and gear runs at reltol 1e-7, through the bench's energy runs, at 146 edge energies of inv_1, nand2_1, mux2_1, buf_1, buf_8 and dlxtp_1 (the range ends of every arc, a middle point and the latch's input energies). At the 119 edges where the two references agreed within 0.05%, gear at 3e-6 missed by a median of 0.030% and at most 0.699%, and the present settings by a median of 0.018% and at most 0.706%. At the other 27, where the references differed by up to 2.5%, the medians were 0.162% and 0.091% and the largest misses 2.15% and 1.54%. The present settings took 17% less CPU time on these runs. nand2_1 B to Y's rise at 1500 ps and 131 fF was 8.0987 fJ under gear at 3e-6 and 8.1562 fJ now, against 8.1595 and 8.1508 fJ from the two references, and buf_8's rise at 1500 ps and 1054 fF 41.054 fJ and 41.188 fJ, against 41.187 and 41.176 fJ. The 0.1% holds at most points and not at every point (signoff/pending, review:tail-accuracy). The latch's input energies also grow with the hold under either integration, by 4.6% from 1 ms to 2 ms for D at 10 ps with Q high, because a current within 1% of the leakage still carries 6% of that energy over 1 ms (signoff/pending, review:held-energy-hold).
+The energies were first the trapezoid integral of vvpwr's current over the run's own time points. ngspice takes the first step after every input corner by backward Euler, and over that step the trapezoid rule misses half the step's change of current times its length. The step's length follows from the steps before it, so after a hold it can be close to a picosecond, and it starts where the current jumps. tests/test_held_energy.py holds a case (tests/cases/supply_coupled.sp) whose input is coupled to VPWR through 5 fF, so that each edge moves C·V² (16.2 fJ) through the supply. Its edge after a hold of 1 ms read 15.795 fJ by the trapezoid rule and reads 16.200 fJ from the integrator, which the test requires within 0.1%. The integrator moved the energies of the edges that follow the hold and left those of the first edge, which starts from the operating point, within 0.0002 fJ. It left every delay and transition of inv_1, nand2_1 and dlxtp_1 unchanged to the last digit at two points of every arc (10 ps and 0.5 fF, and 1500 ps with 100 to 142.4 fF), and moved the operating points of the leakage by up to 0.03% (nand2_1's !A&B). These moves come from a scratch run of bench.edge_energies at a first hold of 1 ms on the development machine on 2026-12-20:
+
+==============  =================  ====  ==============  ==============  ======
+Arc             Point              Edge  Trapezoid rule  Integrator      Move
+==============  =================  ====  ==============  ==============  ======
+inv_1 A to Y    10 ps, 0.5 fF      rise  4.6925 fJ       4.7379 fJ       +0.97%
+inv_1 A to Y    122.5 ps, 8.41 fF  rise  4.7548 fJ       4.7977 fJ       +0.90%
+inv_1 A to Y    10 ps, 142.4 fF    rise  5.4787 fJ       5.5208 fJ       +0.77%
+inv_1 A to Y    1500 ps, 142.4 fF  rise  5.1455 fJ       5.1729 fJ       +0.53%
+nand2_1 B to Y  10 ps, 0.5 fF      rise  8.0323 fJ       8.0765 fJ       +0.55%
+nand2_1 B to Y  122.5 ps, 8.41 fF  rise  7.8115 fJ       7.8544 fJ       +0.55%
+nand2_1 B to Y  1500 ps, 131 fF    rise  8.1562 fJ       8.1600 fJ       +0.05%
+buf_8 A to X    10 ps, 0.5 fF      fall  48.5618 fJ      48.7274 fJ      +0.34%
+buf_8 A to X    122.5 ps, 60 fF    fall  51.7373 fJ      51.8707 fJ      +0.26%
+buf_8 A to X    1500 ps, 1054 fF   fall  58.1417 fJ      58.2544 fJ      +0.19%
+==============  =================  ====  ==============  ==============  ======
+
+The trapezoid rule also tied these energies to the hold, through the steps before the edge. With a first hold of 2 ms, inv_1's rise at 1500 ps and 142.4 fF read 5.1298 fJ and nand2_1's at 1500 ps and 131 fF 8.1518 fJ, and from the integrator they read 5.1730 and 8.1600 fJ.
+
+The energy run first took gear integration at reltol 1e-6 and a longest step of 1/400 of the hold, then gear at reltol 3e-6 and 1/50, until the cost table showed it at a third of a corner's core-seconds. A scratch run on 2026-12-20 compared gear at reltol 3e-6 and the present settings with trapezoidal and gear runs at reltol 1e-7, through the bench's energy runs, at 146 edge energies of inv_1, nand2_1, mux2_1, buf_1, buf_8 and dlxtp_1 (the range ends of every arc, a middle point and the latch's input energies). At the 119 edges where the two references agreed within 0.05%, gear at 3e-6 missed by a median of 0.030% and at most 0.699%, and the present settings by a median of 0.018% and at most 0.706%. At the other 27, where the references differed by up to 2.5%, the medians were 0.162% and 0.091% and the largest misses 2.15% and 1.54%. The present settings took 17% less CPU time on these runs. nand2_1 B to Y's rise at 1500 ps and 131 fF was 8.0987 fJ under gear at 3e-6 and 8.1562 fJ under the present settings, against 8.1595 and 8.1508 fJ from the two references, and buf_8's rise at 1500 ps and 1054 fF 41.054 fJ and 41.188 fJ, against 41.187 and 41.176 fJ. The 0.1% holds at most points and not at every point (signoff/pending, review:tail-accuracy). These comparisons read every energy by the trapezoid rule, before the integrator.
+
+dlxtp_1's input energies grew with the hold for three reasons, which scratch runs on the development machine on 2026-12-20 took apart. First, the held leakage of D&!GATE&Q was 0.26% low (Leakage), so D's rise with Q high gained 0.021 fJ for every millisecond of hold. Second, the trapezoid rule read the first nanosecond of that edge as 1.1246 fJ after a hold of 1 ms, whose first step after the input corner was 0.12 ps, and as 1.1634 fJ after 2 ms, whose first step was 0.84 ps, while every node of the two runs agreed within 3 mV. With that step counted by backward Euler the two read 1.1199 and 1.1190 fJ. Third, D's runs started 200 ps after GATE fell, and D's first edge carried the end of GATE's edge, with m 19 mV short of its rail and nf at 1.03 against 1.48 V. From the operating point, D's fall with Q high reads 4.953 against 5.347 fJ and its rise with Q low 1.091 against 1.363 fJ. The rest of D's move is ni, which D's rising edge couples to −0.36 V and which takes about 2 ms to come back, so D's rise with Q high reads 1.3315 fJ after 0.5 ms and 1.3415 fJ after 4 ms.
+
+tests/test_held_energy.py requires D's energies at 10 ps with first holds of 1 ms and 2 ms to agree within 1%, with Q high and with Q low. In its run on the development machine on 2026-12-20 they agreed within 0.18%. The table gives the energies at 10 ps before the three changes (a scratch run of commit 5660f0b) and after them (that test for D, and a scratch run for GATE):
+
+====  =  ====  ============  ============  ============  ============
+Pin   Q  Edge  Before, 1 ms  Before, 2 ms  After, 1 ms   After, 2 ms
+====  =  ====  ============  ============  ============  ============
+D     1  rise  1.3628 fJ     1.4249 fJ     1.3370 fJ     1.3394 fJ
+D     1  fall  5.3467 fJ     5.3467 fJ     4.9537 fJ     4.9541 fJ
+D     0  rise  1.3622 fJ     1.3624 fJ     1.0912 fJ     1.0916 fJ
+D     0  fall  5.0174 fJ     5.0222 fJ     5.0536 fJ     5.0549 fJ
+GATE  1  rise  4.5336 fJ     4.5508 fJ     4.4869 fJ     4.5035 fJ
+GATE  1  fall  9.0344 fJ     9.0346 fJ     9.0130 fJ     8.9915 fJ
+GATE  0  rise  4.5248 fJ     4.5616 fJ     4.4781 fJ     4.5151 fJ
+GATE  0  fall  9.1147 fJ     9.1152 fJ     9.1117 fJ     9.1085 fJ
+====  =  ====  ============  ============  ============  ============
+
+GATE's energies still move with the hold, by up to 0.83% from 1 ms to 2 ms and 1.6% from 2 ms to 4 ms (its rise with Q low reads 4.5863 fJ after 4 ms). GATE's fall leaves a node of the input stack floating (ni with Q high, pi with Q low), and that node drifts towards the held state's level for more than 4 ms (ni was still at 0.529 V after 4 ms, against 0.026 V at the operating point). Meanwhile the supply draws 0.25% less than the held state's leakage, so GATE's fall with Q high loses 0.021 fJ a millisecond. GATE's rise draws more the further that node has drifted: with Q high, ni stood at 0.789, 0.697 and 0.529 V after holds of 1, 2 and 4 ms, and GATE's rise drew 4.498, 4.536 and 4.608 fJ in its first 100 µs. GATE's run with Q low stopped with a step too small at a hold of 16 ms. These energies stay an open item (signoff/pending, review:held-energy-hold).
 
 The tail is large where an internal node goes on charging after the output has settled. In nand2_1, the node between the series nFETs charges through the A nFET after a rising output of B to Y, in subthreshold, for hundreds of microseconds. At 122.5 ps and 8.41 fF, B to Y's rise_power rose from 7.501 fJ (the window alone) to 7.846 fJ, a tail of 0.345 fJ or 4.4% of the written value, in the CI run of commit 8f39c57. The largest tails of that build were 0.423 fJ (5.2% of rise_power) on nand2_1 B to Y, 0.096 fJ (1.8%) on inv_1 and under 0.001 fJ on buf_1. inv_1's tail is the end of its output's exponential approach to the rail, which the window's 1% rule leaves out. Scratch runs on 2026-12-19 compared the tail run with runs at finer steps, and came within 0.003 fJ at three points: 0.0961 against 0.0968 fJ on inv_1 at 10 ps and 21.65 fF, and 0.0626 against 0.0648 fJ at 10 ps and 142.4 fF (each against a 100 ns hold at the delay run's step), and 0.3451 against 0.3423 fJ on nand2_1 B to Y at 122.5 ps and 8.41 fF (against a longest step of 25 ns). The tail run's first settings (reltol 1e-5, default chgtol and abstol) missed up to 0.058 fJ of these tails, which the design review of the repairs found. tests/test_measure.py holds a case with a 10 ns node behind 1 MΩ, whose falling edge draws C·V² within 1% only with its tail.
 
