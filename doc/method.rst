@@ -202,7 +202,7 @@ Leakage is the supply current times the supply at a DC operating point, for ever
 
 A closed latch has two operating points, so each level that dlxtp_1 holds with GATE low is measured by a transient that starts at the state's operating point, whose level the force on m picks as for the opening edge. The run holds with the settings of decks/stored.sp until the supply current changes by less than 1% over the last half of the hold (1 ms, doubling at most four times). Every inner node must end within 1% of the supply of its level at the operating point, or the build stops with the nodes named. The state is written with Q in its ``when`` (D&!GATE&Q), so dlxtp_1 has six states. The node levels at the end of the run stand in for the state's operating point in the settle checks of the opening edge.
 
-The run starts from the operating point because a node inside a series stack with both of its devices off can take tens of milliseconds to reach its level, while the supply current moves by less than 1% on the way. The first leakage runs set the level up by a transient instead, in which GATE fell with D at the held level and D then moved to its level in the state. In D&!GATE&Q that left ni, between the input nFETs, at 0.789 V after 1 ms and still falling by about 0.09 V a millisecond, where the operating point holds it at 0.026 V, and the leakage read 8.3570 against 8.3786 pW. In !D&!GATE&!Q, pi sat at 0.751 against 1.797 V, and the leakage read 9.9768 against 9.9799 pW (scratch runs on the development machine on 2026-12-20). The second method (tests/test_latch.py) is an operating point of a second deck whose nodesets are the levels at the end of the run, and the two must agree within 0.1%. In its run on the development machine on 2026-12-20 they agreed within 0.003% in all four held states (12.5077 against 12.5081 pW for D&!GATE&!Q, the largest difference).
+The run starts from the operating point because a node inside a series stack with both of its devices off can take more than 4 ms to reach its level, while the supply current moves by less than 1% on the way. The first leakage runs set the level up by a transient instead, in which GATE fell with D at the held level and D then moved to its level in the state. In D&!GATE&Q that left ni, between the input nFETs, at 0.789 V after 1 ms and still falling by about 0.09 V a millisecond, where the operating point holds it at 0.026 V, and the leakage read 8.3570 against 8.3786 pW. In !D&!GATE&!Q, pi sat at 0.751 against 1.797 V, and the leakage read 9.9768 against 9.9799 pW (scratch runs on the development machine on 2026-12-20). The second method (tests/test_latch.py) is an operating point of a second deck whose nodesets are the levels at the end of the run, and the two must agree within 0.1%. In its run on the development machine on 2026-12-20 they agreed within 0.003% in all four held states (12.5077 against 12.5081 pW for D&!GATE&!Q, the largest difference).
 
 Internal energy
 ---------------

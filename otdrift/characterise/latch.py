@@ -118,9 +118,9 @@ def stored_leakage(bench, levels, stored):
     on the storage node, and whose hold doubles until the supply current has
     stopped moving. The levels at the end stand in for an operating point of
     the state. A node inside a series stack with both devices off can take
-    tens of milliseconds to reach its level while the supply current moves
-    by less than 1%, so every inner node must also end within 1% of the
-    supply of its level at the operating point."""
+    more than 4 ms to reach its level while the supply current moves by less
+    than 1%, so every inner node must also end within 1% of the supply of its
+    level at the operating point."""
     latch = bench.cell.latch
     where = bench.where("leakage", " ".join(f"{p}={v}" for p, v in sorted(levels.items()))
                         + f" holding {latch.output}={stored}")
