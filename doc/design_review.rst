@@ -485,8 +485,8 @@ The second cost repair makes each stage of buf_2, buf_4 and buf_8 one device of 
    * - 50
      - The latch's input energies grow with the hold under either integration, by 3% to 8% from 1 ms to 4 ms: D at 10 ps with Q high read 1.3628, 1.4249 and 1.4708 fJ, and GATE at 1500 ps with Q low 5.3423, 5.4066 and 5.5237 fJ. The settled current sits 0.31% above the held leakage there, and the 1% settle share allows a residual worth 6% of the energy over 1 ms. The change neither causes nor shows this.
      - moderate
-     - Not changed. The case stands in signoff/pending as review:held-energy-hold.
-     - tests/test_held_energy.py (test_latch_quiet_energy_does_not_move_with_the_hold, an expected failure).
+     - Three causes were found later with runs through the bench. The held leakage stopped while a stack node was still drifting (ni at 0.789 V against 0.0256 V steady), so 8.3570 pW was subtracted where the state draws 8.3784 pW. The trapezoid rule over the supply current missed part of ngspice's backward Euler step after each input corner, whose length depended on the hold. D's first edge carried the end of GATE's closing edge. The held leakage and the D runs now start from the held level's operating point, the supply charge comes from an integrator in the bench deck, and D at 10 ps with Q high reads 1.3370 and 1.3394 fJ at 1 and 2 ms. GATE's input energies still move, because GATE's fall leaves a stack node floating for more than 4 ms, and that case stands in signoff/pending as review:held-energy-hold.
+     - tests/test_held_energy.py: test_latch_quiet_energy_does_not_move_with_the_hold (D at both levels of Q), test_supply_charge_of_the_edge_after_a_hold, and test_latch_gate_energy_does_not_move_with_the_hold (an expected failure).
    * - 51
      - The aged first guess ties an aged point on a rung boundary to the rung that the fresh point kept: with a 0.05 V shift on inv_1 at 10 ps and 7.0033 fF, the aged fall_transition read 31.979 or 32.014 ps (0.11%) with the fresh point's two rungs.
      - minor

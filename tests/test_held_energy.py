@@ -12,6 +12,8 @@ DLXTP_1 = cells.cell("sky130_fd_sc_hd__dlxtp_1")
 SLOW = 1.5e-9
 LOAD = 142.4e-15
 HOLD_SHARE = 0.01
+# GATE's energies at the longer holds, where its stack node is still drifting
+GATE_HOLDS = (2e-3, 4e-3)
 HOLDS = (1e-3, 2e-3)
 
 # supply_coupled values
@@ -69,6 +71,21 @@ def latch_holds(workdir):
     return found
 
 
+def gate_holds(workdir):
+    run = open_run(DLXTP_1, workdir)
+    run.measure_leakage()
+    step, _ = ladder(*rungs(10e-12))
+    found = {}
+    for hold in GATE_HOLDS:
+        bench_module.TAIL_HOLD = hold
+        found[hold] = latch.quiet_energies(run.bench, DLXTP_1.latch.enable, 10e-12, 0,
+                                           run.leakage, step)
+        report(f"dlxtp_1 GATE at 10 ps holding Q=0, hold {hold * 1e3:g} ms: "
+               + ", ".join(f"{'rise' if key else 'fall'} {value * 1e15:.4f} fJ"
+                           for key, value in found[hold].items()))
+    return found
+
+
 def coupled_energies(workdir):
     cell = case_cell("supply_coupled", {"Y": "(A)"})
     run = open_run(cell, workdir)
@@ -110,6 +127,15 @@ def test_latch_quiet_energy_does_not_move_with_the_hold(latch_energies, stored):
         short, longer = (latch_energies[(stored, hold)][rising] for hold in HOLDS)
         report(f"Q={stored}, {'rise' if rising else 'fall'}: {short * 1e15:.4f} and "
                f"{longer * 1e15:.4f} fJ")
+        assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="review:held-energy-hold: GATE's fall leaves a stack node "
+                   "of the closed latch floating, and it drifts for more than 4 ms")
+def test_latch_gate_energy_does_not_move_with_the_hold(tmp_path):
+    found = in_worker(gate_holds, tmp_path)
+    for rising in (True, False):
+        short, longer = (found[hold][rising] for hold in GATE_HOLDS)
         assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
 
 
