@@ -433,12 +433,13 @@ def _cell(name, ports, inputs, functions, sites, **options):
 
 # Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
 # at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74,
-# mux2_1 46 and ebufn_1's enable table 85), so the ceilings differ. mux2_1's points
-# cost six side states, so its ceiling sits closer to its need. dlxtp_1's two tables
-# passed on the base grid at both corners, and its constraint searches, held
+# mux2_1 46 and ebufn_1's enable table 85, later 64), so the ceilings differ. mux2_1's
+# points cost six side states, so its ceiling sits closer to its need. dlxtp_1's two
+# tables passed on the base grid at both corners, and its constraint searches, held
 # levels and input energies take 704 transients a corner, so its ceiling and
 # ebufn_1's are held low enough for the catalogue's worst case to stay under the
-# corner ceiling.
+# corner ceiling. ebufn_1's ceiling came down from 95 to 75 when its enable table
+# took an energy run at every point.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True),
@@ -453,7 +454,7 @@ CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__buf_8", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 12,
           refinement_runs=100),
     _cell("sky130_fd_sc_hd__ebufn_1", "A TE_B VGND VNB VPB VPWR Z".split(), ["A", "TE_B"],
-          {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=95),
+          {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=75),
     _cell("sky130_fd_sc_hd__mux2_1", "A0 A1 S VGND VNB VPB VPWR X".split(), ["A0", "A1", "S"],
           {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=60),
     _cell("sky130_fd_sc_hd__dlxtp_1", "D GATE VGND VNB VPB VPWR Q".split(), ["D", "GATE"],

@@ -30,7 +30,10 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
                            worst=0.4 if passed else 1.3, passed=passed, refinement_runs=17,
                            worst_at=(55e-12, 2.5e-15), worst_quantity="delay_rise",
                            worst_miss=-1.3e-12, worst_value=10e-12)
-        arcs.append(run.arc_record(arc, table))
+        record = run.arc_record(arc, table)
+        if arc.three_state:
+            record["three_state_energy"] = {"runs": len(table.points)}
+        arcs.append(record)
     pins = {pin: {"rise_capacitance": pin_capacitance, "fall_capacitance": 1.6e-15,
                   "slew": SLEWS[0], "load": LOADS[1]} for pin in cell.inputs}
     leakage = [{"when": run.when_text(tuple(zip(cell.inputs, levels))), "value": (1 + k) * 1e-9}

@@ -23,7 +23,13 @@ def synthetic(name):
                        "transition_rise": 30e-12 + 4e3 * l, "transition_fall": 25e-12 + 3e3 * l,
                        "energy_rise": 3e-15, "energy_fall": 2e-15}
               for s in SLEWS for l in LOADS}
-    arcs = [run.arc_record(arc, grid.Table(SLEWS, LOADS, points)) for arc in cell.arcs]
+    arcs = []
+    for arc in cell.arcs:
+        loads = [0.0] if arc.kind == cells.DISABLE else LOADS
+        table = grid.Table(SLEWS, loads, {(s, l): points[(s, LOADS[0])] if l == 0.0
+                                          else points[(s, l)] for s in SLEWS for l in loads})
+        arcs.append(dict(run.arc_record(arc, table),
+                         **({"three_state_energy": {"runs": 0}} if arc.three_state else {})))
     return {"cell": name, "corner": CORNER.name, "arcs": arcs,
             "max_capacitance": {output: 150e-15 for output in cell.outputs},
             "pins": {pin: {"rise_capacitance": 1.7e-15, "fall_capacitance": 1.6e-15}

@@ -393,6 +393,86 @@ def test_tails_keep_the_larger_energy_of_the_states(states):
     assert worst["share_pct"] == pytest.approx(100 * 1.5 / 5.5, rel=1e-9, abs=0)
 
 
+# three-state energies from one held run a point
+EBUFN = cells.cell("sky130_fd_sc_hd__ebufn_1")
+ENABLE_ARC, DISABLE_ARC = EBUFN.arcs[1:]
+ENABLE_SLEWS, LOADS = [10e-12, 100e-12], [2e-15, 5e-15]
+DISABLE_SLEWS = [10e-12, 55e-12, 100e-12]
+
+
+class NamedBench:
+    def where(self, arc="", point=""):
+        return "ebufn_1"
+
+
+def three_state_code(slew, load):
+    """A number of its own for each slew and load, in fJ."""
+    return (1000 * slew / 1e-12 + load / 1e-15) * 1e-15
+
+
+def three_state_energy_run(monkeypatch):
+    calls = []
+
+    def held(bench, arc, states, slew, load, half, step, leakage, disable=True):
+        calls.append((arc, slew, load, step, disable))
+        code = three_state_code(slew, load)
+        found = {cells.ENABLE: {True: code + 0.1e-15, False: code + 0.2e-15}, cells.DISABLE: {}}
+        if disable:
+            found[cells.DISABLE] = {True: -code - 0.3e-15, False: -code - 0.4e-15}
+        return found
+
+    monkeypatch.setattr(run.three_state, "edge_energies", held)
+    cell_run = object.__new__(run.CellRun)
+    cell_run.cell = EBUFN
+    cell_run.cost = fake_cost()
+    cell_run.bench = NamedBench()
+    cell_run.leakage = {}
+    cell_run.energies = {}
+    cell_run.log = lambda text: None
+    cell_run.settings = {(ENABLE_ARC, ENABLE_ARC.states, s, l): {"half": 1e-9, "step": 1e-12}
+                         for s in ENABLE_SLEWS for l in LOADS}
+    cell_run.settings.update({(DISABLE_ARC, DISABLE_ARC.states, s, 0.0):
+                              {"half": 1e-9, "step": 0.5e-12} for s in DISABLE_SLEWS})
+    timing = {"delay_rise": 30e-12, "delay_fall": 20e-12, "transition_rise": 50e-12,
+              "transition_fall": 40e-12, "energy_rise": 0.0, "energy_fall": 0.0}
+    enable = grid.Table(ENABLE_SLEWS, LOADS, {(s, l): dict(timing) for s in ENABLE_SLEWS
+                                              for l in LOADS})
+    disable = grid.Table(DISABLE_SLEWS, [0.0], {(s, 0.0): dict(timing) for s in DISABLE_SLEWS})
+    records = [cell_run.three_state_record(arc, table, LOADS[0])
+               for arc, table in ((ENABLE_ARC, enable), (DISABLE_ARC, disable))]
+    return calls, enable, disable, records
+
+
+def test_three_state_energies_by_edge_and_point(monkeypatch):
+    _, enable, disable, _ = three_state_energy_run(monkeypatch)
+    for (slew, load), point in enable.points.items():
+        code = three_state_code(slew, load)
+        assert point["energy_rise"] == pytest.approx(code + 0.1e-15, rel=1e-12, abs=0)
+        assert point["energy_fall"] == pytest.approx(code + 0.2e-15, rel=1e-12, abs=0)
+
+    # the disable energies come from the runs at the first load
+    for (slew, _), point in disable.points.items():
+        code = three_state_code(slew, LOADS[0])
+        assert point["energy_rise"] == pytest.approx(-code - 0.3e-15, rel=1e-12, abs=0)
+        assert point["energy_fall"] == pytest.approx(-code - 0.4e-15, rel=1e-12, abs=0)
+
+
+def test_three_state_disable_runs_only_its_own_slews(monkeypatch):
+    calls, _, _, records = three_state_energy_run(monkeypatch)
+    points = len(ENABLE_SLEWS) * len(LOADS)
+    assert all(arc is ENABLE_ARC for arc, *_ in calls)
+
+    # one run at each enable point, and only those at the first load measure disables
+    assert sorted((slew, load, step, disable) for _, slew, load, step, disable
+                  in calls[:points]) == [(slew, load, 1e-12, load == LOADS[0])
+                                         for slew in ENABLE_SLEWS for load in LOADS]
+
+    # the slew that only the disable table holds runs at the disable point's step
+    assert calls[points:] == [(ENABLE_ARC, 55e-12, LOADS[0], 0.5e-12, True)]
+    assert records[0]["three_state_energy"] == {"runs": points}
+    assert records[1]["three_state_energy"] == {"runs": 1, "load": LOADS[0]}
+
+
 def test_to_point_in_either_edge_order():
     rise = EdgeResult(30e-12, 50e-12, 4e-15, True)
     fall = EdgeResult(20e-12, 40e-12, -1e-15, False)
@@ -599,10 +679,12 @@ def test_worst_case_of_three_state_arcs():
     ceiling = ebufn.refinement_runs
     grown = run.BASE_POINTS ** 2 + ceiling
     data = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2 + ceiling + 2 * grown
-    enable = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2 + ceiling + grown
+    enable = run.BASE_POINTS ** 2 + (run.BASE_POINTS - 1) ** 2 + ceiling + 2 * grown
 
-    # a disable table has one load and at most 19 slews
-    disable = 2 * run.BASE_POINTS - 1 + ceiling + run.BASE_POINTS + grid.MAX_INSERTIONS
+    # a disable table has one load and at most 19 slews, and an energy run of its
+    # own only at a slew that it inserted
+    disable = 2 * run.BASE_POINTS - 1 + ceiling + run.BASE_POINTS + grid.MAX_INSERTIONS \
+        + grid.MAX_INSERTIONS
     assert ceiling > grid.MAX_INSERTIONS
     assert run.worst_case_transients(ebufn) == data + enable + disable
 

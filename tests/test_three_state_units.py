@@ -393,7 +393,8 @@ def ebufn_result():
     data = clean(EBUFN)
     data["outputs"] = {"Z": {"capacitance": Z_CAPACITANCE}}
     arc = cells.cell(EBUFN).arcs[2]
-    data["arcs"][2] = run.arc_record(arc, disable_table())
+    data["arcs"][2] = dict(run.arc_record(arc, disable_table()),
+                           three_state_energy={"runs": 0, "load": 1e-15})
     return data
 
 
@@ -479,10 +480,11 @@ def test_enable_timing(library):
         assert template.attrs["variable_2"] == "total_output_net_capacitance"
 
 
-def test_no_internal_power_for_enable_or_disable(library):
+def test_internal_power_of_a_and_of_te_b_in_each_state_of_a(library):
     _, lib = library
     pin = lib.one("cell", EBUFN).one("pin", "Z")
-    assert [p.attrs["related_pin"] for p in pin.find("internal_power")] == ["A"]
+    assert [(p.attrs["related_pin"], p.attrs.get("when"))
+            for p in pin.find("internal_power")] == [("A", None), ("TE_B", "A"), ("TE_B", "!A")]
     assert [t.attrs["timing_type"] for t in pin.find("timing")] == [
         "combinational", "three_state_enable", "three_state_disable"]
 
@@ -498,6 +500,123 @@ def test_mux2_timings_carry_when_and_sdf_cond(library):
     powers = [(p.attrs["related_pin"], p.attrs.get("when")) for p in pin.find("internal_power")]
     assert powers == [("A0", "!S"), ("A1", "S"), ("S", "!A0&A1"), ("S", "A0&!A1")]
     assert "three_state" not in pin.attrs and "capacitance" not in pin.attrs
+
+
+# TE_B energies: every entry coded by its arc, group and place, in fJ
+ENABLE_SLEWS = [10e-12, 100e-12]
+ENABLE_LOADS = [2e-15, 8e-15, 30e-15]
+CODES = {("enable", "rise_power"): 100, ("enable", "fall_power"): 200,
+         ("disable", "rise_power"): -300, ("disable", "fall_power"): -400}
+
+
+def energy_code(kind, group, row, column=0, flipped=False):
+    """An energy that differs for every entry; flipped exchanges rise and fall."""
+    if flipped:
+        group = "fall_power" if group == "rise_power" else "rise_power"
+    base = CODES[(kind, group)]
+    return (base + (1 if base > 0 else -1) * (10 * (row + 1) + column + 1)) * 1e-18
+
+
+def energy_result(flipped):
+    data = ebufn_result()
+    enable_arc, disable_arc = cells.cell(EBUFN).arcs[1:]
+    points = {}
+    for row, slew in enumerate(ENABLE_SLEWS):
+        for column, load in enumerate(ENABLE_LOADS):
+            point = {"delay_rise": 50e-12, "delay_fall": 40e-12, "transition_rise": 60e-12,
+                     "transition_fall": 30e-12}
+            for edge in ("rise", "fall"):
+                point[f"energy_{edge}"] = energy_code("enable", f"{edge}_power", row, column,
+                                                      flipped)
+            points[(slew, load)] = point
+    data["arcs"][1] = dict(run.arc_record(enable_arc, grid.Table(ENABLE_SLEWS, ENABLE_LOADS,
+                                                                 points)),
+                           three_state_energy={"runs": len(points)})
+    table = disable_table()
+    for row, slew in enumerate(DISABLE_SLEWS):
+        for edge in ("rise", "fall"):
+            table.points[(slew, 0.0)][f"energy_{edge}"] = energy_code(
+                "disable", f"{edge}_power", row, flipped=flipped)
+    data["arcs"][2] = dict(run.arc_record(disable_arc, table),
+                           three_state_energy={"runs": 0, "load": ENABLE_LOADS[0]})
+    return data
+
+
+def written_te_b_power(data):
+    header = kit.read_header(CORNER)
+    writer = liberty.Writer(header, "te_b_power", CORNER)
+    body = writer.cell(cells.cell(EBUFN), data)
+    lib = parse_liberty(writer.text(body, "TE_B power test")).one("library")
+    pin = lib.one("cell", EBUFN).one("pin", "Z")
+    return lib, {power.attrs.get("when"): power for power in pin.find("internal_power")
+                 if power.attrs["related_pin"] == "TE_B"}
+
+
+@pytest.mark.parametrize("flipped", [False, True], ids=["rise_larger", "fall_larger"])
+def test_te_b_power_groups_by_state_of_a(flipped):
+    lib, groups = written_te_b_power(energy_result(flipped))
+    header = kit.read_header(CORNER)
+    assert sorted(groups) == ["!A", "A"]
+
+    # where A is high Z rises when enabled and falls (1 to Z) when disabled
+    expected = {"A": {"rise_power": "enable", "fall_power": "disable"},
+                "!A": {"rise_power": "disable", "fall_power": "enable"}}
+    for when, tables in expected.items():
+        for group, kind in tables.items():
+            table = groups[when].one(group)
+            template = lib.one("power_lut_template", table.args)
+            values = [v * header.energy_scale for v in floats_of(table.complex["values"])]
+            if kind == "enable":
+                assert floats_of(table.complex["index_1"]) == pytest.approx(
+                    [s / header.time_scale for s in ENABLE_SLEWS], rel=1e-6, abs=0)
+                assert floats_of(table.complex["index_2"]) == pytest.approx(
+                    [c / header.cap_scale for c in ENABLE_LOADS], rel=1e-6, abs=0)
+                assert template.attrs["variable_2"] == "total_output_net_capacitance"
+                wanted = [energy_code(kind, group, row, column, flipped)
+                          for row in range(len(ENABLE_SLEWS))
+                          for column in range(len(ENABLE_LOADS))]
+            else:
+                assert "index_2" not in table.complex and "variable_2" not in template.attrs
+                assert floats_of(table.complex["index_1"]) == pytest.approx(
+                    [s / header.time_scale for s in DISABLE_SLEWS], rel=1e-6, abs=0)
+                wanted = [energy_code(kind, group, row, flipped=flipped)
+                          for row in range(len(DISABLE_SLEWS))]
+            print(f"when {when} {group} ({kind}): {[f'{v * 1e15:.3f}' for v in values]} fJ")
+            assert template.attrs["variable_1"] == "input_transition_time"
+            assert values == pytest.approx(wanted, rel=1e-6, abs=0)
+
+
+def damaged(change):
+    data = energy_result(False)
+    enable, disable = data["arcs"][1], data["arcs"][2]
+    change(enable, disable)
+    return data
+
+
+DAMAGE = {
+    "enable_unmeasured": (lambda enable, disable: enable.pop("three_state_energy"),
+                          "no energies"),
+    "disable_unmeasured": (lambda enable, disable: disable.pop("three_state_energy"),
+                           "no energies"),
+    "disable_slew_missing": (lambda enable, disable: disable["rise_power"].pop(),
+                             "rise_power does not fill"),
+    "enable_row_short": (lambda enable, disable: enable["fall_power"][1].pop(),
+                         "fall_power does not fill"),
+    "disable_two_columns": (lambda enable, disable: disable["fall_power"][0].append(1e-15),
+                            "fall_power does not fill"),
+    "enable_not_finite": (lambda enable, disable: enable["rise_power"][0].__setitem__(
+        1, float("nan")), "can't be written"),
+    "disable_garbled": (lambda enable, disable: disable.__setitem__("fall_power", "garbled"),
+                        "fall_power does not fill"),
+}
+
+
+@pytest.mark.parametrize("damage", list(DAMAGE))
+def test_te_b_power_refuses_missing_or_garbled_values(damage):
+    change, message = DAMAGE[damage]
+    with pytest.raises(liberty.LibertyError, match=message) as caught:
+        written_te_b_power(damaged(change))
+    print(caught.value)
 
 
 @pytest.mark.parametrize("damage", ["no outputs entry", "no Z in outputs"])

@@ -255,15 +255,20 @@ def worst_case_transients(cell):
     grid, one for each run state; window and step reruns come on top. Every
     grid point beyond the base grid is a refinement run, so the grid holds at
     most the base grid and the ceiling. A three-state arc takes one run a point
-    and no tail run, and a disable table has one load."""
+    for both states, and a disable table has one load. The energy runs of an
+    enable table give the disable energies too at its first load, which holds
+    every base slew, so a disable table adds an energy run only for each slew
+    that it inserts."""
     total = 0
     for arc in cell.arcs:
         loads = 1 if arc.kind == DISABLE else BASE_POINTS
         base = BASE_POINTS * loads + (BASE_POINTS - 1) * max(loads - 1, 1)
         largest = (BASE_POINTS + MAX_INSERTIONS) * (1 if loads == 1 else BASE_POINTS + MAX_INSERTIONS)
         grid = min(largest, BASE_POINTS * loads + cell.refinement_runs)
-        per_point = 1 if arc.three_state else 2
+        per_point = 1 if arc.kind == DISABLE else 2
         total += len(run_states(arc)) * (base + cell.refinement_runs + per_point * grid)
+        if arc.kind == DISABLE:
+            total += grid - BASE_POINTS
     return total + constraint_transients(cell)
 
 
@@ -368,13 +373,16 @@ class CellRun:
         self.leakage = {}
         self.settings = {}
         self.windows = {}
+        # three-state energies by (slew, load)
+        self.energies = {}
 
     def levels_after(self, arc, state, input_rising):
         return tuple(sorted(dict(state, **{arc.related: int(input_rising)}).items()))
 
     def leak_after(self, arc, state):
         """Leakage of the state that each output edge ends in, keyed by the
-        output edge (True for rising). Three-state runs measure no energy."""
+        output edge (True for rising). The delay runs of a three-state arc
+        measure no energy, because the force holds the output."""
         if arc.three_state:
             return None
         if arc.kind == RISING_EDGE:
@@ -426,6 +434,60 @@ class CellRun:
             point["energy_rise"] = slowest_energy["energy_rise"]
             point["energy_fall"] = slowest_energy["energy_fall"]
         return worst
+
+    def three_state_record(self, arc, table, load):
+        """The record of a finished enable or disable table with the energy of
+        each edge, the disable energies at the given load. An enable table must
+        come first, because its runs at that load give the disable energies."""
+        if arc.kind == ENABLE:
+            runs = self.add_enable_energies(arc, table, load)
+            record = dict(arc_record(arc, table), three_state_energy={"runs": runs})
+            self.log(f"{self.bench.where()}: {arc.name} energies from {runs} held runs, "
+                     + energy_text(record))
+            return record
+        enable = next(a for a in self.cell.arcs if a.kind == ENABLE
+                      and (a.related, a.output) == (arc.related, arc.output))
+        runs = self.add_disable_energies(arc, table, enable, load)
+        record = dict(arc_record(arc, table), three_state_energy={"runs": runs, "load": load})
+        self.log(f"{self.bench.where()}: {arc.name} energies at {load * 1e15:.4g} fF with "
+                 f"{runs} held runs of their own, " + energy_text(record))
+        return record
+
+    def add_enable_energies(self, arc, table, disable_load):
+        """Give every point of a finished enable table the energy of each edge,
+        from a held run with the output free. The runs at the disable load
+        measure the disable edges too, and keep them for the disable table.
+        Returns the number of runs."""
+        with self.cost.kind("energy tails"):
+            for (slew, load), point in table.points.items():
+                settings = self.settings[(arc, arc.states, slew, load)]
+                energies = self._three_state_energies(arc, slew, load, settings,
+                                                      load == disable_load)
+                point["energy_rise"] = energies[ENABLE][True]
+                point["energy_fall"] = energies[ENABLE][False]
+        return len(table.points)
+
+    def add_disable_energies(self, arc, table, enable, load):
+        """Give every slew of a finished disable table the energy of each edge at
+        one load, from the enable table's run at that slew and load where it
+        has one, else from a run of its own at the disable point's settings.
+        Returns the number of runs of its own."""
+        own = 0
+        with self.cost.kind("energy tails"):
+            for (slew, _), point in table.points.items():
+                own += (slew, load) not in self.energies
+                settings = self.settings[(arc, arc.states, slew, SlewRefiner.LOAD)]
+                energies = self._three_state_energies(enable, slew, load, settings, True)
+                point["energy_rise"] = energies[DISABLE][True]
+                point["energy_fall"] = energies[DISABLE][False]
+        return own
+
+    def _three_state_energies(self, enable, slew, load, settings, disable):
+        if (slew, load) not in self.energies:
+            self.energies[(slew, load)] = three_state.edge_energies(
+                self.bench, enable, enable.states, slew, load, settings["half"],
+                settings["step"], self.leakage, disable)
+        return self.energies[(slew, load)]
 
     # leakage of every input state, and of each level that a closed latch holds
     def measure_leakage(self):
@@ -788,7 +850,10 @@ def characterise(runs, log=print):
                     f"{tail['energy'] * 1e15:.4f} fJ ({tail['share_pct']:.2f}% of "
                     f"{tail['edge']}_power) at slew {tail['slew'] * 1e12:.4g} ps, load "
                     f"{tail['load'] * 1e15:.4g} fF")
-            record = arc_record(arc, table)
+            if arc.three_state:
+                record = run.three_state_record(arc, table, loads[arc.output][0])
+            else:
+                record = arc_record(arc, table)
             if tail is not None:
                 record["energy_tail"] = tail
             records[run].append(record)
@@ -858,6 +923,15 @@ def rising_moves(fresh, aged, driven):
                 if new < old - HALF_STEP_PCT / 100 * base:
                     found.append((name, "cell_rise", slew, load, old, new))
     return found
+
+
+def energy_text(record):
+    """The range of an arc's rise_power and fall_power, for the log."""
+    parts = []
+    for group in ("rise_power", "fall_power"):
+        values = [value for row in record[group] for value in row]
+        parts.append(f"{group} {min(values) * 1e15:.4g} to {max(values) * 1e15:.4g} fJ")
+    return " and ".join(parts)
 
 
 def when_text(state):

@@ -1,7 +1,8 @@
 """Three-state output runs"""
+from ..cells import DISABLE, ENABLE
 from ..spice import SpiceError
-from .bench import (DISABLE_SHARE, FLOAT_SHARE, FORCE_SIEMENS, START, EdgeResult, net,
-                    settled)
+from .bench import (DISABLE_SHARE, FLOAT_SHARE, FORCE_SIEMENS, START, TAIL_HOLD, TAIL_STEPS,
+                    EdgeResult, net, settled)
 
 
 def three_state_run(bench, arc, states, slew, half, step, where, force_on):
@@ -128,6 +129,94 @@ def disable_pair(bench, arc, states, slew, half, step):
         results.append(EdgeResult(values["delay"], values["transition"], 0.0, rising))
     bench.session.destroy_plots()
     return results
+
+
+def edge_energies(bench, arc, states, slew, load, half, step, leakage, disable=True):
+    """The energy of every edge of an enable arc's related pin with the output
+    free, from one run whose edges are each held until the supply current is
+    back at the leakage. The force holds the output low until a quarter of
+    START before the first enable, and the enabled driver raises it. The
+    disable follows from that settled state. The force then takes the output
+    high again, the side pins move to the falling state, and the force lets
+    go a quarter of START before the second enable and its disable. leakage
+    is keyed by sorted input levels. Returns {ENABLE: {rising: energy},
+    DISABLE: {rising: energy}} by Liberty's edge of each arc, so the disable
+    of the high output is a fall. With disable False the run ends after the
+    second enable, and the first disable is neither measured nor held to the
+    leakage, because a floating output drifts for tens of milliseconds on a
+    heavy load."""
+    where = bench.where(arc.name, f"energy, slew {slew * 1e12:.4g} ps, "
+                        f"load {load * 1e15:.4g} fF")
+    enabled = 1 if arc.sense == "positive_unate" else 0
+    rise_state, fall_state = (dict(state) for state in states)
+    enable, length = bench.ramp(slew, bool(enabled))
+    release, _ = bench.ramp(slew, not enabled)
+    quick = min(length, slew)
+    lead = START / 4
+
+    def leak(state, on):
+        levels = dict(state, **{arc.related: enabled if on else 1 - enabled})
+        return leakage[tuple(sorted(levels.items()))]
+
+    def run(hold):
+        gap = length + half + hold
+        t_rise = START
+        t_release_high = t_rise + gap
+        t_take = t_release_high + gap
+        t_side = t_take + 2 * lead
+        t_fall = t_side + quick + half + hold
+        t_release_low = t_fall + gap
+        t_end = t_release_low + gap if disable else t_release_low
+        edges = [(t_rise, enable), (t_release_high, release), (t_fall, enable)]
+        if disable:
+            edges.append((t_release_low, release))
+
+        # A flat point of the related pin opens each disable window, because
+        # after a long step ngspice enters an edge in steps of a tenth of the
+        # way to its next breakpoint (250 ps into a 1.5 ns ramp), and that put
+        # the 1 to Z energy at 1.5 ns 0.18 fJ (7%) high. The force's corners do
+        # the same before each enable.
+        wave = [(0.0, bench.vdd * (1 - enabled))]
+        for at, edge in edges:
+            if edge is release:
+                wave.append((at - lead, edge[0][1]))
+            wave += [(at + t, v) for t, v in edge]
+        bench.set_pwl(arc.related, wave)
+        for pin in set(rise_state) | set(fall_state):
+            first, second = (bench.vdd * levels.get(pin, 0) for levels in (rise_state, fall_state))
+            bench.set_pwl(pin, [(0.0, first), (t_side, first), (t_side + quick, second),
+                                (t_end + 1.0, second)])
+
+        # hold the output low before the first enable and high before the second
+        bench.set_force(arc.output,
+                        [(0.0, FORCE_SIEMENS), (t_rise - 2 * lead, FORCE_SIEMENS),
+                         (t_rise - lead, 0.0), (t_take, 0.0), (t_take + lead, FORCE_SIEMENS),
+                         (t_fall - 2 * lead, FORCE_SIEMENS), (t_fall - lead, 0.0),
+                         (t_end + 1.0, 0.0)],
+                        [(0.0, 0.0), (t_release_high, 0.0), (t_release_high + quick, bench.vdd),
+                         (t_end + 1.0, bench.vdd)])
+
+        # ngspice's least step and its breakpoint spacing are 1e-11 and 5e-5 of the
+        # longest step, and from an 8 ms hold on the force's corners stopped runs
+        # with "Timestep too small", so the longest step stays that of the first hold
+        bench.set_loads(arc.output, load)
+        bench.session.tran(step, t_end, where, longest=TAIL_HOLD / TAIL_STEPS)
+        bench.runs += 1
+        windows = [((ENABLE, True), t_rise - lead, t_release_high - lead,
+                    leak(rise_state, True), load),
+                   ((ENABLE, False), t_fall - lead, t_release_low - lead if disable else t_end,
+                    leak(fall_state, True), 0.0)]
+        if disable:
+            windows += [((DISABLE, False), t_release_high - lead, t_take,
+                         leak(rise_state, False), 0.0),
+                        ((DISABLE, True), t_release_low - lead, t_end, leak(fall_state, False),
+                         0.0)]
+        return windows
+
+    found = {ENABLE: {}, DISABLE: {}}
+    for (kind, rising), energy in bench.held_energies(where, run).items():
+        found[kind][rising] = energy
+    return found
 
 
 def force_current(bench, output, levels, forced):

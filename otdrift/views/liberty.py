@@ -77,6 +77,52 @@ class Writer:
                               [[value] for value in table[group]], self.header.energy_scale)
         return out + ["      }"]
 
+    def three_state_power(self, cell, enable, arcs):
+        """Energies of a three-state output's enable and disable edges, in one
+        group for each state of the side pins: where the output is enabled
+        high, the enable's rise and the disable's fall (1 to Z), and where it
+        is enabled low, the disable's rise (0 to Z) and the enable's fall. The
+        enable tables share the enable arc's grid, and the disable tables are
+        in its own slews alone."""
+        name = f"{enable['related']}->{enable['output']}"
+        disables = [a for a in arcs if a.get("kind") == catalogue.DISABLE
+                    and (a["related"], a["output"]) == (enable["related"], enable["output"])]
+        if len(disables) != 1 or any("three_state_energy" not in record
+                                     for record in [enable] + disables):
+            raise LibertyError(f"{cell.name}: the result has no energies of the enable and "
+                               f"disable edges of {name}")
+        disable = disables[0]
+        h = self.header
+        enable_slews = [slew / h.time_scale for slew in enable["slews"]]
+        loads = [load / h.cap_scale for load in enable["loads"]]
+        disable_slews = [slew / h.time_scale for slew in disable["slews"]]
+        grid = self.template(len(enable_slews), len(loads), power=True)
+        line = self.template(len(disable_slews), None, kind="energy")
+        for record, rows, columns in ((enable, len(enable_slews), len(loads)),
+                                      (disable, len(disable_slews), 1)):
+            for group in ("rise_power", "fall_power"):
+                values = record.get(group)
+                if not isinstance(values, list) or len(values) != rows or any(
+                        not isinstance(row, list) or len(row) != columns for row in values):
+                    raise LibertyError(f"{cell.name}: {name} {record['kind']} {group} does not "
+                                       f"fill its {rows} by {columns} grid")
+        rise_when, fall_when = enable["states"]
+        groups = ((rise_when, (("rise_power", enable), ("fall_power", disable))),
+                  (fall_when, (("rise_power", disable), ("fall_power", enable))))
+        out = []
+        for when, tables in groups:
+            out += ["      internal_power () {", f"        related_pin : \"{enable['related']}\";",
+                    f"        when : \"{when}\";"]
+            for group, record in tables:
+                if record is enable:
+                    out += self.table(8, group, grid, enable_slews, loads, record[group],
+                                      h.energy_scale)
+                else:
+                    out += self.table(8, group, line, disable_slews, None, record[group],
+                                      h.energy_scale)
+            out.append("      }")
+        return out
+
     def constraints(self, cell, pin, result):
         """Setup and hold on the constrained pin, and pulse width on the enable."""
         out = []
@@ -186,6 +232,8 @@ class Writer:
                         out += [f"        {group} (scalar) {{", "          values (\"0\");",
                                 "        }"]
                 out.append("      }")
+                if kind == catalogue.ENABLE:
+                    out += self.three_state_power(cell, arc, result["arcs"])
                 if kind not in (catalogue.COMBINATIONAL, catalogue.RISING_EDGE):
                     continue
                 power = self.template(len(arc["slews"]), len(arc["loads"]), power=True)
