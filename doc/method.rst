@@ -57,7 +57,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 150 for ebufn_1 (its enable table took 85). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and a tail run and a half-step run at every point of the largest table (a half-step run only, for three-state arcs), the eight cells of this release need at most 9,180 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds. It counts transients, not time, and a transient of buf_8 costs ten times one of inv_1, so the budget of each corner is kept in core-seconds instead (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 75 for ebufn_1 (its enable table took 64). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), the cells of this release need at most 9,996 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds. It counts transients, not time, and a transient of buf_8 costs ten times one of inv_1, so the budget of each corner is kept in core-seconds instead (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -132,6 +132,21 @@ At slow slews the 1 to Z edge has a quasi-static second method. With A high and 
 The 1 to Z delay turns negative from a slew of about 80 ps and reaches −168 ps at 1.5 ns, and the 0 to Z delay is −17 ps at 1.5 ns. With a slow TE_B the enable devices cut the current to 10% before TE_B reaches its threshold. OpenSTA then releases the bus that much before TE_B's threshold, which matters for a hand-over between two drivers of one net.
 
 The current through Z can cross 10% more than once. With the enable devices of both stacks at the rails, as first built, te coupled into the internal node of the nFET stack, and the current of the 1 to Z edge rose again where TE_B's ramp ended. The crossing then jumped by 5.5 ps (first crossing) or 6.3 ps (last crossing) within 0.1 ps and 3.5 ps of slew near 38 ps, and no refinement could meet the rule. With both enable devices at Z, the enable table kept inserting loads to its ceiling, because the charge of the stack's internal node reaches Z as soon as the enable device turns on. With the pFET enable at VPWR and the nFET enable at Z both tables pass.
+
+**Energy.** Z carries two internal_power groups related to TE_B, one for each level of A, as the kit's ebufn_1 does:
+
+==========  =====================================  =====================================
+``when``    rise_power                             fall_power
+==========  =====================================  =====================================
+A           enable, Z to 1, in the enable grid     disable, 1 to Z, in the disable slews
+!A          disable, 0 to Z, in the disable slews  enable, Z to 0, in the enable grid
+==========  =====================================  =====================================
+
+Every point of the finished enable table takes one held run, in which Z is free at every edge. With A high the force holds Z low and lets go 12.5 ps before TE_B falls, the driver raises Z, and after the hold TE_B rises again from the settled, enabled state. The force then takes Z high, A falls, and after a second hold the force lets go before the enable that lowers Z and the disable that follows it. Each edge is counted and held as in Internal energy, less the leakage of the state that it ends in, and the enable that raises Z leaves out the index's C·V². Both levels of A share the run, because a run for each would have put the catalogue's worst case over the corner ceiling, and ebufn_1's ceiling came down from 95 to 75 refinement runs to make room for one. The disable energies are taken from the runs at the first load index of Z (2.023 fF), at every slew of the disable table, and a slew that the enable table lacks gets a run of its own. The runs at the other loads do not hold their disables to the leakage, because a floating Z drifts for longer on a heavier load. A disable is never measured with Z held: with the force at the opposite rail, as in the delay run, the disable of the high output at 1.5 ns drew +74.4 fJ in a scratch run on 2026-12-20 (tests/faults/forced_disable.patch), because the driver sources current into the force until TE_B has turned it off.
+
+tests/test_three_state_energy.py runs both arcs at 10 ps and 1.5 ns, at the first load index, through the build's code to the written groups, and compares each edge with a hand-written deck (tests/cases/ebufn_energy.sp). The deck holds each Z with a switch, gives each level of A a copy of the cell with its own supply, and integrates over the windows that the build's run settled on. Each edge must agree within 0.05 fJ. In a run of the test on the development machine on 2026-12-20, the disable of the high output at 1.5 ns took −2.543 fJ against −2.543 fJ from the deck, and the enable that raises Z 7.253 fJ against 7.250 fJ. The test must fail with either planted fault: the disable energies taken from the forced delay run (tests/faults/forced_disable.patch), or the enable's rise and fall exchanged (tests/faults/enable_swap.patch).
+
+A floating Z drifts on leakage towards its operating point (1.43 V with A high at 25 °C), which it reaches only after tens of milliseconds, so the energy of a disable moves with the hold at which the supply current comes within 1% of the leakage. The disable of the high output at 10 ps and 2.023 fF took −3.80 fJ with a hold of 1 ms, −4.03 fJ with 4 ms and −4.21 fJ with 8 ms, in scratch runs on 2026-12-20. Each disable window opens on a flat corner of TE_B's wave 12.5 ps before its ramp, because after a long step ngspice enters an edge in steps of a tenth of the way to its next breakpoint (250 ps into a 1.5 ns ramp), which put that energy at 1.5 ns 0.18 fJ high. The run's longest step stays 20 µs, the step of the first hold, because from a hold of 8 ms on the force's corners stopped runs with "Timestep too small".
 
 Multiplexer
 -----------
@@ -230,7 +245,7 @@ base grid               the 7 by 7 grid and the centres of its grid cells
 refinement              every point after that, edge midpoints and inserted rows and columns
 settle reruns           a point run again because its window did not settle or its own transition called for another rung
 half-step reruns        every point of every table again at half its step
-energy tails            the energy run of every point of every combinational table and of a latch's opening edge, and a latch's input energies
+energy tails            the energy run of every point of every combinational, enable and latch opening-edge table, of each slew that only a disable table holds, and a latch's input energies
 constraints             a latch's setup, hold and pulse-width searches
 ======================  ===============================================================
 
