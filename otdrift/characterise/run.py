@@ -449,8 +449,9 @@ class CellRun:
                       and (a.related, a.output) == (arc.related, arc.output))
         runs = self.add_disable_energies(arc, table, enable, load)
         record = dict(arc_record(arc, table), three_state_energy={"runs": runs, "load": load})
-        self.log(f"{self.bench.where()}: {arc.name} energies at {load * 1e15:.4g} fF with "
-                 f"{runs} held runs of their own, " + energy_text(record))
+        self.log(f"{self.bench.where()}: {arc.name} energies at {load * 1e15:.4g} fF, held "
+                 f"runs of their own at {runs} of {len(table.slews)} slews, "
+                 + energy_text(record))
         return record
 
     def add_enable_energies(self, arc, table, disable_load):
