@@ -506,3 +506,58 @@ The second cost repair makes each stage of buf_2, buf_4 and buf_8 one device of 
 These cases held in the review: m=8 against eight devices agreed in the on-current, the off leakage to the seventh digit and every capacitance term; buf_8's old and new netlists gave the same printed digits of delay, slew, supply charge and static current; the step-mean check passed every window of the 30 and failed none that the point check had passed under gear; the other combinational windows moved by 0.01% or less between holds of 1 and 4 ms; and with a shift of 0.02 V the aged point kept its rung whatever the guess.
 
 Two cuts came after the review and were not reviewed. The first transient of a point whose second edge runs from its operating point ends one step after the second input edge starts, with the last point of the same arc and state guessing the choice; tests/test_inner_settle.py requires mux2_1's and inv_1's edges to be equal under either guess at two points. The aged first guess scales the fresh point's transition by the two states' ratio at the nearest point both have run, because the fresh transition alone raised dlxtp_1's aged settle reruns from 128 to 168 in a side-by-side build; tests/test_run_helpers.py holds the rule.
+
+Third review of the landed code and of its plan changes
+-------------------------------------------------------
+
+Nine cells at both tt corners were run in clean clones of commit 2a27319, and one more reviewer then read the plan's changes for the repair, the new corners and the mission profiles and probed a copy of the same commit. Their findings changed the plan, and the rows below give them in the project's terms with what covers each now. The figures are theirs, from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - The corner budget was set in core-seconds, and the build failed past it. The same code gave 427 and 540 core-seconds a corner on one machine two hours apart and 201 on another, and a landing failed on it, so one commit got different verdicts.
+     - serious
+     - A corner's budget counts simulator work: at most 10,000 transients and a budget of ngspice's accepted time points, each transient's from ngspice's own counter. Core-seconds are printed beside them and never judged (doc/method.rst, section Cost table and budget).
+     - tests/test_cost.py: the budget at its limit and one unit past it in either corner, for time points and for transients; core-seconds that never fail a build; a counter that is missing or not a whole number; and two builds of inv_1 and buf_1, on one worker and on two, with equal counts in every run kind.
+   * - 55
+     - A profile key that names no pin (``sky130_fd_sc_hd__nowhere_1/A``, or Q of nand2_1) is read without an error, so a misspelt pin keeps the default probability of 0.5, and no command takes a profile other than the default.
+     - moderate
+     - Every key must name an input pin of a catalogue cell, and ``otdrift build --profile FILE`` builds the aged twins under a named profile.
+     - Not built: signoff/pending, plan:mission-profiles.
+   * - 56
+     - The held-out four-stage path reads −1.17% to −3.34% aged and −1.07% to −3.11% fresh against ngspice, so STA is optimistic by more than 2% on three of its four rows. Its last stage reads its output slew 16% fast, while inv_1's tables agreed within 3.4% with runs driven by the kit's ramp.
+     - moderate
+     - The pin-capacitance definition and the input waveform's share of the miss are studied before the release. The path gate stays at the specification's 10%.
+     - The path table of ``otdrift paths`` in CI at both corners. The study is not built: signoff/pending, plan:pin-capacitance-study.
+   * - 57
+     - Today's code builds neither new corner. At ss_100C_1v60 dlxtp_1's setup trial fails at its bracket's high end and mux2_1's A0 to X misses its fixed window. At ff_n40C_1v95 ebufn_1's energy tail never returns to the −40 °C leakage, and several cells exhaust their refinement ceilings. inv_1 passes at both.
+     - serious
+     - One issue a corner, with brackets, windows and energy holds that follow each corner, and each ceiling from the cell's worst corner.
+     - Not built: signoff/pending, the four rows otdrift:liberty:CORNER/present and plan:corners-ss-ff.
+   * - 58
+     - The new corners were to go into the locked limits file, so the first CI run after the change would fail signoff's lock check.
+     - serious
+     - The four corners are in the lock, and signoff/otdrift.limits.toml is a copy of it. otdrift.toml gives them no lib, and signoff/pending lists each corner's present row until it is built.
+     - signoff's lock item and its four present items in CI.
+   * - 59
+     - The disable energy taken from the run that forces Z to the opposite rail measures the driver's contention, about 63 µA before TE_B moves: +74.4 fJ at a 1.5 ns TE_B against −2.3 fJ with Z free. A second deck that also forces Z would agree with it.
+     - serious
+     - The enable and disable energies run with Z free, after the enabled driver has settled it (doc/method.rst, section Three-state output).
+     - tests/test_three_state_energy.py compares every TE_B edge at 10 ps and 1.5 ns with a hand deck of its own (tests/cases/ebufn_energy.sp) whose Z is free, within 0.05 fJ. Two planted faults of signoff's faults check must fail it: the disable energies taken from the forced delay run (tests/faults/forced_disable.patch) and the enable's rise and fall exchanged (tests/faults/enable_swap.patch). The disable energies still grow with the hold, because a floating Z drifts for tens of milliseconds (signoff/pending, review:disable-energy-hold).
+   * - 60
+     - A profile named fresh would make its aged corner write otdrift_fresh_tt_025C_1v80.lib over the fresh library, and signoff would then judge aged tables against fresh netlists.
+     - moderate
+     - The name fresh is refused, and so is any build in which two corners write one library path.
+     - Not built: signoff/pending, plan:mission-profiles.
+   * - 61
+     - ngspice's transient iteration count is no stable measure of work: one probe deck took 1,354,165 iterations on glibc's FMA path and 2,709,610 without it, while its accepted time points moved by a few per million.
+     - moderate
+     - The budget counts transients and accepted time points with a margin far above that drift, and a count is compared to the last unit only on one machine.
+     - tests/test_cost.py (two builds on one machine with equal counts), and the margin stated in doc/method.rst, section Cost table and budget.

@@ -219,3 +219,46 @@ def test_states_of_a_differ_beyond_the_tolerance(figures, kind):
         report(f"{kind} at {slew * 1e12:.4g} ps: A high {one * 1e15:.4f} fJ, A low "
                f"{zero * 1e15:.4f} fJ")
         assert abs(one - zero) > 2 * TOLERANCE
+
+
+# the disable energies against the first hold
+DISABLE_HOLDS = (4e-3, 8e-3)
+HOLD_SHARE = 0.01
+
+
+def disable_holds(workdir):
+    """The TE_B energies at the fastest slew and the first load index, with the
+    first hold of the held run at each of DISABLE_HOLDS."""
+    from otdrift.characterise import bench as bench_module
+    from otdrift.characterise import three_state
+
+    cell = cells.cell(EBUFN)
+    run = open_run(cell, workdir)
+    run.measure_leakage()
+    middle = grid.geometric(FIRST_SLEW, run.header.max_transition, BASE_POINTS)[BASE_POINTS // 2]
+    run.bench.own_capacitance["Z"] = run.output_capacitance("Z", middle)["capacitance"]
+    load = FIRST_LOAD + run.bench.own_capacitance["Z"]
+    enable = next(arc for arc in cell.arcs if arc.kind == ENABLE)
+    run.simulate(enable, FIRST_SLEW, load)
+    settings = run.settings[(enable, enable.states, FIRST_SLEW, load)]
+    found = {}
+    for hold in DISABLE_HOLDS:
+        bench_module.TAIL_HOLD = hold
+        energies = three_state.edge_energies(run.bench, enable, enable.states, FIRST_SLEW,
+                                             load, settings["half"], settings["step"],
+                                             run.leakage)
+        found[hold] = energies[DISABLE]
+        report(f"first hold {hold * 1e3:g} ms: disable 1 to Z {found[hold][False] * 1e15:.4f} "
+               f"fJ, 0 to Z {found[hold][True] * 1e15:.4f} fJ; enable Z to 1 "
+               f"{energies[ENABLE][True] * 1e15:.4f} fJ, Z to 0 "
+               f"{energies[ENABLE][False] * 1e15:.4f} fJ")
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="review:disable-energy-hold: a floating Z drifts for tens "
+                   "of milliseconds, and the disable energy grows with the hold")
+def test_disable_energy_does_not_move_with_the_hold(tmp_path):
+    found = in_worker(disable_holds, tmp_path)
+    for rising in (True, False):
+        short, longer = (found[hold][rising] for hold in DISABLE_HOLDS)
+        assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
