@@ -144,6 +144,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, its cost table in core-seconds by run kind with each cell's share, its core-seconds against the budget of 600 a corner, and the build time. A corner over its budget makes the build exit with status 1 after the libraries are written (doc/method.rst, section Cost table and budget). Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, its cost table by run kind in core-seconds, transients and ngspice's accepted time points, each cell's core-seconds, its transients against the ceiling of 10,000 and its time points against the budget of 7,000,000 accepted time points a corner, and the build time. A corner one transient or one time point over its budget makes the build exit with status 1 after the libraries are written. Core-seconds are a printed figure that never fails a build (doc/method.rst, section Cost table and budget). Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
