@@ -23,6 +23,16 @@ def near(value, share):
     return pytest.approx(value, rel=share, abs=0)
 
 
+def agree_over_holds(energies, holds, share):
+    """Each edge's energy, from {hold: {rising: energy}}, at the second hold
+    within share of its value at the first."""
+    for rising in (True, False):
+        short, longer = (energies[hold][rising] for hold in holds)
+        report(f"{'rise' if rising else 'fall'}: {short * 1e15:.4f} fJ after "
+               f"{holds[0] * 1e3:g} ms, {longer * 1e15:.4f} fJ after {holds[1] * 1e3:g} ms")
+        assert longer == near(short, share)
+
+
 def case_cell(name, functions, inputs=("A",)):
     ports = tuple(inputs) + cells.SUPPLIES + tuple(functions)
     return cells.Cell(name, ports, tuple(inputs), dict(functions), 1,

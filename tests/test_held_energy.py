@@ -1,7 +1,8 @@
 """Held energy runs: window ends, and the hold's length"""
 import pytest
 
-from benches import CORNER, case_cell, in_worker, open_run, report
+from benches import (CORNER, agree_over_holds, case_cell, in_worker, in_worker_with, open_run,
+                     report)
 from otdrift import cells
 from otdrift.characterise import bench as bench_module
 from otdrift.characterise import latch
@@ -54,35 +55,21 @@ def inv_windows(workdir):
     return runs
 
 
-def latch_holds(workdir):
+def quiet_holds(workdir, pin, levels, holds):
+    """dlxtp_1's input energies of pin at 10 ps for each held level of Q and
+    each first hold, keyed by (level, hold)."""
     run = open_run(DLXTP_1, workdir)
     run.measure_leakage()
     step, _ = ladder(*rungs(10e-12))
     found = {}
-    for stored in (1, 0):
-        for hold in HOLDS:
+    for stored in levels:
+        for hold in holds:
             bench_module.TAIL_HOLD = hold
-            energies = latch.quiet_energies(run.bench, DLXTP_1.latch.data, 10e-12, stored,
-                                            run.leakage, step)
-            report(f"dlxtp_1 D at 10 ps holding Q={stored}, hold {hold * 1e3:g} ms: "
+            found[(stored, hold)] = latch.quiet_energies(run.bench, pin, 10e-12, stored,
+                                                         run.leakage, step)
+            report(f"dlxtp_1 {pin} at 10 ps holding Q={stored}, hold {hold * 1e3:g} ms: "
                    + ", ".join(f"{'rise' if key else 'fall'} {value * 1e15:.4f} fJ"
-                               for key, value in energies.items()))
-            found[(stored, hold)] = energies
-    return found
-
-
-def gate_holds(workdir):
-    run = open_run(DLXTP_1, workdir)
-    run.measure_leakage()
-    step, _ = ladder(*rungs(10e-12))
-    found = {}
-    for hold in GATE_HOLDS:
-        bench_module.TAIL_HOLD = hold
-        found[hold] = latch.quiet_energies(run.bench, DLXTP_1.latch.enable, 10e-12, 0,
-                                           run.leakage, step)
-        report(f"dlxtp_1 GATE at 10 ps holding Q=0, hold {hold * 1e3:g} ms: "
-               + ", ".join(f"{'rise' if key else 'fall'} {value * 1e15:.4f} fJ"
-                           for key, value in found[hold].items()))
+                               for key, value in found[(stored, hold)].items()))
     return found
 
 
@@ -102,7 +89,8 @@ def coupled_energies(workdir):
 
 @pytest.fixture(scope="module")
 def latch_energies(tmp_path_factory):
-    return in_worker(latch_holds, tmp_path_factory.mktemp("latch_holds"))
+    return in_worker_with(quiet_holds, str(tmp_path_factory.mktemp("latch_holds")),
+                          DLXTP_1.latch.data, (1, 0), HOLDS)
 
 
 def test_window_ends_lie_just_before_a_time_point(tmp_path):
@@ -123,20 +111,16 @@ def test_window_ends_lie_just_before_a_time_point(tmp_path):
 
 @pytest.mark.parametrize("stored", [1, 0])
 def test_latch_quiet_energy_does_not_move_with_the_hold(latch_energies, stored):
-    for rising in (True, False):
-        short, longer = (latch_energies[(stored, hold)][rising] for hold in HOLDS)
-        report(f"Q={stored}, {'rise' if rising else 'fall'}: {short * 1e15:.4f} and "
-               f"{longer * 1e15:.4f} fJ")
-        assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
+    agree_over_holds({hold: latch_energies[(stored, hold)] for hold in HOLDS}, HOLDS,
+                     HOLD_SHARE)
 
 
-@pytest.mark.xfail(strict=True, reason="review:held-energy-hold: GATE's fall leaves a stack node "
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="review:held-energy-hold: GATE's fall leaves a stack node "
                    "of the closed latch floating, and it drifts for more than 4 ms")
 def test_latch_gate_energy_does_not_move_with_the_hold(tmp_path):
-    found = in_worker(gate_holds, tmp_path)
-    for rising in (True, False):
-        short, longer = (found[hold][rising] for hold in GATE_HOLDS)
-        assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
+    found = in_worker_with(quiet_holds, str(tmp_path), DLXTP_1.latch.enable, (0,), GATE_HOLDS)
+    agree_over_holds({hold: found[(0, hold)] for hold in GATE_HOLDS}, GATE_HOLDS, HOLD_SHARE)
 
 
 def test_supply_charge_of_the_edge_after_a_hold(tmp_path):

@@ -5,7 +5,8 @@ import string
 
 import pytest
 
-from benches import CASES, CORNER, in_worker, in_worker_with, open_run, report
+from benches import (CASES, CORNER, agree_over_holds, in_worker, in_worker_with, open_run,
+                     report)
 from otdrift import cells, kit
 from otdrift.cells import DISABLE, ENABLE
 from otdrift.characterise import grid
@@ -255,10 +256,8 @@ def disable_holds(workdir):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="review:disable-energy-hold: a floating Z drifts for tens "
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="review:disable-energy-hold: a floating Z drifts for tens "
                    "of milliseconds, and the disable energy grows with the hold")
 def test_disable_energy_does_not_move_with_the_hold(tmp_path):
-    found = in_worker(disable_holds, tmp_path)
-    for rising in (True, False):
-        short, longer = (found[hold][rising] for hold in DISABLE_HOLDS)
-        assert longer == pytest.approx(short, rel=HOLD_SHARE, abs=0)
+    agree_over_holds(in_worker(disable_holds, tmp_path), DISABLE_HOLDS, HOLD_SHARE)
