@@ -288,6 +288,9 @@ class StandInRun:
     def add_tails(self, arc, table):
         return {"energy": 0.0, "share_pct": 0.0, "edge": "rise", "slew": 0.0, "load": 0.0}
 
+    def three_state_record(self, arc, table, load):
+        return run.arc_record(arc, table)
+
     def pin_capacitance(self, pin, slew, loads):
         return {}
 
