@@ -561,3 +561,50 @@ Nine cells at both tt corners were run in clean clones of commit 2a27319, and on
      - moderate
      - The budget counts transients and accepted time points with a margin far above that drift, and a count is compared to the last unit only on one machine.
      - tests/test_cost.py (two builds on one machine with equal counts), and the margin stated in doc/method.rst, section Cost table and budget.
+
+Review of the work budget and the three-state energies
+------------------------------------------------------
+
+This release counts a corner's budget in transients and accepted time points, gives ebufn_1's TE_B edges their energies with Z free, reads every energy's supply charge from an integrator in the bench, starts the latch's held leakage and D energies from the held level's operating point, and makes the imports of the measurement code run one way. One reviewer with no part in the change was given the issue, the plan and a copy of commit 735673a, and worked cases against it on 2026-12-20 on two cores: the whole test suite, builds of inv_1, ebufn_1 and dlxtp_1 into a copy of an earlier full build, signoff's rebuilt check on that library, ngspice's counter after each kind of command, the counts on glibc's path without FMA, OpenSTA's report_power on ebufn_1, the integrator on buf_8 at 1.14 pF, and dlxtp_1's D energies at three slews and three holds. The reviewer did not run a full build, the whole signoff run or .ci/run. Every figure below comes from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - ``make test`` failed: the shared-index test's stand-in cell run had no ``three_state_record``, which the characterisation calls since the TE_B energies came in (2 failed, 892 passed).
+     - serious
+     - The stand-in answers with the table's record.
+     - ``make test`` in .ci/run (tests/test_aged_pair.py).
+   * - 63
+     - The README did not state the budget of 7,000,000 accepted time points, so test_readme_states_the_budget failed, and the user guide still gave 600 core-seconds, without the measured need, the margin, the cost per time point of each cell or the one-CPU caveat.
+     - serious
+     - The user guide (Cost table and budget) and the README give the budget from the build of commit 735673a: 6,033,876 time points at tt_025C_1v80, a margin of 16%, each cell's core-seconds per million time points at both corners, and the FMA probe. The reviewer's own count of the fresh corner, from three cells at 735673a and six of an earlier build, was about 6.03 million.
+     - tests/test_cost.py (test_readme_states_the_budget) and the counts that every build prints.
+   * - 64
+     - The samples in lib/ had not been rebuilt, so signoff's rebuilt check failed on both libraries: ebufn_1 gained its two TE_B groups, and 20 of dlxtp_1's energies moved by more than 1% (at most 9.2%).
+     - serious
+     - ``make samples`` on commit 735673a, whose libraries are committed.
+     - signoff's rebuilt item in CI.
+   * - 65
+     - OpenSTA 3.1.0 charges the TE_B groups only when Z's data toggles: TE_B toggling with A held gave no internal power, A alone 99.0 nW and both 71.8 nW, because OpenSTA weighs the groups by TE_B's share of the activity and takes the mean of enable and disable, and the disable energies are negative. The kit's library gave no power for TE_B alone too, and 242 against 265 nW.
+     - moderate
+     - Not changed, because the groups have the kit's form and OpenSTA's power model decides how it uses them. The user guide (Three-state output) says how OpenSTA applies them.
+     - Not covered by a test. The figures stand in the user guide with the run that made them.
+   * - 66
+     - The catalogue's worst case of 9,996 transients against the ceiling of 10,000 leaves out the doublings of an energy run's hold: ebufn_1's energy tails took 149 transients at tt and 150 aged, against 129 runs of one hold.
+     - minor
+     - The user guide lists the doublings among what the worst case leaves out, with the figure.
+     - tests/test_run_helpers.py holds the worst case under the ceiling; each build prints its transients against the ceiling and fails one past it.
+   * - 67
+     - The hand deck of test_three_state_energy.py integrates over the product's own windows and reports its current at the end of each window without judging it (−1.03% of the leakage for 1 to Z at 10 ps), so a change of the TE_B hold rule would still pass.
+     - minor
+     - Not changed. The disable energies move with the hold whatever the rule, because a floating Z drifts for tens of milliseconds.
+     - signoff/pending, review:disable-energy-hold, with its expected-failure test at first holds of 4 and 8 ms.
+
+These cases held in the review: ngspice's counter of accepted time points is kept per circuit and adds up over its transients, and ``op``, ``destroy all``, ``alter`` of a value or a PWL, ``option`` and ``setcirc`` leave it as it is; no transient of a build runs outside Circuit.tran; inv_1 and buf_1 gave the same counts on one worker and on two; on glibc's path without FMA the transients were the same and the time points moved by at most 104 per million a cell (buf_1 aged, 239,444 against 239,419); the integrator added no time point at buf_8's 10 ps into 1,138.5 fF (1,166 either way), read its rise as 40.4731 fJ against 40.4732 fJ by the trapezoid rule, agreed within 0.0053 fJ with capacitors of 1 nF and 1 mF, and within 0.0007 fJ between holds of 1 and 2 ms; dlxtp_1's D energies at 10, 122.5 and 1500 ps stayed within 0.34% over holds of 1, 2 and 4 ms at both levels of Q; both planted faults of the TE_B energies were caught (−2.090 against −4.027 fJ, and 10.372 against 5.644 fJ); and OpenSTA read the TE_B groups, which mix two-dimensional and one-dimensional tables, with no warning. The reviewer read, without running, that the imports now run one way and that every run sets or releases the force.

@@ -58,7 +58,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 75 for ebufn_1 (its enable table took 64). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), the cells of this release need at most 9,996 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds. It counts transients, and a transient of buf_8 costs ten times one of inv_1, so a corner's budget also counts the time points that ngspice accepted (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 600 for inv_1 (which took 400 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (at most 320), 100 for each buffer (buf_1 took 46, buf_2 47, buf_4 72 and buf_8 74), 60 for mux2_1 (46, at six side states a point) and 75 for ebufn_1 (its enable table took 64). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, and an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), the cells of this release need at most 9,996 transients a corner. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds, and the doublings of an energy run's hold, which added 20 transients to ebufn_1's 129 energy runs at each tt corner in a build of commit 735673a. It counts transients, and a transient of buf_8 costs ten times one of inv_1, so a corner's budget also counts the time points that ngspice accepted (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -146,6 +146,8 @@ A           enable, Z to 1, in the enable grid     disable, 1 to Z, in the disab
 Every point of the finished enable table takes one held run, in which Z is free at every edge. With A high the force holds Z low and lets go 12.5 ps before TE_B falls, the driver raises Z, and after the hold TE_B rises again from the settled, enabled state. The force then takes Z high, A falls, and after a second hold the force lets go before the enable that lowers Z and the disable that follows it. Each edge is counted and held as in Internal energy, less the leakage of the state that it ends in, and the enable that raises Z leaves out the index's C·V². Both levels of A share the run, because a run for each would have put the catalogue's worst case over the corner ceiling, and ebufn_1's ceiling came down from 95 to 75 refinement runs to make room for one. The disable energies are taken from the runs at the first load index of Z (2.023 fF), at every slew of the disable table, and a slew that the enable table lacks gets a run of its own. The runs at the other loads do not hold their disables to the leakage, because a floating Z drifts for longer on a heavier load. A disable is never measured with Z held: with the force at the opposite rail, as in the delay run, the disable of the high output at 1.5 ns drew +74.4 fJ in a scratch run on 2026-12-20 (tests/faults/forced_disable.patch), because the driver sources current into the force until TE_B has turned it off.
 
 tests/test_three_state_energy.py runs both arcs at 10 ps and 1.5 ns, at the first load index, through the build's code to the written groups, and compares each edge with a hand-written deck (tests/cases/ebufn_energy.sp). The deck holds each Z with a switch, gives each level of A a copy of the cell with its own supply, and integrates over the windows that the build's run settled on. Each edge must agree within 0.05 fJ. In a run of the test on the development machine on 2026-12-20, the disable of the high output at 1.5 ns took −2.543 fJ against −2.543 fJ from the deck, and the enable that raises Z 7.253 fJ against 7.250 fJ. The test must fail with either planted fault: the disable energies taken from the forced delay run (tests/faults/forced_disable.patch), or the enable's rise and fall exchanged (tests/faults/enable_swap.patch).
+
+OpenSTA 3.1.0 charges these groups only when Z's data toggles, never for an enable or a disable on its own. In a run of ``report_power`` by the design review of this release on 2026-12-20, on one ebufn_1 driving a port with 0.5 fF, 10 ps inputs and an activity of 0.2, TE_B toggling with A held gave no internal power, A toggling alone 99.0 nW, and both toggling 71.8 nW. OpenSTA weighs the TE_B groups by TE_B's share of the input activity and takes the mean of their rise and fall entries, so the negative disable energies lower the power of a data toggle whenever TE_B moves. The kit's library, whose TE_B groups have the same form, gave no internal power for TE_B alone, 242 nW for A alone and 265 nW for both in the same script.
 
 A floating Z drifts on leakage towards its operating point (1.43 V with A high at 25 °C), which it reaches only after tens of milliseconds, so the energy of a disable moves with the hold at which the supply current comes within 1% of the leakage. The disable of the high output at 10 ps and 2.023 fF took −3.80 fJ with a hold of 1 ms, −4.03 fJ with 4 ms and −4.21 fJ with 8 ms, in scratch runs on 2026-12-20. Each disable window opens on a flat corner of TE_B's wave 12.5 ps before its ramp, because after a long step ngspice enters an edge in steps of a tenth of the way to its next breakpoint (250 ps into a 1.5 ns ramp), which put that energy at 1.5 ns 0.18 fJ high. The run's longest step stays 20 µs, the step of the first hold, because from a hold of 8 ms on the force's corners stopped runs with "Timestep too small".
 
