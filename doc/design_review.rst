@@ -394,8 +394,8 @@ The cost repair adds the cost table by run kind and the budget of a corner, repl
    * - 39
      - The budget could not fail: 100,000 core-seconds against 367 measured for the fresh corner, and the tests at the limit patch the budget, so they pass whatever it holds.
      - serious
-     - The budget is 600 core-seconds, the plan's five minutes a corner on two cores, and a test requires the README to state the same figure.
-     - tests/test_cost.py (the budget at its limit and just past it in either corner, and test_readme_states_the_budget).
+     - The budget is 600 core-seconds, the plan's five minutes a corner on two cores, and a test requires the README to state the same figure. The budget now counts transients and accepted time points instead (row 54).
+     - tests/test_cost.py (the budget at its limit and one unit past it in either corner, and test_readme_states_the_budget).
    * - 40
      - inv_1 A to Y at 10 ps and 7.0033 fF kept a 2.263 ps step after a first guess of 30.4 ps and 3.2 ps after 33.6 ps (transition 31.980 against 32.019 ps), because a coarser step reads a longer transition and each rung then calls for itself. A result can then depend on the order of runs.
      - minor
@@ -432,7 +432,7 @@ The latch adds dlxtp_1 with its opening-edge runs, its held-level leakage and st
      - The corner budget broke: a full build on two cores took 642 core-seconds at tt_025C_1v80 and 620 at the aged corner, against 600, and the latch job alone 207 fresh (energy runs 74.6, constraint searches 41.5, half-step reruns 36.4).
      - serious
      - Each opening edge runs on its own from an operating point that a force on the storage node picks, with one D edge before it in place of four set-up edges, and a trial's longest step is 0.8 of Q's transition (doc/method.rst, section Transparent latch). Two changes for every cell followed: the bench loads the kit's model section without its legacy discrete models, which had taken 49 core-seconds of model loads in the fresh corner, and a point's first guess scales the nearest slew's transition, which cut the settle reruns from 1,035 to 655 transients a corner. The CI run of commit 7fc912f took 577 and 580 core-seconds, the latch 176 and 175.
-     - The cost table and budget of every build, which exits 1 over 600 core-seconds, and the CI run in README.md, section Results.
+     - The cost table of every build, and the CI run in README.md, section Results. The budget that the build fails past now counts transients and accepted time points (row 54).
    * - 44
      - min_pulse_width was written for GATE pulses that never reach a logic level: 188.8 ps at a GATE slew of 1500 ps peaks at 0.968 V (54% of the supply), and the aged table read shorter than the fresh one there (166.9 against 188.8 ps).
      - serious

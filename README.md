@@ -14,7 +14,7 @@ The first release builds these cells at the fresh corner tt_025C_1v80 and at its
 | sky130_fd_sc_hd__buf_1 | X = A | A to X, positive unate |
 | sky130_fd_sc_hd__nand2_1 | Y = !(A & B) | A and B to Y, negative unate |
 | sky130_fd_sc_hd__buf_2, buf_4, buf_8 | X = A | A to X, positive unate |
-| sky130_fd_sc_hd__ebufn_1 | Z = A while TE_B is low, else high impedance | A to Z, positive unate; TE_B to Z three_state_enable and three_state_disable; Z capacitance with the driver off |
+| sky130_fd_sc_hd__ebufn_1 | Z = A while TE_B is low, else high impedance | A to Z, positive unate; TE_B to Z three_state_enable and three_state_disable, each with its energy measured with Z free; Z capacitance with the driver off |
 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | A0 to X when !S, A1 to X when S, S to X when !A0&A1 and when A0&!A1 |
 | sky130_fd_sc_hd__dlxtp_1 | Q follows D while GATE is high and holds while GATE is low | D to Q, positive unate; GATE to Q, rising_edge; setup_falling and hold_falling of D against GATE; min_pulse_width of GATE high |
 
@@ -67,19 +67,19 @@ python3 -m otdrift map --corner tt_025C_1v80 --corner aged10y_tt_025C_1v80   # Y
 
 ## Results
 
-The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit 80ae378, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
+The figures below were made on 2026-12-20 by `.ci/run` on a fresh clone of commit bd551cd, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference check. The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
 
 | Cell | Kit median | Worst arcs error, fresh | Worst arcs error, aged | Build time | Transients, fresh and aged | Half-step move, fresh and aged |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 39 s | 1004, 942 | 0.346%, 0.347% |
-| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 27 s | 294, 267 | 0.337%, 0.383% |
-| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 24 s | 293, 269 | 0.374%, 0.330% |
-| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.43% (0.48 ps) | 30 s | 344, 312 | 0.329%, 0.358% |
-| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.46% (1.90 ps) | 33 s | 347, 318 | 0.356%, 0.393% |
-| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 106 s | 1838, 1741 | 0.410%, 0.392% |
-| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 116 s | 715, 677 | 0.417%, 0.404% |
-| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 322 s | 2430, 2320 | 0.424%, 0.462% |
-| sky130_fd_sc_hd__dlxtp_1 | 19.6% | 0.78% (0.10 ps) | 1.20% (3.37 ps) | 347 s | 1452, 1454 | 0.238%, 0.376% |
+| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 32 s | 1004, 942 | 0.346%, 0.347% |
+| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 21 s | 294, 267 | 0.337%, 0.383% |
+| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 23 s | 293, 269 | 0.374%, 0.330% |
+| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.43% (0.48 ps) | 28 s | 344, 312 | 0.329%, 0.358% |
+| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.46% (1.90 ps) | 29 s | 347, 318 | 0.356%, 0.393% |
+| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 83 s | 1838, 1741 | 0.410%, 0.392% |
+| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 137 s | 808, 771 | 0.417%, 0.404% |
+| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 274 s | 2430, 2320 | 0.424%, 0.462% |
+| sky130_fd_sc_hd__dlxtp_1 | 19.6% | 0.78% (0.10 ps) | 1.20% (3.37 ps) | 276 s | 1452, 1454 | 0.238%, 0.376% |
 
 The arcs limit is 5% or 2 ps, whichever is larger, so buf_2's aged 5.07% (0.91 ps), buf_1's aged 5.44 ps (0.66%) and dlxtp_1's aged 3.37 ps (1.20%) pass. ebufn_1's worst arcs errors come from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of both samples within 1.7% of its hand deck in a run on the development machine on 2026-12-20 (fresh cell_fall at 202.4 ps and 5.04 fF between grid points, 163.26 against 165.99 ps; aged 174.38 against 177.13 ps). The largest half-step move is aged mux2_1's at 0.462%. dlxtp_1's kit median of 19.6% is the largest. 82% of its 431 entries in signoff's reference csv read faster than the kit's (D to Q cell_rise at 10 ps and 3.42 fF 238.5 against 310.4 ps), as its netlist carries no layout parasitics and 0.42 µm nFETs where the kit's has 0.36 µm special nFETs. The corner's median over every cell is 10.74%, against signoff's limit of 25% for plain netlists.
 
@@ -93,7 +93,7 @@ signoff simulated dlxtp_1's setup, hold and pulse width at one grid point each, 
 | hold_falling, D falling | 10 ps, 122.5 ps | −79.33 ps | −72.85 ps, −103.1 ps | −83.27 ps | −76.51 ps, −108.3 ps |
 | min_pulse_width, GATE high | 10 ps | 122.1 ps | 128.5 ps, 85.45 ps | 126.3 ps | 133.0 ps, 88.38 ps |
 
-Its held-level leakage (5.884 pW with D low and a high level held, 12.51 pW with D high and a low level held) matched signoff's operating points from the same states to the last digit, its pin capacitances came within 0.5% and its input energies within 8% of signoff's own runs (D 6.748 against 6.254 fJ and GATE 13.65 against 13.33 fJ, rise plus fall at 10 ps).
+Its held-level leakage (5.884 pW with D low and a high level held, 12.51 pW with D high and a low level held) matched signoff's operating points from the same states to the last digit, its pin capacitances came within 0.5% and its input energies within 2.2% of signoff's own runs (D 6.391 against 6.254 fJ and GATE 13.60 against 13.33 fJ, rise plus fall at 10 ps). The D energies now start from the held level's operating point, and read 6.748 fJ before (doc/method.rst, section Internal energy).
 
 This is the delay of every arc aged against fresh at its named point, the base grid's fourth slew (122.5 ps) and third load, from the libraries of the same run (`python3 -m otdrift summary`):
 
@@ -129,9 +129,9 @@ The run's ageing analysis (build/ageing/aged10y_tt_025C_1v80.md) gave these figu
 
 XMP0 and XMP1 sit below the select pFETs of mux2_1. When S picks the other input, the node above each carries xb's level, so each is stressed in only three of the four input states in which its gate is low. dlxtp_1's XMPIG passes D into the latch and is stressed only while GATE and D are high, and its XMPFG passes the held level back and is stressed only while GATE is low and a high level is held.
 
-The fresh corner took 8,717 transients and the aged one 8,300, against the ceiling of 10,000 (the catalogue's worst case is 9,980 before reruns), and each took 1,612 refinement runs, against the catalogue's ceiling of 2,345. The build's cost table gave 540 core-seconds for the fresh corner and 502 for the aged one, with its ageing analysis, against the budget of 600 a corner. Of the fresh corner's, 1.3 went to model loads, 88.9 to the base grids, 62.1 to refinement, 29.5 to settle reruns, 139.9 to half-step reruns, 180.5 to energy runs and 28.7 to dlxtp_1's constraint searches, and dlxtp_1 took 180 of it. The longest job, dlxtp_1 at both states, took 347 s, and the build 537 s of wall time. The whole `.ci/run` took 846 s (tests 181 s, build 546 s with installation, paths and mapping at both corners 51 s, signoff 68 s, of which the four fault trials took 44 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks and ebufn_1's items of Z open, and its faults check caught all four planted faults.
+The fresh corner took 8,810 transients and 6,033,876 accepted time points, and the aged one 8,394 transients and 5,763,553 time points, against the ceiling of 10,000 transients (the catalogue's worst case is 9,996 before reruns) and the budget of 7,000,000 accepted time points a corner. Each corner took 1,612 refinement runs, against the catalogue's ceiling of 2,285. A build of the same code on eight workers on 2026-12-20 gave the same counts to the last unit. The budget is the fresh corner's need with a margin of 16%, and a corner one transient or one time point past it fails the build. The counts depend on the work alone, while the core-seconds that the build prints beside them depend on the machine: this run gave 454 core-seconds for the fresh corner and 450 for the aged one, the eight-worker build 496 and 482, and the same workload has taken anything from 201 to 540 core-seconds a corner on the machines that have run it (doc/method.rst, section Cost table and budget, which also gives each cell's core-seconds per million time points). The longest job, dlxtp_1 at both states, took 277 s, and the build 467 s of wall time. The whole `.ci/run` took 879 s (tests 272 s, build 474 s with installation, paths and mapping at both corners 41 s, signoff 92 s, of which the six fault trials took 73 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks, ebufn_1's items of Z and the four corners that are not built yet open, and its faults check caught all six planted faults.
 
-The development machine's speed moves by 25% and more within a day: in side-by-side builds of the code before and after the second cost repair, the fresh corner of the code before took 547 core-seconds in one pair and 670 in another, and a build of this release's code took 427 core-seconds two hours before this CI run gave it 540. The repair took 0.78 and 0.73 of the cost of the code before it in builds side by side, so a machine as slow as the one that failed the landing of commit 34d6e32 (684 core-seconds at the aged corner) would still leave about 11% of the budget (doc/method.rst, section Cost table and budget, and signoff/pending, review:corner-budget-margin).
+ebufn_1's TE_B edges carry their energies, measured with Z free (doc/method.rst, section Three-state output). In this run the enable that raises Z took 5.489 to 7.253 fJ over the fresh enable table and the enable that lowers it 10.21 to 11.88 fJ, and at the first load index (2.023 fF) the disable of the high output took −4.346 to −2.542 fJ and that of the low output −3.667 to −2.181 fJ. A disable's energy is small and negative and still moves with the hold of its run, because a floating Z drifts for tens of milliseconds (signoff/pending, review:disable-energy-hold). tests/test_three_state_energy.py compares every TE_B edge at 10 ps and 1.5 ns with a hand deck of its own within 0.05 fJ, and two planted faults of signoff's faults check must fail it.
 
 The same run timed the five paths of designs/io_macro.v for both input edges at 30 ps and 250 ps with 20 fF on each pad, at both corners. The worst path error was −3.06% fresh (dout to pad_dout_n, falling input, 30 ps) and −2.90% aged (the same path), against the limit of 10%. Yosys mapped designs/map_logic.v onto each library with one inv_1, one nand2_1 and one buf_1, and Icarus agreed with the RTL on all 8 input vectors.
 
