@@ -1,6 +1,5 @@
 """Command line"""
 import argparse
-import json
 import os
 import sys
 import time

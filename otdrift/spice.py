@@ -213,12 +213,6 @@ class Session:
             raise SpiceError(f"{self.label}: vector '{name}' is not real")
         return vec.v_realdata[:vec.v_length]
 
-    def vector_length(self, name):
-        info = self._lib.ngGet_Vec_Info(name.encode())
-        if not info:
-            raise SpiceError(f"{self.label}: no vector '{name}'")
-        return info.contents.v_length
-
     def vector_names(self):
         """Names of the vectors of the current plot."""
         plot = self._lib.ngSpice_CurPlot()
