@@ -67,6 +67,17 @@ class Constraint:
     kind: str                  # setup_falling, hold_falling or min_pulse_width
 
 
+@dataclass(frozen=True)
+class ConstraintGrid:
+    """The grid of one constraint table as positions on the constraint slews
+    (the base slews and the midpoint of each base interval): the related
+    pin's, and the constrained pin's, none for a pulse width. A table with a
+    reason in left_out is neither searched nor written."""
+    related: tuple = ()
+    constrained: tuple = ()
+    left_out: str = ""
+
+
 @dataclass
 class Cell:
     name: str
@@ -83,6 +94,9 @@ class Cell:
     conditional: bool = False          # every arc gets a when from its side states
     latch: Latch = None
     constraints: list = field(default_factory=list)
+    # (kind, edge of the constrained pin) -> ConstraintGrid
+    constraint_grids: dict = field(default_factory=dict)
+    constraint_runs: int = 0           # ceiling for the constraint trials of a corner
 
     def __post_init__(self):
         for pin in self.inputs + tuple(self.functions):
@@ -108,6 +122,8 @@ class Cell:
             self.arcs = latch_arcs(self) if self.latch else derive_arcs(self)
         if self.latch and not self.constraints:
             self.constraints = latch_constraints(self)
+        if self.constraints:
+            _check_grids(self)
 
     @property
     def outputs(self):
@@ -378,6 +394,35 @@ def _check_latch(cell):
         raise CellError(f"{cell.name}: a latch takes data and enable alone and one output")
 
 
+def constraint_edges(constraint):
+    """The constrained pin's edges that a constraint has a table for: both
+    for setup and hold, the rising one for a high pulse."""
+    return ("rise",) if constraint.kind == PULSE else ("rise", "fall")
+
+
+def _check_grids(cell):
+    wanted = {(c.kind, edge) for c in cell.constraints for edge in constraint_edges(c)}
+    if set(cell.constraint_grids) != wanted:
+        raise CellError(f"{cell.name}: constraint grids for {sorted(cell.constraint_grids)}, "
+                        f"where its constraints need {sorted(wanted)}")
+    if cell.constraint_runs <= 0:
+        raise CellError(f"{cell.name}: no ceiling for its constraint trials")
+    for (kind, edge), grid in sorted(cell.constraint_grids.items()):
+        if grid.left_out:
+            if grid.related or grid.constrained:
+                raise CellError(f"{cell.name}: {kind} {edge}_constraint is left out and has a "
+                                "grid")
+            continue
+        axes = [grid.related] + ([] if kind == PULSE else [grid.constrained])
+        if kind == PULSE and grid.constrained:
+            raise CellError(f"{cell.name}: a pulse width has no constrained slews")
+        for axis in axes:
+            if len(axis) < 2 or any(not isinstance(k, int) or isinstance(k, bool) for k in axis) \
+                    or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] != 0:
+                raise CellError(f"{cell.name}: {kind} {edge}_constraint needs positions that "
+                                f"rise from 0, got {axis}")
+
+
 def latch_arcs(cell):
     """D to Q while the latch is open, and Q after the opening edge of GATE,
     whose rise stores D low before the edge and D high after it."""
@@ -431,34 +476,49 @@ def _cell(name, ports, inputs, functions, sites, **options):
                 netlist=base + ".sp", verilog=base + ".v", **options)
 
 
-# Single-stage cells need the most refinement (inv_1 took 400 runs at tt and up to 409
-# at ff in a trial, nand2_1 320), two-stage cells far less (the buffers took 46 to 74,
-# mux2_1 46 and ebufn_1's enable table 85, later 64), so the ceilings differ. mux2_1's
-# points cost six side states, so its ceiling sits closer to its need. dlxtp_1's two
-# tables passed on the base grid at both corners, and its constraint searches, held
-# levels and input energies take 704 transients a corner, so its ceiling and
-# ebufn_1's are held low enough for the catalogue's worst case to stay under the
-# corner ceiling. ebufn_1's ceiling came down from 95 to 75 when its enable table
-# took an energy run at every point.
+# dlxtp_1's constraint grids, as positions on the base slews and their midpoints (0 is
+# 10 ps, 12 is default_max_transition). The two tables of D rising share one grid. D
+# falling crosses zero along the diagonal of its tables, and 2 ps there calls for more
+# positions than the corner budget holds, so its tables are left out. The pulse width
+# is flat up to its kink near 90 ps (position 5) and then follows the rail rule, which
+# is linear in the slew.
+LATCH_RISE_GRID = ConstraintGrid((0, 2, 4, 6, 8, 9, 10, 12), (0, 2, 4, 6, 8, 9, 10, 11, 12))
+LATCH_FALL_GRID = ConstraintGrid(left_out=(
+    "bilinear reading misses 5% or 2 ps between grid points near the diagonal of the "
+    "table, where the value crosses zero, and a grid that meets it needs more searches "
+    "than the corner budget holds (doc/method.rst, Transparent latch)"))
+LATCH_PULSE_GRID = ConstraintGrid((0, 2, 4, 5, 6, 12))
+LATCH_GRIDS = {(SETUP, "rise"): LATCH_RISE_GRID, (HOLD, "rise"): LATCH_RISE_GRID,
+               (SETUP, "fall"): LATCH_FALL_GRID, (HOLD, "fall"): LATCH_FALL_GRID,
+               (PULSE, "rise"): LATCH_PULSE_GRID}
+
+# Ceilings sit about a fifth or more above the largest need measured at tt: inv_1 took
+# 401 refinement runs (409 at ff in a trial), nand2_1 393 and 350, buf_1 46, buf_2 47,
+# buf_4 72, buf_8 74, mux2_1 46 an arc at six side states a point, ebufn_1's enable
+# table 64, and dlxtp_1's arcs none. nand2_1 and ebufn_1 keep their older ceilings.
+# dlxtp_1's constraint searches took 1,086 trial transients at tt, and its ceiling of
+# them is what the other ceilings leave under the corner ceiling in the catalogue's
+# worst case.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
-          essential=True),
+          essential=True, refinement_runs=500),
     _cell("sky130_fd_sc_hd__buf_1", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 3,
-          refinement_runs=100),
+          refinement_runs=60),
     _cell("sky130_fd_sc_hd__nand2_1", "A B VGND VNB VPB VPWR Y".split(), ["A", "B"],
           {"Y": "(!A) | (!B)"}, 3, refinement_runs=400),
     _cell("sky130_fd_sc_hd__buf_2", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 4,
-          refinement_runs=100),
+          refinement_runs=60),
     _cell("sky130_fd_sc_hd__buf_4", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 6,
-          refinement_runs=100),
+          refinement_runs=90),
     _cell("sky130_fd_sc_hd__buf_8", "A VGND VNB VPB VPWR X".split(), ["A"], {"X": "(A)"}, 12,
-          refinement_runs=100),
+          refinement_runs=90),
     _cell("sky130_fd_sc_hd__ebufn_1", "A TE_B VGND VNB VPB VPWR Z".split(), ["A", "TE_B"],
           {"Z": "(A)"}, 8, three_state={"Z": "(TE_B)"}, refinement_runs=75),
     _cell("sky130_fd_sc_hd__mux2_1", "A0 A1 S VGND VNB VPB VPWR X".split(), ["A0", "A1", "S"],
-          {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=60),
+          {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=55),
     _cell("sky130_fd_sc_hd__dlxtp_1", "D GATE VGND VNB VPB VPWR Q".split(), ["D", "GATE"],
-          {"Q": "IQ"}, 12, latch=Latch("D", "GATE", "Q", "m"), refinement_runs=10),
+          {"Q": "IQ"}, 12, latch=Latch("D", "GATE", "Q", "m"), refinement_runs=10,
+          constraint_grids=LATCH_GRIDS, constraint_runs=1160),
 )}
 
 

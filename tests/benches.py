@@ -47,6 +47,24 @@ def open_run(cell, workdir, header=None):
     return run
 
 
+def aged_netlist(cell_name, workdir):
+    """A cell with the gate sources of the default profile, by the build's own
+    ageing analysis, since the aged netlist is a build output."""
+    from otdrift import build
+    from otdrift.ageing import model as bti
+    from otdrift.ageing import stress
+
+    cell = cells.cell(cell_name)
+    model = bti.read_model(bti.DEFAULT_MODEL)
+    profile = bti.read_profile(bti.DEFAULT_PROFILE, model)
+    (devices,) = stress.analyse([cell], model, profile, kit.model_path(), CORNER.process,
+                                workdir, log=report).values()
+    path = os.path.join(workdir, f"{cell_name}.sp")
+    build.write_aged_netlist(cell, path, kit.pair(CORNER)[1].name,
+                             {device.device: device.shift_v for device in devices})
+    return path
+
+
 def in_worker(function, workdir):
     """libngspice keeps global state, so every case runs in a spawned process."""
     context = multiprocessing.get_context("spawn")

@@ -32,8 +32,8 @@ def judge(kind, result, ample):
 
 
 def sweep_case(workdir):
-    """Each constraint by bisection and by a linear sweep of the offset in
-    half-resolution steps around the written value."""
+    """Each constraint by the build's search and by a linear sweep of the
+    offset in half-resolution steps around the written value."""
     run = open_run(CELL, workdir)
     run.measure_leakage()
     found = {}
@@ -49,7 +49,7 @@ def sweep_case(workdir):
                                       search["constrained_slew"], offset, LOAD, search["half"],
                                       search["step"], longest=search["step"]),
                           search["ample_delay"]) for offset in offsets]
-        report(f"{constraint.kind} {'rising' if rising else 'falling'}: bisection "
+        report(f"{constraint.kind} {'rising' if rising else 'falling'}: search "
                f"{value * 1e12:.3f} ps (resolution {resolution * 1e12:.3f} ps), sweep "
                + "".join("P" if passed else "f" for passed in outcomes))
         found[constraint.kind] = (value, resolution, offsets, outcomes)
@@ -62,14 +62,14 @@ def sweeps(tmp_path_factory):
 
 
 @pytest.mark.parametrize("kind", [cells.SETUP, cells.HOLD, cells.PULSE])
-def test_sweep_finds_the_bisection_boundary(sweeps, kind):
+def test_sweep_finds_the_searched_boundary(sweeps, kind):
     value, resolution, offsets, outcomes = sweeps[kind]
 
     # one boundary: every offset fails below it and passes from it on
     first = outcomes.index(True)
     assert not any(outcomes[:first]) and all(outcomes[first:]), outcomes
     boundary = offsets[first]
-    report(f"{kind}: sweep boundary {boundary * 1e12:.3f} ps, bisection {value * 1e12:.3f} ps")
+    report(f"{kind}: sweep boundary {boundary * 1e12:.3f} ps, search {value * 1e12:.3f} ps")
     assert abs(boundary - value) <= resolution * (1 + 1e-9)
 
 
@@ -136,3 +136,28 @@ def test_stored_leakage_against_a_nodeset(tmp_path):
                f"at the operating point, Q {q:.4f} V")
         assert abs(q - stored * CORNER.vdd) < 0.01 * CORNER.vdd
         assert transient == near(operating, 0.001)
+
+
+def guess_case(workdir):
+    """Hold of D rising at 10 ps slews searched with no guess, and from
+    guesses 20 ps below and above the boundary."""
+    run = open_run(CELL, workdir)
+    run.measure_leakage()
+    transition, delay = point(run, CELL.latch.data)
+    hold = CELL.constraints[1]
+    found = [run.search(hold, True, SLEW, SLEW, LOAD, transition, delay)]
+    for shift in (-20e-12, 20e-12):
+        found.append(run.search(hold, True, SLEW, SLEW, LOAD, transition, delay,
+                                guess=found[0]["value"] + shift, spread=latch.RESOLUTION))
+    return found
+
+
+def test_a_search_finds_the_same_value_from_any_guess(tmp_path):
+    found = in_worker(guess_case, tmp_path)
+    for search in found:
+        start = "no guess" if search["guess"] is None else \
+            f"a guess of {search['guess'] * 1e12:.2f} ps"
+        report(f"hold of D rising from {start}: {search['value'] * 1e12:.2f} ps in "
+               f"{search['trials']} trials")
+    assert found[1]["value"] == found[0]["value"] == found[2]["value"]
+    assert found[1]["failing"] == found[0]["failing"] == found[2]["failing"]

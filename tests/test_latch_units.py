@@ -23,40 +23,66 @@ class Counted:
         return value >= self.edge
 
 
-def test_bisection_takes_exactly_its_steps():
-    rule = Counted(0.3e-9)
-    passing, failing = latch.bisect(rule, 0.0, 1e-9)
-    assert len(rule.calls) == 2 + latch.BISECTION_STEPS
-    assert passing - failing == pytest.approx(1e-9 / 2 ** latch.BISECTION_STEPS, rel=1e-9)
-    assert failing < 0.3e-9 <= passing
+R = latch.RESOLUTION
 
 
-def test_a_boundary_finer_than_the_steps_ends_within_one_step():
-    # the boundary sits a quarter of a step past a grid value, so a thirteenth
-    # step would move the answer and the twelfth may not
-    width = 1e-9 / 2 ** latch.BISECTION_STEPS
-    edge = 0.5e-9 + width / 4
-    passing, failing = latch.bisect(Counted(edge), 0.0, 1e-9)
-    assert failing < edge <= passing
-    assert passing - edge < width
-    assert passing == pytest.approx(0.5e-9 + width, rel=1e-12)
+def test_a_search_without_a_guess_tries_both_ends_and_bisects():
+    rule = Counted(300.1e-12)
+    passing, failing = latch.least_passing(rule, 0.0, 1e-9)
+    assert rule.calls[:2] == [0.0, pytest.approx(1e-9)]
+    assert len(rule.calls) == len(set(rule.calls)) <= 2 + math.ceil(math.log2(1e-9 / R))
+    assert passing == pytest.approx(300.25e-12) and failing == pytest.approx(300.0e-12)
 
 
-def test_a_boundary_below_the_bracket_fails():
+@pytest.mark.parametrize("edge, value", [(300e-12, 300e-12), (300e-12 + 1e-16, 300.25e-12),
+                                         (300e-12 - 1e-16, 300e-12)])
+def test_the_value_is_the_least_multiple_that_passes(edge, value):
+    passing, failing = latch.least_passing(Counted(edge), -1e-9, 1e-9)
+    assert passing == pytest.approx(value, abs=1e-18)
+    assert failing == pytest.approx(value - R, abs=1e-18)
+
+
+@pytest.mark.parametrize("guess", [None, -400e-12, -40.1e-12, -40.0e-12, -39.9e-12, 0.0, 500e-12])
+def test_any_guess_finds_the_same_value(guess):
+    passing, failing = latch.least_passing(Counted(-40.05e-12), -1e-9, 1e-9, guess=guess,
+                                           spread=0.5e-12)
+    assert passing == pytest.approx(-40.0e-12) and failing == pytest.approx(-40.25e-12)
+
+
+def test_a_guess_on_the_boundary_takes_two_trials():
+    rule = Counted(120.1e-12)
+    latch.least_passing(rule, 0.0, 1e-9, guess=120.2e-12, spread=R)
+    assert len(rule.calls) == 2
+
+
+@pytest.mark.parametrize("guess", [None, 0.9e-9, 0.1e-9])
+def test_a_boundary_below_the_bracket_fails(guess):
     with pytest.raises(latch.BracketError, match="passes at the bracket's low end"):
-        latch.bisect(Counted(-1e-9), 0.0, 1e-9, where="setup")
+        latch.least_passing(Counted(-1e-9), 0.0, 1e-9, guess=guess, where="setup")
 
 
-def test_a_boundary_above_the_bracket_fails():
+@pytest.mark.parametrize("guess", [None, 0.9e-9, 0.1e-9])
+def test_a_boundary_above_the_bracket_fails(guess):
     with pytest.raises(latch.BracketError, match="fails at the bracket's high end"):
-        latch.bisect(Counted(2e-9), 0.0, 1e-9, where="setup")
+        latch.least_passing(Counted(2e-9), 0.0, 1e-9, guess=guess, where="setup")
 
 
 @pytest.mark.parametrize("low, high", [(1e-9, 0.0), (0.0, 0.0), (math.nan, 1e-9),
                                        (0.0, math.nan)])
 def test_an_empty_or_garbled_bracket_fails(low, high):
     with pytest.raises(latch.BracketError, match="is empty"):
-        latch.bisect(Counted(0.5e-9), low, high)
+        latch.least_passing(Counted(0.5e-9), low, high)
+
+
+def test_a_bracket_narrower_than_the_resolution_fails():
+    with pytest.raises(latch.BracketError, match="no two multiples"):
+        latch.least_passing(Counted(0.1e-12), 0.01e-12, 0.24e-12)
+
+
+@pytest.mark.parametrize("guess", [math.nan, math.inf])
+def test_a_garbled_guess_fails(guess):
+    with pytest.raises(latch.BracketError, match="no search starts"):
+        latch.least_passing(Counted(0.5e-9), 0.0, 1e-9, guess=guess)
 
 
 @pytest.mark.parametrize("found, level", [({1: (200e-12, 1e-12), 0: (150e-12, 1e-12)}, 1),
@@ -132,7 +158,8 @@ def test_a_pulse_short_of_the_rail_fails_without_a_run(slew):
     length = latch.ramp_length(bench, slew)
 
     # a straight ramp peaks at (length + width) / (2 length), so 0.9 of the supply at 0.8 length
-    floor = 0.8 * length
+    floor = latch.rail_floor(bench, slew)
+    assert floor == pytest.approx(0.8 * length)
     assert latch.trial(bench, cells.PULSE, True, slew, 10e-12, floor * 0.999, 0.5e-15,
                        200e-12, 1e-12) == (False, None)
     with pytest.raises(AttributeError, match="set_pwl"):
@@ -145,8 +172,7 @@ def test_the_latch_worst_case_counts_its_other_runs():
     base = 7 * 7 + 6 * 6
     grid = min((7 + grid_module.MAX_INSERTIONS) ** 2, 7 * 7 + cell.refinement_runs)
     arcs = 2 * (base + cell.refinement_runs + 2 * grid)
-    searches = (2 * 9 + 2 * 9 + 2 * 3) * (latch.BISECTION_STEPS + 4)
-    assert run_module.worst_case_transients(cell) == arcs + searches + 4 + 2 * 7 * 2
+    assert run_module.worst_case_transients(cell) == arcs + cell.constraint_runs + 4 + 2 * 7 * 2
 
 
 # steadiness of a held level

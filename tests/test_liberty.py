@@ -52,22 +52,32 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
             "refinement_budget_per_arc": 600, "seconds": 1.0}
 
 
-CONSTRAINT_SLEWS = [10e-12, 120e-12, 1500e-12]
+# GATE's slews down the rows and D's across the columns, of unequal counts
+RELATED_SLEWS = [10e-12, 120e-12, 1500e-12]
+CONSTRAINED_SLEWS = [10e-12, 60e-12, 500e-12, 1500e-12]
 
 
 def latch_constraints(value):
     """Setup, hold and pulse-width records whose entries come from
-    value(kind, edge, row, column), rows by GATE's slew and columns by D's."""
+    value(kind, edge, row, column), with the tables that the catalogue
+    leaves out named and absent."""
+    grids = cells.cell("sky130_fd_sc_hd__dlxtp_1").constraint_grids
     found = []
-    for kind in (cells.SETUP, cells.HOLD):
-        found.append({"kind": kind, "constrained": "D", "related": "GATE",
-                      "related_slews": CONSTRAINT_SLEWS, "constrained_slews": CONSTRAINT_SLEWS,
-                      **{f"{edge}_constraint": [[value(kind, edge, row, column)
-                                                 for column in range(3)] for row in range(3)]
-                         for edge in ("rise", "fall")}})
-    found.append({"kind": cells.PULSE, "constrained": "GATE", "related": "GATE",
-                  "related_slews": CONSTRAINT_SLEWS,
-                  "rise_constraint": [value(cells.PULSE, "rise", row, 0) for row in range(3)]})
+    for kind, constrained in ((cells.SETUP, "D"), (cells.HOLD, "D"), (cells.PULSE, "GATE")):
+        record = {"kind": kind, "constrained": constrained, "related": "GATE", "left_out": {}}
+        for edge in ("rise", "fall") if kind != cells.PULSE else ("rise",):
+            if grids[(kind, edge)].left_out:
+                record["left_out"][f"{edge}_constraint"] = grids[(kind, edge)].left_out
+            elif kind == cells.PULSE:
+                record[f"{edge}_constraint"] = {
+                    "related_slews": RELATED_SLEWS, "constrained_slews": None,
+                    "values": [value(kind, edge, row, 0) for row in range(3)]}
+            else:
+                record[f"{edge}_constraint"] = {
+                    "related_slews": RELATED_SLEWS, "constrained_slews": CONSTRAINED_SLEWS,
+                    "values": [[value(kind, edge, row, column) for column in range(4)]
+                               for row in range(3)]}
+        found.append(record)
     return found
 
 
@@ -354,17 +364,37 @@ def test_setup_and_hold_read_back_by_slew(latch_cell, kind):
     (group,) = [g for g in timing_groups(pin_body(latch_cell, "D"))
                 if f"timing_type : {kind};" in g]
     assert 'related_pin : "GATE";' in group
+    grids = cells.cell(LATCH).constraint_grids
     for edge in ("rise", "fall"):
+        if grids[(kind, edge)].left_out:
+            assert f"{edge}_constraint" not in group
+            continue
         index_1, index_2, rows = read_table(group, f"{edge}_constraint")
         print(f"{kind} {edge}: {rows}")
 
         # GATE's slew down the rows, D's across the columns, in ns
         assert index_1 == pytest.approx([0.01, 0.12, 1.5])
-        assert index_2 == pytest.approx([0.01, 0.12, 1.5])
+        assert index_2 == pytest.approx([0.01, 0.06, 0.5, 1.5])
         for row in range(3):
-            for column in range(3):
+            for column in range(4):
                 assert rows[row][column] == pytest.approx(
                     constraint_code(kind, edge, row, column) * 1e-3), (row, column)
+
+
+@pytest.mark.parametrize("change, words", [("add", "does not hold the fall_constraint"),
+                                           ("drop", "does not hold the rise_constraint"),
+                                           ("unnamed", "does not hold the fall_constraint")])
+def test_constraint_tables_other_than_the_catalogue_asks_are_refused(tmp_path, change, words):
+    data = result(LATCH)
+    setup = next(c for c in data["constraints"] if c["kind"] == cells.SETUP)
+    if change == "add":
+        setup["fall_constraint"] = setup["rise_constraint"]
+    elif change == "drop":
+        del setup["rise_constraint"]
+    else:
+        setup["left_out"] = {}
+    with pytest.raises(liberty.LibertyError, match=words):
+        write_one(tmp_path, data)
 
 
 def test_pulse_width_on_the_enable(latch_cell):

@@ -433,7 +433,9 @@ def analyse_wrong_node(workdir):
     model, profile = model_and_profile()
     right = cells.cell(LATCH)
     wrong = cells.Cell(right.name, right.ports, right.inputs, dict(right.functions), right.sites,
-                       netlist=right.netlist, latch=cells.Latch("D", "GATE", "Q", "dn"))
+                       netlist=right.netlist, latch=cells.Latch("D", "GATE", "Q", "dn"),
+                       constraint_grids=right.constraint_grids,
+                       constraint_runs=right.constraint_runs)
     return stress.measure([wrong], model, profile, kit.model_path(), "tt", workdir, log=report)
 
 

@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from benches import CASES, CORNER, in_worker, in_worker_with, report
+from benches import CASES, CORNER, aged_netlist, in_worker_with, report
 from otdrift import kit
 from otdrift.characterise.grid import bilinear
 from otdrift.spice import Session
@@ -34,24 +34,6 @@ def limits():
 
 def sample_path(corner_name):
     return os.path.join(ROOT, "lib", f"{kit.corner(corner_name).library}.lib")
-
-
-def aged_netlist(workdir):
-    """ebufn_1 with the gate sources of the default profile, by the build's own
-    ageing analysis, since the aged netlist is a build output."""
-    from otdrift import build, cells
-    from otdrift.ageing import model as bti
-    from otdrift.ageing import stress
-
-    cell = cells.cell(EBUFN)
-    model = bti.read_model(bti.DEFAULT_MODEL)
-    profile = bti.read_profile(bti.DEFAULT_PROFILE, model)
-    (devices,) = stress.analyse([cell], model, profile, kit.model_path(), CORNER.process,
-                                workdir, log=report).values()
-    path = os.path.join(workdir, f"{EBUFN}.sp")
-    build.write_aged_netlist(cell, path, CORNERS[1],
-                             {device.device: device.shift_v for device in devices})
-    return path
 
 
 def sample_cell(corner_name):
@@ -204,7 +186,7 @@ def figures(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ebufn_tables")
     netlist = NETLIST
     if kit.corner(request.param).aged:
-        netlist = in_worker(aged_netlist, folder)
+        netlist = in_worker_with(aged_netlist, EBUFN, str(folder))
     report(f"ebufn_1 at {request.param}: {os.path.basename(sample_path(request.param))} "
            f"against the hand deck on {netlist}")
     return in_worker_with(measure, (str(folder), request.param, netlist))

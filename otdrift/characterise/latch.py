@@ -1,4 +1,6 @@
 """Latch runs"""
+import math
+
 from ..cells import HOLD, PULSE, SETUP
 from ..spice import SpiceError
 from .bench import (FORCE_SIEMENS, START, STORE, TAIL_HOLD, TAIL_SHARE, TAIL_STEPS, TAIL_TRIES,
@@ -8,13 +10,12 @@ from .bench import (FORCE_SIEMENS, START, STORE, TAIL_HOLD, TAIL_SHARE, TAIL_STE
 STORE_SHARE = 0.1
 # and its D to Q or GATE to Q delay lies within this share of the ample trial's
 DELAY_SHARE = 0.1
-BISECTION_STEPS = 12
+# a written setup, hold or pulse width is a multiple of this
+RESOLUTION = 0.25e-12
 # A trial's longest step is 0.8 of Q's transition, eight times the tables' step,
-# because it judges a level and a delay against 10%. Against 0.4, the 42
-# searches at tt moved by at most two bisection steps (0.23 ps at 10 ps) and
-# 1.42 ps (one step) at the largest slews, at 60% of the time, and the
-# tables' step gave the same values as 0.4 at four searches. A half-step rerun
-# of trials past each search's ends must keep their outcomes.
+# because it judges a level and a delay against 10%. Against 0.4, 52 searches with
+# GATE at 650.7 and 1500 ps moved by at most one multiple of the resolution in scratch
+# runs. A half-step rerun of trials past each search's ends must keep their outcomes.
 TRIAL_STEP_SHARE = 0.8
 # the D edge ahead of GATE in an opening run or a pulse trial, and the gap after it
 WRITE_SLEW = 10e-12
@@ -87,6 +88,13 @@ def half_time(bench, slew, rising):
 
 def ramp_length(bench, slew):
     return bench.header.ramp(slew)[-1][0]
+
+
+def rail_floor(bench, slew):
+    """The least GATE pulse whose straight edges come within STORE_SHARE of
+    the supply of the high rail, 0.8 of the ramp; a pulse-width trial below
+    it fails without a run."""
+    return (1 - 2 * STORE_SHARE) * ramp_length(bench, slew)
 
 
 def stored_key(latch, levels, stored):
@@ -364,25 +372,75 @@ def trial(bench, kind, rising, related_slew, constrained_slew, value, load, half
     return stored, delay
 
 
-def bisect(passes, low, high, steps=BISECTION_STEPS, where="constraint"):
-    """The least value at which passes holds, by bisection between low, which
-    must fail, and high, which must pass. Returns the last passing value and
-    the last failing one, which lie (high - low) / 2**steps apart."""
+def least_passing(passes, low, high, resolution=RESOLUTION, guess=None, spread=None,
+                  where="constraint"):
+    """The least multiple of resolution between low and high at which passes
+    holds, and the multiple below it, which fails. Without a guess both ends
+    of the bracket are tried first and the whole bracket is bisected. With a
+    guess the search starts at the multiple at or above it and steps away,
+    from spread and doubling, until the outcome turns, and then bisects. A
+    step that reaches an end of the bracket judges that end as a plain
+    bisection would. Each value is tried once."""
     if not high > low:
         raise BracketError(f"{where}: the bracket {low:.4g} to {high:.4g} is empty")
-    if passes(low):
-        raise BracketError(f"{where}: the trial passes at the bracket's low end, "
-                           f"{low * 1e12:.5g} ps, so the boundary lies below it")
-    if not passes(high):
-        raise BracketError(f"{where}: the trial fails at the bracket's high end, "
-                           f"{high * 1e12:.5g} ps, so the boundary lies above it")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
+    first = math.ceil(low / resolution - 1e-6)
+    last = math.floor(high / resolution + 1e-6)
+    if last - first < 1:
+        raise BracketError(f"{where}: the bracket {low * 1e12:.5g} to {high * 1e12:.5g} ps "
+                           f"holds no two multiples of {resolution * 1e12:.4g} ps")
+    known = {}
+
+    def passed(k):
+        if k not in known:
+            known[k] = bool(passes(k * resolution))
+        return known[k]
+
+    def low_passes():
+        return BracketError(f"{where}: the trial passes at the bracket's low end, "
+                            f"{first * resolution * 1e12:.5g} ps, so the boundary lies below it")
+
+    def high_fails():
+        return BracketError(f"{where}: the trial fails at the bracket's high end, "
+                            f"{last * resolution * 1e12:.5g} ps, so the boundary lies above it")
+
+    if guess is None:
+        failing, passing = first, last
+        if passed(first):
+            raise low_passes()
+        if not passed(last):
+            raise high_fails()
+    else:
+        if not math.isfinite(guess):
+            raise BracketError(f"{where}: no search starts from a guess of {guess}")
+        start = min(max(math.ceil(guess / resolution - 1e-6), first), last)
+        stride = max(1, round(spread / resolution)) if spread else 1
+        if passed(start):
+            passing = start
+            while True:
+                failing = max(passing - stride, first)
+                if not passed(failing):
+                    break
+                if failing == first:
+                    raise low_passes()
+                passing, stride = failing, 2 * stride
         else:
-            low = middle
-    return high, low
+            failing = start
+            while True:
+                passing = min(failing + stride, last)
+                if passed(passing):
+                    break
+                if passing == last:
+                    raise high_fails()
+                failing, stride = passing, 2 * stride
+
+    # bisect what is left
+    while passing - failing > 1:
+        middle = (passing + failing) // 2
+        if passed(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing * resolution, failing * resolution
 
 
 def worst_level(found):

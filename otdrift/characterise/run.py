@@ -5,12 +5,14 @@ import itertools
 import math
 import time
 
-from ..cells import COMBINATIONAL, DISABLE, ENABLE, HOLD, PULSE, RISING_EDGE
+from ..cells import (COMBINATIONAL, DISABLE, ENABLE, HOLD, PULSE, RISING_EDGE, SETUP,
+                     constraint_edges)
 from ..spice import STEP_TOO_SMALL, SpiceError
 from .bench import FLOAT_SHARE, Bench, EdgeResult
 from .cost import CornerCost
 from . import latch, three_state
-from .grid import MAX_INSERTIONS, TIMING, Refiner, SlewRefiner, geometric, state_table
+from .grid import (MAX_INSERTIONS, TIMING, Refiner, SlewRefiner, geometric, linear,
+                   state_table)
 
 BASE_POINTS = 7
 FIRST_SLEW = 10e-12
@@ -21,9 +23,9 @@ HALF_STEP_PCT = 0.5
 MAXCAP_PCT = 0.2
 MAXCAP_TRIES = 10
 SEARCH_STEP_SCALE = 1 / 4
+# a constraint search's first step away from its guess
+GUESS_SPREAD = latch.RESOLUTION
 CORNER_TRANSIENT_CEILING = 10000
-# the related and constrained slews of a constraint table: first, middle and last
-CONSTRAINT_SLEWS = (0, BASE_POINTS // 2, BASE_POINTS - 1)
 
 # steps and windows sit on ladders, so that a point's settings follow from the
 # point alone and never from the order in which points were run
@@ -273,17 +275,41 @@ def worst_case_transients(cell):
 
 
 def constraint_transients(cell):
-    """Each bisection's two bracket ends, its steps and its half-step check,
-    and a latch's other runs: the leakage of each held level and the energy
-    of each input edge at every base slew and held level."""
-    per_search = latch.BISECTION_STEPS + 4
-    total = 0
-    for constraint in cell.constraints:
-        points = len(CONSTRAINT_SLEWS) if constraint.kind == PULSE else len(CONSTRAINT_SLEWS) ** 2
-        total += 2 * points * per_search
-    if cell.latch:
-        total += len(cell.stored_states()) + len(cell.inputs) * BASE_POINTS * 2
-    return total
+    """A latch's constraint trials at their ceiling, and its other runs: the
+    leakage of each held level and the energy of each input edge at every
+    base slew and held level."""
+    if not cell.latch:
+        return 0
+    return cell.constraint_runs + len(cell.stored_states()) + len(cell.inputs) * BASE_POINTS * 2
+
+
+def constraint_slews(slews):
+    """The base slews and the midpoint of each base interval, on which the
+    constraint tables take their grids."""
+    found = []
+    for low, high in zip(slews, slews[1:]):
+        found += [low, (low + high) / 2]
+    return found + [slews[-1]]
+
+
+def foretell(known, rows, columns, i, j):
+    """A guess of a table's value at row i and column j from the values
+    already found, {(i, j): value}, on the index values rows and columns:
+    from the three neighbours before it as if the table were a sum of its
+    two axes, else straight on from the two before it in its row or in its
+    column, else the one before it, else None."""
+    left, up, corner = known.get((i, j - 1)), known.get((i - 1, j)), known.get((i - 1, j - 1))
+    if None not in (left, up, corner):
+        return left + up - corner
+    for at, axis, k in ((lambda n: known.get((i, n)), columns, j),
+                        (lambda n: known.get((n, j)), rows, i)):
+        if k >= 2 and at(k - 1) is not None and at(k - 2) is not None:
+            return at(k - 1) + (at(k - 1) - at(k - 2)) * (axis[k] - axis[k - 1]) / \
+                (axis[k - 1] - axis[k - 2])
+    for value in (left, up):
+        if value is not None:
+            return value
+    return None
 
 
 def run_states(arc):
@@ -375,6 +401,11 @@ class CellRun:
         self.windows = {}
         # three-state energies by (slew, load)
         self.energies = {}
+        # constraint values and ample delays by (kind, rising) and table point, and
+        # the trials run
+        self.constraint_values = {}
+        self.constraint_amples = {}
+        self.constraint_spent = 0
 
     def levels_after(self, arc, state, input_rising):
         return tuple(sorted(dict(state, **{arc.related: int(input_rising)}).items()))
@@ -628,70 +659,137 @@ class CellRun:
         return found
 
     # setup, hold and pulse width of a latch
-    def constraint_tables(self, records, slews, load):
+    def constraint_tables(self, records, slews, load, first=None):
+        """Every constraint table of the latch on its grid of slews, the base
+        slews and their midpoints. first is the run of the state that ran
+        first, whose values at the same points start this state's searches."""
         with self.cost.kind("constraints"):
-            return [self._constraint(constraint, records, slews, load)
+            return [self._constraint(constraint, records, slews, load, first)
                     for constraint in self.cell.constraints]
 
-    def _constraint(self, constraint, records, slews, load):
+    def _constraint(self, constraint, records, slews, load, first):
         found = {"kind": constraint.kind, "constrained": constraint.constrained,
-                 "related": constraint.related, "related_slews": list(slews), "load": load}
-        if constraint.kind == PULSE:
-            found["rise_constraint"], found["levels"], searches = [], [], []
-            for slew in slews:
-                widths = {}
-                for level in (1, 0):
-                    search = self._search(constraint, bool(level), slew, latch.WRITE_SLEW, records,
-                                          load)
-                    widths[level] = (search["value"], search["resolution"])
-                    searches.append(search)
-                level, width, _ = latch.worst_level(widths)
-                found["rise_constraint"].append(width)
-                found["levels"].append(level)
-        else:
-            found["constrained_slews"] = list(slews)
-            searches = []
-            for rising, group in ((True, "rise_constraint"), (False, "fall_constraint")):
-                rows = []
-                for related in slews:
+                 "related": constraint.related, "load": load, "left_out": {}}
+        searches = []
+        for edge in constraint_edges(constraint):
+            group = f"{edge}_constraint"
+            grid = self.cell.constraint_grids[(constraint.kind, edge)]
+            if grid.left_out:
+                found["left_out"][group] = grid.left_out
+                continue
+            try:
+                related = [slews[k] for k in grid.related]
+                constrained = [slews[k] for k in grid.constrained]
+            except IndexError:
+                raise SpiceError(f"{self.bench.where(constraint.kind)}: {group} has grid "
+                                 f"positions past the {len(slews)} constraint slews") from None
+            if related[-1] != slews[-1] or (constrained and constrained[-1] != slews[-1]):
+                raise SpiceError(f"{self.bench.where(constraint.kind)}: {group} does not reach "
+                                 "the last slew")
+            table = {"related_slews": related, "constrained_slews": constrained or None}
+            if constraint.kind == PULSE:
+                table["values"], table["levels"] = [], []
+                for i, slew in enumerate(related):
+                    widths = {}
+                    for level in (1, 0):
+                        search = self._search(constraint, bool(level), slew, latch.WRITE_SLEW,
+                                              records, load, (i, 0), related, [latch.WRITE_SLEW],
+                                              first)
+                        widths[level] = (search["value"], search["resolution"])
+                        searches.append(search)
+                    level, width, _ = latch.worst_level(widths)
+                    table["values"].append(width)
+                    table["levels"].append(level)
+            else:
+                rising = edge == "rise"
+                table["values"] = []
+                for i, slew in enumerate(related):
                     row = []
-                    for constrained in slews:
-                        search = self._search(constraint, rising, related, constrained, records,
-                                              load)
+                    for j, other in enumerate(constrained):
+                        search = self._search(constraint, rising, slew, other, records, load,
+                                              (i, j), related, constrained, first)
                         row.append(search["value"])
                         searches.append(search)
-                    rows.append(row)
-                found[group] = rows
+                    table["values"].append(row)
+            found[group] = table
+        if not searches:
+            raise SpiceError(f"{self.bench.where(constraint.kind)}: every table is left out")
         found["resolution"] = max(search["resolution"] for search in searches)
         found["searches"] = searches
-        self.log(f"{self.bench.where(constraint.kind)}: {len(searches)} searches, resolution "
-                 f"at most {found['resolution'] * 1e12:.3f} ps, each boundary kept at half "
-                 "the step")
+        found["trials"] = sum(search["trials"] for search in searches)
+        self.log(f"{self.bench.where(constraint.kind)}: {len(searches)} searches in "
+                 f"{found['trials']} trials, resolution {found['resolution'] * 1e12:.3f} ps, "
+                 "each boundary kept at half the step"
+                 + "".join(f"; {group} left out" for group in found["left_out"]))
         return found
 
-    def _search(self, constraint, rising, related, constrained, records, load):
+    def _search(self, constraint, rising, related, constrained, records, load, at, rows,
+                columns, first):
+        """One search of a table's point at, (row, column), with the guess
+        that the values already found give it."""
         if constraint.kind == PULSE:
             record = next(r for r in records if r["kind"] == RISING_EDGE)
-            at = (related, load)
+            slew = related
         else:
             record = next(r for r in records if r["related"] == constraint.constrained)
-            at = (constrained, load)
-        i, j = record["slews"].index(at[0]), record["loads"].index(at[1])
-        transition = max(record["rise_transition"][i][j], record["fall_transition"][i][j])
-        delay = max(record["cell_rise"][i][j], record["cell_fall"][i][j])
-        return self.search(constraint, rising, related, constrained, load, transition, delay)
+            slew = constrained
+        transition, delay = record_point(record, slew, load)
+        key = (constraint.kind, rising)
+        guess = self.guess(key, at, rows, columns, first)
+        if constraint.kind == PULSE:
+            # no pulse narrower than the rail rule's floor can pass
+            floor = latch.rail_floor(self.bench, related)
+            guess = floor if guess is None else max(guess, floor)
+        search = self.search(constraint, rising, related, constrained, load, transition, delay,
+                             guess=guess, spread=GUESS_SPREAD)
+        self.constraint_values.setdefault(key, {})[at] = search["value"]
+        self.constraint_amples.setdefault(key, {})[at] = search["ample_delay"]
+        return search
+
+    def guess(self, key, at, rows, columns, first):
+        """Where a search starts: a base and the trend that foretell finds in
+        what the value less its base has been at the points already found.
+        The base is the same point's value in the state that ran first; else,
+        for a setup, the D to Q delay of the search's own ample trial, which
+        lies a nearly fixed time after the setup; for a hold, the negative of
+        the point's setup, since the two add up to a nearly fixed time; else
+        zero. Returns the start, a function of the ample delay that gives it,
+        or None."""
+        kind, rising = key
+        if first is not None:
+            bases = first.constraint_values.get(key, {})
+        elif kind == HOLD:
+            bases = {point: -value for point, value in
+                     self.constraint_values.get((SETUP, rising), {}).items()}
+        elif kind == SETUP:
+            bases = self.constraint_amples.get(key, {})
+        else:
+            bases = {}
+        known = self.constraint_values.get(key, {})
+        residual = {point: value - bases.get(point, 0.0) for point, value in known.items()}
+        trend = foretell(residual, rows, columns, *at)
+        if first is None and kind == SETUP:
+            return None if trend is None else (lambda ample: ample + trend)
+        if not bases:
+            return trend
+        if at not in bases:
+            raise SpiceError(f"{self.bench.where(kind)}: no value at {at} to start from")
+        return bases[at] + (trend or 0.0)
 
     def search(self, constraint, rising, related, constrained, load, transition, delay,
-               judged=True):
-        """One bisection with its bracket, its ample trial and a half-step rerun
+               judged=True, guess=None, spread=None, step_share=None):
+        """One search with its bracket, its ample trial and a half-step rerun
         of its last passing and failing values. transition and delay are Q's
         at the constrained slew (setup, hold) or the related slew (pulse width)
         and the load: they set the window, the step and the pulse's bracket.
-        judged False leaves out the delay rule, for the tests that show it."""
+        guess and spread start the search near a value that other searches
+        foretell (latch.least_passing); guess may be a function of the ample
+        trial's delay. judged False leaves out the delay rule, for the tests
+        that show it."""
         bench = self.bench
         kind = constraint.kind
         _, half = ladder(*rungs(transition))
-        step, _ = ladder(*rungs(transition, latch.TRIAL_STEP_SHARE))
+        step, _ = ladder(*rungs(transition, step_share or latch.TRIAL_STEP_SHARE))
         longer = max(latch.ramp_length(bench, related), latch.ramp_length(bench, constrained))
         if kind == PULSE:
             low, high = 0.0, latch.ramp_length(bench, related) + delay + 2 * half
@@ -702,19 +800,27 @@ class CellRun:
 
         def outcome(value, scale=1.0):
             if (value, scale) not in outcomes:
+                if self.constraint_spent >= self.cell.constraint_runs:
+                    raise SpiceError(f"{bench.where(kind)}: the constraint searches reached "
+                                     f"the catalogue's ceiling of {self.cell.constraint_runs} "
+                                     "trial transients")
+                runs = bench.runs
                 outcomes[(value, scale)] = latch.trial(bench, kind, rising, related, constrained,
                                                        value, load, half, step * scale,
                                                        longest=step * scale)
+                self.constraint_spent += bench.runs - runs
             return outcomes[(value, scale)]
 
-        stored, ample = outcome(high)
         where = bench.where(f"{kind} of {constraint.constrained} "
                             f"{'rising' if rising else 'falling'}",
                             f"{constraint.related} slew {related * 1e12:.4g} ps, "
                             f"{constraint.constrained} slew {constrained * 1e12:.4g} ps")
-        if kind != HOLD and (not stored or ample is None):
-            raise latch.BracketError(f"{where}: the trial fails at the bracket's high end, "
-                                     f"{high * 1e12:.5g} ps, so the boundary lies above it")
+        ample = None
+        if kind != HOLD:
+            stored, ample = outcome(high)
+            if not stored or ample is None:
+                raise latch.BracketError(f"{where}: the trial fails at the bracket's high end, "
+                                         f"{high * 1e12:.5g} ps, so the boundary lies above it")
 
         def judge(result):
             stored, delay = result
@@ -722,7 +828,10 @@ class CellRun:
                 return stored
             return stored and delay is not None and delay <= (1 + latch.DELAY_SHARE) * ample
 
-        value, failing = latch.bisect(lambda v: judge(outcome(v)), low, high, where=where)
+        if callable(guess):
+            guess = guess(ample)
+        value, failing = latch.least_passing(lambda v: judge(outcome(v)), low, high,
+                                             guess=guess, spread=spread, where=where)
 
         # at half the step, a trial a margin past either end must keep its outcome
         margin = max(value - failing, HALF_STEP_PCT / 100 * delay)
@@ -733,7 +842,7 @@ class CellRun:
         return {"rising": rising, "related_slew": related, "constrained_slew": constrained,
                 "value": value, "failing": failing, "resolution": value - failing,
                 "low": low, "high": high, "ample_delay": ample, "step": step, "half": half,
-                "margin": margin}
+                "margin": margin, "trials": len(outcomes), "guess": guess}
 
     def half_step_check(self, tables):
         """Rerun every point of every table that passed at half the step of its
@@ -863,9 +972,9 @@ def characterise(runs, log=print):
     for run in runs:
         constraints, pin_power = [], {}
         if cell.latch:
-            chosen = [slews[k] for k in CONSTRAINT_SLEWS]
-            constraints = run.constraint_tables(records[run], chosen,
-                                                loads[cell.latch.output][0])
+            constraints = run.constraint_tables(records[run], constraint_slews(slews),
+                                                loads[cell.latch.output][0],
+                                                None if run is first else first)
             pin_power = run.pin_energies(slews)
         pins = {pin: run.pin_capacitance(pin, middle, loads) for pin in cell.inputs}
         half_step = run.half_step_check(tables[run])
@@ -954,3 +1063,20 @@ def arc_record(arc, table):
         "insertions": table.insertions,
         "refinement_runs": table.refinement_runs,
     }
+
+
+def record_point(record, slew, load):
+    """Q's larger transition and larger delay in a table's record at one of
+    its loads and any slew in its range, linear in the slew between rows."""
+    if load not in record["loads"]:
+        raise SpiceError(f"{record['related']}->{record['output']} has no load of "
+                         f"{load * 1e15:.4g} fF")
+    if not record["slews"][0] <= slew <= record["slews"][-1]:
+        raise SpiceError(f"{record['related']}->{record['output']}: a slew of "
+                         f"{slew * 1e12:.4g} ps lies outside the table")
+    j = record["loads"].index(load)
+    found = []
+    for pair in (("rise_transition", "fall_transition"), ("cell_rise", "cell_fall")):
+        found.append(max(linear(record["slews"], [row[j] for row in record[group]], slew)
+                         for group in pair))
+    return tuple(found)

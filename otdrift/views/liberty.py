@@ -134,20 +134,35 @@ class Writer:
             raise LibertyError(f"{cell.name}: the result has no {', '.join(sorted(missing))} "
                                f"of pin {pin}")
         for constraint in found:
-            related = [slew / time_unit for slew in constraint["related_slews"]]
+            groups = []
+            for edge in ("rise", "fall"):
+                group = f"{edge}_constraint"
+                grid = cell.constraint_grids.get((constraint["kind"], edge))
+                written = grid is not None and not grid.left_out
+                if written != (group in constraint) or \
+                        (grid is not None and grid.left_out and
+                         group not in constraint.get("left_out", {})):
+                    raise LibertyError(f"{cell.name}: the result's {constraint['kind']} of pin "
+                                       f"{pin} does not hold the {group} that the catalogue "
+                                       "asks for")
+                if written:
+                    groups.append(group)
+            if not groups:
+                continue
             out += ["      timing () {", f"        related_pin : \"{constraint['related']}\";",
                     f"        timing_type : {constraint['kind']};"]
-            if constraint["kind"] == catalogue.PULSE:
-                template = self.template(len(related), None, kind="pulse")
-                out += self.table(8, "rise_constraint", template, related, None,
-                                  [[value] for value in constraint["rise_constraint"]],
-                                  time_unit)
-            else:
-                constrained = [slew / time_unit for slew in constraint["constrained_slews"]]
-                template = self.template(len(related), len(constrained), kind="constraint")
-                for group in ("rise_constraint", "fall_constraint"):
-                    out += self.table(8, group, template, related, constrained,
-                                      constraint[group], time_unit)
+            for group in groups:
+                table = constraint[group]
+                related = [slew / time_unit for slew in table["related_slews"]]
+                if constraint["kind"] == catalogue.PULSE:
+                    template = self.template(len(related), None, kind="pulse")
+                    out += self.table(8, group, template, related, None,
+                                      [[value] for value in table["values"]], time_unit)
+                else:
+                    constrained = [slew / time_unit for slew in table["constrained_slews"]]
+                    template = self.template(len(related), len(constrained), kind="constraint")
+                    out += self.table(8, group, template, related, constrained, table["values"],
+                                      time_unit)
             out.append("      }")
         return out
 
