@@ -608,3 +608,60 @@ This release counts a corner's budget in transients and accepted time points, gi
      - signoff/pending, review:disable-energy-hold, with its expected-failure test at first holds of 4 and 8 ms.
 
 These cases held in the review: ngspice's counter of accepted time points is kept per circuit and adds up over its transients, and ``op``, ``destroy all``, ``alter`` of a value or a PWL, ``option`` and ``setcirc`` leave it as it is; no transient of a build runs outside Circuit.tran; inv_1 and buf_1 gave the same counts on one worker and on two; on glibc's path without FMA the transients were the same and the time points moved by at most 104 per million a cell (buf_1 aged, 239,444 against 239,419); the integrator added no time point at buf_8's 10 ps into 1,138.5 fF (1,166 either way), read its rise as 40.4731 fJ against 40.4732 fJ by the trapezoid rule, agreed within 0.0053 fJ with capacitors of 1 nF and 1 mF, and within 0.0007 fJ between holds of 1 and 2 ms; dlxtp_1's D energies at 10, 122.5 and 1500 ps stayed within 0.34% over holds of 1, 2 and 4 ms at both levels of Q; both planted faults of the TE_B energies were caught (−2.090 against −4.027 fJ, and 10.372 against 5.644 fJ); and OpenSTA read the TE_B groups, which mix two-dimensional and one-dimensional tables, with no warning. The reviewer read, without running, that the imports now run one way and that every run sets or releases the force.
+
+Review of the latch's constraint grids
+--------------------------------------
+
+The latch's setup, hold and pulse-width tables got grids of their own, a search to a multiple of 0.25 ps that starts from a guess, and a ceiling of trial transients, and its tables of D falling were left out. One reviewer with no part in the change was given the issue, the plan and a copy of the first draft, whose D-rising grid was 8 by 9 with a ceiling of 1,160 trials, and worked cases against it on 2026-12-21: the build's search at all 13 by 13 positions of both D-falling tables and at quarter points of every written table at both corners, searches from five guesses, the counts in the build's results, garbled results and grids fed to the writer and the catalogue, and OpenSTA's report_checks on the sample. The reviewer did not run a full build, signoff or the test suite. Every figure below comes from those runs unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 68
+     - The 3 by 3 constraint tables missed the latch between grid points by up to 30 ps (hold of D falling at GATE 430 ps, D 35 ps).
+     - serious
+     - Denser grids; D-falling tables left out and listed.
+     - tests/test_latch_tables.py
+   * - 69
+     - The draft left out the tables of D falling as needing more than all 13 positions an axis. An 8 by 8 grid (10 ps and 122.5 to 1500 ps) met the bound at every scan point (at most 0.64) and at 196 quarter points a table and corner (at most 0.70), for 128 searches a corner. With the tables out, report_checks finds no setup or hold path for a falling D.
+     - serious
+     - The reason now says that the budget keeps them out, with these figures: on that grid the fresh corner would come near 9,900 of its 10,000 transients and the catalogue's worst case to about 11,000. The D-rising grid came down to 6 by 9 on the same analysis (at most 0.79 at the scan's points). The tables of D falling are not written.
+     - signoff/pending (the two misses rows), which tests/test_latch_tables.py requires while the tables are left out.
+   * - 70
+     - The catalogue's worst case was no upper bound for dlxtp_1: its fresh job took 1,739 transients without settle reruns, against 1,490 counted, because the opening edge runs two transients a point. mux2_1 took 2,242 against 1,926, from the second edges that start from an operating point, which the count is documented to leave out.
+     - moderate
+     - The count takes two transients a run for a latch's opening edge. The constraint ceiling came down from 1,160 to 950 trials, so the worst case is 9,997.
+     - tests/test_latch_units.py (the latch's worst case) and tests/test_run_helpers.py (the catalogue under the corner ceiling).
+   * - 71
+     - The README still gave twelve bisection steps on a 3 by 3 grid, the D-falling rows of signoff's latch table and the old budget figures, and a catalogue comment gave 1,086 constraint trials where the build took 1,032.
+     - moderate
+     - The README and the comment now give the grids and the figures of the build and the CI run of this change.
+     - Read, not tested.
+   * - 72
+     - The sweep of tests/test_latch.py ran on hold of D falling, a table that is no longer written, and the trial step's evidence in the user guide came from D falling too.
+     - minor
+     - The sweep runs hold of D rising. The trial step was compared again on D rising (52 searches, at most 1.0 ps).
+     - tests/test_latch.py
+   * - 73
+     - The writer wrote a table one value or one row short, or on 3 GATE slews against the catalogue's 8, with no error; a result without related_slews raised a bare KeyError, and a result in the old list form a TypeError. The catalogue took grids that end before or past position 12.
+     - minor
+     - The writer checks every constraint table against the catalogue's grid and names the table that does not fill it. The catalogue requires grids from position 0 to 12.
+     - tests/test_liberty.py (eight garbled results) and tests/test_constraint_units.py.
+   * - 74
+     - A hold starts from the setup at the same index of the grid, and a hold grid larger than its setup's stopped the search with "no value at (2, 0) to start from".
+     - minor
+     - The catalogue refuses a hold whose grid is not its setup's.
+     - tests/test_constraint_units.py
+   * - 75
+     - The build's list of what it left out of a library named only cells, so a left-out table was named only in the log line of its constraint and in signoff/pending.
+     - minor
+     - The build prints each table that the catalogue leaves out, with its reason, beside the cells.
+     - Not covered by a test; the line stands in every build log.
+
+These cases held in the review: on the draft's 8 by 9 grid, 224 quarter points of each D-rising table and corner stayed within 0.60 of the bound fresh (hold at GATE 1287.7 ps and D 162.4 ps, −6.00 against −4.80 ps) and 0.70 aged, and 19 pulse widths from 89 to 116 ps and beyond within 0.38, with the widths above the kink on the rail rule (800.25 against 800.13 ps at 600 ps); 24 searches at both corners gave the same value from no guess and from guesses 30 and 100 ps to either side, in 6 to 21 trials; the lowered ceilings lie above every measured need (inv_1 500 against 401, buf_1 60 against 46, buf_2 60 against 47, buf_4 90 against 72, buf_8 90 against 74, mux2_1 55 against 46), while nand2_1, unchanged, took 393 of its 400; and the writer refused a missing or extra table and a table left out without its reason. A probe that ran 158 searches in one cell run reached the ceiling, which counts a corner's trials, so a test that runs many searches takes a run for each batch.

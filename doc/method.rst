@@ -58,7 +58,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 500 for inv_1 (which took 401 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (393 and 350 for its two arcs), 60 for buf_1 and buf_2 (46 and 47), 90 for buf_4 and buf_8 (72 and 74), 55 for mux2_1 (46, at six side states a point), 75 for ebufn_1 (its enable table took 64) and 10 for dlxtp_1 (none). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), and dlxtp_1's constraint searches at their ceiling of 1,160 trial transients (section Transparent latch), the cells of this release need at most 9,994 transients a corner. The ceilings of inv_1, the buffers and mux2_1 came down to make room for the latch's constraint grids, whose searches took 1,032 trial transients at tt_025C_1v80 and 869 at the aged corner in the build of 2026-12-21. A search past the ceiling stops the build with its cell and corner named. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds, and the doublings of an energy run's hold, which added 20 transients to ebufn_1's 129 energy runs at each tt corner in a build of commit 735673a. It counts transients, and a transient of buf_8 costs ten times one of inv_1, so a corner's budget also counts the time points that ngspice accepted (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 500 for inv_1 (which took 401 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (393 and 350 for its two arcs), 60 for buf_1 and buf_2 (46 and 47), 90 for buf_4 and buf_8 (72 and 74), 55 for mux2_1 (46, at six side states a point), 75 for ebufn_1 (its enable table took 64) and 10 for dlxtp_1 (none). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), and dlxtp_1's constraint searches at their ceiling of 950 trial transients (section Transparent latch), the cells of this release need at most 9,997 transients a corner. A latch's opening edge takes one transient for each output edge at every run of a point, and the count takes it so. The ceilings of inv_1, the buffers and mux2_1 came down to make room for the latch's constraint grids, whose searches took 862 trial transients at tt_025C_1v80 and 715 at the aged corner in the build of 2026-12-21. A search past the ceiling stops the build with its cell and corner named. A test holds the catalogue under the corner ceiling of 10,000 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds, and the doublings of an energy run's hold, which added 20 transients to ebufn_1's 129 energy runs at each tt corner in a build of commit 735673a. It counts transients, and a transient of buf_8 costs ten times one of inv_1, so a corner's budget also counts the time points that ngspice accepted (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -188,31 +188,31 @@ The D edge shortly before GATE opens is the slow case. The fast D edge couples t
 
 The delay rule keeps the written value away from the metastable point, where the level is still stored but Q arrives far later than its table says. At 10 ps on both pins, setup of D rising is 145.75 ps with the rule and 141.75 ps on the stored level alone, where D to Q takes 298.92 ps against 215.76 ps at an ample margin (tests/test_latch.py, run on the development machine on 2026-12-21).
 
-The written value is the least multiple of 0.25 ps at which the trial passes, and the multiple below it must fail. The setup and hold bracket runs from the longer of the two ramp lengths and a half window before the boundary to as far after it, and the pulse-width bracket from zero to GATE's ramp length, the GATE to Q delay and two half windows. A setup and a pulse width first run the bracket's high end, whose delay the rule needs. A search with no guess then runs both ends of the bracket and bisects the multiples between them. A search with a guess starts at the multiple at or above it and steps away by one multiple, doubling each step, until the outcome turns, and then bisects. Where a step reaches an end of the bracket, a low end that passes or a high end that fails stops the build with an error that names the search, because the boundary lies outside the bracket. Every trial is run once, and the value does not depend on the guess wherever the outcome turns once across the bracket. In two builds of 2026-12-21 whose setup searches started from other guesses, the 312 values of both states were the same.
+The written value is the least multiple of 0.25 ps at which the trial passes, and the multiple below it must fail. The setup and hold bracket runs from the longer of the two ramp lengths and a half window before the boundary to as far after it, and the pulse-width bracket from zero to GATE's ramp length, the GATE to Q delay and two half windows. A setup and a pulse width first run the bracket's high end, whose delay the rule needs. A search with no guess then runs both ends of the bracket and bisects the multiples between them. A search with a guess starts at the multiple at or above it and steps away by one multiple, doubling each step, until the outcome turns, and then bisects. Where a step reaches an end of the bracket, a low end that passes or a high end that fails stops the build with an error that names the search, because the boundary lies outside the bracket. Every trial is run once, and the value does not depend on the guess wherever the outcome turns once across the bracket. In two builds of 2026-12-21 whose setup searches started from other guesses, the 312 values of both states were the same, and in the design review's runs 24 searches at both corners each gave one value from no guess and from guesses 30 and 100 ps to either side.
 
-The guess is the same point's value in the state that ran first, for the aged state. In the fresh state it is, for a setup, the D to Q delay of its own high-end trial, because setup of D rising lies a nearly fixed time (70 to 71 ps at GATE 10 ps) before it; for a hold, the negative of the point's setup, because the two add up to a nearly fixed time; and for a pulse width nothing, but never below the rail rule's floor. To each base the guess adds the trend of the value less its base over the points already found, from the three neighbours before it as if the table were a sum of its two axes, else straight on from the two before it in its row or its column. In the build of 2026-12-21 a fresh search took 6.6 trial transients and an aged one 5.6.
+The guess is the same point's value in the state that ran first, for the aged state. In the fresh state it is, for a setup, the D to Q delay of its own high-end trial, because setup of D rising lies a nearly fixed time (70 to 71 ps at GATE 10 ps) before it; for a hold, the negative of the point's setup, because the two add up to a nearly fixed time; and for a pulse width nothing, but never below the rail rule's floor. To each base the guess adds the trend of the value less its base over the points already found, from the three neighbours before it as if the table were a sum of its two axes, else straight on from the two before it in its row or its column. In the build of 2026-12-21 a fresh search took 7.2 trial transients and an aged one 6.0, most of them where a row or column starts.
 
-A trial's longest step is 0.8 of Q's transition, eight times the step of the tables, since it only judges a level and a delay against 10%. In scratch runs on 2026-12-21, 52 searches of D falling with GATE at 650.7 and 1500 ps moved by at most one multiple (0.25 ps) at 0.4 of the transition. After each search, trials a margin beyond its last passing and last failing value are run again at half the step and must keep their outcomes, or the build fails. The margin is the resolution or 0.5% of Q's delay at the point, whichever is larger, as the half-step check of the tables allows 0.5%, so 1.08 ps for setup at 10 ps slews. Hold is the most sensitive, because its glitch rule reads the largest sampled point of Q.
+A trial's longest step is 0.8 of Q's transition, eight times the step of the tables, since it only judges a level and a delay against 10%. In scratch runs on 2026-12-21, 49 of 52 searches of D rising with GATE at 650.7 and 1500 ps moved by at most one multiple (0.25 ps) at 0.4 of the transition, and the largest move was 1.0 ps (setup at GATE 1500 ps and D 282.3 ps). After each search, trials a margin beyond its last passing and last failing value are run again at half the step and must keep their outcomes, or the build fails. The margin is the resolution or 0.5% of Q's delay at the point, whichever is larger, as the half-step check of the tables allows 0.5%, so 1.08 ps for setup at 10 ps slews. Hold is the most sensitive, because its glitch rule reads the largest sampled point of Q.
 
-The second method is a linear sweep of the offset in steps of half the resolution around the written value (tests/test_latch.py). In its run on the development machine on 2026-12-21, the sweep's boundary equalled the written hold of D falling (−31.00 ps) at 10 ps slews, and lay 0.125 ps below the written setup of D rising (145.75 ps) and pulse width of D high (122.25 ps), within the resolution.
+The second method is a linear sweep of the offset in steps of half the resolution around the written value (tests/test_latch.py). In its run on the development machine on 2026-12-21, the sweep's boundary equalled the written hold of D rising (−140.75 ps) at 10 ps slews, and lay 0.125 ps below the written setup of D rising (145.75 ps) and pulse width of D high (122.25 ps), within the resolution.
 
 **Constraint grids.** Each table takes its grid from the catalogue, as positions on the base slews and the midpoints of their intervals (10, 16.5, 23.1, 38.1, 53.1, 87.8, 122.5, 202.4, 282.3, 466.5, 650.7, 1075.4 and 1500 ps), and every grid starts at the first and ends at the last. OpenSTA reads a constraint table bilinearly in the two slews, and between grid points that reading must lie within 5% or 2 ps of the build's own search, the bound of the delay tables.
 
 =====================  =====================================  ==================================
 Table                  GATE slews (index_1)                   D slews (index_2)
 =====================  =====================================  ==================================
-setup and hold,        10, 23.1, 53.1, 122.5, 282.3, 466.5,   10, 23.1, 53.1, 122.5, 282.3,
-D rising               650.7, 1500 ps                         466.5, 650.7, 1075.4, 1500 ps
+setup and hold,        10, 122.5, 282.3, 466.5, 1075.4,       10, 53.1, 122.5, 202.4, 282.3,
+D rising               1500 ps                                466.5, 650.7, 1075.4, 1500 ps
 setup and hold,        left out                               left out
 D falling
 pulse width            10, 23.1, 53.1, 87.8, 122.5, 1500 ps   none
 =====================  =====================================  ==================================
 
-The grids come from a scratch scan of both tt corners on 2026-12-21, which ran the build's search of every table at all 13 by 13 positions. A table's value bends in both slews, so a straight line over a wide interval misses the knee: hold of D falling is 17.0 ps at GATE 122.5 ps and 294.5 ps at 1500 ps with D at 10 ps, but already 98.5 ps at GATE 430 ps and D 35 ps. The two tables of D rising share the grid on which both met the bound at every other position of the scan, at most 0.88 of it. The pulse width is flat up to a kink near 90 ps and then follows the rail rule, linear in the slew, so it needs no position above 122.5 ps.
+The grids come from a scratch scan of both tt corners on 2026-12-21, which ran the build's search of every table at all 13 by 13 positions. A table's value bends in both slews, so a straight line over a wide interval misses the knee: hold of D falling is 17.0 ps at GATE 122.5 ps and 294.5 ps at 1500 ps with D at 10 ps, but already 98.5 ps at GATE 430 ps and D 35 ps. The tables of D rising are close to linear in GATE's slew up to 122.5 ps and share the grid above, which met the bound at every other position of the scan, at most 0.79 of it. The pulse width is flat up to a kink near 90 ps and then follows the rail rule, linear in the slew, so it needs no position above 122.5 ps. A hold searches from the setup at the same grid point, so the catalogue refuses a hold whose grid is not its setup's.
 
-Setup and hold of D falling are left out of both libraries and stand in signoff/pending with their measured errors. Their values cross zero along the diagonal of the table, where GATE's and D's slews are alike, and there the bound is 2 ps. On the 7 by 7 base grid the reading missed the scan's searches by up to 2.19 times the bound (aged setup at GATE 466.5 ps and D 282.3 ps, −24.50 against −20.12 ps), and no grid of fewer than all 13 positions in either axis met it at the positions between. Both tables on such a grid take about 340 searches a corner, some 2,200 trial transients, where the fresh corner has about 800 of its 10,000 left. OpenSTA therefore checks no setup or hold of a falling D against this latch.
+Setup and hold of D falling are left out of both libraries and stand in signoff/pending with their measured errors, so OpenSTA checks no setup or hold of a falling D against this latch. Their values cross zero along the diagonal of the table, where GATE's and D's slews are alike and the bound is 2 ps. On the 7 by 7 base grid the reading missed the scan's searches by up to 2.19 times the bound (aged setup at GATE 466.5 ps and D 282.3 ps, −24.50 against −20.12 ps). An 8 by 8 grid, with GATE and D at 10 ps and at every position from 122.5 to 1500 ps, met the bound at every scan point (at most 0.64 of it) and, in the design review's runs, at 196 quarter points of each table and corner (at most 0.70). The two tables on that grid take 128 searches, some 900 trial transients a corner, which would bring the fresh corner near 9,900 of its 10,000 transients and the catalogue's worst case to about 11,000.
 
-tests/test_latch_tables.py checks each written table of both samples at the centre of every grid cell, which lies off the grid in both axes and includes the last interval of each, against the build's own search on the netlist that the build characterises. In its run on the development machine on 2026-12-21 the worst centres were 0.72 of the bound fresh (hold of D rising at GATE 1075.4 ps and D 202.4 ps, −29.00 against −27.56 ps) and 0.71 aged (setup of D rising at GATE 1075.4 ps and D 87.8 ps, 40.50 against 41.94 ps), and the pulse width at most 0.20. The same test searches the reported points: hold of D falling at GATE 430 ps and D 35 ps took 98.50 ps fresh and 116.00 ps aged, and the library holds no table for it.
+tests/test_latch_tables.py checks each written table of both samples at the centre of every grid cell, which lies off the grid in both axes and includes the last interval of each, against the build's own search on the netlist that the build characterises. In its run on the development machine on 2026-12-21 the worst centres were 0.50 of the bound fresh (hold of D rising at GATE 1288 ps and D 863.1 ps, −20.50 against −19.50 ps) and 0.66 aged (the same point, 19.75 against 21.06 ps), and the pulse width at most 0.20. The same test searches the reported points: hold of D falling at GATE 430 ps and D 35 ps took 98.50 ps fresh and 116.00 ps aged, and the library holds no table for it, while hold of D rising at the same slews read within 0.04 of the bound. A scratch run on 2026-12-21 searched 160 quarter points (a quarter and three quarters of every interval in both axes) of each D-rising table and 10 of the pulse width at both corners, and found at most 0.53 of the bound (aged setup of D rising at GATE 1181.5 ps and D 70.5 ps, 33.00 against 31.94 ps).
 
 **Input energy.** D and GATE each carry an internal_power table of their own, in the slew alone: the energy of each edge of the pin while Q stays where it is, the larger of the two held levels. D toggles from the operating point of the closed latch, whose level the force on m picks as for the opening edge, and GATE closes and opens from the operating point with GATE high and D at the held level. Each edge is held until the supply current is back at the leakage, as in Internal energy. The output's rise_power and fall_power hold the whole event, as for the other cells, so a tool that adds the pin's table to an event that also switches Q counts the pin's own part of that event twice.
 

@@ -400,6 +400,10 @@ def constraint_edges(constraint):
     return ("rise",) if constraint.kind == PULSE else ("rise", "fall")
 
 
+# the constraint slews are the 7 base slews and the midpoints of their 6 intervals
+LAST_POSITION = 12
+
+
 def _check_grids(cell):
     wanted = {(c.kind, edge) for c in cell.constraints for edge in constraint_edges(c)}
     if set(cell.constraint_grids) != wanted:
@@ -418,9 +422,17 @@ def _check_grids(cell):
             raise CellError(f"{cell.name}: a pulse width has no constrained slews")
         for axis in axes:
             if len(axis) < 2 or any(not isinstance(k, int) or isinstance(k, bool) for k in axis) \
-                    or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] != 0:
+                    or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] != 0 \
+                    or axis[-1] != LAST_POSITION:
                 raise CellError(f"{cell.name}: {kind} {edge}_constraint needs positions that "
-                                f"rise from 0, got {axis}")
+                                f"rise from 0 to {LAST_POSITION}, got {axis}")
+
+    # a hold starts its search from the setup at the same point of the grid
+    for edge in ("rise", "fall"):
+        setup, hold = (cell.constraint_grids.get((kind, edge)) for kind in (SETUP, HOLD))
+        if setup and hold and not setup.left_out and not hold.left_out and setup != hold:
+            raise CellError(f"{cell.name}: hold_falling {edge}_constraint needs the grid of "
+                            f"its setup")
 
 
 def latch_arcs(cell):
@@ -477,16 +489,16 @@ def _cell(name, ports, inputs, functions, sites, **options):
 
 
 # dlxtp_1's constraint grids, as positions on the base slews and their midpoints (0 is
-# 10 ps, 12 is default_max_transition). The two tables of D rising share one grid. D
-# falling crosses zero along the diagonal of its tables, and 2 ps there calls for more
-# positions than the corner budget holds, so its tables are left out. The pulse width
-# is flat up to its kink near 90 ps (position 5) and then follows the rail rule, which
-# is linear in the slew.
-LATCH_RISE_GRID = ConstraintGrid((0, 2, 4, 6, 8, 9, 10, 12), (0, 2, 4, 6, 8, 9, 10, 11, 12))
+# 10 ps, 12 is default_max_transition). The two tables of D rising share one grid, and
+# both are close to linear from 10 to 122.5 ps of GATE. The pulse width is flat up to
+# its kink near 90 ps (position 5) and then follows the rail rule, which is linear in
+# the slew. The tables of D falling cross zero along their diagonal, where the bound is
+# 2 ps, and the grid that holds them there costs more trials than the budget leaves.
+LATCH_RISE_GRID = ConstraintGrid((0, 6, 8, 9, 11, 12), (0, 4, 6, 7, 8, 9, 10, 11, 12))
 LATCH_FALL_GRID = ConstraintGrid(left_out=(
-    "bilinear reading misses 5% or 2 ps between grid points near the diagonal of the "
-    "table, where the value crosses zero, and a grid that meets it needs more searches "
-    "than the corner budget holds (doc/method.rst, Transparent latch)"))
+    "an 8 by 8 grid meets 5% or 2 ps between grid points, but its searches take more "
+    "trials than the catalogue's worst case leaves under the corner ceiling "
+    "(doc/method.rst, Transparent latch)"))
 LATCH_PULSE_GRID = ConstraintGrid((0, 2, 4, 5, 6, 12))
 LATCH_GRIDS = {(SETUP, "rise"): LATCH_RISE_GRID, (HOLD, "rise"): LATCH_RISE_GRID,
                (SETUP, "fall"): LATCH_FALL_GRID, (HOLD, "fall"): LATCH_FALL_GRID,
@@ -496,9 +508,8 @@ LATCH_GRIDS = {(SETUP, "rise"): LATCH_RISE_GRID, (HOLD, "rise"): LATCH_RISE_GRID
 # 401 refinement runs (409 at ff in a trial), nand2_1 393 and 350, buf_1 46, buf_2 47,
 # buf_4 72, buf_8 74, mux2_1 46 an arc at six side states a point, ebufn_1's enable
 # table 64, and dlxtp_1's arcs none. nand2_1 and ebufn_1 keep their older ceilings.
-# dlxtp_1's constraint searches took 1,086 trial transients at tt, and its ceiling of
-# them is what the other ceilings leave under the corner ceiling in the catalogue's
-# worst case.
+# dlxtp_1's constraint searches took 862 trial transients at tt, and their ceiling is
+# what the other ceilings leave under the corner ceiling in the catalogue's worst case.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True, refinement_runs=500),
@@ -518,7 +529,7 @@ CATALOGUE = {cell.name: cell for cell in (
           {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=55),
     _cell("sky130_fd_sc_hd__dlxtp_1", "D GATE VGND VNB VPB VPWR Q".split(), ["D", "GATE"],
           {"Q": "IQ"}, 12, latch=Latch("D", "GATE", "Q", "m"), refinement_runs=10,
-          constraint_grids=LATCH_GRIDS, constraint_runs=1160),
+          constraint_grids=LATCH_GRIDS, constraint_runs=950),
 )}
 
 

@@ -64,6 +64,11 @@ def cmd_build(args):
                 continue
             for name, reason in left_out:
                 print(f"left out of {corner.library}: {name}: {reason}")
+            for name, cell in catalogue.CATALOGUE.items():
+                for (kind, edge), grid in sorted(cell.constraint_grids.items()):
+                    if grid.left_out and name not in dict(left_out):
+                        print(f"left out of {corner.library}: {name} {kind} {edge}_constraint: "
+                              f"{grid.left_out}")
             lost += builder.essential_losses(corner, left_out)
         if lost:
             for text in lost:

@@ -94,12 +94,21 @@ def test_the_latch_has_a_grid_for_every_table():
     ((cells.SETUP, "rise"), cells.ConstraintGrid((1, 12), (0, 12)), "rise from 0"),
     ((cells.SETUP, "rise"), cells.ConstraintGrid((0,), (0, 12)), "rise from 0"),
     ((cells.SETUP, "rise"), cells.ConstraintGrid((0, 12), (0, 6.5)), "rise from 0"),
+    ((cells.PULSE, "rise"), cells.ConstraintGrid((0, 4, 11)), "rise from 0 to 12"),
+    ((cells.PULSE, "rise"), cells.ConstraintGrid((0, 4, 13)), "rise from 0 to 12"),
     ((cells.PULSE, "rise"), cells.ConstraintGrid((0, 12), (0, 12)), "no constrained slews"),
     ((cells.HOLD, "fall"), cells.ConstraintGrid((0, 12), (0, 12), "misses"), "left out and has"),
 ])
 def test_a_garbled_grid_is_refused(key, grid, words):
     with pytest.raises(cells.CellError, match=words):
         with_grids(grids={key: grid})
+
+
+def test_a_hold_on_another_grid_than_its_setup_is_refused():
+    grid = LATCH.constraint_grids[(cells.SETUP, "rise")]
+    other = cells.ConstraintGrid(grid.related, tuple(k for k in grid.constrained if k != 4))
+    with pytest.raises(cells.CellError, match="needs the grid of its setup"):
+        with_grids({(cells.HOLD, "rise"): other})
 
 
 def test_a_missing_grid_is_refused():

@@ -37,7 +37,7 @@ def sweep_case(workdir):
     run = open_run(CELL, workdir)
     run.measure_leakage()
     found = {}
-    for constraint, rising in zip(CELL.constraints, (True, False, True)):
+    for constraint, rising in zip(CELL.constraints, (True, True, True)):
         transition, delay = point(run, CELL.latch.enable if constraint.kind == cells.PULSE
                                   else CELL.latch.data)
         search = run.search(constraint, rising, SLEW, SLEW if constraint.kind != cells.PULSE

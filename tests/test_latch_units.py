@@ -171,7 +171,8 @@ def test_the_latch_worst_case_counts_its_other_runs():
     cell = cells.cell("sky130_fd_sc_hd__dlxtp_1")
     base = 7 * 7 + 6 * 6
     grid = min((7 + grid_module.MAX_INSERTIONS) ** 2, 7 * 7 + cell.refinement_runs)
-    arcs = 2 * (base + cell.refinement_runs + 2 * grid)
+    # D to Q takes a transient a run, the opening edge one for each output edge
+    arcs = (1 + 2) * (base + cell.refinement_runs + 2 * grid)
     assert run_module.worst_case_transients(cell) == arcs + cell.constraint_runs + 4 + 2 * 7 * 2
 
 

@@ -1,6 +1,7 @@
 """Liberty writer tests"""
 import itertools
 import json
+import math
 import re
 
 import pytest
@@ -52,31 +53,33 @@ def result(name, passed=True, pin_capacitance=1.7e-15):
             "refinement_budget_per_arc": 600, "seconds": 1.0}
 
 
-# GATE's slews down the rows and D's across the columns, of unequal counts
-RELATED_SLEWS = [10e-12, 120e-12, 1500e-12]
-CONSTRAINED_SLEWS = [10e-12, 60e-12, 500e-12, 1500e-12]
+# the constraint slews of the base grid, on which the catalogue's grids sit
+POSITIONS = run.constraint_slews(grid.geometric(10e-12, 1500e-12, 7))
 
 
 def latch_constraints(value):
-    """Setup, hold and pulse-width records whose entries come from
-    value(kind, edge, row, column), with the tables that the catalogue
-    leaves out named and absent."""
+    """Setup, hold and pulse-width records on the catalogue's grids, whose
+    entries come from value(kind, edge, row, column), with the tables that
+    the catalogue leaves out named and absent."""
     grids = cells.cell("sky130_fd_sc_hd__dlxtp_1").constraint_grids
     found = []
     for kind, constrained in ((cells.SETUP, "D"), (cells.HOLD, "D"), (cells.PULSE, "GATE")):
         record = {"kind": kind, "constrained": constrained, "related": "GATE", "left_out": {}}
         for edge in ("rise", "fall") if kind != cells.PULSE else ("rise",):
-            if grids[(kind, edge)].left_out:
-                record["left_out"][f"{edge}_constraint"] = grids[(kind, edge)].left_out
+            grid = grids[(kind, edge)]
+            related = [POSITIONS[k] for k in grid.related]
+            if grid.left_out:
+                record["left_out"][f"{edge}_constraint"] = grid.left_out
             elif kind == cells.PULSE:
                 record[f"{edge}_constraint"] = {
-                    "related_slews": RELATED_SLEWS, "constrained_slews": None,
-                    "values": [value(kind, edge, row, 0) for row in range(3)]}
+                    "related_slews": related, "constrained_slews": None,
+                    "values": [value(kind, edge, row, 0) for row in range(len(related))]}
             else:
+                columns = [POSITIONS[k] for k in grid.constrained]
                 record[f"{edge}_constraint"] = {
-                    "related_slews": RELATED_SLEWS, "constrained_slews": CONSTRAINED_SLEWS,
-                    "values": [[value(kind, edge, row, column) for column in range(4)]
-                               for row in range(3)]}
+                    "related_slews": related, "constrained_slews": columns,
+                    "values": [[value(kind, edge, row, column) for column in range(len(columns))]
+                               for row in range(len(related))]}
         found.append(record)
     return found
 
@@ -373,17 +376,20 @@ def test_setup_and_hold_read_back_by_slew(latch_cell, kind):
         print(f"{kind} {edge}: {rows}")
 
         # GATE's slew down the rows, D's across the columns, in ns
-        assert index_1 == pytest.approx([0.01, 0.12, 1.5])
-        assert index_2 == pytest.approx([0.01, 0.06, 0.5, 1.5])
-        for row in range(3):
-            for column in range(4):
+        grid = grids[(kind, edge)]
+        assert index_1 == pytest.approx([POSITIONS[k] * 1e9 for k in grid.related])
+        assert index_2 == pytest.approx([POSITIONS[k] * 1e9 for k in grid.constrained])
+        for row in range(len(grid.related)):
+            for column in range(len(grid.constrained)):
                 assert rows[row][column] == pytest.approx(
                     constraint_code(kind, edge, row, column) * 1e-3), (row, column)
 
 
-@pytest.mark.parametrize("change, words", [("add", "does not hold the fall_constraint"),
-                                           ("drop", "does not hold the rise_constraint"),
-                                           ("unnamed", "does not hold the fall_constraint")])
+@pytest.mark.parametrize("change, words", [
+    ("add", "does not hold the fall_constraint"), ("drop", "does not hold the rise_constraint"),
+    ("unnamed", "does not hold the fall_constraint"), ("short row", "does not fill"),
+    ("lost row", "does not fill"), ("lost index", "does not fill"), ("list", "does not fill"),
+    ("nan", "does not fill")])
 def test_constraint_tables_other_than_the_catalogue_asks_are_refused(tmp_path, change, words):
     data = result(LATCH)
     setup = next(c for c in data["constraints"] if c["kind"] == cells.SETUP)
@@ -391,8 +397,18 @@ def test_constraint_tables_other_than_the_catalogue_asks_are_refused(tmp_path, c
         setup["fall_constraint"] = setup["rise_constraint"]
     elif change == "drop":
         del setup["rise_constraint"]
-    else:
+    elif change == "unnamed":
         setup["left_out"] = {}
+    elif change == "short row":
+        setup["rise_constraint"]["values"][1] = setup["rise_constraint"]["values"][1][:-1]
+    elif change == "lost row":
+        setup["rise_constraint"]["values"].pop()
+    elif change == "lost index":
+        del setup["rise_constraint"]["related_slews"]
+    elif change == "list":
+        setup["rise_constraint"] = setup["rise_constraint"]["values"]
+    else:
+        setup["rise_constraint"]["values"][0][0] = math.nan
     with pytest.raises(liberty.LibertyError, match=words):
         write_one(tmp_path, data)
 
@@ -403,7 +419,9 @@ def test_pulse_width_on_the_enable(latch_cell):
     found = re.search(r"rise_constraint \((\w+)\) \{(.*?)\}", group, re.S)
     values = re.search(r'values \( \\\s*"([^"]*)"', found.group(2)).group(1)
     print(f"min_pulse_width: {values}")
-    assert [float(v) for v in values.split(",")] == pytest.approx([0.311, 0.321, 0.331])
+    rows = len(cells.cell(LATCH).constraint_grids[(cells.PULSE, "rise")].related)
+    assert [float(v) for v in values.split(",")] == pytest.approx(
+        [0.311 + 0.01 * row for row in range(rows)])
     assert "fall_constraint" not in group
 
 

@@ -257,10 +257,11 @@ def worst_case_transients(cell):
     grid, one for each run state; window and step reruns come on top. Every
     grid point beyond the base grid is a refinement run, so the grid holds at
     most the base grid and the ceiling. A three-state arc takes one run a point
-    for both states, and a disable table has one load. The energy runs of an
-    enable table give the disable energies too at its first load, which holds
-    every base slew, so a disable table adds an energy run only for each slew
-    that it inserts."""
+    for both states, and a disable table has one load. A latch's opening edge
+    takes one transient for each output edge at every run of a point. The
+    energy runs of an enable table give the disable energies too at its first
+    load, which holds every base slew, so a disable table adds an energy run
+    only for each slew that it inserts."""
     total = 0
     for arc in cell.arcs:
         loads = 1 if arc.kind == DISABLE else BASE_POINTS
@@ -268,7 +269,8 @@ def worst_case_transients(cell):
         largest = (BASE_POINTS + MAX_INSERTIONS) * (1 if loads == 1 else BASE_POINTS + MAX_INSERTIONS)
         grid = min(largest, BASE_POINTS * loads + cell.refinement_runs)
         per_point = 1 if arc.kind == DISABLE else 2
-        total += len(run_states(arc)) * (base + cell.refinement_runs + per_point * grid)
+        edges = 2 if arc.kind == RISING_EDGE else 1
+        total += edges * len(run_states(arc)) * (base + cell.refinement_runs + per_point * grid)
         if arc.kind == DISABLE:
             total += grid - BASE_POINTS
     return total + constraint_transients(cell)

@@ -153,6 +153,9 @@ class Writer:
                     f"        timing_type : {constraint['kind']};"]
             for group in groups:
                 table = constraint[group]
+                grid = cell.constraint_grids[(constraint["kind"], group.split("_")[0])]
+                check_constraint_table(cell, f"{constraint['kind']} {group} of pin {pin}", table,
+                                       grid, constraint["kind"] == catalogue.PULSE)
                 related = [slew / time_unit for slew in table["related_slews"]]
                 if constraint["kind"] == catalogue.PULSE:
                     template = self.template(len(related), None, kind="pulse")
@@ -310,6 +313,30 @@ class Writer:
         out += cells_text
         out.append("}")
         return "\n".join(out) + "\n"
+
+
+def check_constraint_table(cell, name, table, grid, pulse):
+    """A constraint table of a result must fill the catalogue's grid for it:
+    its related slews, its constrained slews (none for a pulse width) and a
+    value at each point, every one a finite number."""
+    def numbers_of(values, count):
+        return isinstance(values, list) and len(values) == count and all(
+            isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+            for v in values)
+
+    rows, columns = len(grid.related), len(grid.constrained)
+    filled = isinstance(table, dict) and numbers_of(table.get("related_slews"), rows)
+    if filled and pulse:
+        filled = table.get("constrained_slews") is None and numbers_of(table.get("values"), rows)
+    elif filled:
+        values = table.get("values")
+        filled = numbers_of(table.get("constrained_slews"), columns) and \
+            isinstance(values, list) and len(values) == rows and \
+            all(numbers_of(row, columns) for row in values)
+    if not filled:
+        shape = f"{rows}" if pulse else f"{rows} by {columns}"
+        raise LibertyError(f"{cell.name}: the result's {name} does not fill the catalogue's "
+                           f"{shape} grid")
 
 
 def miss_text(arc):

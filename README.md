@@ -18,7 +18,7 @@ The first release builds these cells at the fresh corner tt_025C_1v80 and at its
 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | A0 to X when !S, A1 to X when S, S to X when !A0&A1 and when A0&!A1 |
 | sky130_fd_sc_hd__dlxtp_1 | Q follows D while GATE is high and holds while GATE is low | D to Q, positive unate; GATE to Q, rising_edge; setup_falling and hold_falling of D rising against GATE; min_pulse_width of GATE high |
 
-The latch's setup is the least time from D's edge to GATE's falling edge at which the latch takes the new level with its D to Q delay within 10% of its value at an ample margin, its hold the least time from GATE's falling edge to D's edge at which Q keeps the old level without a glitch of 10%, and its pulse width the least GATE high pulse that writes D with its GATE to Q delay within 10%. Each is searched to a multiple of 0.25 ps at every point of its table's grid, 8 GATE slews by 9 D slews for setup and hold and 6 GATE slews for the pulse width, on which OpenSTA's bilinear reading stays within 5% or 2 ps of the latch between grid points (doc/method.rst, section Transparent latch). Setup and hold of D falling are left out of both libraries, because their values cross zero along the diagonal of the table, where 2 ps needs more points than the corner budget holds. They stand in signoff/pending with their measured errors, and OpenSTA checks no setup or hold of a falling D against this latch.
+The latch's setup is the least time from D's edge to GATE's falling edge at which the latch takes the new level with its D to Q delay within 10% of its value at an ample margin, its hold the least time from GATE's falling edge to D's edge at which Q keeps the old level without a glitch of 10%, and its pulse width the least GATE high pulse that writes D with its GATE to Q delay within 10%. Each is searched to a multiple of 0.25 ps at every point of its table's grid, 6 GATE slews by 9 D slews for setup and hold and 6 GATE slews for the pulse width, on which OpenSTA's bilinear reading stays within 5% or 2 ps of the latch between grid points (doc/method.rst, section Transparent latch). Setup and hold of D falling are left out of both libraries. Their values cross zero along the diagonal of the table, where the bound is 2 ps, and the grid that holds them there takes more searches than the corner budget leaves. They stand in signoff/pending with their measured errors, and OpenSTA checks no setup or hold of a falling D against this latch.
 
 The other corners of the plan and the other views are listed in signoff/pending until they are built.
 
