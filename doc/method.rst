@@ -316,7 +316,7 @@ constraints             a latch's setup, hold and pulse-width searches
 
 The job writes its table into the result of each state, and the leader measures each worker's CPU time with getrusage when it reaps the worker. At the end of a build, for each corner, the build prints the table summed over the cells, each cell's core-seconds and, for the aged corner, the ageing analysis, with the two job totals. tests/test_cost.py runs one job of inv_1 and requires its table to sum to the leader's measure within 5%, with every kind in it.
 
-A corner's budget counts simulator work and never time, because the same commit must get the same verdict on every machine. Summed over its cells, a corner may take at most 10,000 transients (the corner ceiling of Grid and refinement) and at most 7,000,000 accepted time points. The build of commit 735673a on the development machine on 2026-12-20, from which the samples in lib/ come, took 8,810 transients and 6,033,876 time points at tt_025C_1v80 and 8,394 and 5,763,553 at the aged corner, so the budget leaves 16% over the fresh corner's need. A corner one transient or one time point past its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner (tests/test_cost.py holds each limit and one unit past it at either corner). Core-seconds are printed beside the counts, with the ageing analysis in the aged corner's, and no budget judges them. The job's time outside every kind is printed beside the corners and counted in neither.
+A corner's budget counts simulator work and never time, because the same commit must get the same verdict on every machine. Summed over its cells, a corner may take at most 10,000 transients (the corner ceiling of Grid and refinement) and at most 7,000,000 accepted time points. The budget was set from the build of commit 735673a on 2026-12-20, which took 8,810 transients and 6,033,876 time points at tt_025C_1v80 and 8,394 and 5,763,553 at the aged corner. The CI run of commit 30d44a7, whose libraries were byte for byte the samples in lib/, took 9,030 transients and 6,082,632 time points at tt_025C_1v80 and 8,461 and 5,774,781 at the aged corner, because the latch's constraint tables grew, so the budget leaves 15% over the fresh corner's need. A corner one transient or one time point past its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner (tests/test_cost.py holds each limit and one unit past it at either corner). Core-seconds are printed beside the counts, with the ageing analysis in the aged corner's, and no budget judges them. The job's time outside every kind is printed beside the corners and counted in neither.
 
 The count follows the method and the cells, so it is the same for a commit on any load and any number of workers. tests/test_cost.py builds inv_1 and buf_1 on one worker and on two and requires every run kind to have the same transients and time points to the last unit. The count is exact only on one kind of CPU, because ngspice's accepted time points depend on the last digits of its arithmetic. In a probe on commit 2a27319 they moved by a few per million between glibc's FMA path and the path without FMA (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F``), where ngspice's iteration count went from 1,354,165 to 2,709,610 on one long transient. The iteration count is therefore not counted, and the budget's margin lies far above that drift.
 

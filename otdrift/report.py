@@ -52,12 +52,15 @@ def arc_errors(report, corner=None):
 
 
 def kit_medians(path):
-    """Median of |own - kit| / kit per cell, from signoff's reference csv."""
+    """Median of |own - kit| / kit per cell over the delay and slew entries of
+    signoff's reference csv, which also lists setup, hold and pulse width."""
     if not os.path.isfile(path):
         raise ReportError(f"{path} not found")
     errors = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
+            if row["table"].endswith("_constraint"):
+                continue
             kit_value = float(row["kit_ps"])
             errors.setdefault(row["cell"], []).append(
                 100 * abs(float(row["own_ps"]) - kit_value) / abs(kit_value))

@@ -56,8 +56,15 @@ def test_kit_medians(tmp_path):
     path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
                     "inv,A-Y,combinational,cell_rise,0 0,110,100\n"
                     "inv,A-Y,combinational,cell_rise,0 1,90,100\n"
-                    "inv,A-Y,combinational,cell_rise,0 2,130,100\n")
-    assert report.kit_medians(str(path))["inv"] == pytest.approx(10.0, rel=1e-6, abs=0)
+                    "inv,A-Y,combinational,cell_rise,0 2,130,100\n"
+                    "latch,D-Q,combinational,cell_fall,0 0,95,100\n"
+                    "latch,GATE-D,setup_falling,rise_constraint,0 0,150,100\n"
+                    "latch,GATE-D,hold_falling,rise_constraint,0 0,160,100\n")
+    medians = report.kit_medians(str(path))
+    assert medians["inv"] == pytest.approx(10.0, rel=1e-6, abs=0)
+
+    # setup, hold and pulse width are no delay or slew
+    assert medians["latch"] == pytest.approx(5.0, rel=1e-6, abs=0)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
