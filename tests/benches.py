@@ -3,6 +3,7 @@ import dataclasses
 import multiprocessing
 import os
 import time
+import tomllib
 
 import pytest
 
@@ -11,6 +12,14 @@ from otdrift.characterise.run import CellRun
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 CORNER = kit.corner("tt_025C_1v80")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def arc_limits():
+    """The specification's arcs limit, (percent, seconds), from the locked limits."""
+    with open(os.path.join(ROOT, "signoff", "otdrift.limits.toml"), "rb") as handle:
+        found = tomllib.load(handle)["limits"]
+    return found["arc_error_pct"], found["arc_error_ps"] * 1e-12
 
 
 def report(text):

@@ -1,11 +1,10 @@
 """dlxtp_1's constraint tables of both samples against the build's own searches"""
 import os
 import re
-import tomllib
 
 import pytest
 
-from benches import CORNER, aged_netlist, in_worker_with, report
+from benches import CORNER, aged_netlist, arc_limits, in_worker_with, report
 from otdrift import cells, kit, pending
 from otdrift.ageing.netlist import source_values
 from otdrift.characterise import latch
@@ -26,12 +25,6 @@ GROUPS = ("rise_constraint", "fall_constraint")
 # D rising at the same slews.
 REPORTED = [(cells.HOLD, edge, 430e-12, 35e-12) for edge in ("fall", "rise")] + \
     [(cells.SETUP, edge, 35e-12, 430e-12) for edge in ("fall", "rise")]
-
-
-def limits():
-    with open(os.path.join(ROOT, "signoff", "otdrift.limits.toml"), "rb") as handle:
-        found = tomllib.load(handle)["limits"]
-    return found["arc_error_pct"], found["arc_error_ps"] * 1e-12
 
 
 def sample(corner_name):
@@ -121,7 +114,7 @@ def corner_netlist(request, tmp_path_factory):
 
 def test_the_reported_points_read_within_the_bound_or_the_table_is_left_out(corner_netlist):
     corner_name, netlist, folder = corner_netlist
-    pct, ps = limits()
+    pct, ps = arc_limits()
     tables, records = sample(corner_name)
     cases = [(kind, edge, related, constrained,
               reading(tables[(kind, edge)], related, constrained)
@@ -152,7 +145,7 @@ def test_the_reported_points_read_within_the_bound_or_the_table_is_left_out(corn
 
 def test_every_written_table_holds_between_its_grid_points(corner_netlist):
     corner_name, netlist, folder = corner_netlist
-    pct, ps = limits()
+    pct, ps = arc_limits()
     tables, records = sample(corner_name)
     written = {key for key, grid in CELL.constraint_grids.items() if not grid.left_out}
     assert set(tables) == written, f"{corner_name}: the sample holds {sorted(tables)}"

@@ -3,11 +3,10 @@ loads Z with the index less Z's own capacitance, as OpenSTA reads the index"""
 import os
 import re
 import string
-import tomllib
 
 import pytest
 
-from benches import CASES, CORNER, aged_netlist, in_worker_with, report
+from benches import CASES, CORNER, aged_netlist, arc_limits, in_worker_with, report
 from otdrift import kit
 from otdrift.characterise.grid import bilinear
 from otdrift.spice import Session
@@ -27,9 +26,8 @@ WINDOW = 3e-9
 
 
 def limits():
-    with open(os.path.join(ROOT, "signoff", "otdrift.limits.toml"), "rb") as handle:
-        found = tomllib.load(handle)["limits"]
-    return found["arc_error_pct"] / 100, found["arc_error_ps"] * 1e-12
+    pct, seconds = arc_limits()
+    return pct / 100, seconds
 
 
 def sample_path(corner_name):

@@ -146,14 +146,13 @@ class Writer:
                                        f"{pin} does not hold the {group} that the catalogue "
                                        "asks for")
                 if written:
-                    groups.append(group)
+                    groups.append((group, grid))
             if not groups:
                 continue
             out += ["      timing () {", f"        related_pin : \"{constraint['related']}\";",
                     f"        timing_type : {constraint['kind']};"]
-            for group in groups:
+            for group, grid in groups:
                 table = constraint[group]
-                grid = cell.constraint_grids[(constraint["kind"], group.split("_")[0])]
                 check_constraint_table(cell, f"{constraint['kind']} {group} of pin {pin}", table,
                                        grid, constraint["kind"] == catalogue.PULSE)
                 related = [slew / time_unit for slew in table["related_slews"]]
