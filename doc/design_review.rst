@@ -626,13 +626,13 @@ The latch's setup, hold and pulse-width tables got grids of their own, a search 
    * - 68
      - The 3 by 3 constraint tables missed the latch between grid points by up to 30 ps (hold of D falling at GATE 430 ps, D 35 ps).
      - serious
-     - Denser grids; D-falling tables left out and listed.
+     - Denser grids for every table.
      - tests/test_latch_tables.py
    * - 69
      - The draft left out the tables of D falling as needing more than all 13 positions an axis. An 8 by 8 grid (10 ps and 122.5 to 1500 ps) met the bound at every scan point (at most 0.64) and at 196 quarter points a table and corner (at most 0.70), for 128 searches a corner. With the tables out, report_checks finds no setup or hold path for a falling D.
      - serious
-     - The reason now says that the budget keeps them out, with these figures: on that grid the fresh corner would come near 9,900 of its 10,000 transients and the catalogue's worst case to about 11,000. The D-rising grid came down to 6 by 9 on the same analysis (at most 0.79 at the scan's points). The tables of D falling are not written.
-     - signoff/pending (the two misses rows), which tests/test_latch_tables.py requires while the tables are left out.
+     - The tables of D falling are written on that grid, and the corner ceiling rose to 11,500 transients and 7,250,000 time points for their searches. The D-rising grid came down to 6 by 9 on the same analysis (at most 0.79 at the scan's points).
+     - tests/test_latch_tables.py (the reported points and every grid cell's centre of both samples).
    * - 70
      - The catalogue's worst case was no upper bound for dlxtp_1: its fresh job took 1,739 transients without settle reruns, against 1,490 counted, because the opening edge runs two transients a point. mux2_1 took 2,242 against 1,926, from the second edges that start from an operating point, which the count is documented to leave out.
      - moderate
@@ -644,7 +644,7 @@ The latch's setup, hold and pulse-width tables got grids of their own, a search 
      - The README and the comment now give the grids and the figures of the build and the CI run of this change.
      - Read, not tested.
    * - 72
-     - The sweep of tests/test_latch.py ran on hold of D falling, a table that is no longer written, and the trial step's evidence in the user guide came from D falling too.
+     - The sweep of tests/test_latch.py ran on hold of D falling, a table that the change left out, and the trial step's evidence in the user guide came from D falling too.
      - minor
      - The sweep runs hold of D rising. The trial step was compared again on D rising (52 searches, at most 1.0 ps).
      - tests/test_latch.py

@@ -492,13 +492,10 @@ def _cell(name, ports, inputs, functions, sites, **options):
 # 10 ps, 12 is default_max_transition). The two tables of D rising share one grid, and
 # both are close to linear from 10 to 122.5 ps of GATE. The pulse width is flat up to
 # its kink near 90 ps (position 5) and then follows the rail rule, which is linear in
-# the slew. The tables of D falling cross zero along their diagonal, where the bound is
-# 2 ps, and the grid that holds them there costs more trials than the budget leaves.
+# the slew. The two tables of D falling share one grid. They cross zero along their
+# diagonal, where the bound is 2 ps, so they take every position from 122.5 ps up.
 LATCH_RISE_GRID = ConstraintGrid((0, 6, 8, 9, 11, 12), (0, 4, 6, 7, 8, 9, 10, 11, 12))
-LATCH_FALL_GRID = ConstraintGrid(left_out=(
-    "an 8 by 8 grid meets 5% or 2 ps between grid points, but its searches take more "
-    "trials than the catalogue's worst case leaves under the corner ceiling "
-    "(doc/method.rst, Transparent latch)"))
+LATCH_FALL_GRID = ConstraintGrid((0, 6, 7, 8, 9, 10, 11, 12), (0, 6, 7, 8, 9, 10, 11, 12))
 LATCH_PULSE_GRID = ConstraintGrid((0, 2, 4, 5, 6, 12))
 LATCH_GRIDS = {(SETUP, "rise"): LATCH_RISE_GRID, (HOLD, "rise"): LATCH_RISE_GRID,
                (SETUP, "fall"): LATCH_FALL_GRID, (HOLD, "fall"): LATCH_FALL_GRID,
@@ -508,8 +505,8 @@ LATCH_GRIDS = {(SETUP, "rise"): LATCH_RISE_GRID, (HOLD, "rise"): LATCH_RISE_GRID
 # 401 refinement runs (409 at ff in a trial), nand2_1 393 and 350, buf_1 46, buf_2 47,
 # buf_4 72, buf_8 74, mux2_1 46 an arc at six side states a point, ebufn_1's enable
 # table 64, and dlxtp_1's arcs none. nand2_1 and ebufn_1 keep their older ceilings.
-# dlxtp_1's constraint searches took 862 trial transients at tt, and their ceiling is
-# what the other ceilings leave under the corner ceiling in the catalogue's worst case.
+# dlxtp_1's constraint searches took 1,669 trial transients at tt and 1,459 aged, and
+# their ceiling sits 23% above the larger.
 CATALOGUE = {cell.name: cell for cell in (
     _cell("sky130_fd_sc_hd__inv_1", "A VGND VNB VPB VPWR Y".split(), ["A"], {"Y": "(!A)"}, 3,
           essential=True, refinement_runs=500),
@@ -529,7 +526,7 @@ CATALOGUE = {cell.name: cell for cell in (
           {"X": "(A0&!S) | (A1&S)"}, 9, conditional=True, refinement_runs=55),
     _cell("sky130_fd_sc_hd__dlxtp_1", "D GATE VGND VNB VPB VPWR Q".split(), ["D", "GATE"],
           {"Q": "IQ"}, 12, latch=Latch("D", "GATE", "Q", "m"), refinement_runs=10,
-          constraint_grids=LATCH_GRIDS, constraint_runs=950),
+          constraint_grids=LATCH_GRIDS, constraint_runs=2050),
 )}
 
 

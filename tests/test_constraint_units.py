@@ -179,3 +179,51 @@ def test_a_first_pulse_width_starts_from_its_trend_alone():
     key = (cells.PULSE, True)
     values = {key: {(0, 0): 120e-12, (1, 0): 118e-12}}
     assert StubRun(values).guess(key, (2, 0), ROWS, [10e-12], None) == pytest.approx(114e-12)
+
+
+# a table that the catalogue leaves out
+class SearchStub(StubRun):
+    """A cell run whose searches return the point's place in its table."""
+
+    def __init__(self, cell):
+        super().__init__()
+        self.cell = cell
+        self.lines = []
+
+    def log(self, line):
+        self.lines.append(line)
+
+    def _search(self, constraint, rising, related, constrained, records, load, at, rows,
+                columns, first):
+        return {"value": (at[0] * 10 + at[1]) * 1e-12, "resolution": 0.25e-12, "trials": 3}
+
+    constraint_tables = run.CellRun._constraint
+
+
+POSITIONS = run.constraint_slews(geometric(10e-12, 1500e-12, 7))
+SETUP = next(c for c in LATCH.constraints if c.kind == cells.SETUP)
+
+
+def test_a_left_out_table_is_named_and_not_searched():
+    cell = with_grids({(kind, "fall"): cells.ConstraintGrid(left_out="misses")
+                       for kind in (cells.SETUP, cells.HOLD)})
+    stub = SearchStub(cell)
+    found = stub.constraint_tables(SETUP, None, POSITIONS, 0.5e-15, None)
+    grid = cell.constraint_grids[(cells.SETUP, "rise")]
+    assert found["left_out"] == {"fall_constraint": "misses"}
+    assert "fall_constraint" not in found
+    assert found["trials"] == 3 * len(grid.related) * len(grid.constrained)
+    assert found["rise_constraint"]["values"][1][2] == pytest.approx(12e-12)
+    assert "fall_constraint left out" in stub.lines[-1]
+
+
+def test_a_constraint_with_every_table_left_out_fails():
+    cell = with_grids({(cells.SETUP, edge): cells.ConstraintGrid(left_out="misses")
+                       for edge in ("rise", "fall")})
+    with pytest.raises(SpiceError, match="every table is left out"):
+        SearchStub(cell).constraint_tables(SETUP, None, POSITIONS, 0.5e-15, None)
+
+
+def test_the_catalogue_leaves_no_constraint_table_out():
+    for key, grid in LATCH.constraint_grids.items():
+        assert not grid.left_out, key

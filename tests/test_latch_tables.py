@@ -5,7 +5,7 @@ import re
 import pytest
 
 from benches import CORNER, aged_netlist, arc_limits, in_worker_with, report
-from otdrift import cells, kit, pending
+from otdrift import cells, kit
 from otdrift.ageing.netlist import source_values
 from otdrift.characterise import latch
 from otdrift.characterise.grid import bilinear, linear, miss_ratio
@@ -20,11 +20,13 @@ CORNERS = [corner.name for corner in kit.pair(CORNER)]
 LOAD = 0.5e-15
 GROUPS = ("rise_constraint", "fall_constraint")
 
-# The points of the report that opened this check: hold of D falling with GATE at
+# The points of the reports that opened this check: hold of D falling with GATE at
 # 430 ps and D at 35 ps, setup of D falling with GATE at 35 ps and D at 430 ps, and
-# D rising at the same slews.
+# D rising at the same slews; hold of D falling at GATE 800 ps and D 70 ps, and at
+# GATE 250 ps and D 35 ps.
 REPORTED = [(cells.HOLD, edge, 430e-12, 35e-12) for edge in ("fall", "rise")] + \
-    [(cells.SETUP, edge, 35e-12, 430e-12) for edge in ("fall", "rise")]
+    [(cells.SETUP, edge, 35e-12, 430e-12) for edge in ("fall", "rise")] + \
+    [(cells.HOLD, "fall", 800e-12, 70e-12), (cells.HOLD, "fall", 250e-12, 35e-12)]
 
 
 def sample(corner_name):
@@ -112,7 +114,7 @@ def corner_netlist(request, tmp_path_factory):
     return request.param, netlist, folder
 
 
-def test_the_reported_points_read_within_the_bound_or_the_table_is_left_out(corner_netlist):
+def test_the_reported_points_read_within_the_bound(corner_netlist):
     corner_name, netlist, folder = corner_netlist
     pct, ps = arc_limits()
     tables, records = sample(corner_name)
@@ -122,18 +124,13 @@ def test_the_reported_points_read_within_the_bound_or_the_table_is_left_out(corn
              for kind, edge, related, constrained in REPORTED]
     values = in_worker_with(search_points, (corner_name, netlist, cases, records,
                                             str(folder / "reported")))
-    keys = {key for key, _ in pending.read(os.path.join(ROOT, "signoff", "pending"))}
     misses = []
     for (kind, edge, related, constrained, guess), value in zip(cases, values):
         where = (f"{corner_name} {kind} of D {'rising' if edge == 'rise' else 'falling'} at "
-                 f"GATE {related * 1e12:g} ps, "
-                 f"D {constrained * 1e12:g} ps")
+                 f"GATE {related * 1e12:g} ps, D {constrained * 1e12:g} ps")
         if guess is None:
-            # a table that misses is left out of the library and listed
-            report(f"{where}: transistors {value * 1e12:.2f} ps, table left out")
-            if not CELL.constraint_grids[(kind, edge)].left_out or \
-                    f"misses:{LATCH}/{kind}/{edge}_constraint" not in keys:
-                misses.append(f"{where}: no table, and the miss is not listed")
+            report(f"{where}: transistors {value * 1e12:.2f} ps, no table")
+            misses.append(f"{where}: the sample holds no {edge}_constraint of {kind}")
             continue
         ratio = miss_ratio(guess, value, pct, ps)
         report(f"{where}: transistors {value * 1e12:.2f} ps, table {guess * 1e12:.2f} ps, "

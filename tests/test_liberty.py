@@ -369,9 +369,6 @@ def test_setup_and_hold_read_back_by_slew(latch_cell, kind):
     assert 'related_pin : "GATE";' in group
     grids = cells.cell(LATCH).constraint_grids
     for edge in ("rise", "fall"):
-        if grids[(kind, edge)].left_out:
-            assert f"{edge}_constraint" not in group
-            continue
         index_1, index_2, rows = read_table(group, f"{edge}_constraint")
         print(f"{kind} {edge}: {rows}")
 
@@ -387,18 +384,19 @@ def test_setup_and_hold_read_back_by_slew(latch_cell, kind):
 
 @pytest.mark.parametrize("change, words", [
     ("add", "does not hold the fall_constraint"), ("drop", "does not hold the rise_constraint"),
-    ("unnamed", "does not hold the fall_constraint"), ("short row", "does not fill"),
+    ("drop fall", "does not hold the fall_constraint"), ("short row", "does not fill"),
     ("lost row", "does not fill"), ("lost index", "does not fill"), ("list", "does not fill"),
     ("nan", "does not fill")])
 def test_constraint_tables_other_than_the_catalogue_asks_are_refused(tmp_path, change, words):
     data = result(LATCH)
     setup = next(c for c in data["constraints"] if c["kind"] == cells.SETUP)
+    pulse = next(c for c in data["constraints"] if c["kind"] == cells.PULSE)
     if change == "add":
-        setup["fall_constraint"] = setup["rise_constraint"]
+        pulse["fall_constraint"] = pulse["rise_constraint"]
     elif change == "drop":
         del setup["rise_constraint"]
-    elif change == "unnamed":
-        setup["left_out"] = {}
+    elif change == "drop fall":
+        del setup["fall_constraint"]
     elif change == "short row":
         setup["rise_constraint"]["values"][1] = setup["rise_constraint"]["values"][1][:-1]
     elif change == "lost row":
@@ -410,6 +408,36 @@ def test_constraint_tables_other_than_the_catalogue_asks_are_refused(tmp_path, c
     else:
         setup["rise_constraint"]["values"][0][0] = math.nan
     with pytest.raises(liberty.LibertyError, match=words):
+        write_one(tmp_path, data)
+
+
+@pytest.fixture
+def fall_left_out(monkeypatch):
+    """The catalogue with setup and hold of D falling left out, as for a
+    table whose model misses."""
+    grids = cells.cell(LATCH).constraint_grids
+    for kind in (cells.SETUP, cells.HOLD):
+        monkeypatch.setitem(grids, (kind, "fall"), cells.ConstraintGrid(left_out="misses"))
+
+
+def test_a_left_out_table_is_not_written(tmp_path, fall_left_out):
+    data = result(LATCH)
+    setup = next(c for c in data["constraints"] if c["kind"] == cells.SETUP)
+    assert setup["left_out"] == {"fall_constraint": "misses"}
+    text = write_one(tmp_path, data)
+    assert "fall_constraint" not in pin_body(text, "D")
+    assert "rise_constraint" in pin_body(text, "D")
+
+
+@pytest.mark.parametrize("change", ["written", "unnamed"])
+def test_a_left_out_table_written_or_not_named_is_refused(tmp_path, fall_left_out, change):
+    data = result(LATCH)
+    setup = next(c for c in data["constraints"] if c["kind"] == cells.SETUP)
+    if change == "written":
+        setup["fall_constraint"] = setup["rise_constraint"]
+    else:
+        setup["left_out"] = {}
+    with pytest.raises(liberty.LibertyError, match="does not hold the fall_constraint"):
         write_one(tmp_path, data)
 
 

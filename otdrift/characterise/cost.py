@@ -8,7 +8,7 @@ KINDS = ("model load", "leakage", "capacitance", "max_capacitance search", "base
 FIELDS = ("core_seconds", "transients", "time_points")
 # accepted time points a corner, from measured need with a margin (doc/method.rst, Cost table
 # and budget); core-seconds are printed beside them and never judged
-CORNER_TIME_POINTS = 7_000_000
+CORNER_TIME_POINTS = 7_250_000
 
 
 class CostError(RuntimeError):

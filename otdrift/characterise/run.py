@@ -25,7 +25,7 @@ MAXCAP_TRIES = 10
 SEARCH_STEP_SCALE = 1 / 4
 # a constraint search's first step away from its guess
 GUESS_SPREAD = latch.RESOLUTION
-CORNER_TRANSIENT_CEILING = 10000
+CORNER_TRANSIENT_CEILING = 11500
 
 # steps and windows sit on ladders, so that a point's settings follow from the
 # point alone and never from the order in which points were run

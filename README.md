@@ -18,7 +18,7 @@ The first release builds these cells at the fresh corner tt_025C_1v80 and at its
 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | A0 to X when !S, A1 to X when S, S to X when !A0&A1 and when A0&!A1 |
 | sky130_fd_sc_hd__dlxtp_1 | Q follows D while GATE is high and holds while GATE is low | D to Q, positive unate; GATE to Q, rising_edge; setup_falling and hold_falling of D rising against GATE; min_pulse_width of GATE high |
 
-The latch's setup is the least time from D's edge to GATE's falling edge at which the latch takes the new level with its D to Q delay within 10% of its value at an ample margin, its hold the least time from GATE's falling edge to D's edge at which Q keeps the old level without a glitch of 10%, and its pulse width the least GATE high pulse that writes D with its GATE to Q delay within 10%. Each is searched to a multiple of 0.25 ps at every point of its table's grid, 6 GATE slews by 9 D slews for setup and hold and 6 GATE slews for the pulse width, on which OpenSTA's bilinear reading stays within 5% or 2 ps of the latch between grid points (doc/method.rst, section Transparent latch). Setup and hold of D falling are left out of both libraries. Their values cross zero along the diagonal of the table, where the bound is 2 ps, and the grid that holds them there takes more searches than the corner budget leaves. They stand in signoff/pending with their measured errors, and OpenSTA checks no setup or hold of a falling D against this latch.
+The latch's setup is the least time from D's edge to GATE's falling edge at which the latch takes the new level with its D to Q delay within 10% of its value at an ample margin, its hold the least time from GATE's falling edge to D's edge at which Q keeps the old level without a glitch of 10%, and its pulse width the least GATE high pulse that writes D with its GATE to Q delay within 10%. Each is searched to a multiple of 0.25 ps at every point of its table's grid, 6 GATE slews by 9 D slews for setup and hold of D rising, 8 by 8 slews for setup and hold of D falling and 6 GATE slews for the pulse width, on which OpenSTA's bilinear reading stays within 5% or 2 ps of the latch between grid points (doc/method.rst, section Transparent latch). The tables of D falling cross zero along their diagonal, where the bound is 2 ps, so their grid takes every position from 122.5 ps up in both slews.
 
 The other corners of the plan and the other views are listed in signoff/pending until they are built.
 
@@ -144,6 +144,6 @@ python3 -m otdrift build --cell sky130_fd_sc_hd__nand2_1 --corner tt_025C_1v80
 signoff run signoff/otdrift.toml --only arcs,reference
 ```
 
-`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 10,000 a corner, the refinement runs against the sum of the catalogue's ceilings, its cost table by run kind in core-seconds, transients and ngspice's accepted time points, each cell's core-seconds, its transients against the ceiling of 10,000 and its time points against the budget of 7,000,000 accepted time points a corner, and the build time. A corner one transient or one time point over its budget makes the build exit with status 1 after the libraries are written. Core-seconds are a printed figure that never fails a build (doc/method.rst, section Cost table and budget). Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
+`otdrift build` prints the progress of the ageing analysis and of every worker, and at the end, for each corner, the transients against the ceiling of 11,500 a corner, the refinement runs against the sum of the catalogue's ceilings, its cost table by run kind in core-seconds, transients and ngspice's accepted time points, each cell's core-seconds, its transients against the ceiling of 11,500 and its time points against the budget of 7,250,000 accepted time points a corner, and the build time. A corner one transient or one time point over its budget makes the build exit with status 1 after the libraries are written. Core-seconds are a printed figure that never fails a build (doc/method.rst, section Cost table and budget). Each worker works in build/run/CORNER/CELL of the fresh corner, where it leaves the bench deck and progress.log. It stages each corner's netlist and result in build/run/CORNER/CELL of that corner, with the aged cell's stress figures, until the leader moves them into build/CORNER. The library is written from every cell's result in build/CORNER, so a one-cell build rewrites it with the other cells as they were last built, and on a fresh clone it writes no library until every cell has been built once. `python3 -m otdrift scan --cell NAME` simulates one cell's base grid and the centres of its grid cells without refinement, and reports how far bilinear interpolation misses them. `python3 -m otdrift summary` prints the per-cell figures of the last build and signoff run at both corners, and the aged-to-fresh delay of every arc at its named point. `.ci/run` runs the tests, the build, the timed paths, the mapping and the whole signoff run, and prints signoff/pending.
 
 The method, its limits and the deck templates are described in doc/method.rst, and the design review of the plan is kept in doc/design_review.rst.
