@@ -58,7 +58,7 @@ index_1 is the input transition and index_2 the total output net capacitance. Th
 
 The centre of every grid cell is simulated. A centre misses when the bilinear interpolation of its four corners, linear in the index values as OpenSTA reads the table, differs from the simulated value by more than 2.5% of that value or 1 ps, whichever is larger, in any of cell_rise, cell_fall, rise_transition and fall_transition. For each missed cell the two edge midpoints along each axis are simulated, and the axis whose one-dimensional interpolation misses more gets a row or column through the centre. All chosen rows and columns of a round are inserted together, their grid points and the new centres are simulated, and the rounds go on until no centre misses.
 
-A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 500 for inv_1 (which took 401 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (393 and 350 for its two arcs), 60 for buf_1 and buf_2 (46 and 47), 90 for buf_4 and buf_8 (72 and 74), 55 for mux2_1 (46, at six side states a point), 75 for ebufn_1 (its enable table took 64) and 10 for dlxtp_1 (none). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), and dlxtp_1's constraint searches at their ceiling of 2,050 trial transients (section Transparent latch), the cells of this release need at most 11,097 transients a corner. A latch's opening edge takes one transient for each output edge at every run of a point, and the count takes it so. The latch's constraint searches took 1,669 trial transients at tt_025C_1v80 and 1,459 at the aged corner in the build of 2026-12-21, and their ceiling lies 23% above the larger. A search past the ceiling stops the build with its cell and corner named. A test holds the catalogue under the corner ceiling of 11,500 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds, and the doublings of an energy run's hold, which added 20 transients to ebufn_1's 129 energy runs at each tt corner in a build of commit 735673a. It counts transients, and a transient of buf_8 costs ten times one of inv_1, so a corner's budget also counts the time points that ngspice accepted (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
+A table may gain at most 12 rows and 12 columns. Its refinement, every run after the base grid and its centres, may take at most the cell's ceiling of points, which the catalogue sets from measured need with room to spare: 500 for inv_1 (which took 401 at tt_025C_1v80, and at most 409 at ff_n40C_1v95 in a design-review trial), 400 for nand2_1 (393 and 350 for its two arcs), 60 for buf_1 and buf_2 (46 and 47), 90 for buf_4 and buf_8 (72 and 74), 55 for mux2_1 (46, at six side states a point), 75 for ebufn_1 (its enable table took 64) and 10 for dlxtp_1 (none). A point costs one transient for each side state, and one for both states of a three-state arc. Every grid point beyond the base grid is a refinement run, so a table holds at most its base grid and its ceiling of points, and at most 19 by 19. With every arc at its ceiling, an energy run and a half-step run at every point of the largest table (a half-step run only for a disable table, with an energy run for each slew that it inserts), and dlxtp_1's constraint searches at their ceiling of 2,050 trial transients (section Transparent latch), the cells of this release need at most 11,097 transients a corner. A latch's opening edge takes one transient for each output edge at every run of a point, and the count takes it so. The latch's constraint searches took 1,669 trial transients at tt_025C_1v80 and 1,459 at the aged corner in the CI run of commit fdd93e9, and their ceiling lies 23% above the larger. A search past the ceiling stops the build with its cell and corner named. A test holds the catalogue under the corner ceiling of 11,500 transients. The plan's ceiling of 6,000 could not hold the eight cells, because mux2_1 runs six side states at every point, so it was raised (doc/design_review.rst, section Review of the tri-state buffer and the mux). The count leaves out window and step reruns, the max_capacitance searches, the capacitance runs and the second edges that start from an operating point, which added 13% to 14% to the tables' own count for ebufn_1 and mux2_1 in the design review's builds, and the doublings of an energy run's hold, which added 20 transients to ebufn_1's 129 energy runs at each tt corner in a build of commit 735673a. It counts transients, and a transient of buf_8 costs ten times one of inv_1, so a corner's budget also counts the time points that ngspice accepted (see Cost table and budget). The build prints, for each corner, the transients and refinement runs it took beside these ceilings. A table that still misses at a ceiling leaves its cell out of the written library, and the build names the cell with its error. inv_1 is essential, because Yosys and ABC can't map onto a library with no inverter, so a build that would leave it out fails instead. The ceilings count runs, and each cell's runs belong to one worker, so the result of a build never depends on how the workers were scheduled.
 
 The plan's first ceilings were four insertions an axis and 400 runs a corner. A scan of inv_1 at tt_025C_1v80 (``python3 -m otdrift scan --cell sky130_fd_sc_hd__inv_1``, which simulates the base grid and its centres with no refinement, run on 2026-12-19) found that 21 of its 36 centres miss by the rule above. Misses of 3% to 4.5% of the value run through the larger slews and loads, the largest 22 ps (4.1%) on cell_rise in the grid cell from 651 ps and 8.4 fF, because delay against slew is curved over the ratio of 2.3 between neighbouring slews. With four insertions an axis, and also with eight, inv_1 still missed, so the ceilings were raised to those above. doc/design_review.rst records the change and the cases worked against it.
 
@@ -210,7 +210,7 @@ pulse width            10, 23.1, 53.1, 87.8, 122.5, 1500 ps   none
 
 The grids come from a scratch scan of both tt corners on 2026-12-21, which ran the build's search of every table at all 13 by 13 positions. A table's value bends in both slews, so a straight line over a wide interval misses the knee: hold of D falling is 17.0 ps at GATE 122.5 ps and 294.5 ps at 1500 ps with D at 10 ps, but already 98.5 ps at GATE 430 ps and D 35 ps. The tables of D rising are close to linear in GATE's slew up to 122.5 ps and share the grid above, which met the bound at every other position of the scan, at most 0.79 of it. The pulse width is flat up to a kink near 90 ps and then follows the rail rule, linear in the slew, so it needs no position above 122.5 ps. A hold searches from the setup at the same grid point, so the catalogue refuses a hold whose grid is not its setup's.
 
-The tables of D falling share one grid too. Their values cross zero along the diagonal of the table, where GATE's and D's slews are alike and the bound is 2 ps, and on the 7 by 7 base grid the reading missed the scan's searches by up to 2.19 times the bound (aged setup at GATE 466.5 ps and D 282.3 ps, −24.50 against −20.12 ps). Their grid of GATE and D at 10 ps and at every position from 122.5 to 1500 ps met the bound at every scan point (at most 0.64 of it) and, in the design review's runs of 2026-12-21, at 196 quarter points of each table and corner (at most 0.70). Their 128 searches a corner took about half of the constraint trials in the build of 2026-12-21, 1,669 at tt_025C_1v80 against 862 without them (section Grid and refinement).
+The tables of D falling share one grid too. Their values cross zero along the diagonal of the table, where GATE's and D's slews are alike and the bound is 2 ps, and on the 7 by 7 base grid the reading missed the scan's searches by up to 2.19 times the bound (aged setup at GATE 466.5 ps and D 282.3 ps, −24.50 against −20.12 ps). Their grid of GATE and D at 10 ps and at every position from 122.5 to 1500 ps met the bound at every scan point (at most 0.64 of it) and, in the design review's runs of 2026-12-21, at 196 quarter points of each table and corner (at most 0.70). Their 128 searches a corner took about half of the constraint trials in the CI run of commit fdd93e9, 1,669 at tt_025C_1v80 against 862 without them in the CI run of commit 30d44a7 (section Grid and refinement).
 
 tests/test_latch_tables.py checks each written table of both samples at the centre of every grid cell, which lies off the grid in both axes and includes the last interval of each, against the build's own search on the netlist that the build characterises. In its run on the development machine on 2026-12-21 the worst centres of D falling were 0.63 of the bound fresh (setup at GATE 863.1 ps and D 558.6 ps, −35.25 against −34.00 ps) and 0.69 aged (the same point, −47.25 against −45.63 ps), those of D rising 0.50 fresh and 0.66 aged (hold at GATE 1288 ps and D 863.1 ps), and the pulse width at most 0.20. The same test searches the reported points of D falling: hold at GATE 430 ps and D 35 ps took 98.50 ps fresh and 116.00 ps aged against the tables' 97.56 and 114.78 ps, setup at GATE 35 ps and D 430 ps 159.50 and 178.25 ps against 158.30 and 176.99 ps, and hold at GATE 800 ps and D 70 ps and at GATE 250 ps and D 35 ps at most 0.32 of the bound. Hold and setup of D rising at the first two points read within 0.17 of it. A scratch run on 2026-12-21 searched 160 quarter points (a quarter and three quarters of every interval in both axes) of each D-rising table and 10 of the pulse width at both corners, and found at most 0.53 of the bound (aged setup of D rising at GATE 1181.5 ps and D 70.5 ps, 33.00 against 31.94 ps).
 
@@ -316,7 +316,7 @@ constraints             a latch's setup, hold and pulse-width searches
 
 The job writes its table into the result of each state, and the leader measures each worker's CPU time with getrusage when it reaps the worker. At the end of a build, for each corner, the build prints the table summed over the cells, each cell's core-seconds and, for the aged corner, the ageing analysis, with the two job totals. tests/test_cost.py runs one job of inv_1 and requires its table to sum to the leader's measure within 5%, with every kind in it.
 
-A corner's budget counts simulator work and never time, because the same commit must get the same verdict on every machine. Summed over its cells, a corner may take at most 11,500 transients (the corner ceiling of Grid and refinement) and at most 7,250,000 accepted time points. The budget was set from the build of 2026-12-21 whose libraries are the samples in lib/, which took 9,837 transients and 6,298,031 time points at tt_025C_1v80 and 9,205 and 5,977,203 at the aged corner, so it leaves 15% over the fresh corner's need of time points and 17% over its need of transients. A corner one transient or one time point past its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner (tests/test_cost.py holds each limit and one unit past it at either corner). Core-seconds are printed beside the counts, with the ageing analysis in the aged corner's, and no budget judges them. The job's time outside every kind is printed beside the corners and counted in neither.
+A corner's budget counts simulator work and never time, because the same commit must get the same verdict on every machine. Summed over its cells, a corner may take at most 11,500 transients (the corner ceiling of Grid and refinement) and at most 7,250,000 accepted time points. The budget was set from the CI run of commit fdd93e9 on 2026-12-21 (README.md, section Results), whose libraries are the samples in lib/ and which took 9,837 transients and 6,298,031 time points at tt_025C_1v80 and 9,205 and 5,977,203 at the aged corner, so it leaves 15% over the fresh corner's need of time points and 17% over its need of transients. A corner one transient or one time point past its budget makes the build exit with status 1 after it has written the libraries and results, and the message names the corner (tests/test_cost.py holds each limit and one unit past it at either corner). Core-seconds are printed beside the counts, with the ageing analysis in the aged corner's, and no budget judges them. The job's time outside every kind is printed beside the corners and counted in neither.
 
 The count follows the method and the cells, so it is the same for a commit on any load and any number of workers. tests/test_cost.py builds inv_1 and buf_1 on one worker and on two and requires every run kind to have the same transients and time points to the last unit. The count is exact only on one kind of CPU, because ngspice's accepted time points depend on the last digits of its arithmetic. In a probe on commit 2a27319 they moved by a few per million between glibc's FMA path and the path without FMA (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F``), where ngspice's iteration count went from 1,354,165 to 2,709,610 on one long transient. The iteration count is therefore not counted, and the budget's margin lies far above that drift.
 

@@ -67,31 +67,33 @@ python3 -m otdrift map --corner tt_025C_1v80 --corner aged10y_tt_025C_1v80   # Y
 
 ## Results
 
-The figures below were made on 2026-12-21 by `.ci/run` on a fresh clone of commit 30d44a7, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference csv (`python3 -m otdrift summary`, which leaves out the csv's setup, hold and pulse-width rows). The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
+The figures below were made on 2026-12-21 by `.ci/run` on a fresh clone of commit fdd93e9, held to 2 cores of the development machine (`taskset -c 0,1`) with an empty HOME and a read-only copy of shared/ beside the clone, so with two workers. The kit median is the median error of every delay and slew entry against the kit's table of the same cell, index and corner, from signoff's reference csv (`python3 -m otdrift summary`, which leaves out the csv's setup, hold and pulse-width rows). The aged corner has no kit tables. The worst arcs error is the largest difference between a table value and the nearest of signoff's own ngspice values for that item, over its on-grid and between-grid items. The build time is each worker's own time for its cell at both corners. The half-step move is the largest move of any value of the cell when every table point is run again at half the step, against a limit of 0.5%.
 
 | Cell | Kit median | Worst arcs error, fresh | Worst arcs error, aged | Build time | Transients, fresh and aged | Half-step move, fresh and aged |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 26 s | 1004, 942 | 0.346%, 0.347% |
-| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 18 s | 294, 267 | 0.337%, 0.383% |
-| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 19 s | 293, 269 | 0.374%, 0.330% |
-| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.43% (0.48 ps) | 22 s | 344, 312 | 0.329%, 0.358% |
-| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.46% (1.90 ps) | 19 s | 347, 318 | 0.356%, 0.393% |
-| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 89 s | 1838, 1741 | 0.410%, 0.392% |
-| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 141 s | 808, 771 | 0.417%, 0.404% |
-| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 291 s | 2430, 2320 | 0.424%, 0.462% |
-| sky130_fd_sc_hd__dlxtp_1 | 18.7% | 0.78% (0.10 ps) | 1.20% (3.37 ps) | 321 s | 1672, 1521 | 0.238%, 0.376% |
+| sky130_fd_sc_hd__inv_1 | 10.8% | 1.49% (4.09 ps) | 1.08% (0.99 ps) | 32 s | 1004, 942 | 0.346%, 0.347% |
+| sky130_fd_sc_hd__buf_1 | 10.1% | 1.55% (0.69 ps) | 0.66% (5.44 ps) | 21 s | 294, 267 | 0.337%, 0.383% |
+| sky130_fd_sc_hd__buf_2 | 7.9% | 1.33% (0.48 ps) | 5.07% (0.91 ps) | 20 s | 293, 269 | 0.374%, 0.330% |
+| sky130_fd_sc_hd__buf_4 | 14.2% | 0.78% (1.00 ps) | 1.43% (0.48 ps) | 23 s | 344, 312 | 0.329%, 0.358% |
+| sky130_fd_sc_hd__buf_8 | 13.9% | 1.06% (0.53 ps) | 1.46% (1.90 ps) | 25 s | 347, 318 | 0.356%, 0.393% |
+| sky130_fd_sc_hd__nand2_1 | 6.5% | 0.65% (1.98 ps) | 2.60% (0.71 ps) | 94 s | 1838, 1741 | 0.410%, 0.392% |
+| sky130_fd_sc_hd__ebufn_1 | 8.0% | 41.92% (31.46 ps), see below | 41.04% (33.18 ps), see below | 138 s | 808, 771 | 0.417%, 0.404% |
+| sky130_fd_sc_hd__mux2_1 | 17.5% | 1.71% (1.03 ps) | 1.46% (1.47 ps) | 376 s | 2430, 2320 | 0.424%, 0.462% |
+| sky130_fd_sc_hd__dlxtp_1 | 18.7% | 0.78% (0.10 ps) | 1.20% (3.37 ps) | 450 s | 2479, 2265 | 0.238%, 0.376% |
 
 The arcs limit is 5% or 2 ps, whichever is larger, so buf_2's aged 5.07% (0.91 ps), buf_1's aged 5.44 ps (0.66%) and dlxtp_1's aged 3.37 ps (1.20%) pass. ebufn_1's worst arcs errors come from signoff's items of Z, which load Z with the whole index beside Z's own capacitance and stand in signoff/pending as a fault of the tool (see Sign-off above). Its own check, tests/test_three_state_tables.py, held the A to Z and enable tables of both samples within 1.7% of its hand deck in a run on the development machine on 2026-12-20 (fresh cell_fall at 202.4 ps and 5.04 fF between grid points, 163.26 against 165.99 ps; aged 174.38 against 177.13 ps). The largest half-step move is aged mux2_1's at 0.462%. dlxtp_1's kit median of 18.7% is the largest. 83% of its 392 delay and slew entries in signoff's reference csv read faster than the kit's (D to Q cell_rise at 10 ps and 3.42 fF 238.5 against 310.4 ps), as its netlist carries no layout parasitics and 0.42 µm nFETs where the kit's has 0.36 µm special nFETs. The corner's median over every cell is 10.74%, against signoff's limit of 25% for plain netlists.
 
-signoff simulated each of dlxtp_1's written setup, hold and pulse-width tables at one grid point of its own choosing at each corner, checked that the latch works at the table's value and is disturbed short of it, and passed every item. It noted the two tables of D falling, which the library leaves out (see the latch above):
+signoff simulated each of dlxtp_1's written setup, hold and pulse-width tables at one grid point of its own choosing at each corner, checked that the latch works at the table's value and is disturbed short of it, and passed every item:
 
 | Constraint | Fresh: GATE slew, D slew | Table | Works at, disturbed at | Aged: GATE slew, D slew | Table | Works at, disturbed at |
 | --- | --- | --- | --- | --- | --- | --- |
 | setup_falling, D rising | 122.5 ps, 466.5 ps | 154.8 ps | 162.5 ps, 108.3 ps | 10 ps, 53.13 ps | 164.8 ps | 173.0 ps, 115.3 ps |
+| setup_falling, D falling | 10 ps, 650.7 ps | 215.2 ps | 226.0 ps, 150.7 ps | 122.5 ps, 202.4 ps | 68.5 ps | 75.26 ps, 45.97 ps |
 | hold_falling, D rising | 122.5 ps, 282.3 ps | −143.0 ps | −135.8 ps, −185.9 ps | 282.3 ps, 650.7 ps | −114.8 ps | −108.0 ps, −169.0 ps |
+| hold_falling, D falling | 122.5 ps, 1075 ps | −235.0 ps | −223.2 ps, −324.6 ps | 10 ps, 1075 ps | −330.8 ps | −314.2 ps, −430.0 ps |
 | min_pulse_width, GATE high | 10 ps | 122.3 ps | 128.7 ps, 85.58 ps | 10 ps | 126.2 ps | 133.0 ps, 88.38 ps |
 
-signoff compares constraints only roughly, so the bound between grid points is the project's own check. tests/test_latch_tables.py searches the centre of every grid cell of each written table of both samples on the transistors, and found at most 0.50 of 5% or 2 ps fresh and 0.66 aged in a run on the development machine on 2026-12-21 (doc/method.rst, section Transparent latch).
+signoff compares constraints only roughly, so the bound between grid points is the project's own check. tests/test_latch_tables.py searches the centre of every grid cell of each written table of both samples on the transistors, and found at most 0.63 of 5% or 2 ps fresh and 0.69 aged in a run on the development machine on 2026-12-21 (doc/method.rst, section Transparent latch).
 
 Its held-level leakage (5.884 pW with D low and a high level held, 12.51 pW with D high and a low level held) matched signoff's operating points from the same states to the last digit, its pin capacitances came within 0.5% and its input energies within 2.2% of signoff's own runs (D 6.391 against 6.254 fJ and GATE 13.60 against 13.33 fJ, rise plus fall at 10 ps). The D energies now start from the held level's operating point, and read 6.748 fJ before (doc/method.rst, section Internal energy).
 
@@ -129,7 +131,7 @@ The run's ageing analysis (build/ageing/aged10y_tt_025C_1v80.md) gave these figu
 
 XMP0 and XMP1 sit below the select pFETs of mux2_1. When S picks the other input, the node above each carries xb's level, so each is stressed in only three of the four input states in which its gate is low. dlxtp_1's XMPIG passes D into the latch and is stressed only while GATE and D are high, and its XMPFG passes the held level back and is stressed only while GATE is low and a high level is held.
 
-The fresh corner took 9,030 transients and 6,082,632 accepted time points, and the aged one 8,461 transients and 5,774,781 time points, against the ceiling of 10,000 transients (the catalogue's worst case is 9,997 before reruns) and the budget of 7,000,000 accepted time points a corner. Of these, dlxtp_1's constraint searches took 862 transients at the fresh corner and 715 at the aged one, against their ceiling of 950. Each corner took 1,612 refinement runs, against the catalogue's ceiling of 2,065. The budget of time points lies 15% over the fresh corner's need, and a corner one transient or one time point past its budget fails the build. The counts depend on the work alone, while the core-seconds that the build prints beside them depend on the machine: this run gave 484 core-seconds for the fresh corner and 462 for the aged one, and the same workload has taken anything from 201 to 540 core-seconds a corner on the machines that have run it (doc/method.rst, section Cost table and budget, which also gives each cell's core-seconds per million time points). The longest job, dlxtp_1 at both states, took 321 s, and the build 481 s of wall time. The whole `.ci/run` took 980 s (tests 371 s, build 489 s with installation, paths and mapping at both corners 33 s, signoff 87 s, of which the six fault trials took 63 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks, ebufn_1's items of Z and the four corners that are not built yet open, and its faults check caught all six planted faults.
+The fresh corner took 9,837 transients and 6,298,031 accepted time points, and the aged one 9,205 transients and 5,977,203 time points, against the ceiling of 11,500 transients (the catalogue's worst case is 11,097 before reruns) and the budget of 7,250,000 accepted time points a corner. Of these, dlxtp_1's constraint searches took 1,669 transients at the fresh corner and 1,459 at the aged one, against their ceiling of 2,050; the setup and hold of D falling take about half of them. Each corner took 1,612 refinement runs, against the catalogue's ceiling of 2,065. The budget lies 17% over the fresh corner's need of transients and 15% over its need of time points, and a corner one transient or one time point past its budget fails the build. The counts depend on the work alone, while the core-seconds that the build prints beside them depend on the machine: this run gave 604 core-seconds for the fresh corner and 568 for the aged one, and earlier builds, with less work a corner, took from 201 to 540 core-seconds a corner on the machines that ran them (doc/method.rst, section Cost table and budget, which also gives each cell's core-seconds per million time points). The longest job, dlxtp_1 at both states, took 450 s, and the build 601 s of wall time. The whole `.ci/run` took 1,333 s (tests 587 s, build 613 s with installation, paths and mapping at both corners 39 s, signoff 94 s, of which the six fault trials took 71 s side by side). Both libraries that the run wrote were byte for byte the committed samples in lib/, and signoff's rebuilt check passed. Signoff ended SIGNOFF OPEN, with the Verilog specify blocks, ebufn_1's items of Z and the four corners that are not built yet open, and its faults check caught all six planted faults.
 
 ebufn_1's TE_B edges carry their energies, measured with Z free (doc/method.rst, section Three-state output). In this run the enable that raises Z took 5.489 to 7.253 fJ over the fresh enable table and the enable that lowers it 10.21 to 11.88 fJ, and at the first load index (2.023 fF) the disable of the high output took −4.346 to −2.542 fJ and that of the low output −3.667 to −2.181 fJ. A disable's energy is small and negative and still moves with the hold of its run, because a floating Z drifts for tens of milliseconds (signoff/pending, review:disable-energy-hold). tests/test_three_state_energy.py compares every TE_B edge at 10 ps and 1.5 ns with a hand deck of its own within 0.05 fJ, and two planted faults of signoff's faults check must fail it.
 
