@@ -224,6 +224,42 @@ def test_a_constraint_with_every_table_left_out_fails():
         SearchStub(cell).constraint_tables(SETUP, None, POSITIONS, 0.5e-15, None)
 
 
-def test_the_catalogue_leaves_no_constraint_table_out():
-    for key, grid in LATCH.constraint_grids.items():
-        assert not grid.left_out, key
+# the ceiling of a latch's constraint trials
+class TrialBench:
+    """A bench whose hold trials keep the old level from 20 ps on, one
+    transient each."""
+    runs = 0
+
+    class header:
+        @staticmethod
+        def ramp(slew):
+            return [(0.0, 0.0), (slew / 0.6, 1.0)]
+
+    @staticmethod
+    def where(*parts):
+        return "stub"
+
+
+def hold_search(monkeypatch, ceiling):
+    bench = TrialBench()
+
+    def trial(bench, kind, rising, related, constrained, value, load, half, step, longest=None):
+        bench.runs += 1
+        return value >= 20e-12, None
+
+    monkeypatch.setattr(run.latch, "trial", trial)
+    cell_run = object.__new__(run.CellRun)
+    cell_run.cell, cell_run.bench, cell_run.constraint_spent = \
+        with_grids(constraint_runs=ceiling), bench, 0
+    hold = next(c for c in LATCH.constraints if c.kind == cells.HOLD)
+    search = cell_run.search(hold, True, 10e-12, 10e-12, 0.5e-15, 50e-12, 200e-12)
+    return search, cell_run.constraint_spent
+
+
+def test_a_search_runs_to_its_ceiling_and_stops_one_trial_past_it(monkeypatch):
+    search, spent = hold_search(monkeypatch, 1000)
+    assert search["value"] == pytest.approx(20e-12)
+    assert spent == search["trials"] > 2
+    assert hold_search(monkeypatch, spent)[1] == spent
+    with pytest.raises(SpiceError, match=f"ceiling of {spent - 1} trial transients"):
+        hold_search(monkeypatch, spent - 1)

@@ -18,7 +18,6 @@ CELL = cells.cell(LATCH)
 CORNERS = [corner.name for corner in kit.pair(CORNER)]
 # the first load index, at which the build searches every constraint
 LOAD = 0.5e-15
-GROUPS = ("rise_constraint", "fall_constraint")
 
 # The points of the reports that opened this check: hold of D falling with GATE at
 # 430 ps and D at 35 ps, setup of D falling with GATE at 35 ps and D at 430 ps, and
